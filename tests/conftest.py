@@ -1,0 +1,15 @@
+"""Shared test set-up. The run closes with a plain 'N passed, N failed' line."""
+import pytest
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    # pytest's own summary comes next; remember the counts for the last line
+    st = terminalreporter.stats
+    config._umtile_counts = (len(st.get("passed", [])),
+                             len(st.get("failed", [])) + len(st.get("error", [])))
+
+
+def pytest_unconfigure(config):
+    counts = getattr(config, "_umtile_counts", None)
+    if counts is not None and not hasattr(config, "workerinput"):
+        print(f"\n{counts[0]} passed, {counts[1]} failed", flush=True)

@@ -1,0 +1,51 @@
+"""The simulation harness: measures collected, failures reported with the deck's
+name and ngspice's words, a fixed-seed Monte Carlo that repeats."""
+from pathlib import Path
+
+import pytest
+
+from umtile import sim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_measure_collected_and_param_override():
+    r = sim.run(sim.Job(str(CASES / "rc_step.sp")))
+    assert r.ok, r.error
+    assert r.measures["tau"] == pytest.approx(1e-9, rel=0.02)
+    r2 = sim.run(sim.Job(str(CASES / "rc_step.sp"), params={"R": "2k"}))
+    assert r2.measures["tau"] == pytest.approx(2e-9, rel=0.02)
+
+
+def test_missing_measure_is_a_failure_with_deck_and_error():
+    r = sim.run(sim.Job(str(CASES / "diverge.sp")))
+    assert not r.ok
+    assert "run.sp" in r.error and "never" in r.error
+    with pytest.raises(sim.SimError):
+        r.value("never")
+
+
+def test_unknown_param_and_corner_refused():
+    r = sim.run(sim.Job(str(CASES / "rc_step.sp"), params={"X": 1}))
+    assert not r.ok and "not declared" in r.error
+    r = sim.run(sim.Job(str(CASES / "rc_step.sp"), corner="zz"))
+    assert not r.ok and "unknown corner" in r.error
+
+
+def test_corner_and_temperature_reach_the_model():
+    rs = sim.run_many([sim.Job(str(CASES / "mc_vth.sp"), c, t)
+                       for c, t in (("tt", 27), ("ss", 27), ("ff", 27), ("tt", 85))])
+    v = {(r.job.corner, r.job.temp): r.value("vth") for r in rs}
+    assert v[("ss", 27)] > v[("tt", 27)] > v[("ff", 27)]
+    assert v[("tt", 85)] < v[("tt", 27)]          # Vth falls with temperature
+
+
+def test_monte_carlo_fixed_seed_repeats_and_varies():
+    a = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 6, corner="tt_mm", seed=11)
+    b = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 6, corner="tt_mm", seed=11)
+    assert a.values == b.values                    # same seed, same points
+    assert a.sigma > 0.005                         # mismatch really is on
+    assert not a.failures
+    assert a.worst == max(a.values)
+    with pytest.raises(sim.SimError):
+        sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 2, corner="tt")

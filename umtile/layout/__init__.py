@@ -1,0 +1,1 @@
+"""Layout drawing: our GDS writer (gds.py) on klayout.db."""

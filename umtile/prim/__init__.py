@@ -1,0 +1,1 @@
+"""Primitive device layouts."""

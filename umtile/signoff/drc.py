@@ -1,0 +1,184 @@
+"""Design-rule checks: Magic (full DRC style) and the kit's KLayout deck.
+
+    from umtile.signoff.drc import magic_drc, klayout_drc
+    r = magic_drc("build/x.gds", "mycell"); r.count, r.clean, r.by_rule, r.log
+
+Command line (exit 0 clean, 1 violations, 2 could not run)::
+
+    python -m umtile.signoff.drc GDS CELL [--deck magic|klayout|both] [--out DIR]
+
+Outputs go to ``build/signoff/<cell>/`` unless ``--out`` is given.  A run that
+does not start, does not read the cell, or leaves no report raises
+``SignoffError`` (the CLI prints it and exits 2): it is never reported as 0.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .common import (SignoffError, check_gds, klayout_deck, magicrc, outdir_for, run,
+                     tcl_quote, tool)
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    cell: str
+    count: int                                   # number of error markers
+    by_rule: dict[str, int] = field(default_factory=dict)
+    log: Path | None = None
+    report: Path | None = None
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0
+
+    def summary(self) -> str:
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.by_rule.items()))
+        return (f"{self.tool} DRC {self.cell}: {self.count} errors"
+                f"{' (' + rules + ')' if rules else ''} [{self.seconds:.1f} s, log {self.log}]")
+
+
+# ------------------------------------------------------------------ Magic
+
+_MAGIC_DRC_TCL = """\
+set out [open {report} w]
+if {{[catch {{
+    gds read {gds}
+    if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} {{
+        error "cell {cell} not found after gds read"
+    }}
+    load {cell}
+    select top cell
+    set bb [box values]
+    if {{[lindex $bb 0] == [lindex $bb 2] || [lindex $bb 1] == [lindex $bb 3]}} {{
+        error "cell {cell} is empty (box $bb)"
+    }}
+    box grow c 2um
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {{why boxes}} [drc listall why] {{
+        set k [llength $boxes]
+        incr n $k
+        regsub -all {{[\\r\\n]}} $why {{ }} why
+        puts $out "RULE $k $why"
+    }}
+    puts $out "BOX $bb"
+    puts $out "COUNT $n"
+}} err]}} {{
+    puts $out "ERROR $err"
+}}
+close $out
+quit -noprompt
+"""
+
+
+def magic_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
+              timeout: float = 600) -> DrcResult:
+    gds = Path(gds).resolve()
+    check_gds(gds, cell)
+    d = outdir_for(cell, outdir)
+    report = d / f"{cell}.magic_drc.txt"
+    script = d / f"{cell}.magic_drc.tcl"
+    log = d / f"{cell}.magic_drc.log"
+    report.unlink(missing_ok=True)
+    script.write_text(_MAGIC_DRC_TCL.format(report=tcl_quote(report), gds=tcl_quote(gds), cell=cell))
+    rc, secs = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                   log, d, timeout)
+    if not report.is_file():
+        raise SignoffError(f"Magic DRC left no report (rc {rc}); see {log}")
+    text = report.read_text()
+    m_err = re.search(r"^ERROR (.*)$", text, re.M)
+    if m_err:
+        raise SignoffError(f"Magic DRC failed: {m_err.group(1)} (log {log})")
+    m = re.search(r"^COUNT (\d+)$", text, re.M)
+    if not m:
+        raise SignoffError(f"Magic DRC report incomplete: {report} (log {log})")
+    by_rule: dict[str, int] = {}
+    for k, why in re.findall(r"^RULE (\d+) (.*)$", text, re.M):
+        by_rule[why] = by_rule.get(why, 0) + int(k)
+    return DrcResult("magic", cell, int(m.group(1)), by_rule, log, report, secs)
+
+
+# ------------------------------------------------------------------ KLayout
+
+def klayout_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
+                feol: bool = True, beol: bool = True, offgrid: bool = True,
+                threads: int | None = None, timeout: float = 1800) -> DrcResult:
+    """Run the kit's sky130A_mr.drc in batch mode; count the items of its report."""
+    gds = Path(gds).resolve()
+    check_gds(gds, cell)
+    d = outdir_for(cell, outdir)
+    report = d / f"{cell}.klayout_drc.lyrdb"
+    log = d / f"{cell}.klayout_drc.log"
+    report.unlink(missing_ok=True)
+    cmd = [tool("klayout"), "-b", "-r", str(klayout_deck()),
+           "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd", f"report={report}",
+           "-rd", f"feol={int(feol)}", "-rd", f"beol={int(beol)}", "-rd", f"offgrid={int(offgrid)}"]
+    if threads:
+        cmd += ["-rd", f"thr={threads}"]
+    rc, secs = run(cmd, log, d, timeout)
+    if rc != 0:
+        raise SignoffError(f"KLayout DRC exited with {rc}; see {log}")
+    if not report.is_file():
+        raise SignoffError(f"KLayout DRC left no report {report}; see {log}")
+    count, by_rule = _count_lyrdb(report, cell)
+    return DrcResult("klayout", cell, count, by_rule, log, report, secs)
+
+
+def _count_lyrdb(report: Path, cell: str) -> tuple[int, dict[str, int]]:
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise SignoffError(f"unreadable report {report}: {e}")
+    top = (root.findtext("top-cell") or "").strip()
+    if top != cell:
+        raise SignoffError(f"report {report} is for top cell {top!r}, not {cell!r}")
+    items = root.find("items")
+    if items is None:
+        raise SignoffError(f"report {report} has no <items> section")
+    by_rule: dict[str, int] = {}
+    n = 0
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        by_rule[cat] = by_rule.get(cat, 0) + 1
+        n += 1
+    return n, by_rule
+
+
+def run_both(gds, cell, outdir=None) -> list[DrcResult]:
+    return [magic_drc(gds, cell, outdir), klayout_drc(gds, cell, outdir)]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Magic and KLayout DRC of one cell")
+    ap.add_argument("gds")
+    ap.add_argument("cell")
+    ap.add_argument("--deck", choices=["magic", "klayout", "both"], default="both")
+    ap.add_argument("--out", default=None, help="output folder (default build/signoff/<cell>)")
+    a = ap.parse_args(argv)
+    status = 0
+    try:
+        if a.deck in ("magic", "both"):
+            r = magic_drc(a.gds, a.cell, a.out)
+            print(r.summary())
+            status |= 0 if r.clean else 1
+        if a.deck in ("klayout", "both"):
+            r = klayout_drc(a.gds, a.cell, a.out)
+            print(r.summary())
+            status |= 0 if r.clean else 1
+    except SignoffError as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,255 @@
+"""Simulation harness: runs ngspice decks from benches/ in batch.
+
+A bench is an ngspice deck under benches/ with a header that names what it
+needs and what it measures::
+
+    * BENCH: one line saying what the figure is
+    * PARAMS: W=1 L=0.15          (defaults; a run may override any of them)
+    * MEASURES: vth ss_mvdec ioff  (each must be printed as 'name = value')
+    * OPTIONAL: ss0_mvdec          (printed only where it can be resolved)
+
+The harness writes a deck to build/sim/ that loads the project's one model
+library (libs.tech/combined/sky130.lib.spice) at the chosen section, sets the
+temperature, the Monte Carlo seed and the parameters (as .param and as
+.csparam, so the .control block sees them too, with 'long' = 1 for the long
+form), then the bench's text. Missing measures, convergence failures and
+ngspice errors are failures that carry the deck name and ngspice's words;
+they are never turned into numbers.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from umtile import tech
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+BUILD = Path(os.environ.get("UMTILE_BUILD", ROOT / "build"))
+RESULTS = BUILD / "results"
+SIMDIR = BUILD / "sim"
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS_RE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})\b")
+_ERR_RE = re.compile(
+    r"(error|failed|timestep too small|singular matrix|no convergence|"
+    r"could not find|unknown subckt|not found)", re.I)
+
+
+class SimError(RuntimeError):
+    """A bench that did not produce its numbers."""
+
+
+@dataclass
+class Job:
+    bench: str                      # path under benches/, e.g. devices/nfet_idvg.sp
+    corner: str = "tt"              # a section of the model library
+    temp: float = 27.0
+    form: str = "short"             # short (CI) or long (make bank)
+    seed: int | None = None         # Monte Carlo seed (.option seed)
+    params: dict = field(default_factory=dict)
+    tag: str = ""                   # free text to tell runs apart
+
+    def name(self) -> str:
+        stem = Path(self.bench).with_suffix("").as_posix().replace("/", "__")
+        parts = [stem, self.corner, f"{self.temp:g}C", self.form]
+        if self.seed is not None:
+            parts.append(f"s{self.seed}")
+        if self.params:
+            parts.append("_".join(f"{k}{v}" for k, v in sorted(self.params.items())))
+        if self.tag:
+            parts.append(self.tag)
+        return re.sub(r"[^\w.+-]", "_", "-".join(parts))
+
+
+@dataclass
+class Result:
+    job: Job
+    ok: bool
+    measures: dict
+    error: str = ""
+    deck: str = ""
+    seconds: float = 0.0
+
+    def value(self, name: str) -> float:
+        if not self.ok:
+            raise SimError(f"{self.deck}: {self.error}")
+        if name not in self.measures:
+            raise SimError(f"{self.deck}: measure '{name}' missing")
+        return self.measures[name]
+
+
+def parse_header(text: str) -> dict:
+    hdr = {"bench": "", "params": {}, "measures": [], "optional": []}
+    for line in text.splitlines():
+        m = re.match(r"^\*\s*(BENCH|PARAMS|MEASURES|OPTIONAL):\s*(.*)$", line.strip())
+        if not m:
+            continue
+        key, val = m.group(1), m.group(2).strip()
+        if key == "BENCH":
+            hdr["bench"] = val
+        elif key == "MEASURES":
+            hdr["measures"] += val.split()
+        elif key == "OPTIONAL":
+            hdr["optional"] += val.split()
+        else:
+            for tok in val.split():
+                k, _, v = tok.partition("=")
+                hdr["params"][k] = v
+    return hdr
+
+
+def bench_path(bench: str) -> Path:
+    p = Path(bench)
+    if not p.is_absolute():
+        p = BENCHES / p
+    if not p.is_file():
+        raise SimError(f"bench not found: {p}")
+    return p
+
+
+def write_deck(job: Job) -> tuple[Path, list[str]]:
+    src = bench_path(job.bench)
+    text = src.read_text()
+    hdr = parse_header(text)
+    if not hdr["measures"]:
+        raise SimError(f"{src}: header has no '* MEASURES:' line")
+    unknown = set(job.params) - set(hdr["params"])
+    if unknown:
+        raise SimError(f"{src}: parameters {sorted(unknown)} not declared in '* PARAMS:'")
+    params = dict(hdr["params"])
+    params.update({k: str(v) for k, v in job.params.items()})
+    params["long"] = "1" if job.form == "long" else "0"
+    params["tempc"] = f"{job.temp:g}"
+    corner_ok = job.corner in tech.CORNERS or job.corner in tech.MISMATCH.values() \
+        or job.corner == "mc"
+    if not corner_ok:
+        raise SimError(f"unknown corner '{job.corner}'")
+    body = [l for l in text.splitlines() if l.strip().lower() != ".end"]
+    d = SIMDIR / job.name()
+    d.mkdir(parents=True, exist_ok=True)
+    deck = d / "run.sp"
+    plist = " ".join(f"{k}={v}" for k, v in params.items())
+    lines = [
+        f"* umtile bench {job.bench} corner={job.corner} temp={job.temp:g} form={job.form}",
+        f'.lib "{tech.model_lib()}" {job.corner}',
+        f".temp {job.temp:g}",
+    ]
+    if job.seed is not None:
+        lines.append(f".option seed={int(job.seed)}")
+    lines += [f".param {plist}", f".csparam {plist}"]
+    lines += body[1:] if body and body[0].startswith("*") else body
+    lines.append(".end")
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, hdr["measures"], hdr["optional"]
+
+
+def run(job: Job, timeout: float = 900.0) -> Result:
+    t0 = time.time()
+    try:
+        deck, wanted, optional = write_deck(job)
+    except SimError as e:
+        return Result(job, False, {}, str(e), "", 0.0)
+    if shutil.which("ngspice") is None:
+        return Result(job, False, {}, "ngspice is not on PATH", str(deck), 0.0)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                           capture_output=True, text=True, timeout=timeout)
+        out, err, rc = p.stdout, p.stderr, p.returncode
+    except subprocess.TimeoutExpired:
+        return Result(job, False, {}, f"timed out after {timeout:g} s", str(deck),
+                      time.time() - t0)
+    (deck.parent / "ngspice.log").write_text(out + "\n--- stderr ---\n" + err)
+    meas = {}
+    for line in out.splitlines():
+        m = _MEAS_RE.match(line)
+        if m and (m.group(1) in wanted or m.group(1) in optional):
+            v = float(m.group(2))
+            if math.isfinite(v):
+                meas[m.group(1)] = v
+    missing = [w for w in wanted if w not in meas]
+    errors = [l.strip() for l in (out + "\n" + err).splitlines()
+              if _ERR_RE.search(l) and "gmin" not in l.lower()]
+    ok = rc == 0 and not missing
+    msg = ""
+    if not ok:
+        msg = f"{deck}: " + (f"measures missing {missing}; " if missing else "") + \
+              (f"exit {rc}; " if rc else "") + ("ngspice said: " + " | ".join(errors[:6])
+                                                 if errors else "no error text from ngspice")
+    return Result(job, ok, meas, msg, str(deck), time.time() - t0)
+
+
+def workers() -> int:
+    return max(1, int(os.environ.get("UMTILE_JOBS", os.cpu_count() or 1)))
+
+
+def run_many(jobs: list[Job], nworkers: int | None = None) -> list[Result]:
+    """Run independent decks in parallel (as many at once as there are cores)."""
+    with ThreadPoolExecutor(max_workers=nworkers or workers()) as ex:
+        return list(ex.map(run, jobs))
+
+
+@dataclass
+class MCStats:
+    measure: str
+    n: int
+    mean: float
+    sigma: float
+    worst: float
+    worst_seed: int
+    values: list
+    failures: list
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+def monte_carlo(bench: str, measure: str, n: int, corner: str = "tt_mm",
+                temp: float = 27.0, seed: int = 1, params: dict | None = None,
+                form: str = "short", worst: str = "max") -> MCStats:
+    """Fixed-seed Monte Carlo: point k uses seed + k, so a run is repeatable.
+
+    'corner' must be a mismatch (_mm) or 'mc' section. Failed points are
+    listed with their errors and left out of the statistics.
+    """
+    if not (corner.endswith("_mm") or corner == "mc"):
+        raise SimError(f"Monte Carlo needs a _mm or mc section, not '{corner}'")
+    jobs = [Job(bench, corner, temp, form, seed + k, dict(params or {})) for k in range(n)]
+    res = run_many(jobs)
+    vals, seeds, fails = [], [], []
+    for r in res:
+        if r.ok and measure in r.measures:
+            vals.append(r.measures[measure])
+            seeds.append(r.job.seed)
+        else:
+            fails.append(r.error or f"{r.deck}: measure '{measure}' missing")
+    if not vals:
+        raise SimError(f"Monte Carlo of {bench}: no point succeeded: {fails[:3]}")
+    mean = sum(vals) / len(vals)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in vals) / (len(vals) - 1)) if len(vals) > 1 else 0.0
+    pick = max if worst == "max" else min
+    w = pick(vals)
+    return MCStats(measure, len(vals), mean, sigma, w, seeds[vals.index(w)], vals, fails)
+
+
+def save(name: str, payload: dict) -> Path:
+    """Write a result under build/results/<name>.json."""
+    p = RESULTS / f"{name}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(payload, indent=1, sort_keys=True))
+    return p
+
+
+def load(name: str) -> dict | None:
+    p = RESULTS / f"{name}.json"
+    if not p.is_file():
+        return None
+    return json.loads(p.read_text())

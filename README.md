@@ -1,0 +1,51 @@
+# umtile
+
+Tiling layout primitives for SKY130 memories, built on laygo2's grids and
+klayout.db, proven on a 16x16 3-T gain-cell eDRAM with 1.8 V devices and a
+negative write-word-line hold.
+
+## Two commands on a fresh machine
+
+```sh
+make bank    # the main job: builds what the bank flow has so far, runs its checks and benches (long form), prints the datasheet table
+make test    # the tests (short forms of every bench), as CI runs them: ends with "N passed, N failed"
+```
+
+Both create `build/venv` with the pinned Python packages (`make setup`) and
+check the tools first. Until the bank exists, `make bank` runs the long-form
+device benches, rewrites `docs/device_report.md`, and prints the
+specification table with every row not yet measured marked `not measured`.
+
+## Tools
+
+Expected on PATH: `ngspice` (45), `magic` (8.3), `netgen` (1.5), `klayout`
+(0.30), and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
+`make tools` (run by both commands) stops with a message naming the first
+missing tool. Python packages come from PyPI through `make setup`, pinned in
+`requirements.lock` (laygo2 0.6.9 declares no dependencies, so numpy, PyYAML
+and matplotlib are pinned here; laygo2's own exporters are not used: GDS is
+written by `umtile/layout/gds.py` on klayout.db).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `umtile/tech` | technology numbers in one place: kit paths, model library, corners, layer map and rules read from the kit (`layers.py`) |
+| `umtile/sim` | ngspice harness: corner, temperature, fixed-seed Monte Carlo, parallel runs, results in `build/results` |
+| `umtile/devices.py` | device characterisation over corners and temperatures (`python -m umtile.devices --form long --report docs/device_report.md`) |
+| `umtile/layout`, `umtile/prim` | GDS writer and layout primitives, each emitting its netlist from the same parameters |
+| `umtile/signoff` | Magic `drc(full)`, KLayout `sky130A_mr.drc`, netgen LVS, Magic PEX (`python -m umtile.signoff.drc GDS CELL`, `.lvs`, `.pex`) |
+| `umtile/spec` | `python -m umtile.spec check`: every row of `spec/bank16x16.yaml` beside its limit and the brief's wording |
+| `benches/` | ngspice decks, one per figure; header lines `* PARAMS:` and `* MEASURES:` |
+| `spec/bank16x16.yaml` | the single source of limits |
+| `docs/hand_analysis.md` | the hand analysis the limits come from; `docs/device_report.md` the measured device numbers it uses |
+| `docs/references` | the reference documents, copied unchanged |
+| `build/` | everything generated (GDS, raw, extraction, results): git-ignored |
+
+## Running a bench by hand
+
+```sh
+build/venv/bin/python -c "from umtile import sim; print(sim.run(sim.Job('devices/nfet_idvg.sp', 'ff', 85, params={'L': 0.15})).measures)"
+```
+
+The deck that ran is kept in `build/sim/<name>/run.sp` with `ngspice.log`.

@@ -1,0 +1,280 @@
+# Hand analysis: 16x16 3-T gain-cell eDRAM, 1.8 V devices
+
+Milestone 1 (issue 2). Every device number below is taken from
+`docs/device_report.md`, which `python -m umtile.devices --form long --report
+docs/device_report.md` regenerates from the benches in `benches/devices`
+(model library `libs.tech/combined/sky130.lib.spice`). Row ids in brackets
+are the rows of `spec/bank16x16.yaml` whose `hand` field carries the result.
+Corners are named by what the benches measured: `ff` is the leakiest nfet
+corner; `sf` measured fast-n/slow-p and `fs` slow-n/fast-p, the opposite of
+the kit's comments.
+
+## 0. What the device benches say, and where the 0.1 V/decade rule holds
+
+| quantity (85 °C unless said) | tt | ss | ff | source |
+|---|---|---|---|---|
+| nfet L=0.15 Ioff per um, Vds=1.8 V | 6.78 pA | 1.25 pA | 39.2 pA | device_report, nfet |
+| nfet L=0.15 channel at Vgs=-0.3 V, per um | 11.3 fA | 1.25 fA | 118 fA | idem |
+| nfet L=0.15 slope just below 0 V (SS0) | 108 mV/dec | 99.9 | 119 | idem |
+| pfet L=0.15 Ioff per um | 6.27 nA | 1.08 nA | 39.8 nA | device_report, pfet |
+| pfet L=0.25 Ioff per um | 0.78 pA | 0.34 pA | 1.93 pA | idem |
+| n+/p junction, area, 1.8 V reverse | 0.835 pA/um² | same | same | junction table |
+| n+/p junction, perimeter | 0.181 pA/um | same | same | idem |
+| cap_mim_m3_1, area / perimeter | 2.00 fF/um², 0.151 fF/um | same | same | MIM table |
+| res_xhigh_po Rsh (W = 0.35 um) | 2582 Ω/sq | same | same | resistor table |
+
+The brief's rule of 0.1 V per decade (001_..., 3.1.1) holds for the nfet at
+27 °C at every corner and length we use (SS0 78-100 mV/dec), and does **not**
+hold at 85 °C for L = 0.15 um (108 mV/dec at tt, 119 at ff) nor for L = 0.5
+(106). For the pfet the rule fails badly at L = 0.15 um (114-190 mV/dec: a
+short-channel, DIBL-dominated device) and holds from L = 0.25 um (78-93
+mV/dec). So below, channel currents at negative Vgs are **read from the
+table**, never extrapolated by the rule. Two consequences carried into every
+block: (a) no minimum-length pfet in any gate that is powered in standby
+(L >= 0.25 um); (b) at 85 °C a 0.3 V gate underdrive buys 2.8 decades at tt
+and 2.5 at ff, not 3.
+
+The models' junction current does not depend on temperature-corner
+(`tt`, `ss`, `ff` give the same), is saturated (it barely depends on reverse
+bias above 0.1 V, so the thesis' relaxed-junction-bias benefit, 000_..., 4-2-2,
+does not appear in these models), and the resistor and MIM sections do not
+move with the FET corners (their own corners are the `hh`/`ll` sections); the
+resistor shows no temperature coefficient in the model.
+
+## 1. Supply, hold level, bit-line swing and device stress [device_stress, hold_level]
+
+Chosen levels:
+
+| node | low | high | why |
+|---|---|---|---|
+| VDD | — | 1.8 V | the devices' nominal supply |
+| write word line WWL | −0.30 V (hold), 0 V (first pull-down step) | 1.8 V | §3 |
+| write bit line WBL | 0 V | 1.5 V | the stored '1' is limited by WWL − Vth(body) ≈ 1.05 V anyway, so a 1.5 V WBL costs nothing and keeps WWL−WBL within 1.8 V |
+| read bit line RBL | precharge 1.8 V; parked at 0 V in standby | | no read-path leakage in standby |
+| read word line RWL | 0 V | 1.8 V | |
+
+Rating: 1.98 V (1.8 V + 10 %) across any two terminals, `umtile/tech`.
+
+Worst pairs, by state:
+
+* Cell write device in hold, '0' stored, WBL high: Vdg = 1.5 − (−0.3) = **1.80 V**.
+* Cell write device in hold, '1' stored (SN ≈ 1.05 V): Vdg = 1.35 V.
+* WWL driver, a plain inverter between 1.8 V and −0.3 V would see 2.1 V
+  across the off device: over the rating. Hence an output stage with a
+  cascode on each side, gates at 0 V: pfet P2 (gate 0 V) between the pull-up
+  and WWL, nfet N3 (gate 0 V, in an isolated p-well at −0.3 V) between WWL
+  and the −0.3 V pull-down, and a separate nfet to VSS for the first
+  pull-down step (the two-step pull-down of the thesis' PDWD, 000_..., 4-2-4).
+  With WWL high, the node between N3 and its pull-down settles where N3's
+  channel leakage equals the pull-down's, i.e. N3's Vgs ≈ 0 give or take its
+  DIBL, so V_mid ≈ −0.1 V and N3's Vds ≈ 1.8 + 0.1 = **1.90 V** — the highest
+  pair in the bank, 80 mV under the rating [device_stress hand = 1.90 V].
+  With WWL at −0.3 V the pfet cascode's source node sits near 0 V, so
+  P1 sees ≈ 1.8 V and P2 ≈ 0.3-0.4 V.
+* Pump: in a cross-coupled single-stage negative pump every switch's gate and
+  drain are the two flying nodes, each swinging over one VDD, so gate-drain
+  and drain-source stay ≤ 1.8 V; the isolated p-well bodies follow the most
+  negative node. The DNW of the pump is tied to VSS, so no junction of it sees
+  more than 1.8 V either.
+
+## 2. Storage-node capacitance [cell sizes]
+
+Cox = ε_ox / t_ox = 3.453e-11 F/m / 4.148 nm (toxe of nfet_01v8) = **8.32 fF/um²**.
+
+C_SN = Cox·W_s·L_s (storage device gate, inverted when SN holds a '1')
++ C_par (write device drain junction 0.12 fF + sidewall 0.1 fF + gate-drain
+overlap cgdo·W = 0.245 fF/um × 0.42 um = 0.10 fF + li1/met wiring ≈ 0.2 fF
+→ **0.5 fF**) + C_MIM (an optional cap_mim_m3_1 over the cell, plate to VSS).
+
+MIM over a 1.9 × 1.9 um cell: capm spacing 0.84 um to the neighbour leaves
+1.06 × 1.06 um (≥ capm.1 width 1.0 um): 1.12 um² × 2.00 + 4.24 um × 0.151
+= **2.9 fF**.
+
+| candidate storage device | Cox·W·L | C_SN, no MIM | C_SN with MIM |
+|---|---|---|---|
+| W 0.42 / L 0.50 | 1.75 fF | 2.25 fF | 5.15 fF |
+| W 0.84 / L 0.50 | 3.50 fF | 4.00 fF | 6.90 fF |
+| **W 0.84 / L 0.94** | 6.57 fF | 7.07 fF | **9.97 fF** |
+| W 1.00 / L 1.20 | 9.99 fF | 10.5 fF | 13.4 fF |
+
+## 3. Leakage paths and retention at 85 °C [retention_hold, retention_zero, retention_ratio]
+
+Write device W_w = 0.42 um, L_w = 0.15 um (minimum: write speed, §5). Its
+drain is the storage node: area A = 0.42 × 0.29 = 0.122 um², perimeter
+P = 2(0.42 + 0.29) = 1.42 um.
+
+* Junction: I_j = A·J_A + P·J_P = 0.122 × 0.835 + 1.42 × 0.181 = **0.359 pA**
+  (all corners). The stored '1' (SN ≈ 1.05 V above the grounded p-well) sees it;
+  the stored '0' (SN = 0 V) has no junction bias, and if the '0' rises the
+  junction pulls it back.
+* Channel, '1' with WBL at 0 V (worst for '1'), Vds ≈ 1.05 V: the Vds = 1.8 V
+  table values bound it from above.
+  Hold at 0 V: I_ch = 0.42 × Ioff = 2.85 pA (tt), 0.53 (ss), **16.5 pA (ff)**.
+  Hold at −0.3 V: 0.42 × I(−0.3) = 4.7 fA (tt), 0.5 fA (ss), **50 fA (ff)**.
+* '0' with WBL high: same channel current the other way (Vgs = −0.3 − V_SN),
+  opposed by the junction as soon as SN rises; the '0' is never the limit
+  with the hold.
+* GIDL and gate leakage are absent from the models (agidl = 0, igcmod = 0 in
+  nfet_01v8). Bound for GIDL, with the BSIM4 form
+  I ∝ exp(−3·t_ox·BGIDL / (V_dg − EGIDL)), the model's own BGIDL = 2.3e9 V/m and
+  the BSIM4 default EGIDL = 0.8 V: the exponential is exp(−52) = 2.5e-23 at the
+  storage node's worst V_dg = 1.35 V, and exp(−28.6) = 3.7e-13 at the worst
+  V_dg anywhere in hold (1.8 V, on the bit-line side, where it flows from the
+  bit line to the body, not from the storage node). For any prefactor up to
+  1e-6 A/V this is < 1e-24 A at the storage node: negligible next to I_j.
+  Gate leakage through 4.1 nm of oxide at ≤ 1.05 V: we take an upper bound of
+  1e-15 A/um² for direct tunnelling at this thickness and bias (an assumption,
+  not from our references; to be replaced by a measurement if a model with
+  igcmod appears): × 0.79 um² = 0.8 fA, 0.2 % of I_j. The negative hold
+  raises the gate-drain field at the storage node from 1.05 V to 1.35 V only,
+  less than the 1.8 V that any bit-line-side junction already sees.
+
+Retention definition: the '1' may fall from V_1 to V_min.
+V_1 = 1.8 − Vth(V_sb ≈ 1) ≈ 1.8 − 0.72 = 1.08 V at 85 °C, less the WWL
+fall-through coupling 2.1 V × 0.10 fF / 10 fF = 0.02 V → ~1.05 V.
+V_min = 0.60 V, so that the storage device (Vth 0.51 V at ss, 85 °C, L ≈ 1 um)
+still reads with margin (§4). ΔV = 1.05 − 0.60 − 0.03 (3σ mismatch of the
+storage device's Vth, 3.356 mV·um / √0.79 × 1.1 × 3) ≈ **0.42 V**.
+
+t_ret = C_SN · ΔV / (I_j + I_ch), with C_SN = 9.97 fF:
+
+| corner | I, hold −0.3 V | t_ret hold | I, hold 0 V | t_ret 0 V | ratio |
+|---|---|---|---|---|---|
+| tt | 0.363 pA | 11.5 ms | 3.21 pA | 1.30 ms | 8.8 |
+| ss | 0.359 pA | 11.7 ms | 0.88 pA | 4.74 ms | 2.5 |
+| ff | 0.408 pA | **10.3 ms** | 16.8 pA | **0.25 ms** | **41** |
+
+So the target "≥ 10 ms at the leakiest corner" is met on paper with 3 %
+to spare, and only with the MIM over the cell: without it (7.07 fF) ff gives
+7.3 ms. The retention with the hold is junction-limited at every corner
+(I_j is 88-99 % of the total), so the ratio target of 30x is reachable only
+where the channel current without the hold is large, i.e. at ff (41x); at
+tt it is 8.8x and at ss 2.5x. The spec holds the ratio at ff, where the
+target is stated, and says so beside the limit.
+
+Why −0.3 V and no lower: at −0.3 V the channel current at ff is already 12 %
+of the junction current. At −0.4 V it would be ≈ 2 % (one more decade at
+~115 mV/dec): retention +10 %, for a driver whose cascode would then see
+≈ 2.0 V (over the rating), a pump working against a deeper output with lower
+efficiency, and a larger word-line swing (and charge from the pump) on
+every refresh. −0.2 V is too shallow: the channel at ff (0.42 × 0.815 pA =
+0.34 pA) would equal the junction current and halve the retention.
+
+## 4. Read margin and sense-amplifier offset [read_margin, sa_offset]
+
+Read path: RBL precharged to 1.8 V, read device (gate RWL, W 0.84 / L 0.15)
+in series with the storage device (W 0.84 / L 0.94) to VSS.
+C_RBL = 16 × (half a shared drain contact 0.24 fF + sidewall 0.15 fF)
++ 30 um of met2 × 0.1 fF/um + sense-amplifier input 3 fF ≈ **12 fF**.
+
+'1' at V_min = 0.60 V, ss, 85 °C: Vov = 0.60 − 0.51 = 0.09 V; with
+k' from the table's Idsat (96.6 uA for W/L = 1 at Vgs = 1.8: k' = 2 × 96.6 /
+1.29² = 116 uA/V²), I ≈ 100 nA × 0.89 + ½ × 116 × 0.89 × 0.09² uA ≈ 0.5 uA.
+In t_sense = 10 ns: ΔV_1 = 0.5 uA × 10 ns / 12 fF = 0.42 V. '0' (SN ≈ 0):
+the storage device is 5 decades off, ΔV_0 < 1 mV. The reference is a replica
+column discharging at half the current, ΔV_ref ≈ 0.20 V at the same corner.
+Margin = min(0.42 − 0.20, 0.20 − 0) = **0.20 V**.
+
+Sense amplifier: nfet input pair W 2 / L 0.5. From the model
+(delvto = A_VT/√(WL) × geometry factors, A_VT = sw_mm_vth0 = 3.356 mV·um,
+factors (1 + 0.064/L)(1 + 0.245/W)(1 + 0.056/WL) ≈ 1.29): σ_Vth = 4.31 mV
+per device, σ_pair = √2 × 4.31 = 6.1 mV, **3σ = 18.3 mV**. Margin / 3σ =
+0.20 / 0.0183 = **10.9** (target ≥ 3). The sa_offset limit of 25 mV leaves 35 %
+for the latch's own mismatch, which the Monte Carlo of issue 6 measures.
+
+## 5. Write time [write_time]
+
+'1' write: the write device is a source follower charging C_SN = 10 fF.
+With I = ½k(1.8 − V − Vth(V))², k = 2 × 0.42 × 440 uA / 1.25² ≈ 224 uA/V²
+(table Idsat, tt 85 °C) and Vth(V) ≈ 0.55 + 0.17 V (linearised body effect),
+V_final = 1.25 / 1.17 = 1.07 V and
+
+t(0 → 0.9 V_final) = C / (½k · 1.17) · [1/(1.25 − 1.17 V)] from 0 to 0.963
+= 10 fF / 131 uA/V · (8.13 − 0.80) = **0.56 ns**,
+
+plus ≈ 0.05 ns from the word line's 50 % point: **0.6 ns** typical; at ss
+(k −15 %, Vth +40 mV) ≈ 0.8 ns. The '0' write starts at Vgs = 1.8 V and
+ends in the linear region: faster. Limits 1 ns (tt, ff) and 2 ns (ss) hold.
+The MIM over the cell costs 40 % of this time; still within the limit.
+
+## 6. Pump, detector and standby current [pump_ripple, standby_current]
+
+Load of the hold level in standby: 16 word lines on write-device gates
+(no gate current in the models; bounded at 16 × 16 × 0.063 um² × 1e-15 A/um²
+= 16 aA by the same gate-tunnelling bound), the WWL drivers' junctions in
+the isolated p-well (≈ 420 um² of DNW region, bounded by the n+/p area
+density 0.835 pA/um² → 0.35 nA), and the cascode leakage (pfet L ≥ 0.25:
+16 × 1.93 pA at ff = 31 pA). **I_load ≈ 0.4 nA**, say 1 nA.
+
+Pump: single-stage cross-coupled negative pump, C_fly = 5 fF (2.5 um² MIM),
+reservoir C_res = 2 pF (1000 um² of cap_mim_m3_1 stacked over the row
+drivers and column periphery). Step per transfer
+ΔV = C_fly (VDD − |V_hold|) / (C_res + C_fly) = 5 × 1.5 / 2005 = 3.7 mV.
+A row refresh pulls one word line 0 → −0.3 V: C_WWL = 16 × (0.5 fF gate
++ 0.2 fF overlap) + 30 um × 0.1 fF/um ≈ 14 fF, 4.2 fC → 2.1 mV (refresh is
+distributed, one row at a time, so steps do not pile up).
+
+Detector: res_xhigh_po divider from VDD to V_hold, R = 5 MΩ (2.1 V → 0.42 uA;
+5 MΩ / 2582 Ω/sq × 0.35 um = 678 um of 0.35 um poly), sampled, not idling
+(as the thesis' gate-received detector avoids DC current, 000_..., 4-4-1):
+on for 0.25 us every 5 us (its RC, 5 MΩ × ≈ 25 fF = 0.13 us, settles in the
+on-time), average **21 nA**; a clocked latch comparator has no static current.
+Drift between samples: 1 nA × 5 us / 2 pF = 2.5 mV.
+Ripple ≈ pump step + refresh step + drift = 3.7 + 2.1 + 2.5 = **8.3 mV**
+(limit 10 mV).
+
+Standby budget at 85 °C, ff (worst):
+
+| part | estimate |
+|---|---|
+| array: 256 cells, '1's at I_j (half the cells) | 0.05 nA |
+| periphery nfets (≈ 150, W 1 um, L 0.15, off) | 150 × 39 pA = 5.9 nA |
+| periphery pfets (≈ 150, L ≥ 0.25) | 150 × 1.9 pA = 0.3 nA |
+| hold-level load through the pump (efficiency ≈ 40 %) | 2.5 nA |
+| detector divider, 5 % duty | 21 nA |
+| slow ring oscillator for the 200 kHz sample clock, C_sw ≈ 55 fF | 55 fF × 1.8 V × 200 kHz = 20 nA |
+| pump switching while enabled | ≈ 2 nA |
+| DNW / p-substrate junction (420 um² at 0.835 pA/um², bound) | 0.35 nA |
+| **total** | **≈ 52 nA → 60 nA with margin** |
+
+With minimum-length pfets in the periphery instead, the same 150 pfets would
+draw 150 × 39.8 nA = 6 uA at ff: twelve times the whole budget. Hence the
+L ≥ 0.25 um rule of §0.
+
+## 7. Areas [cell_area_gc3t, cell_area_6t, cell_area_ratio, bank_area]
+
+Rules used (sky130 logic rules, periphery): diff width 0.42 for a contacted
+device, diff spacing 0.27 (difftap.3), poly width 0.15, contacted diffusion
+end 0.29 (licon 0.17 + enclosures), licon-to-gate 0.055, nwell enclosure of
+p-diff 0.18, nwell spacing to n-diff 0.34, met1 pitch 0.34, met2 pitch 0.46.
+
+3-T cell, mirrored neighbours sharing the VSS and RBL contacts:
+x = storage/read diffusion 0.84 + diff spacing 0.27 + write diffusion 0.42
++ 0.27 to the neighbour ≈ 1.8, rounded to 1.9 for the MIM plate (§2);
+y = half VSS contact 0.145 + L_s 0.94 + shared node 0.25 + L_r 0.15 + half RBL
+contact 0.145 + poly end-cap / spacing ≈ 1.9.
+**1.9 × 1.9 = 3.6 um²**. Lines: WWL and RWL on met1, WBL and RBL on met2,
+the MIM top plate (VSS) on met4.
+
+Logic-rule 6T (no SRAM-core rules): two n-diffusions (pass + pull-down,
+0.42 + 0.42) and two p-diffusions (0.42 each) across the cell with two
+n-to-p separations (0.18 + 0.34) and one p-to-p spacing (0.27): x = 0.84 +
+2 × 0.52 + 0.84 + 0.27 + 0.27 ≈ 3.26 um; y = two contacted poly pitches per
+column (2 × 0.46) + poly end-caps and the cross-couple contacts ≈ 2.2 um.
+**≈ 7.2 um²**. Ratio 3.6 / 7.2 = **0.50** (limit 0.55).
+
+Bank, 16 × 16: array 256 × 3.6 = 924 um² (30.4 × 30.4 um); WWL drivers in one
+DNW region (≈ 20 × 34 um with DNW enclosure and its ring) 680 um²; RWL
+drivers and decode 300 um²; column periphery (precharge, sense, write
+drivers) 30.4 × 20 = 610 um²; pump logic 200, detector resistor 475 (under
+the MIM), refresh and timing 200 um²; the 1000 um² reservoir MIM stacked over
+the periphery takes no area of its own. Sum 3389 um², +25 % for rings and
+bounding-box waste: **≈ 4300 um²** (limit 7500; the public 16x16 SRAM is
+45,806 um²).
+
+## 8. Limits set from this analysis
+
+Each limit in `spec/bank16x16.yaml` is the team's target where this analysis
+reaches it, with the hand value beside it; where the analysis shows the
+target reachable only at some corners (the 30x retention ratio), the row says
+so in `limit_reason`. No limit has been revised yet (`revised: null`).
