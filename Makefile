@@ -24,7 +24,6 @@ tools:
 
 $(STAMP): pyproject.toml requirements.lock
 	$(PY_SYS) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.lock
 	$(VENV)/bin/pip install -q --no-deps -e .
 	touch $@
@@ -35,10 +34,10 @@ test: tools setup
 	$(PY) -m pytest -n $(JOBS) -q -p no:cacheprovider tests
 
 devices: tools setup
-	$(PY) -m umtile.devices --form long
+	$(PY) -m umtile.devices --form long --report docs/device_report.md
 
 bank: tools setup devices
-	$(PY) -m umtile.spec check --allow-unmeasured
+	$(PY) -m umtile.spec check
 
 clean:
 	rm -rf build/results build/sim

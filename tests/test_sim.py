@@ -49,3 +49,9 @@ def test_monte_carlo_fixed_seed_repeats_and_varies():
     assert a.worst == max(a.values)
     with pytest.raises(sim.SimError):
         sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 2, corner="tt")
+
+
+def test_each_run_leaves_its_json():
+    r = sim.run(sim.Job(str(CASES / "rc_step.sp"), tag="json"))
+    d = sim.load(f"runs/{r.job.name()}")
+    assert d and d["ok"] and d["measures"]["tau"] == r.measures["tau"]

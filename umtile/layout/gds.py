@@ -129,6 +129,13 @@ class Cell:
         self.pins[name] = p
         return p
 
+    def substrate_pin(self, name: str, box: Box) -> Pin:
+        """A substrate port: the box on ``pwell.pin`` (122/16) with the name on
+        ``pwell.pin`` and ``pwell.label`` (64/59). Magic reads it as a p-well
+        port; outside deep n-well that is the substrate node, so the extracted
+        subcircuit gets the substrate as pin ``name``. Nothing is drawn."""
+        return self.pin(name, "pwell", box, draw=False)
+
     def place(self, child: "Cell", x: float = 0.0, y: float = 0.0, rot: int = 0,
               mirror_x: bool = False) -> "_Inst":
         if rot % 90:
@@ -136,6 +143,44 @@ class Cell:
         inst = _Inst(child, to_dbu(x), to_dbu(y), rot % 360, mirror_x)
         self.insts.append(inst)
         return inst
+
+    def paste(self, other: "Cell", dx: float = 0.0, dy: float = 0.0,
+              rename: dict[str, str | None] | None = None) -> None:
+        """Copy ``other``'s own shapes and texts (flat, no instances) into this
+        cell moved by (dx, dy).  Texts and pins are renamed through ``rename``
+        (a name missing from it is kept; mapped to None the pin is dropped:
+        its texts and its ``.pin`` box go, its drawn shape stays).  Pins kept
+        are registered on this cell under the new name."""
+        if other.insts:
+            raise ValueError(f"paste: {other.name} has instances (flat cells only)")
+        rename = rename or {}
+        ox, oy = to_dbu(dx), to_dbu(dy)
+        if ox % _GRID_DBU or oy % _GRID_DBU:
+            raise ValueError(f"paste offset {(dx, dy)} off the {GRID} um grid")
+        dropped = {n for n, v in rename.items() if v is None}
+        drop_boxes = set()
+        for n in dropped:
+            p = other.pins.get(n)
+            if p is not None:
+                drop_boxes.add((_ld(p.layer, "pin"), tuple(to_dbu(v) for v in p.box)))
+        for s in other.shapes:
+            if len(s.pts) == 2:
+                key = (s.ld, (s.pts[0][0], s.pts[0][1], s.pts[1][0], s.pts[1][1]))
+                if key in drop_boxes:
+                    continue
+            self.shapes.append(_Shape(s.ld, [(x + ox, y + oy) for x, y in s.pts]))
+        for t in other.texts:
+            new = rename.get(t.text, t.text)
+            if new is None:
+                continue
+            self.texts.append(_Text(t.ld, new, t.x + ox, t.y + oy))
+        for n, p in other.pins.items():
+            new = rename.get(n, n)
+            if new is None:
+                continue
+            x0, y0, x1, y1 = p.box
+            self.pins[new] = Pin(new, p.layer, (round(x0 + dx, 6), round(y0 + dy, 6),
+                                                round(x1 + dx, 6), round(y1 + dy, 6)))
 
     # -- queries
     def bbox(self) -> Box:

@@ -38,12 +38,21 @@ PEX_OPTS = ("    ext2spice format ngspice\n"
             "    ext2spice cthresh 0\n"
             "    ext2spice hierarchy off\n"
             "    ext2spice subcircuit top on\n")
+# parasitic R and C: extresist on the extracted nets (see pex.py for its hazards)
+PEXRC_OPTS = ("    ext2sim labels on\n"
+              "    ext2sim\n"
+              "    extresist tolerance 10\n"
+              "    extresist all\n"
+              "    ext2spice extresist on\n" + PEX_OPTS)
+_OPTS = {"lvs": LVS_OPTS, "pex": PEX_OPTS, "pexrc": PEXRC_OPTS}
 
 
 def extract(gds: str | Path, cell: str, outdir: str | Path | None, kind: str,
             timeout: float = 600) -> tuple[Path, Path, float]:
-    """Extract ``cell`` from ``gds``; kind 'lvs' or 'pex'. Returns (netlist, log, seconds)."""
-    if kind not in ("lvs", "pex"):
+    """Extract ``cell`` from ``gds``; kind 'lvs', 'pex' or 'pexrc' (pex plus
+    extresist). Returns (netlist, log, seconds). The .ext files stay in
+    ``<outdir>/ext_<kind>/``."""
+    if kind not in _OPTS:
         raise ValueError(kind)
     gds = Path(gds).resolve()
     check_gds(gds, cell)
@@ -61,7 +70,7 @@ def extract(gds: str | Path, cell: str, outdir: str | Path | None, kind: str,
     script.write_text(_TCL.format(
         status=tcl_quote(status), gds=tcl_quote(gds), cell=cell, extdir=tcl_quote(extdir),
         netlist=tcl_quote(netlist), extract_opts="",
-        ext2spice_opts=LVS_OPTS if kind == "lvs" else PEX_OPTS))
+        ext2spice_opts=_OPTS[kind]))
     rc, secs = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                    log, d, timeout)
     if not status.is_file():

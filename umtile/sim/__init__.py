@@ -184,7 +184,10 @@ def run(job: Job, timeout: float = 900.0) -> Result:
         msg = f"{deck}: " + (f"measures missing {missing}; " if missing else "") + \
               (f"exit {rc}; " if rc else "") + ("ngspice said: " + " | ".join(errors[:6])
                                                  if errors else "no error text from ngspice")
-    return Result(job, ok, meas, msg, str(deck), time.time() - t0)
+    res = Result(job, ok, meas, msg, str(deck), time.time() - t0)
+    save(f"runs/{job.name()}", {"job": asdict(job), "ok": ok, "measures": meas,
+                                "error": msg, "deck": str(deck), "seconds": round(res.seconds, 2)})
+    return res
 
 
 def workers() -> int:
