@@ -55,3 +55,22 @@ def test_each_run_leaves_its_json():
     r = sim.run(sim.Job(str(CASES / "rc_step.sp"), tag="json"))
     d = sim.load(f"runs/{r.job.name()}")
     assert d and d["ok"] and d["measures"]["tau"] == r.measures["tau"]
+
+
+def test_aborted_analysis_is_a_failure_even_with_numbers_printed(tmp_path):
+    deck = tmp_path / "aborted.sp"
+    deck.write_text("""* a bench whose analysis cannot run but whose control block still prints a number
+* BENCH: aborted transient
+* PARAMS: T=1n
+* MEASURES: x
+r1 a 0 1k
+v1 a 0 1
+.control
+tran 1p -1
+let x = 1
+print x
+.endc
+.end
+""")
+    r = sim.run(sim.Job(str(deck)))
+    assert not r.ok and "fatal" in r.error

@@ -39,6 +39,9 @@ SIMDIR = BUILD / "sim"
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS_RE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})\b")
+_FATAL_RE = re.compile(
+    r"(^\s*error\b|simulation\(s\) aborted|no simulations run|timestep too small|"
+    r"singular matrix|gmin stepping failed|source stepping failed)", re.I)
 _ERR_RE = re.compile(
     r"(error|failed|timestep too small|singular matrix|no convergence|"
     r"could not find|unknown subckt|not found)", re.I)
@@ -57,6 +60,7 @@ class Job:
     seed: int | None = None         # Monte Carlo seed (.option seed)
     params: dict = field(default_factory=dict)
     tag: str = ""                   # free text to tell runs apart
+    includes: list = field(default_factory=list)  # netlists (e.g. a cell, schematic or extracted)
 
     def name(self) -> str:
         stem = Path(self.bench).with_suffix("").as_posix().replace("/", "__")
@@ -146,6 +150,10 @@ def write_deck(job: Job) -> tuple[Path, list[str]]:
     if job.seed is not None:
         lines.append(f".option seed={int(job.seed)}")
     lines += [f".param {plist}", f".csparam {plist}"]
+    for inc in job.includes:
+        if not Path(inc).is_file():
+            raise SimError(f"include not found: {inc}")
+        lines.append(f'.include "{Path(inc).resolve()}"')
     lines += body[1:] if body and body[0].startswith("*") else body
     lines.append(".end")
     deck.write_text("\n".join(lines) + "\n")
@@ -178,11 +186,14 @@ def run(job: Job, timeout: float = 900.0) -> Result:
     missing = [w for w in wanted if w not in meas]
     errors = [l.strip() for l in (out + "\n" + err).splitlines()
               if _ERR_RE.search(l) and "gmin" not in l.lower()]
-    ok = rc == 0 and not missing
+    # a measure that does not trigger is judged by the missing-measure check, not here
+    fatal = [l.strip() for l in (out + "\n" + err).splitlines()
+             if _FATAL_RE.search(l) and "measure" not in l.lower()]
+    ok = rc == 0 and not missing and not fatal
     msg = ""
     if not ok:
         msg = f"{deck}: " + (f"measures missing {missing}; " if missing else "") + \
-              (f"exit {rc}; " if rc else "") + ("ngspice said: " + " | ".join(errors[:6])
+              (f"exit {rc}; " if rc else "") + (f"fatal: {fatal[0]}; " if fatal else "") + ("ngspice said: " + " | ".join(errors[:6])
                                                  if errors else "no error text from ngspice")
     res = Result(job, ok, meas, msg, str(deck), time.time() - t0)
     save(f"runs/{job.name()}", {"job": asdict(job), "ok": ok, "measures": meas,
