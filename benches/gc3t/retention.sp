@@ -30,5 +30,7 @@ let t1_ms = t1*1000
 let t0_ms = t0*1000
 let tret_ms = min(t1_ms, t0_ms)
 print t1_ms t0_ms tret_ms
+* waveforms for the hold-time plot (kept under build/sim, never committed)
+wrdata sn_wave.txt v(x1.sn) v(x0.sn)
 .endc
 .end

@@ -228,7 +228,7 @@ class MCStats:
 
 def monte_carlo(bench: str, measure: str, n: int, corner: str = "tt_mm",
                 temp: float = 27.0, seed: int = 1, params: dict | None = None,
-                form: str = "short", worst: str = "max") -> MCStats:
+                form: str = "short", worst: str = "max", includes: list | None = None) -> MCStats:
     """Fixed-seed Monte Carlo: point k uses seed + k, so a run is repeatable.
 
     'corner' must be a mismatch (_mm) or 'mc' section. Failed points are
@@ -236,7 +236,8 @@ def monte_carlo(bench: str, measure: str, n: int, corner: str = "tt_mm",
     """
     if not (corner.endswith("_mm") or corner == "mc"):
         raise SimError(f"Monte Carlo needs a _mm or mc section, not '{corner}'")
-    jobs = [Job(bench, corner, temp, form, seed + k, dict(params or {})) for k in range(n)]
+    jobs = [Job(bench, corner, temp, form, seed + k, dict(params or {}), includes=list(includes or []))
+            for k in range(n)]
     res = run_many(jobs)
     vals, seeds, fails = [], [], []
     for r in res:
