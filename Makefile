@@ -31,12 +31,13 @@ $(STAMP): pyproject.toml requirements.lock
 setup: $(STAMP)
 
 test: tools setup
-	$(PY) -m pytest -n $(JOBS) -q -p no:cacheprovider tests
+	$(PY) -m pytest -n $(JOBS) --dist loadfile -q -p no:cacheprovider tests
 
 devices: tools setup
 	$(PY) -m umtile.devices --form long --report docs/device_report.md
 
 bank: tools setup devices
+	$(PY) -m umtile.cells.gc3t_bench --form long --plot docs/gc3t_retention.png
 	$(PY) -m umtile.spec check
 
 clean:

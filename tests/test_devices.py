@@ -16,7 +16,8 @@ def dev():
 def _m(p, bench, corner, temp, **params):
     for r in p["records"]:
         if r["bench"] == f"devices/{bench}.sp" and r["corner"] == corner and r["temp"] == temp \
-                and all(r["params"].get(k) == v for k, v in params.items()):
+                and all(r["params"].get(k) == v for k, v in params.items()) \
+                and ("VDS" not in r["params"] or "VDS" in params):
             return r["measures"]
     raise KeyError((bench, corner, temp, params))
 
@@ -43,6 +44,9 @@ def test_values_quoted_in_hand_analysis(dev):
     n = _m(dev, "nfet_idvg", "ff", 85.0, L=0.15)
     assert n["ioff"] == pytest.approx(39.2e-12, rel=0.03)
     assert n["ich_m0p3"] == pytest.approx(118e-15, rel=0.05)
+    lvt = _m(dev, "nfet_idvg", "ff", 85.0, L=0.15, VDS=1.2)
+    assert lvt["lvt_ioff"] == pytest.approx(164e-12, rel=0.03)
+    assert lvt["lvt_ich_m0p3"] == pytest.approx(0.301e-12, rel=0.05)
     j = _m(dev, "junction", "tt", 85.0)
     assert j["jn_area"] == pytest.approx(0.835e-12, rel=0.03)
     assert j["jn_perim"] == pytest.approx(0.181e-12, rel=0.03)

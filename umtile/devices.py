@@ -33,6 +33,9 @@ def jobs(form: str) -> list[sim.Job]:
             js.append(sim.Job("devices/junction.sp", c, t, form))
             js.append(sim.Job("devices/mim.sp", c, t, form))
             js.append(sim.Job("devices/res_xhigh.sp", c, t, form))
+    # the storage node's drain bias: a '1' of about 1.2 V over a bit line at 0 V
+    for c in CORNERS:
+        js.append(sim.Job("devices/nfet_idvg.sp", c, 85.0, form, params={"W": 1, "L": 0.15, "VDS": 1.2}))
     # the skewed sections, to name them by what they do
     for c in ("sf", "fs"):
         for dev in ("nfet", "pfet"):
@@ -51,7 +54,7 @@ def skew_names(recs: list[dict]) -> dict:
     def idsat(dev, c):
         for x in recs:
             if x["ok"] and x["bench"] == f"devices/{dev}_idvg.sp" and x["corner"] == c \
-                    and x["temp"] == 27.0 and x["params"].get("L") == 0.15:
+                    and x["temp"] == 27.0 and x["params"].get("L") == 0.15 and "VDS" not in x["params"]:
                 return x["measures"]["idsat"]
         return None
     out = {}
@@ -100,7 +103,8 @@ def report(payload: dict) -> str:
         L.append(f"\n## {dev}_01v8\n")
         L.append("| corner | T (C) | L (um) | Vth (V) | SS (mV/dec) | SS0 (mV/dec) | rule 100 mV/dec | Ioff Vgs=0 | I at -0.1 | -0.2 | -0.3 | -0.4 | -0.5 | -0.6 | Idsat |")
         L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
-        for r in sorted((r for r in recs if r["bench"] == f"devices/{dev}_idvg.sp"),
+        for r in sorted((r for r in recs if r["bench"] == f"devices/{dev}_idvg.sp"
+                         and "VDS" not in r["params"]),
                         key=lambda r: (r["corner"], r["temp"], r["params"]["L"])):
             m = r["measures"]
             ss0 = m.get("ss0_mvdec")
@@ -109,6 +113,17 @@ def report(payload: dict) -> str:
                      f"{m['ss_mvdec']:.1f} | {_fmt(ss0)} | {holds} | " +
                      " | ".join(_fmt(m[k]) for k in ("ioff", "ich_m0p1", "ich_m0p2", "ich_m0p3",
                                                     "ich_m0p4", "ich_m0p5", "ich_m0p6", "idsat")) + " |")
+    L.append("\n## nfet_01v8_lvt (the gain cell's write device)\n")
+    L.append("| corner | T (C) | L (um) | Vth (V) | SS0 (mV/dec) | Ioff Vgs=0 | I at -0.1 | -0.2 | -0.3 | -0.4 | Idsat |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    for r in sorted((r for r in recs if r["bench"] == "devices/nfet_idvg.sp"),
+                    key=lambda r: (r["params"].get("VDS", 1.8), r["corner"], r["temp"], r["params"]["L"])):
+        m = r["measures"]
+        vds = f" (Vds {r['params']['VDS']} V)" if "VDS" in r["params"] else ""
+        L.append(f"| {r['corner']}{vds} | {r['temp']:g} | {r['params']['L']} | {m['lvt_vth']:.3f} | "
+                 f"{_fmt(m.get('lvt_ss0_mvdec'))} | " +
+                 " | ".join(_fmt(m[k]) for k in ("lvt_ioff", "lvt_ich_m0p1", "lvt_ich_m0p2",
+                                                "lvt_ich_m0p3", "lvt_ich_m0p4", "lvt_idsat")) + " |")
     L.append("\n## Junction leakage at 1.8 V reverse bias\n")
     L.append("| corner | T (C) | n+/p area (A/um2) | n+/p perimeter (A/um) | p+/nw area (A/um2) | p+/nw perimeter (A/um) | n+ drain 10 um2 / 20 um (A) |")
     L.append("|---|---|---|---|---|---|---|")

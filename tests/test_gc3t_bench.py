@@ -1,0 +1,58 @@
+"""gc3t benches (short form, schematic view) against the spec table, and the
+planted faults the retention row must catch."""
+from pathlib import Path
+
+import pytest
+
+from umtile import sim, spec
+from umtile.cells import gc3t_bench
+from umtile.cells.gc3t import GC3T
+
+
+def _status(row_id, results):
+    ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), results))
+    return {(p.corner, p.temp): p.status for p in ev[row_id] if p.view == "schematic"}
+
+
+@pytest.fixture(scope="module")
+def bench():
+    out = gc3t_bench.run("short", "schematic", mc_n=4)
+    assert not out["failures"], out["failures"]
+    return out
+
+
+def test_schematic_rows_measured_and_met(bench):
+    for row in ("retention_hold", "retention_ratio", "write_time"):
+        st = _status(row, sim.RESULTS)
+        assert st and all(s == "pass" for s in st.values()), (row, st)
+    assert all(s == "report" for s in _status("retention_zero", sim.RESULTS).values())
+    mc = bench["mc"]
+    assert mc["n"] == 4 and not mc["failures"] and mc["sigma"] > 0
+
+
+def test_hold_tied_to_ground_fails_retention(tmp_path):
+    """Planted fault: the hold level tied to ground; the retention row must fail."""
+    net = str(gc3t_bench.schematic_netlist())
+    r = sim.run(sim.Job("gc3t/retention.sp", "ff", 85.0, params={"VH": 0.0}, includes=[net],
+                        tag="fault_hold_gnd"))
+    assert r.ok, r.error
+    res = tmp_path / "results"
+    (res / "gc3t").mkdir(parents=True)
+    (res / "gc3t" / "retention_hold.json").write_text(
+        '{"points": [{"corner": "ff", "temp": 85, "view": "schematic", "value": %r}]}'
+        % r.measures["tret_ms"])
+    assert _status("retention_hold", res)[("ff", 85.0)] == "FAIL"
+
+
+def test_undersized_storage_device_fails_retention(tmp_path):
+    """Planted fault: a minimum storage device and no MIM; the retention row must fail."""
+    small = GC3T(w_store=0.42, l_store=0.15, mim_w=0).write_spice(tmp_path / "small.spice")
+    r = sim.run(sim.Job("gc3t/retention.sp", "ff", 85.0, params={"VH": -0.3},
+                        includes=[str(small)], tag="fault_small_store"))
+    assert r.ok, r.error
+    res = tmp_path / "results"
+    (res / "gc3t").mkdir(parents=True)
+    (res / "gc3t" / "retention_hold.json").write_text(
+        '{"points": [{"corner": "ff", "temp": 85, "view": "schematic", "value": %r}]}'
+        % r.measures["tret_ms"])
+    assert _status("retention_hold", res)[("ff", 85.0)] == "FAIL"

@@ -42,6 +42,31 @@ written by `umtile/layout/gds.py` on klayout.db).
 | `docs/references` | the reference documents, copied unchanged |
 | `build/` | everything generated (GDS, raw, extraction, results): git-ignored |
 
+## Tiling a cell: one ring, a pitch-matched driver column
+
+Tile a cell into an array with one ring and a pitch-matched driver column
+(layout and netlist from the same placement, so LVS holds by construction):
+
+```python
+from umtile.layout.gds import Library
+from umtile.prim.cell3t import Cell3T
+from umtile.prim.frame import Driver, frame_column
+from umtile.prim.ring import ring_around
+from umtile.prim.tile import tile_info
+from umtile.prim.tiling import array, compose, netlist
+
+lib = Library("demo")
+cell = Cell3T().cell(lib)                                  # any tile (see umtile/prim/tile.py)
+arr = array(lib, cell, rows=4, cols=4)                     # abutted, odd rows mirrored
+drv = frame_column(lib, Driver.for_tile(cell, "WWL", through=("RWL",)), rows=4)
+blk = compose(lib, "blk", [(drv, -tile_info(drv).width, 0), (arr, 0, 0)])
+top = ring_around(lib, blk, "p", net="VSS")                # one guard ring per array
+lib.write("build/demo.gds"); open("build/demo.spice", "w").write(netlist(top))
+```
+
+Check it: `python -m umtile.signoff.drc build/demo.gds blk_ringp` and
+`python -m umtile.signoff.lvs build/demo.gds blk_ringp build/demo.spice`.
+
 ## Running a bench by hand
 
 ```sh

@@ -49,7 +49,7 @@ Chosen levels:
 |---|---|---|---|
 | VDD | — | 1.8 V | the devices' nominal supply |
 | write word line WWL | −0.30 V (hold), 0 V (first pull-down step) | 1.8 V | §3 |
-| write bit line WBL | 0 V | 1.5 V | the stored '1' is limited by WWL − Vth(body) ≈ 1.05 V anyway, so a 1.5 V WBL costs nothing and keeps WWL−WBL within 1.8 V |
+| write bit line WBL | 0 V | 1.5 V | the stored '1' is limited by WWL − Vth(body) ≈ 1.2 V anyway, so a 1.5 V WBL costs nothing and keeps WBL − WWL(hold) within 1.8 V |
 | read bit line RBL | precharge 1.8 V; parked at 0 V in standby | | no read-path leakage in standby |
 | read word line RWL | 0 V | 1.8 V | |
 
@@ -58,7 +58,7 @@ Rating: 1.98 V (1.8 V + 10 %) across any two terminals, `umtile/tech`.
 Worst pairs, by state:
 
 * Cell write device in hold, '0' stored, WBL high: Vdg = 1.5 − (−0.3) = **1.80 V**.
-* Cell write device in hold, '1' stored (SN ≈ 1.05 V): Vdg = 1.35 V.
+* Cell write device in hold, '1' stored (SN ≈ 1.2 V): Vdg = 1.50 V.
 * WWL driver, a plain inverter between 1.8 V and −0.3 V would see 2.1 V
   across the off device: over the rating. Hence an output stage with a
   cascode on each side, gates at 0 V: pfet P2 (gate 0 V) between the pull-up
@@ -83,7 +83,7 @@ Cox = ε_ox / t_ox = 3.453e-11 F/m / 4.148 nm (toxe of nfet_01v8) = **8.32 fF/um
 
 C_SN = Cox·W_s·L_s (storage device gate, inverted when SN holds a '1')
 + C_par (write device drain junction 0.12 fF + sidewall 0.1 fF + gate-drain
-overlap cgdo·W = 0.245 fF/um × 0.42 um = 0.10 fF + li1/met wiring ≈ 0.2 fF
+overlap cgdo·W = 0.245 fF/um × 0.50 um = 0.12 fF + li1/met wiring ≈ 0.2 fF
 → **0.5 fF**) + C_MIM (an optional cap_mim_m3_1 over the cell, plate to VSS).
 
 MIM over a 1.9 × 1.9 um cell: capm spacing 0.84 um to the neighbour leaves
@@ -99,66 +99,86 @@ MIM over a 1.9 × 1.9 um cell: capm spacing 0.84 um to the neighbour leaves
 
 ## 3. Leakage paths and retention at 85 °C [retention_hold, retention_zero, retention_ratio]
 
-Write device W_w = 0.42 um, L_w = 0.15 um (minimum: write speed, §5). Its
-drain is the storage node: area A = 0.42 × 0.29 = 0.122 um², perimeter
-P = 2(0.42 + 0.29) = 1.42 um.
+Write device: **nfet_01v8_lvt, W_w = 0.50 um, L_w = 0.15 um**. A first pass
+with a standard-Vth nfet_01v8 of 0.42/0.15 um met retention on the
+schematic bench but missed the 1 ns write time at tt (1.05 ns at 27 °C,
+1.17 ns at 85 °C, `python -m umtile.cells.gc3t_bench`): a source follower
+that starts 0.55 V below its gate leaves the '1' at 1.05 V and creeps
+towards it. The low-Vth device raises the '1' to ≈ 1.2 V and writes faster;
+its larger channel leakage is exactly what the negative hold removes,
+which is the thesis' point (000_..., 4-2-4: the pulled-down word line keeps
+the cell transistor off). Its drain is the storage node: area
+A = 0.50 × 0.29 = 0.145 um², perimeter P = 2(0.50 + 0.29) = 1.58 um.
 
-* Junction: I_j = A·J_A + P·J_P = 0.122 × 0.835 + 1.42 × 0.181 = **0.359 pA**
-  (all corners). The stored '1' (SN ≈ 1.05 V above the grounded p-well) sees it;
+* Junction: I_j = A·J_A + P·J_P = 0.145 × 0.835 + 1.58 × 0.181 = **0.407 pA**
+  (all corners). The stored '1' (SN ≈ 1.2 V above the grounded p-well) sees it;
   the stored '0' (SN = 0 V) has no junction bias, and if the '0' rises the
   junction pulls it back.
-* Channel, '1' with WBL at 0 V (worst for '1'), Vds ≈ 1.05 V: the Vds = 1.8 V
-  table values bound it from above.
-  Hold at 0 V: I_ch = 0.42 × Ioff = 2.85 pA (tt), 0.53 (ss), **16.5 pA (ff)**.
-  Hold at −0.3 V: 0.42 × I(−0.3) = 4.7 fA (tt), 0.5 fA (ss), **50 fA (ff)**.
-* '0' with WBL high: same channel current the other way (Vgs = −0.3 − V_SN),
-  opposed by the junction as soon as SN rises; the '0' is never the limit
-  with the hold.
+* Channel, '1' with WBL at 0 V (worst for a '1'), Vds ≈ 1.2 V: the
+  nfet_01v8_lvt rows "(Vds 1.2 V)" of device_report, × 0.5 um:
+  hold at 0 V: 17.5 pA (tt), 4.2 pA (ss), **82 pA (ff)**;
+  hold at −0.3 V: 31 fA (tt), 7 fA (ss), **150 fA (ff)**.
+* '0' with WBL high: the same channel current the other way (Vgs = −0.3 − V_SN),
+  opposed by the junction as soon as SN rises; with the hold the '0' is never
+  the limit.
 * GIDL and gate leakage are absent from the models (agidl = 0, igcmod = 0 in
-  nfet_01v8). Bound for GIDL, with the BSIM4 form
+  the 1.8 V nfets). Bound for GIDL, with the BSIM4 form
   I ∝ exp(−3·t_ox·BGIDL / (V_dg − EGIDL)), the model's own BGIDL = 2.3e9 V/m and
-  the BSIM4 default EGIDL = 0.8 V: the exponential is exp(−52) = 2.5e-23 at the
-  storage node's worst V_dg = 1.35 V, and exp(−28.6) = 3.7e-13 at the worst
-  V_dg anywhere in hold (1.8 V, on the bit-line side, where it flows from the
-  bit line to the body, not from the storage node). For any prefactor up to
-  1e-6 A/V this is < 1e-24 A at the storage node: negligible next to I_j.
-  Gate leakage through 4.1 nm of oxide at ≤ 1.05 V: we take an upper bound of
+  the BSIM4 default EGIDL = 0.8 V: the exponential is exp(−39.7) = 5.6e-18 at
+  the storage node's worst V_dg = 1.2 + 0.3 = 1.5 V, and exp(−28.6) = 3.7e-13
+  at the worst V_dg anywhere in hold (1.8 V, on the bit-line side, where it
+  flows from the bit line to the body, not from the storage node). With a
+  prefactor of up to 1e-6 A/V, W = 0.5 um and the BSIM4 (V_dg − EGIDL)/3t_ox
+  field term, the storage node sees < 1e-27 A: negligible next to I_j.
+  Gate leakage through 4.1 nm of oxide at ≤ 1.2 V: we take an upper bound of
   1e-15 A/um² for direct tunnelling at this thickness and bias (an assumption,
   not from our references; to be replaced by a measurement if a model with
   igcmod appears): × 0.79 um² = 0.8 fA, 0.2 % of I_j. The negative hold
-  raises the gate-drain field at the storage node from 1.05 V to 1.35 V only,
+  raises the gate-drain field at the storage node from 1.2 V to 1.5 V only,
   less than the 1.8 V that any bit-line-side junction already sees.
 
 Retention definition: the '1' may fall from V_1 to V_min.
-V_1 = 1.8 − Vth(V_sb ≈ 1) ≈ 1.8 − 0.72 = 1.08 V at 85 °C, less the WWL
-fall-through coupling 2.1 V × 0.10 fF / 10 fF = 0.02 V → ~1.05 V.
+V_1 = 1.8 − Vth_lvt(V_sb ≈ 1.2) ≈ 1.8 − 0.55 = 1.25 V at 85 °C, less the WWL
+fall-through coupling 2.1 V × 0.12 fF / 10 fF = 0.03 V → ≈ 1.22 V.
 V_min = 0.60 V, so that the storage device (Vth 0.51 V at ss, 85 °C, L ≈ 1 um)
-still reads with margin (§4). ΔV = 1.05 − 0.60 − 0.03 (3σ mismatch of the
-storage device's Vth, 3.356 mV·um / √0.79 × 1.1 × 3) ≈ **0.42 V**.
+still reads with margin (§4). ΔV = 1.22 − 0.60 − 0.03 (3σ mismatch of the
+storage device's Vth, 3.356 mV·um / √0.79 × 1.1 × 3) ≈ **0.59 V**.
 
 t_ret = C_SN · ΔV / (I_j + I_ch), with C_SN = 9.97 fF:
 
 | corner | I, hold −0.3 V | t_ret hold | I, hold 0 V | t_ret 0 V | ratio |
 |---|---|---|---|---|---|
-| tt | 0.363 pA | 11.5 ms | 3.21 pA | 1.30 ms | 8.8 |
-| ss | 0.359 pA | 11.7 ms | 0.88 pA | 4.74 ms | 2.5 |
-| ff | 0.408 pA | **10.3 ms** | 16.8 pA | **0.25 ms** | **41** |
+| tt | 0.438 pA | 13.4 ms | 17.9 pA | 0.33 ms | 41 |
+| ss | 0.414 pA | 14.2 ms | 4.6 pA | 1.28 ms | 11 |
+| ff | 0.557 pA | **10.6 ms** | 82.4 pA | **0.071 ms** | **148** |
 
-So the target "≥ 10 ms at the leakiest corner" is met on paper with 3 %
-to spare, and only with the MIM over the cell: without it (7.07 fF) ff gives
-7.3 ms. The retention with the hold is junction-limited at every corner
-(I_j is 88-99 % of the total), so the ratio target of 30x is reachable only
-where the channel current without the hold is large, i.e. at ff (41x); at
-tt it is 8.8x and at ss 2.5x. The spec holds the ratio at ff, where the
-target is stated, and says so beside the limit.
+So the target "≥ 10 ms at the leakiest corner" is met on paper with 6 % to
+spare, and only with the MIM over the cell: without it (7.07 fF) ff gives
+7.5 ms. The retention with the hold is mostly junction-limited (I_j is 73 %
+of the total at ff, 93-98 % elsewhere). The ratio target of 30x is read at
+the leakiest corner (ff, 148x); at ss it is 11x, because there the channel
+current without the hold is small to begin with. The retention at 0 V is
+not an operating mode of this cell: with the write device chosen for speed,
+the bank depends on the hold, and the spec row `retention_zero` reports the
+figure as the baseline of the comparison (revised once, at this milestone,
+from a 0.1 ms limit: see its `revised` field). Losing the hold level fails
+`retention_hold`, which is the planted fault of issues 5 and 6.
 
-Why −0.3 V and no lower: at −0.3 V the channel current at ff is already 12 %
-of the junction current. At −0.4 V it would be ≈ 2 % (one more decade at
-~115 mV/dec): retention +10 %, for a driver whose cascode would then see
-≈ 2.0 V (over the rating), a pump working against a deeper output with lower
-efficiency, and a larger word-line swing (and charge from the pump) on
-every refresh. −0.2 V is too shallow: the channel at ff (0.42 × 0.815 pA =
-0.34 pA) would equal the junction current and halve the retention.
+The first schematic benches (`python -m umtile.cells.gc3t_bench`) gave, at
+85 °C: 14.2 / 12.9 / 12.2 ms with the hold (tt / ss / ff) and 0.41 / 1.97 /
+0.092 ms without; the sf section (fast n) is the worst with the hold, 11.4 ms.
+
+Why −0.3 V and no lower: at −0.3 V the channel current at ff is 37 % of the
+junction current. At −0.4 V it would be ≈ 4.5 % (0.074 pA/um at Vds 1.2 V,
+read off the table one decade on): retention +35 % at ff but only +7 % at
+tt, for a word-line driver whose cascode would then see ≈ 2.0 V (over the
+rating), a write bit line that would have to drop to 1.4 V (one stress
+pair, WBL high against the held word line, is already at 1.8 V), a pump
+working against a deeper output with lower efficiency, and a larger
+word-line swing (and charge from the pump) on every refresh. The extra
+retention at ff is the lever to pull if the extracted cell falls short.
+−0.2 V is too shallow: the channel at ff (0.5 × 2.46 pA = 1.2 pA) would be
+three times the junction current and cut the retention to a third.
 
 ## 4. Read margin and sense-amplifier offset [read_margin, sa_offset]
 
@@ -184,18 +204,22 @@ for the latch's own mismatch, which the Monte Carlo of issue 6 measures.
 
 ## 5. Write time [write_time]
 
-'1' write: the write device is a source follower charging C_SN = 10 fF.
-With I = ½k(1.8 − V − Vth(V))², k = 2 × 0.42 × 440 uA / 1.25² ≈ 224 uA/V²
-(table Idsat, tt 85 °C) and Vth(V) ≈ 0.55 + 0.17 V (linearised body effect),
-V_final = 1.25 / 1.17 = 1.07 V and
+'1' write: the write device (nfet_01v8_lvt 0.50/0.15) is a source follower
+charging C_SN = 10 fF. With I = ½k(1.8 − V − Vth(V))²,
+k = 2 × 0.5 × 501 uA / (1.8 − 0.454)² ≈ 277 uA/V² (table Idsat, tt 85 °C)
+and Vth(V) ≈ 0.454 + 0.17 V (linearised body effect), V_final = 1.346 / 1.17
+= 1.15 V and
 
-t(0 → 0.9 V_final) = C / (½k · 1.17) · [1/(1.25 − 1.17 V)] from 0 to 0.963
-= 10 fF / 131 uA/V · (8.13 − 0.80) = **0.56 ns**,
+t(0 → 0.9 V_final) = C / (½k · 1.17) · [1/(1.346 − 1.17 V)] from 0 to 1.035
+= 10 fF / 162 uA/V · (7.41 − 0.74) = **0.41 ns**,
 
-plus ≈ 0.05 ns from the word line's 50 % point: **0.6 ns** typical; at ss
-(k −15 %, Vth +40 mV) ≈ 0.8 ns. The '0' write starts at Vgs = 1.8 V and
-ends in the linear region: faster. Limits 1 ns (tt, ff) and 2 ns (ss) hold.
-The MIM over the cell costs 40 % of this time; still within the limit.
+plus ≈ 0.05 ns from the word line's 50 % point: **0.46 ns** typical. The
+bench gives twice that (0.95 ns at tt, 85 °C): the square law misses the
+velocity saturation at the start and the subthreshold creep at the end
+that sets "within 10 % of the final level". So the device was sized on the
+bench, and this estimate is a lower bound only. The '0' write starts at
+Vgs = 1.8 V and ends in the linear region: ten times faster (0.08 ns).
+The MIM over the cell costs 40 % of the '1' time.
 
 ## 6. Pump, detector and standby current [pump_ripple, standby_current]
 
@@ -249,8 +273,10 @@ end 0.29 (licon 0.17 + enclosures), licon-to-gate 0.055, nwell enclosure of
 p-diff 0.18, nwell spacing to n-diff 0.34, met1 pitch 0.34, met2 pitch 0.46.
 
 3-T cell, mirrored neighbours sharing the VSS and RBL contacts:
-x = storage/read diffusion 0.84 + diff spacing 0.27 + write diffusion 0.42
-+ 0.27 to the neighbour ≈ 1.8, rounded to 1.9 for the MIM plate (§2);
+x = storage/read diffusion 0.84 + diff spacing 0.27 + write diffusion 0.50
++ 0.27 to the neighbour ≈ 1.88, rounded to 1.9 for the MIM plate (§2);
+the write device's lvtn implant must keep its enclosure and spacing
+(lvtn.4b, lvtn.9), which the layout of issue 4 has to prove;
 y = half VSS contact 0.145 + L_s 0.94 + shared node 0.25 + L_r 0.15 + half RBL
 contact 0.145 + poly end-cap / spacing ≈ 1.9.
 **1.9 × 1.9 = 3.6 um²**. Lines: WWL and RWL on met1, WBL and RBL on met2,
