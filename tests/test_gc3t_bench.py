@@ -1,7 +1,5 @@
 """gc3t benches (short form, schematic view) against the spec table, and the
 planted faults the retention row must catch."""
-from pathlib import Path
-
 import pytest
 
 from umtile import sim, spec
@@ -30,29 +28,30 @@ def test_schematic_rows_measured_and_met(bench):
     assert mc["n"] == 4 and not mc["failures"] and mc["sigma"] > 0
 
 
-def test_hold_tied_to_ground_fails_retention(tmp_path):
-    """Planted fault: the hold level tied to ground; the retention row must fail."""
-    net = str(gc3t_bench.schematic_netlist())
-    r = sim.run(sim.Job("gc3t/retention.sp", "ff", 85.0, params={"VH": 0.0}, includes=[net],
-                        tag="fault_hold_gnd"))
+def _retention_row_at_ff(tmp_path, netlist, vh, tag):
+    """Run the retention bench at ff, 85 C and judge the value against the spec row."""
+    r = sim.run(sim.Job("gc3t/retention.sp", "ff", 85.0, params={"VH": vh},
+                        includes=[str(netlist)], tag=tag))
     assert r.ok, r.error
     res = tmp_path / "results"
     (res / "gc3t").mkdir(parents=True)
     (res / "gc3t" / "retention_hold.json").write_text(
         '{"points": [{"corner": "ff", "temp": 85, "view": "schematic", "value": %r}]}'
         % r.measures["tret_ms"])
-    assert _status("retention_hold", res)[("ff", 85.0)] == "FAIL"
+    return _status("retention_hold", res)[("ff", 85.0)]
+
+
+def test_hold_tied_to_ground_fails_retention(tmp_path):
+    """Planted fault: the hold level tied to ground; the retention row must fail."""
+    assert _retention_row_at_ff(tmp_path, gc3t_bench.schematic_netlist(), 0.0, "fault_hold_gnd") == "FAIL"
 
 
 def test_undersized_storage_device_fails_retention(tmp_path):
     """Planted fault: a minimum storage device and no MIM; the retention row must fail."""
     small = GC3T(w_store=0.42, l_store=0.15, mim_w=0).write_spice(tmp_path / "small.spice")
-    r = sim.run(sim.Job("gc3t/retention.sp", "ff", 85.0, params={"VH": -0.3},
-                        includes=[str(small)], tag="fault_small_store"))
-    assert r.ok, r.error
-    res = tmp_path / "results"
-    (res / "gc3t").mkdir(parents=True)
-    (res / "gc3t" / "retention_hold.json").write_text(
-        '{"points": [{"corner": "ff", "temp": 85, "view": "schematic", "value": %r}]}'
-        % r.measures["tret_ms"])
-    assert _status("retention_hold", res)[("ff", 85.0)] == "FAIL"
+    assert _retention_row_at_ff(tmp_path, small, -0.3, "fault_small_store") == "FAIL"
+
+
+def test_design_passes_the_same_judgement(tmp_path):
+    """The same judgement on the real cell and hold level passes: the faults above are what fail."""
+    assert _retention_row_at_ff(tmp_path, gc3t_bench.schematic_netlist(), -0.3, "design") == "pass"

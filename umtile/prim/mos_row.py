@@ -35,6 +35,11 @@ row has no body tap: taps come from the abutting strips of
 
 Every number comes from ``umtile.tech.layers.RULES`` by rule name, except
 ``PC_PDIFF`` (see below).
+
+``row.on_grid(track)`` draws the same row with every pin centred on a point
+of a track grid (e.g. ``umtile.tech.laygo2_tech.tech().track``, the li1 x
+met1 pitch), so a router on that grid reaches each pin with one mcon; it is
+longer than the compact row (gates on tracks).
 """
 from __future__ import annotations
 
@@ -99,6 +104,7 @@ class MosRow:
     contacted: tuple | None = None      # per node; default: all contacted
     row_nets: tuple = ()                # diffusion/gate nets run to the tile's left/right edges
     label: str = ""                     # name stem (set by the constructors)
+    track: tuple = ()                   # (px, py): on-grid mode (see on_grid), () = compact
 
     # ------------------------------------------------------------ constructors
     @classmethod
@@ -119,7 +125,24 @@ class MosRow:
         return cls(kind, w, l, tuple(gates), tuple(nodes),
                    None if contacted is None else tuple(contacted), tuple(row_nets), "")
 
+    def on_grid(self, track) -> "MosRow":
+        """The same row drawn on a track grid: every pin's centre (contact
+        column strips, bars, gate pads, row-net rails) on a point of the grid
+        ``x = i*px, y = j*py`` of the tile (``track`` = p or (px, py), e.g. the
+        li1/met1 pitch of ``umtile.tech.laygo2_tech``), tile width and height
+        even multiples of the pitch, so pins stay on the grid when the tile is
+        placed on a pitch multiple, mirrored, or arrayed.  Gates sit on tracks
+        too (gate-to-gate centre distance an even number of tracks), so an
+        on-grid row is longer than the compact one."""
+        from dataclasses import replace
+        t = (float(track), float(track)) if isinstance(track, (int, float)) else tuple(map(float, track))
+        return replace(self, track=t)
+
     def __post_init__(self):
+        if self.track:
+            if len(self.track) != 2 or any(v <= 0 or abs(v / GRID - round(v / GRID)) > 1e-6
+                                           for v in self.track):
+                raise ValueError(f"track {self.track}: two positive pitches on the {GRID} um grid")
         if self.kind not in ("n", "p"):
             raise ValueError("kind is 'n' or 'p'")
         k = len(self.gates)
@@ -187,11 +210,14 @@ class MosRow:
     @property
     def name(self) -> str:
         stem = self.label or "row"
-        base = f"{self.kind}{stem}_w{fmt(self.w)}_l{fmt(self.l)}"
+        base = f"{self.kind}{stem}_w{fmt(self.w)}_l{fmt(self.l)}{self._grid_suffix()}"
         if self.label and not self.row_nets:
             return base
         h = hashlib.md5(repr((self.gates, self.nodes, self.cont, self.row_nets)).encode()).hexdigest()
         return f"{base}_{h[:6]}"
+
+    def _grid_suffix(self) -> str:
+        return f"_g{fmt(self.track[0])}x{fmt(self.track[1])}" if self.track else ""
 
     def devices(self) -> list[tuple[str, str, str]]:
         """(drain, gate, source) per gate, left to right."""
@@ -207,7 +233,12 @@ class MosRow:
     # ------------------------------------------------------------ layout
     def draw(self, c: Cell, dx: float = 0.0, dy: float = 0.0) -> RowGeom:
         """Draw the row into ``c`` with its diffusion's lower-left corner at
-        (dx, dy); no implant, well or tap.  Returns where the pins are."""
+        (dx, dy); no implant, well or tap.  Returns where the pins are.
+        On-grid rows (``track`` set): (dx, dy) is the track point on which the
+        first contact column and the contact strips are centred (see
+        ``_draw_grid``)."""
+        if self.track:
+            return self._draw_grid(c, dx, dy)
         p = Pen(c, dx, dy)
         W, L = self.w, self.l
         k = len(self.gates)
@@ -315,6 +346,122 @@ class MosRow:
             p.rect("npc", lxs[0] - NPC_ENC, gy0 - NPC_ENC, lxs[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
         return g
 
+    def _draw_grid(self, c: Cell, dx: float, dy: float) -> RowGeom:
+        """On-grid drawing, in track coordinates around (dx, dy):
+
+        * contact columns and gates centred on x tracks: column to gate centre
+          ``e`` = the first track at licon/2 + licon.11 + L/2; gate to gate
+          over an uncontacted node an even number of tracks (poly spacing, or
+          the gate-head pitch for separate gates), so all gates - and all
+          columns - share a parity and any bar's centre is on a track;
+        * contact strips centred on y = 0, bars (if any) on the first track
+          below / above at li spacing, gate pads (or the common-gate li bar)
+          on the first track above the strips / bars at li spacing and at
+          licon.14 (or the p-diff value) from the diffusion.
+        """
+        px, py = self.track
+        p = Pen(c, dx, dy)
+        W, L = self.w, self.l
+        k = len(self.gates)
+        cont = self.cont
+        common = self.common_gate
+        g = RowGeom()
+
+        head_w = max(L, snap(LIC + 2 * POLY_ENC))
+        e = _up(LIC / 2 + GATE_LIC + L / 2, px)
+        d_u = L + POLY_SP if common else max(L + POLY_SP, snap_up(head_w + POLY_SP))
+        d_u = _up(d_u, 2 * px)
+        xc: dict[int, float] = {0: 0.0}
+        gc: list[float] = []
+        for i in range(k):
+            gc.append(snap(xc[i] + e) if cont[i] else snap(gc[-1] + d_u))
+            if cont[i + 1]:
+                xc[i + 1] = snap(gc[-1] + e)
+        xg = [snap(math.floor(round((x - L / 2) / GRID, 6)) * GRID) for x in gc]   # gate left edges
+        g.gate_x = [snap(x + dx) for x in xg]
+
+        # contacts: licons centred on y = 0
+        n = max(1, math.floor((W - 2 * DIFF_ENC_A - LIC) / (LIC + LIC_SP) + 1e-9) + 1)
+        span = n * LIC + (n - 1) * LIC_SP
+        if span + 2 * DIFF_ENC_A > W + 1e-9:
+            raise ValueError(f"w={W} too narrow for a contact")
+        dy0 = -snap_up(W / 2)
+        dy1 = snap(dy0 + W)
+        if dy0 > -span / 2 - DIFF_ENC_A + 1e-9 or dy1 < span / 2 + DIFF_ENC_A - 1e-9:
+            raise ValueError(f"w={W}: centred contacts do not fit on the {GRID} um grid")
+        xd0 = min(snap(xc[0] - LIC / 2 - DIFF_ENC), snap(xg[0] - DIFF_EXT))
+        xd1 = max(snap(xc[k] + LIC / 2 + DIFF_ENC), snap(xg[-1] + L + DIFF_EXT))
+        g.diff = p.rect("diff", xd0, dy0, xd1, dy1)
+        ys = [snap(-span / 2 + j * (LIC + LIC_SP)) for j in range(n)]
+        for x in xc.values():
+            for y in ys:
+                p.rect("licon1", x - LIC / 2, y, x + LIC / 2, y + LIC)
+        min_len = snap_up(LI_AREA / LI_W + GRID)
+        hs = max(snap(span / 2 + LI_ENC), snap_up(min_len / 2))
+
+        bars = self._bar_nets()
+        cols = self._columns()
+        yb = {"bot": -_up(hs + LI_SP + LI_W / 2, py), "top": _up(hs + LI_SP + LI_W / 2, py)}
+        for net, idx in cols.items():
+            lo, hi = -hs, hs
+            where = None
+            if net in bars:
+                where = "bot" if bars.index(net) == 0 else "top"
+                if where == "bot":
+                    lo = snap(yb["bot"] - LI_W / 2)
+                else:
+                    hi = snap(yb["top"] + LI_W / 2)
+            for i in idx:
+                box = p.rect("li1", xc[i] - LIC / 2, lo, xc[i] + LIC / 2, hi)
+            if where is None:
+                g.pins[net] = box
+            else:
+                x0, x1 = xc[idx[0]] - LIC / 2, xc[idx[-1]] + LIC / 2
+                if x1 - x0 < min_len:                # li.6, grown symmetrically
+                    grow = snap_up((min_len - (x1 - x0)) / 2)
+                    x0, x1 = x0 - grow, x1 + grow
+                y = yb[where]
+                g.pins[net] = g.bars[net] = p.rect("li1", x0, y - LI_W / 2, x1, y + LI_W / 2)
+
+        # gates
+        pc_sp = PC_PDIFF if self.kind == "p" else PC_DIFF
+        top_li = snap(yb["top"] + LI_W / 2) if len(bars) == 2 else hs
+        if common and k > 1:
+            yh = _up(max(top_li + LI_SP, dy1 + pc_sp) + LIC / 2, py)
+            gy0, gy1 = snap(yh - LIC / 2), snap(yh + LIC / 2)
+            glic = [snap(x - LIC / 2) for x in gc]
+            px0 = min(xg[0], snap(glic[0] - POLY_ENC))
+            px1 = max(xg[-1] + L, snap(glic[-1] + LIC + POLY_ENC))
+            pb0, pb1 = snap(gy0 - POLY_ENC_A), snap(gy1 + POLY_ENC_A)
+            for x in xg:
+                p.rect("poly", x, dy0 - ENDCAP, x + L, pb0)
+            p.rect("poly", px0, pb0, px1, pb1)
+            for x in glic:
+                p.rect("licon1", x, gy0, x + LIC, gy1)
+            p.rect("npc", glic[0] - NPC_ENC, gy0 - NPC_ENC, glic[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
+            gx0, gx1 = snap(glic[0] - LI_ENC), snap(glic[-1] + LIC + LI_ENC)
+            if (gx1 - gx0) * LIC < LI_AREA + 1e-9:
+                grow = snap_up((LI_AREA / LIC - (gx1 - gx0)) / 2 + GRID)
+                gx0, gx1 = gx0 - grow, gx1 + grow
+            net = self.gates[0]
+            g.pins[net] = g.bars[net] = g.heads[net] = p.rect("li1", gx0, gy0, gx1, gy1)
+        else:
+            pad_h = _up(PAD_H, 2 * GRID)
+            yh = _up(max(top_li + LI_SP + pad_h / 2, dy1 + pc_sp + LIC / 2), py)
+            gy0, gy1 = snap(yh - LIC / 2), snap(yh + LIC / 2)
+            lxs = []
+            for x, xcen, net in zip(xg, gc, self.gates):
+                lx = snap(xcen - LIC / 2)
+                lxs.append(lx)
+                hx0, hx1 = min(x, snap(lx - POLY_ENC)), max(x + L, snap(lx + LIC + POLY_ENC))
+                p.rect("poly", x, dy0 - ENDCAP, x + L, gy0 - POLY_ENC_A)
+                p.rect("poly", hx0, gy0 - POLY_ENC_A, hx1, gy1 + POLY_ENC_A)
+                p.rect("licon1", lx, gy0, lx + LIC, gy1)
+                g.pins[net] = g.heads[net] = g.bars[net] = p.rect(
+                    "li1", lx, yh - pad_h / 2, lx + LIC, yh + pad_h / 2)
+            p.rect("npc", lxs[0] - NPC_ENC, gy0 - NPC_ENC, lxs[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
+        return g
+
     def cell(self, lib: Library | None = None) -> Cell:
         """The row as a tile (see module doc)."""
         if lib is None:
@@ -325,6 +472,10 @@ class MosRow:
         geo = self.draw(c)
         m = {"diff": MARGIN_NWELL_ENC} if self.kind == "p" else {}
         bx = boundary_for(c, m)
+        if self.track:          # origin on a track, width/height even track multiples
+            px, py = self.track
+            x0, y0 = _down(bx[0], px), _down(bx[1], py)
+            bx = (x0, y0, snap(x0 + _up(bx[2] - x0, 2 * px)), snap(y0 + _up(bx[3] - y0, 2 * py)))
         shift(c, -bx[0], -bx[1])
         wt, ht = snap(bx[2] - bx[0]), snap(bx[3] - bx[1])
         dxy = lambda b: (snap(b[0] - bx[0]), snap(b[1] - bx[1]), snap(b[2] - bx[0]), snap(b[3] - bx[1]))
@@ -342,3 +493,13 @@ class MosRow:
                     "tile": TileInfo(wt, ht, scopes, self.spice(c.name), mirror_rows=True,
                                      extra={"diff": dxy(geo.diff), "gate_x": [snap(x - bx[0]) for x in geo.gate_x]})}
         return c
+
+
+def _up(v: float, q: float) -> float:
+    """Smallest multiple of ``q`` at or above ``v`` (on the manufacturing grid)."""
+    return snap(math.ceil(round(v / q, 6)) * q)
+
+
+def _down(v: float, q: float) -> float:
+    """Largest multiple of ``q`` at or below ``v``."""
+    return snap(math.floor(round(v / q, 6)) * q)

@@ -174,6 +174,15 @@ _TABLE = [
     ("m2.4", ("met2.4",), "enclosure", "met2 enclosure of via", 0.055),
     ("m2.5", ("met2.5",), "enclosure", "met2 enclosure of via, one direction", 0.085),
     ("m2.6", ("met2.6",), "area", "met2 area", 0.0676),
+    ("via2.1a", ("via2.1a_a",), "size", "via2 width (exact)", 0.2),
+    ("via2.2", (), "space", "via2 spacing", 0.2),
+    ("via2.4", (), "enclosure", "met2 enclosure of via2", 0.04),
+    # the KLayout deck checks the one-direction met2 enclosure as 'via2.5'
+    ("via2.4a", ("kl:via2.5",), "enclosure", "met2 enclosure of via2, one direction", 0.085),
+    ("m3.1", ("met3.1",), "width", "met3 width", 0.3),
+    ("m3.2", ("met3.2",), "space", "met3 spacing", 0.3),
+    ("m3.4", ("met3.4",), "enclosure", "met3 enclosure of via2", 0.065),
+    ("m3.6", ("met3.6",), "area", "met3 area", 0.24),
     ("hvtp.1", (), "width", "hvtp width", 0.38),
     ("lvtn.1a", (), "width", "lvtn width", 0.38),
 ]
