@@ -7,12 +7,14 @@ STAMP   := $(VENV)/.setup-done
 JOBS    ?= $(shell nproc)
 TOOLS   := ngspice magic netgen klayout
 
-.PHONY: setup tools test bank devices spec clean help
+.PHONY: setup tools test bank devices spec drc lvs pex clean help
 
 help:
 	@echo "make bank   - build what the bank flow has, run its checks and benches (long form), print the datasheet table"
 	@echo "make test   - the test suite (short forms), as CI runs it"
 	@echo "make setup  - venv with the pinned Python packages"
+	@echo "make drc|lvs|pex GDS=f.gds CELL=top [NETLIST=f.spice] - sign-off of one layout"
+	@echo "make spec   - print every spec row beside its limit and the brief's wording"
 
 tools:
 	@missing=0; for t in $(TOOLS); do \
@@ -38,6 +40,22 @@ devices: tools setup
 
 bank: tools setup devices
 	$(PY) -m umtile.cells.gc3t_bench --form long --plot docs/gc3t_retention.png
+	$(PY) -m umtile.spec check
+
+# Sign-off of any layout: make drc GDS=f.gds CELL=top; make lvs GDS=f.gds CELL=top NETLIST=f.spice; make pex GDS=f.gds CELL=top
+drc: tools setup
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make drc GDS=file.gds CELL=topcell"; exit 2; }
+	$(PY) -m umtile.signoff.drc $(GDS) $(CELL)
+
+lvs: tools setup
+	@test -n "$(GDS)" -a -n "$(CELL)" -a -n "$(NETLIST)" || { echo "usage: make lvs GDS=file.gds CELL=topcell NETLIST=file.spice"; exit 2; }
+	$(PY) -m umtile.signoff.lvs $(GDS) $(CELL) $(NETLIST)
+
+pex: tools setup
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make pex GDS=file.gds CELL=topcell"; exit 2; }
+	$(PY) -m umtile.signoff.pex $(GDS) $(CELL)
+
+spec: setup
 	$(PY) -m umtile.spec check
 
 clean:

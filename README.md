@@ -67,6 +67,14 @@ lib.write("build/demo.gds"); open("build/demo.spice", "w").write(netlist(top))
 Check it: `python -m umtile.signoff.drc build/demo.gds blk_ringp` and
 `python -m umtile.signoff.lvs build/demo.gds blk_ringp build/demo.spice`.
 
+## Sign-off of one layout
+
+```sh
+make drc GDS=build/prim/x.gds CELL=x                     # Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid)
+make lvs GDS=build/prim/x.gds CELL=x NETLIST=x.spice     # Magic ext2spice + netgen, pass only on a unique match with pins and properties
+make pex GDS=build/prim/x.gds CELL=x                     # Magic extraction with parasitic capacitance (cthresh 0)
+```
+
 ## Running a bench by hand
 
 ```sh
