@@ -1,17 +1,26 @@
 """The 3-T gain cell: write device, storage device, read device (all nfet_01v8).
 
-Sizes come from docs/hand_analysis.md sections 2-5. The netlist and (later)
-the layout are emitted from the same parameters.
+Sizes come from docs/hand_analysis.md sections 2-5. The netlist (``spice``)
+and the layout (``cell``: a tile for ``umtile.prim.tiling.array``;
+``standalone``: the cell alone with a ring) are emitted from the same
+parameters; ``extracted_netlist`` gives the Magic PEX view for the benches.
 
-Ports: WWL WBL RWL RBL VSS (VSS is also the p-well body and the MIM plate).
-The storage node is the internal net SN (x<inst>.sn in ngspice).
+Ports: WWL WBL RWL RBL VSS (VSS is also the p-well body and the MIM top plate;
+the MIM bottom plate, met3, is SN).  The storage node is the internal net SN
+(x<inst>.sn in ngspice), labelled SN in the layout.
+
+    python -m umtile.cells.gc3t [--no-mim] [--pex] [--out DIR]
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import tech
+from umtile.layout.gds import Box, Cell, Library, snap, snap_up
+from umtile.tech.layers import GRID, rule
+from umtile.prim.passives import M3_ENC_CAPM
 
 
 @dataclass(frozen=True)
@@ -51,7 +60,9 @@ class GC3T:
             f"ad={ad_s / 2:.4g} pd={pd_s / 2:.4g} as={mid_a:.4g} ps={mid_p:.4g}",
         ]
         if self.mim_w > 0:
-            lines.append(f"Xc SN VSS {tech.MIM} w={self.mim_w:g} l={self.mim_l:g}")
+            # first terminal = capm/met4 top plate (VSS), second = met3 bottom
+            # plate (SN): the order Magic extracts and netgen compares
+            lines.append(f"Xc VSS SN {tech.MIM} w={self.mim_w:g} l={self.mim_l:g}")
         lines.append(f".ends {n}")
         _ = e
         return "\n".join(lines) + "\n"
@@ -60,3 +71,488 @@ class GC3T:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.spice(name))
         return path
+
+    # ------------------------------------------------------------ layout
+    def tile_spice(self, name: str) -> str:
+        """Netlist of the layout tile: as ``spice`` but, with a MIM, the top
+        plate (met4, joined to VSS only outside the array) on port VSSM."""
+        text = self.spice(name)
+        if self.mim_w > 0:
+            text = text.replace(f".subckt {name} WWL WBL RWL RBL VSS",
+                                f".subckt {name} WWL WBL RWL RBL VSS VSSM")
+            text = text.replace(f"Xc VSS SN {tech.MIM}", f"Xc VSSM SN {tech.MIM}")
+        return text
+
+    def geometry(self) -> "Geom":
+        return Geom.of(self)
+
+    def pitch(self) -> tuple[float, float]:
+        """(x, y) pitch of the tile in um."""
+        g = self.geometry()
+        return g.W, g.H
+
+    def cell(self, lib: Library | None = None, name: str | None = None) -> Cell:
+        """The cell as a tile (``umtile.prim.tile``): mirrored in rows and
+        columns, WWL/RWL met1 rows, WBL/RBL met2 columns, VSS on the tap li
+        band (and, with a MIM, the met4 top-plate plane on port VSSM)."""
+        name = name or self.name
+        if lib is None:
+            return draw_tile(self, Cell(name))
+        return lib.cached(name, lambda c: draw_tile(self, c))
+
+
+# ====================================================================== layout
+#
+# Drawing (one tile, x to the right, y up; rows and columns mirrored)::
+#
+#     y=H  tap band (p-tap, VSS li) over the stack | WBL contact (shared by rows)
+#          VSS contacts                            | write device (lvtn), WWL gate
+#          storage gate (SN)  --poly-->  SN head    WWL head (poly, shared by columns)
+#          read gate (RWL)    --poly-->  RWL head
+#     y=0  RBL contact (shared by rows)
+#          x=0 (gap A: storage end caps face the mirrored column)   x=W (gap B: WWL poly)
+#
+# The storage and read devices are one vertical diffusion (uncontacted MID);
+# its end contacts sit on the row edges, RBL at y=0 and VSS near y=H, where
+# a p-tap band straddles the edge (cell3t's way: one band for two rows).  The
+# write device is a second vertical diffusion whose WBL contact is on the
+# top edge; its gate poly runs to the right edge where it joins the mirrored
+# neighbour's WWL and turns down to one shared poly head.  The storage and
+# read gate heads sit beside the stack, under the write device.
+#
+# With a MIM (mim_w > 0): met3 bottom plate = SN (via2 on a tab above the
+# capm), capm top plate via via3 to a met4 plane over the whole tile (port
+# VSSM; joined to VSS outside the array, see gc3t_array.py).  The kit's decks
+# keep different bottom plates 1.2 um apart (KLayout capm.2b) and capm 1.34 um
+# from any other met3 (Magic capm.11), which sets the pitch with a MIM.
+
+LIC = rule("licon.1")
+GATE_LIC = rule("licon.11")
+DIFF_ENC = rule("licon.5c")          # diff around licon, one direction (0.06)
+DIFF_ENC_A = rule("licon.5a")        # all sides (0.04)
+POLY_ENC = rule("licon.8")
+POLY_ENC_A = rule("licon.8a")
+NPC_ENC = rule("licon.15")
+PC_DIFF = rule("licon.14")
+LI_ENC = rule("li.5")
+LI_W = rule("li.1")
+LI_SP = rule("li.3")
+ENDCAP = rule("poly.8")
+POLY_SP = rule("poly.2")
+POLY_DIFF = rule("poly.4")
+DIFF_SP = rule("difftap.3")
+IMP_ENC = rule("nsd.5a")
+TAP_ENC = rule("licon.7")
+CT = rule("ct.1")
+CT_SP = rule("ct.2")
+M1_ENC = rule("m1.4")
+M1_ENC1 = rule("m1.5")
+M1_SP = rule("m1.2")
+VIA = rule("via.1a")
+VIA_M1 = rule("via.4a")
+VIA_M1_1 = rule("via.5a")
+VIA_M2 = rule("m2.4")
+VIA_M2_1 = rule("m2.5")
+M2_SP = rule("m2.2")
+TAP_W = snap_up(LIC + 2 * DIFF_ENC_A)      # 0.25
+LIC_SPX = rule("licon.2")
+
+# rules not in umtile.tech.layers.RULES, stated with the kit check they meet
+LVT_ENC = 0.18        # lvtn.4b: lvtn enclosure of the LVT gate
+LVT_FET_SP = 0.36     # Magic sky130A.tech lvtn.3a: LVT FET to non-LVT FET
+VIA2 = 0.20           # via2.1a
+V2_M2 = 0.04          # via2.4: met2 enclosure of via2
+V2_M2_1 = 0.085       # Magic via2.4a: met2 0.045 beyond its 0.28 via2 contact, one direction
+V2_M3 = 0.085         # via2.5 (KLayout: met3 on two adjacent edges), >= m3.4 0.065
+CAPM_V2 = 0.14        # Magic capm.8 (0.1 from its via2 contact area, drawn 0.2 grows 0.04)
+CAPM_M3 = 1.34        # Magic capm.11: capm to unrelated met3 (1.2 plate spacing + 0.14)
+PLATE_SP = 1.20       # KLayout capm.2b: between met3 bottom plates
+V3 = 0.20             # via3.1
+V3_SP = 0.20          # via3.2
+CAPM_V3 = 0.14        # capm.4
+
+M1_PAD = (snap_up(VIA + 2 * VIA_M1_1), snap_up(VIA + 2 * VIA_M1))   # 0.32 x 0.26 (x, y)
+
+
+@dataclass(frozen=True)
+class Geom:
+    """Coordinates of one tile (um), from the GC3T parameters."""
+    W: float
+    H: float
+    xs0: float; xs1: float           # stack diffusion x
+    xw0: float; xw1: float           # write diffusion x
+    yr0: float; yr1: float           # read gate
+    ys0: float; ys1: float           # storage gate
+    yst: float                       # stack diffusion top
+    yw0: float                       # write diffusion bottom
+    ywg0: float; ywg1: float         # write gate
+    yh0: float                       # storage head licon bottom
+    yq0: float                       # WWL head licon bottom
+    mim: bool
+    capm: Box | None = None
+
+    @classmethod
+    def of(cls, p: GC3T) -> "Geom":
+        if abs(p.w_store - p.w_read) > 1e-9:
+            raise ValueError("the storage/read stack is one diffusion: w_store must equal w_read")
+        for v in (p.w_write, p.l_write, p.w_store, p.l_store, p.l_read):
+            if abs(v / GRID - round(v / GRID)) > 1e-6:
+                raise ValueError(f"{v} off the {GRID} um grid")
+        ws, ww = p.w_store, p.w_write
+        # x: gap A holds the two storage end caps at poly spacing
+        xs0 = snap_up((2 * ENDCAP + POLY_SP) / 2)
+        xs1 = snap(xs0 + ws)
+        xw0 = snap(xs1 + DIFF_SP)
+        xw1 = snap(xw0 + ww)
+        hx = snap(xs1 + PC_DIFF + LIC + POLY_ENC)            # storage head poly, right edge
+        W = snap_up(max(xw1 + POLY_DIFF + 0.075,             # WWL poly strip (0.15) centred on x=W
+                        hx + POLY_SP + LIC / 2 + POLY_ENC,     # WWL head poly vs storage head poly
+                        # npc of the WWL head vs npc of the storage head
+                        xs1 + PC_DIFF + LIC + 2 * NPC_ENC + rule("npc.1") + LIC / 2))
+        # y
+        yr0 = snap(LIC / 2 + GATE_LIC)
+        yr1 = snap(yr0 + p.l_read)
+        # RWL head poly: from half the poly spacing above y=0 (mirrored row), one licon tall
+        rhead_top = snap(POLY_SP / 2 + 2 * POLY_ENC + LIC)
+        ys0 = snap(yr1 + POLY_SP)           # the RWL head sits beyond the storage end cap
+        ys1 = snap(ys0 + p.l_store)
+        yst = snap(ys1 + GATE_LIC + LIC + DIFF_ENC)
+        gsp = LVT_FET_SP if p.write_lvt else POLY_SP
+        wend = snap(LIC / 2 + GATE_LIC)                       # write gate from the top edge
+        # lowest storage-head licon: poly spacing to the RWL head, npc spacing to its npc
+        yh_min = snap_up(max(rhead_top + POLY_SP + POLY_ENC_A, ys0 + POLY_ENC_A,
+                             rhead_top - POLY_ENC + NPC_ENC + rule("npc.1") + NPC_ENC))
+        top_w = wend + p.l_write + GATE_LIC + LIC + DIFF_ENC  # write diffusion below the top edge
+        H = snap_up(max(yst + DIFF_SP + TAP_W / 2,            # tap band on the top edge
+                        ys1 + gsp + p.l_write + wend,         # write gate vs storage gate
+                        yh_min + LIC + PC_DIFF + top_w))      # storage head under the write device
+        capm = None
+        mim = p.mim_w > 0
+        if mim:
+            tab = CAPM_V2 + VIA2 + V2_M3                       # tab beyond the capm top edge
+            m_lo = (PLATE_SP + 2 * M3_ENC_CAPM) / 2            # capm margin to a plain edge
+            m_tab = (CAPM_M3 + tab) / 2                        # capm margin to the tab edge
+            W = snap_up(max(W, 2 * m_lo + p.mim_w))
+            H = snap_up(max(H, m_lo + p.mim_l + m_tab))
+        ywg1 = snap(H - wend)
+        ywg0 = snap(ywg1 - p.l_write)
+        yw0 = snap(ywg0 - GATE_LIC - LIC - DIFF_ENC)
+        yh1 = snap(min(yw0 - PC_DIFF, max(ys1 - POLY_ENC_A, yh_min + LIC)))
+        yh0 = snap(yh1 - LIC)
+        yq0 = snap(yw0 - PC_DIFF - LIC)
+        if yh0 < yh_min - 1e-9:
+            raise ValueError("storage gate too short for its poly head")
+        if mim:
+            m_lo = (PLATE_SP + 2 * M3_ENC_CAPM) / 2
+            cy1 = snap(H - snap_up((CAPM_M3 + CAPM_V2 + VIA2 + V2_M3) / 2))
+            cy0 = snap(cy1 - p.mim_l)
+            cx0 = snap_up((W - p.mim_w) / 2)
+            capm = (cx0, cy0, snap(cx0 + p.mim_w), cy1)
+            if cy0 < m_lo - 1e-9:
+                raise ValueError("no room for the MIM")
+        return cls(W, H, xs0, xs1, xw0, xw1, yr0, yr1, ys0, ys1, yst, yw0, ywg0, ywg1,
+                   yh0, yq0, mim, capm)
+
+
+def _licons_along(lo: float, hi: float, enc: float) -> list[float]:
+    """Lower edges of licons in [lo, hi] with enclosure enc, centred."""
+    n = max(1, math.floor((hi - lo - 2 * enc - LIC) / (LIC + LIC_SPX) + 1e-9) + 1)
+    span = n * LIC + (n - 1) * LIC_SPX
+    x0 = lo + math.floor(round((hi - lo - span) / 2 / GRID, 6)) * GRID
+    return [snap(x0 + k * (LIC + LIC_SPX)) for k in range(n)]
+
+
+def draw_tile(p: GC3T, c: Cell) -> Cell:
+    from umtile.prim.tile import TileInfo
+    g = Geom.of(p)
+    W, H = g.W, g.H
+    xs0, xs1, xw0, xw1 = g.xs0, g.xs1, g.xw0, g.xw1
+    r = c.rect
+    hl = LIC / 2
+
+    # ---------------------------------------------------------- diffusions
+    yb = snap(-hl - DIFF_ENC)                       # stack runs past y=0 (RBL shared)
+    r("diff", xs0, yb, xs1, g.yst)
+    r("diff", xw0, g.yw0, xw1, snap(H + hl + DIFF_ENC))   # write runs past y=H (WBL shared)
+    cols = _licons_along(xs0, xs1, DIFF_ENC_A)      # contact columns of the stack
+    for x in cols:
+        r("licon1", x, -hl, x + LIC, hl)                          # RBL
+        r("licon1", x, snap(g.ys1 + GATE_LIC), x + LIC, snap(g.ys1 + GATE_LIC + LIC))  # VSS
+    xsn = snap(xw0 + DIFF_ENC_A)                    # SN contact column (write, left)
+    xbl = snap(xw1 - DIFF_ENC_A - LIC)              # WBL contact column (write, right)
+    ysn0 = snap(g.ywg0 - GATE_LIC - LIC)
+    r("licon1", xsn, ysn0, xsn + LIC, snap(ysn0 + LIC))
+    r("licon1", xbl, snap(H - hl), xbl + LIC, snap(H + hl))
+
+    # ---------------------------------------------------------- gates
+    # read gate -> head beside the stack, under the write device
+    rlx = snap(xs1 + ENDCAP + POLY_SP + POLY_ENC_A)            # RWL head licon x
+    rly0 = snap_up(POLY_SP / 2 + POLY_ENC)                       # head poly from half the poly spacing
+    r("poly", snap(xs0 - ENDCAP), g.yr0, snap(rlx + LIC + POLY_ENC_A), g.yr1)
+    rh = r("poly", snap(rlx - POLY_ENC_A), snap(rly0 - POLY_ENC), snap(rlx + LIC + POLY_ENC_A),
+           snap(rly0 + LIC + POLY_ENC))
+    r("licon1", rlx, rly0, snap(rlx + LIC), snap(rly0 + LIC))
+    # storage gate -> head beside the stack
+    slx = snap(xs1 + PC_DIFF)
+    r("poly", snap(xs0 - ENDCAP), g.ys0, snap(xs1 + ENDCAP), g.ys1)
+    r("poly", xs1, snap(g.yh0 - POLY_ENC_A), snap(slx + LIC + POLY_ENC), g.ys1)
+    htop = snap(g.yh0 + LIC + POLY_ENC_A)
+    if htop > g.ys1:              # a short storage gate: the head reaches above it, off the diffusion
+        r("poly", snap(xs1 + POLY_DIFF), snap(g.ys1 - POLY_ENC_A), snap(slx + LIC + POLY_ENC), htop)
+    r("licon1", slx, g.yh0, snap(slx + LIC), snap(g.yh0 + LIC))
+    # write gate -> right edge (joins the mirrored column) -> down to the shared head
+    r("poly", snap(xw0 - ENDCAP), g.ywg0, W, g.ywg1)
+    r("poly", snap(W - 0.075), snap(g.yq0 - POLY_ENC_A), snap(W + 0.075), g.ywg1)
+    r("poly", snap(W - hl - POLY_ENC), snap(g.yq0 - POLY_ENC_A), snap(W + hl + POLY_ENC),
+      snap(g.yq0 + LIC + POLY_ENC_A))
+    r("licon1", snap(W - hl), g.yq0, snap(W + hl), snap(g.yq0 + LIC))
+    # npc over the poly contacts (the RWL one reaches y=0 and joins the mirrored row's)
+    r("npc", snap(rlx - NPC_ENC), 0, snap(rlx + LIC + NPC_ENC), snap(rly0 + LIC + NPC_ENC))
+    r("npc", snap(slx - NPC_ENC), snap(g.yh0 - NPC_ENC), snap(slx + LIC + NPC_ENC), snap(g.yh0 + LIC + NPC_ENC))
+    r("npc", snap(W - hl - NPC_ENC), snap(g.yq0 - NPC_ENC), snap(W + hl + NPC_ENC), snap(g.yq0 + LIC + NPC_ENC))
+    if p.write_lvt:
+        r("lvtn", snap(xw0 - LVT_ENC), snap(g.ywg0 - LVT_ENC), max(W, snap(xw1 + LVT_ENC)),
+          max(H, snap(g.ywg1 + LVT_ENC)))
+
+    # ---------------------------------------------------------- taps, implants
+    tap = (snap(-xs0), snap(H - TAP_W / 2), xs1, snap(H + TAP_W / 2))
+    r("tap", *tap)
+    tl = []
+    k = 0
+    while k * (LIC + LIC_SPX) + hl + TAP_ENC <= xs1 + 1e-9:
+        x = snap(k * (LIC + LIC_SPX) - hl)
+        r("licon1", x, snap(H - hl), snap(x + LIC), snap(H + hl))
+        tl.append(x)
+        k += 1
+    psd = (snap(tap[0] - IMP_ENC), snap(tap[1] - IMP_ENC), snap(tap[2] + IMP_ENC), snap(tap[3] + IMP_ENC))
+    r("psdm", *psd)
+    imp_lo = snap(yb - IMP_ENC)
+    r("nsdm", 0, imp_lo, W, psd[1])
+    r("nsdm", psd[2], psd[1], W, snap(H + hl + DIFF_ENC + IMP_ENC))
+
+    # ---------------------------------------------------------- li
+    vss = r("li1", snap(tl[0] - LI_ENC), snap(H - hl), snap(tl[-1] + LIC + LI_ENC), snap(H + hl))
+    r("li1", cols[0], snap(g.ys1 + GATE_LIC - LI_ENC), snap(cols[-1] + LIC), snap(H - hl))
+    rbl_li = r("li1", snap(cols[0] - LI_ENC), -hl, snap(cols[-1] + LIC + LI_ENC), hl)
+    wbl_li = r("li1", snap(xbl - LI_ENC), snap(H - hl), snap(xbl + LIC + LI_ENC), snap(H + hl))
+    # RWL: li over the head licon (x enclosure), up to the RWL mcon
+    rm_y0 = snap_up(M1_PAD[1] / 2 + M1_SP + M1_ENC)             # RWL mcon bottom
+    r("li1", snap(rlx - LI_ENC), rly0, snap(rlx + LIC + LI_ENC), snap(rly0 + LIC))
+    r("li1", rlx, rly0, snap(rlx + LIC), snap(max(rm_y0 + CT, rly0 + LIC)))
+    # SN: storage head licon <-> write SN licon
+    sn_li = r("li1", slx, snap(g.yh0 - LI_ENC), snap(xsn + LIC), snap(ysn0 + LIC + LI_ENC))
+    # WWL head li (shared by the mirrored column)
+    wwl_li = r("li1", snap(W - hl), snap(g.yq0 - LI_ENC), snap(W + hl), snap(g.yq0 + LIC + LI_ENC))
+    c.label("SN", "li1", snap((sn_li[0] + sn_li[2]) / 2), snap((sn_li[1] + sn_li[3]) / 2))
+
+    # ---------------------------------------------------------- met1 rows, met2 columns
+    rm_y1 = snap(rm_y0 + CT)
+    r("mcon", rlx, rm_y0, snap(rlx + CT), rm_y1)
+    rwl = r("met1", 0, snap(rm_y0 - M1_ENC), W, snap(rm_y1 + M1_ENC))
+    r("mcon", snap(W - hl), g.yq0, snap(W + hl), snap(g.yq0 + CT))
+    wwl = r("met1", 0, snap(g.yq0 - M1_ENC), snap(W + hl + M1_ENC1), snap(g.yq0 + CT + M1_ENC))
+
+    def stack_via(cx: float, cy: float, mcon_x: float) -> None:
+        r("mcon", mcon_x, snap(cy - hl), snap(mcon_x + CT), snap(cy + hl))
+        r("met1", snap(min(cx - M1_PAD[0] / 2, mcon_x - M1_ENC1)), snap(cy - M1_PAD[1] / 2),
+          snap(max(cx + M1_PAD[0] / 2, mcon_x + CT + M1_ENC1)), snap(cy + M1_PAD[1] / 2))
+        r("via", snap(cx - VIA / 2), snap(cy - VIA / 2), snap(cx + VIA / 2), snap(cy + VIA / 2))
+
+    m2w = snap_up(VIA / 2 + VIA_M2)
+    m2e = snap_up(VIA / 2 + VIA_M2_1)
+    cxr = snap((xs0 + xs1) / 2)
+    stack_via(cxr, 0.0, snap(cxr - hl))
+    rbl = r("met2", snap(cxr - m2w), -m2e, snap(cxr + m2w), snap(H + m2e))
+    cxw = snap(xbl + hl)
+    stack_via(cxw, H, xbl)
+    wbl = r("met2", snap(cxw - m2w), -m2e, snap(cxw + m2w), snap(H + m2e))
+
+    # ---------------------------------------------------------- MIM
+    if g.mim:
+        cx0, cy0, cx1, cy1 = g.capm
+        # SN: mcon on the write SN contact, met1 to a via left of the WBL column,
+        # met2 down to a via2 just above the capm, met3 tab onto the plate
+        cyv = snap(ysn0 + hl)
+        cxv = snap(xs1 + M2_SP)                      # via1 centre
+        r("mcon", xsn, ysn0, snap(xsn + CT), snap(ysn0 + CT))
+        r("met1", snap(cxv - VIA / 2 - VIA_M1_1), snap(cyv - VIA / 2 - VIA_M1),
+          snap(xsn + CT + M1_ENC1), snap(cyv + VIA / 2 + VIA_M1))
+        r("via", snap(cxv - VIA / 2), snap(cyv - VIA / 2), snap(cxv + VIA / 2), snap(cyv + VIA / 2))
+        v2y0 = snap(cy1 + CAPM_V2)
+        r("met2", snap(cxv - VIA2 / 2 - V2_M2), snap(v2y0 - V2_M2_1),
+          snap(cxv + VIA2 / 2 + V2_M2), snap(cyv + VIA / 2 + VIA_M2_1))
+        r("via2", snap(cxv - VIA2 / 2), v2y0, snap(cxv + VIA2 / 2), snap(v2y0 + VIA2))
+        r("met3", snap(cxv - VIA2 / 2 - V2_M3), cy1, snap(cxv + VIA2 / 2 + V2_M3),
+          snap(v2y0 + VIA2 + V2_M3))
+        if not (cx0 <= cxv - VIA2 / 2 - V2_M3 and cxv + VIA2 / 2 + V2_M3 <= cx1):
+            raise ValueError("the SN via2 tab is not over the capm's x range")
+        r("met3", snap(cx0 - M3_ENC_CAPM), snap(cy0 - M3_ENC_CAPM), snap(cx1 + M3_ENC_CAPM),
+          snap(cy1 + M3_ENC_CAPM))
+        r("capm", cx0, cy0, cx1, cy1)
+
+        def axis(lo, hi):
+            n = max(1, math.floor((hi - lo - 2 * CAPM_V3 - V3) / (V3 + V3_SP) + 1e-9) + 1)
+            used = n * V3 + (n - 1) * V3_SP
+            o = lo + math.floor((hi - lo - used) / 2 / GRID + 1e-9) * GRID
+            return [snap(o + k * (V3 + V3_SP)) for k in range(n)]
+        for x in axis(cx0, cx1):
+            for y in axis(cy0, cy1):
+                r("via3", x, y, snap(x + V3), snap(y + V3))
+        m4 = r("met4", 0, 0, W, H)
+        c.pin("VSSM", "met4", m4, draw=False)
+
+    r("prBoundary", 0, 0, W, H, purpose="boundary")
+    c.pin("WWL", "met1", wwl, draw=False)
+    c.pin("WBL", "met2", (wbl[0], 0, wbl[2], H), draw=False)
+    c.pin("RWL", "met1", rwl, draw=False)
+    c.pin("RBL", "met2", (rbl[0], 0, rbl[2], H), draw=False)
+    c.pin("VSS", "li1", vss, draw=False)
+    scopes = {"WWL": "row", "WBL": "col", "RWL": "row", "RBL": "col", "VSS": "global"}
+    if g.mim:
+        scopes["VSSM"] = "global"
+    c.params = {"gc3t": p, "geom": g,
+                "tile": TileInfo(W, H, scopes, p.tile_spice(c.name), mirror_rows=True,
+                                 mirror_cols=True)}
+    return c
+
+
+# ====================================================================== VSS tie, standalone cell
+
+def vss_tie(c: Cell, cx: float, cy: float) -> None:
+    """A stack from an li1 line (VSS: a ring's li) up to met4 centred at
+    (cx, cy): mcon, met1, via, met2, via2, met3, via3, met4 pads.  The met3 pad
+    must keep CAPM_M3 from any capm (checked by the callers' DRC)."""
+    h = LIC / 2
+    r = c.rect
+    r("mcon", snap(cx - h), snap(cy - h), snap(cx + h), snap(cy + h))
+    r("met1", snap(cx - M1_PAD[0] / 2), snap(cy - M1_PAD[1] / 2), snap(cx + M1_PAD[0] / 2), snap(cy + M1_PAD[1] / 2))
+    r("via", snap(cx - VIA / 2), snap(cy - VIA / 2), snap(cx + VIA / 2), snap(cy + VIA / 2))
+    r("met2", snap(cx - VIA2 / 2 - V2_M2), snap(cy - VIA2 / 2 - V2_M2_1),
+      snap(cx + VIA2 / 2 + V2_M2), snap(cy + VIA2 / 2 + V2_M2_1))
+    r("via2", snap(cx - VIA2 / 2), snap(cy - VIA2 / 2), snap(cx + VIA2 / 2), snap(cy + VIA2 / 2))
+    m3 = 0.25                                      # 0.5 x 0.5 pad: m3.6 area 0.24
+    r("met3", snap(cx - m3), snap(cy - m3), snap(cx + m3), snap(cy + m3))
+    r("via3", snap(cx - V3 / 2), snap(cy - V3 / 2), snap(cx + V3 / 2), snap(cy + V3 / 2))
+    r("met4", snap(cx - m3), snap(cy - m3), snap(cx + m3), snap(cy + m3))
+
+
+TIE_HALF = 0.25       # half size of the tie's met3/met4 pads
+
+
+def tie_ring_gap(block_bbox: Box, capm_x: tuple[float, float]) -> float | None:
+    """Ring gap (block bbox to tap) that puts ties on the ring's left/right
+    li at CAPM_M3 from the nearest capm (x extent ``capm_x`` in block
+    coordinates); None when the ring's default gap is enough."""
+    from umtile.prim.ring import Ring
+    g0 = Ring("p", block_bbox).gap_used
+    d = min(capm_x[0] - block_bbox[0], block_bbox[2] - capm_x[1])   # capm to the bbox edge
+    # the tie sits on the ring's li (the tap's centre line, gap + TAP_W/2 out);
+    # its met3 pad reaches TIE_HALF back toward the capm
+    g = snap_up(CAPM_M3 + TIE_HALF - TAP_W / 2 - d + 2 * GRID)
+    return g if g > g0 else None
+
+
+def ring_li_sides(c: Cell, first: int = 0) -> tuple[Box, Box]:
+    """The left and right vertical li1 strips among ``c.shapes[first:]``
+    (a ring drawn into c)."""
+    from umtile.tech.layers import gds
+    li = gds("li1")
+    vert = []
+    for s in c.shapes[first:]:
+        if s.ld == li and len(s.pts) == 2:
+            (a, b), (cc, d) = s.pts
+            if d - b > cc - a:
+                vert.append((a / 1000, b / 1000, cc / 1000, d / 1000))
+    if len(vert) < 2:
+        raise ValueError(f"{c.name}: no ring li found")
+    vert.sort()
+    return vert[0], vert[-1]
+
+
+def standalone(p: GC3T, lib: Library, name: str = "gc3t") -> Cell:
+    """One cell alone, flat (so the storage node keeps its label SN): the tile,
+    one p-tap ring around it (umtile.prim.ring), the substrate labelled VSS,
+    and - with a MIM - the met4 top plate tied down to the ring on both
+    sides.  Ports WWL WBL RWL RBL VSS; netlist ``p.spice(name)``."""
+    from umtile.prim.ring import Ring
+    t = p.cell(None, name + "_tile")
+    top = lib.new_cell(name)
+    top.paste(t, rename={"VSSM": None})
+    top.params = {"gc3t": p, "geom": t.params["geom"]}
+    n0 = len(top.shapes)
+    g = t.params["geom"]
+    ring = Ring("p", t.bbox(), gap=tie_ring_gap(t.bbox(), (g.capm[0], g.capm[2])) if g.mim else None)
+    pin = ring.draw(top)
+    top.substrate_pin("VSS", pin)
+    g = t.params["geom"]
+    if g.mim:
+        left, right = ring_li_sides(top, n0)
+        xl, xr = snap((left[0] + left[2]) / 2), snap((right[0] + right[2]) / 2)
+        cy = snap(g.H / 2)
+        for x in (xl, xr):
+            vss_tie(top, x, cy)
+        top.rect("met4", snap(xl - TIE_HALF), 0, snap(xr + TIE_HALF), g.H)
+    top.params["spice"] = p.spice(name)
+    return top
+
+
+def write_standalone(p: GC3T, out_dir: Path, name: str = "gc3t") -> tuple[Path, Path]:
+    """<out_dir>/<name>.gds and <name>.spice of ``standalone``."""
+    out_dir = Path(out_dir)
+    lib = Library(name)
+    standalone(p, lib, name)
+    g = lib.write(out_dir / f"{name}.gds")
+    sp = out_dir / f"{name}.spice"
+    sp.write_text(p.spice(name))
+    return g, sp
+
+
+PORTS = ("WWL", "WBL", "RWL", "RBL", "VSS")
+
+
+def extracted_netlist(out_dir: Path, p: GC3T | None = None, name: str = "gc3t") -> Path:
+    """Magic-extracted netlist with parasitic capacitances (umtile.signoff.pex)
+    of the standalone cell, as ``.subckt gc3t WWL WBL RWL RBL VSS`` (ports put
+    in that order), with the internal storage node SN.  Returns its path."""
+    import re
+    from umtile.signoff.pex import pex
+    p = p or GC3T()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    g, _ = write_standalone(p, out_dir, name)
+    r = pex(g, name, out_dir)
+    lines = r.netlist.read_text().splitlines()
+    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(name) + r"(\s|$)", ln))
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    if sorted(ports) != sorted(PORTS):
+        raise ValueError(f"extracted {name} has ports {ports}, expected {list(PORTS)}")
+    body = lines[j:]
+    if not any(re.search(r"(^|\s)SN(\s|$)", ln) for ln in body):
+        raise ValueError(f"no node SN in the extracted {name}")
+    out = lines[:i] + [f".subckt {name} {' '.join(PORTS)}"] + body
+    r.netlist.write_text("\n".join(out) + "\n")
+    return r.netlist
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="gc3t layout: standalone cell (GDS, netlist) and its PEX netlist")
+    ap.add_argument("--out", type=Path, default=Path("build/cells/gc3t_layout"))
+    ap.add_argument("--no-mim", action="store_true", help="the cell without the MIM capacitor")
+    ap.add_argument("--pex", action="store_true", help="also write the extracted netlist")
+    a = ap.parse_args(argv)
+    p = GC3T(mim_w=0) if a.no_mim else GC3T()
+    w, h = p.pitch()
+    print(f"{p.name}: pitch {w:.3f} x {h:.3f} um = {w * h:.3f} um2")
+    for f in write_standalone(p, a.out):
+        print(f)
+    if a.pex:
+        print(extracted_netlist(a.out, p))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -22,6 +22,12 @@ nwell ring and the DNW are one node (``NW``, they connect); ``SUB`` is the
 substrate.  Without the DNW the p-well falls back into the substrate and
 PW/SUB merge (the planted fault of the tests).
 
+``dnw_around(lib, block)`` draws the same enclosure (``_enclose``: hole,
+DNW, nwell ring, n-tap ring, substrate tap) once around a whole tiled block,
+e.g. a 4x4 nfet array from ``umtile.prim.tiling.array`` with p-tap strips:
+one DNW and one ring per array, the strips' body net (``B``) the isolated
+p-well, pins ``NW`` and ``SUB`` added.
+
 Rules (stated with their names; checked by both decks in the tests):
 nwell overlaps DNW by 0.4 outside and 1.03 inside (Magic 'nwell_missing',
 KLayout nwell.6 hole enclosure 1.03), dnwell.2 width 3.0, difftap.9/11
@@ -85,6 +91,61 @@ def _tap_strip(c: Cell, box, imp: str, horizontal: bool) -> None:
         c.rect("li1", b, y0 + TAP_ENC - LI_ENC, b + LIC, y1 - TAP_ENC + LI_ENC)
 
 
+def _enclose(c: Cell, core, dnw: bool = True, nw: str = "NW", sub: str = "SUB") -> dict:
+    """Draw into ``c`` the isolated p-well around ``core`` (a box holding
+    every device/tap implant): the nwell hole ``MARGIN`` outside it, the DNW
+    ``DNW_NW_IN`` beyond the hole (at least dnwell.2 wide; left out when
+    ``dnw`` is False), the nwell ring over the DNW edge with a contacted n-tap
+    ring and a closed li ring on it (pin ``nw``), and a substrate p-tap below
+    it (pin ``sub``).  Returns the boxes drawn: 'hole', 'dnw', 'outer'."""
+    cx0, cy0, cx1, cy1 = core
+    hx0, hy0, hx1, hy1 = (snap(cx0 - MARGIN), snap(cy0 - MARGIN),
+                          snap(cx1 + MARGIN), snap(cy1 + MARGIN))
+    # DNW at least dnwell.2 wide
+    dx0, dy0, dx1, dy1 = hx0 - DNW_NW_IN, hy0 - DNW_NW_IN, hx1 + DNW_NW_IN, hy1 + DNW_NW_IN
+    if dx1 - dx0 < DNW_W:
+        g = snap_up((DNW_W - (dx1 - dx0)) / 2)
+        hx0, hx1, dx0, dx1 = hx0 - g, hx1 + g, dx0 - g, dx1 + g
+    if dy1 - dy0 < DNW_W:
+        g = snap_up((DNW_W - (dy1 - dy0)) / 2)
+        hy0, hy1, dy0, dy1 = hy0 - g, hy1 + g, dy0 - g, dy1 + g
+    hx0, hy0, hx1, hy1, dx0, dy0, dx1, dy1 = map(snap, (hx0, hy0, hx1, hy1, dx0, dy0, dx1, dy1))
+    if dnw:
+        c.rect("dnwell", dx0, dy0, dx1, dy1)
+    ox0, oy0, ox1, oy1 = (snap(dx0 - DNW_NW_OUT), snap(dy0 - DNW_NW_OUT),
+                          snap(dx1 + DNW_NW_OUT), snap(dy1 + DNW_NW_OUT))
+    c.rect("nwell", ox0, oy0, ox1, hy0)          # bottom
+    c.rect("nwell", ox0, hy1, ox1, oy1)          # top
+    c.rect("nwell", ox0, hy0, hx0, hy1)          # left
+    c.rect("nwell", hx1, hy0, ox1, hy1)          # right
+    # n-tap ring on the centre line of the nwell ring
+    m = snap((RING_W - TAP_W) / 2)
+    tx0, ty0, tx1, ty1 = ox0 + m, oy0 + m, ox1 - m, oy1 - m
+    _tap_strip(c, (tx0, ty0, tx1, ty0 + TAP_W), "nsdm", True)
+    _tap_strip(c, (tx0, ty1 - TAP_W, tx1, ty1), "nsdm", True)
+    _tap_strip(c, (tx0, ty0 + TAP_W, tx0 + TAP_W, ty1 - TAP_W), "nsdm", False)
+    _tap_strip(c, (tx1 - TAP_W, ty0 + TAP_W, tx1, ty1 - TAP_W), "nsdm", False)
+    # close the li ring at the corners
+    lb = snap(ty0 + TAP_W / 2 - LIC / 2)
+    lt = snap(ty1 - TAP_W / 2 - LIC / 2)
+    ll = snap(tx0 + TAP_W / 2 - LIC / 2)
+    lr = snap(tx1 - TAP_W / 2 - LIC / 2)
+    c.rect("li1", ll, lb, lr + LIC, lb + LIC)
+    c.rect("li1", ll, lt, lr + LIC, lt + LIC)
+    c.rect("li1", ll, lb, ll + LIC, lt + LIC)
+    c.rect("li1", lr, lb, lr + LIC, lt + LIC)
+    xm = snap((ll + lr) / 2)
+    c.pin(nw, "li1", (snap(xm - 0.5), lb, snap(xm + 0.5), lb + LIC), draw=False)
+    # substrate tap below the ring
+    sy1 = snap(oy0 - SUB_GAP)
+    sy0 = snap(sy1 - TAP_W)
+    sx0, sx1 = snap(xm - 1.0), snap(xm + 1.0)
+    _tap_strip(c, (sx0, sy0, sx1, sy1), "psdm", True)
+    sb = snap((sy0 + sy1) / 2 - LIC / 2)
+    c.pin(sub, "li1", (sx0 + TAP_ENC - LI_ENC, sb, sx1 - TAP_ENC + LI_ENC, sb + LIC), draw=False)
+    return {"hole": (hx0, hy0, hx1, hy1), "dnw": (dx0, dy0, dx1, dy1), "outer": (ox0, oy0, ox1, oy1)}
+
+
 @dataclass(frozen=True)
 class DnwRegion:
     devices: tuple = (Mos("n", 0.42, 0.15, 1), Mos("n", 0.42, 0.15, 1))
@@ -146,60 +207,46 @@ class DnwRegion:
         for xb, b0, b1 in straps:
             yc = snap((b0 + b1) / 2 - LI_W / 2)
             c.params["pw_straps"].append(c.rect("li1", bar_x0, yc, xb + LIC, yc + LI_W))
-        # hole (isolated p-well), DNW, nwell ring
-        cx0, cy0 = bar_x0, 0.0
-        cx1 = max(snap(c.bbox()[2]), cx0)
-        cy1 = top
-        hx0, hy0, hx1, hy1 = (snap(cx0 - MARGIN), snap(cy0 - MARGIN),
-                              snap(cx1 + MARGIN), snap(cy1 + MARGIN))
-        # DNW at least dnwell.2 wide
-        dx0, dy0, dx1, dy1 = hx0 - DNW_NW_IN, hy0 - DNW_NW_IN, hx1 + DNW_NW_IN, hy1 + DNW_NW_IN
-        if dx1 - dx0 < DNW_W:
-            g = snap_up((DNW_W - (dx1 - dx0)) / 2)
-            hx0, hx1, dx0, dx1 = hx0 - g, hx1 + g, dx0 - g, dx1 + g
-        if dy1 - dy0 < DNW_W:
-            g = snap_up((DNW_W - (dy1 - dy0)) / 2)
-            hy0, hy1, dy0, dy1 = hy0 - g, hy1 + g, dy0 - g, dy1 + g
-        hx0, hy0, hx1, hy1, dx0, dy0, dx1, dy1 = map(snap, (hx0, hy0, hx1, hy1, dx0, dy0, dx1, dy1))
-        if self.dnw:
-            c.rect("dnwell", dx0, dy0, dx1, dy1)
-        ox0, oy0, ox1, oy1 = (snap(dx0 - DNW_NW_OUT), snap(dy0 - DNW_NW_OUT),
-                              snap(dx1 + DNW_NW_OUT), snap(dy1 + DNW_NW_OUT))
-        c.rect("nwell", ox0, oy0, ox1, hy0)          # bottom
-        c.rect("nwell", ox0, hy1, ox1, oy1)          # top
-        c.rect("nwell", ox0, hy0, hx0, hy1)          # left
-        c.rect("nwell", hx1, hy0, ox1, hy1)          # right
-        # n-tap ring on the centre line of the nwell ring
-        m = snap((RING_W - TAP_W) / 2)
-        tx0, ty0, tx1, ty1 = ox0 + m, oy0 + m, ox1 - m, oy1 - m
-        _tap_strip(c, (tx0, ty0, tx1, ty0 + TAP_W), "nsdm", True)
-        _tap_strip(c, (tx0, ty1 - TAP_W, tx1, ty1), "nsdm", True)
-        _tap_strip(c, (tx0, ty0 + TAP_W, tx0 + TAP_W, ty1 - TAP_W), "nsdm", False)
-        _tap_strip(c, (tx1 - TAP_W, ty0 + TAP_W, tx1, ty1 - TAP_W), "nsdm", False)
-        # close the li ring at the corners
-        lb = snap(ty0 + TAP_W / 2 - LIC / 2)
-        lt = snap(ty1 - TAP_W / 2 - LIC / 2)
-        ll = snap(tx0 + TAP_W / 2 - LIC / 2)
-        lr = snap(tx1 - TAP_W / 2 - LIC / 2)
-        c.rect("li1", ll, lb, lr + LIC, lb + LIC)
-        c.rect("li1", ll, lt, lr + LIC, lt + LIC)
-        c.rect("li1", ll, lb, ll + LIC, lt + LIC)
-        c.rect("li1", lr, lb, lr + LIC, lt + LIC)
-        xm = snap((ll + lr) / 2)
-        c.pin("NW", "li1", (snap(xm - 0.5), lb, snap(xm + 0.5), lb + LIC), draw=False)
-        # substrate tap below the ring
-        sy1 = snap(oy0 - SUB_GAP)
-        sy0 = snap(sy1 - TAP_W)
-        sx0, sx1 = snap(xm - 1.0), snap(xm + 1.0)
-        _tap_strip(c, (sx0, sy0, sx1, sy1), "psdm", True)
-        sb = snap((sy0 + sy1) / 2 - LIC / 2)
-        c.pin("SUB", "li1", (sx0 + TAP_ENC - LI_ENC, sb, sx1 - TAP_ENC + LI_ENC, sb + LIC), draw=False)
+        # hole (isolated p-well), DNW, nwell ring, n-tap ring, substrate tap
+        _enclose(c, (bar_x0, 0.0, max(snap(c.bbox()[2]), bar_x0), top), self.dnw)
         return c
 
     def cell(self, lib: Library | None = None) -> Cell:
         if lib is None:
             return self.draw(Cell(self.name))
         return lib.cached(self.name, self.draw)
+
+
+def dnw_around(lib: Library, block: Cell, name: str | None = None, dnw: bool = True,
+               nw: str = "NW", sub: str = "SUB") -> Cell:
+    """One deep n-well region around a whole tiled block (e.g. an nfet array
+    from ``umtile.prim.tiling.array`` with p-tap strips): ``block`` at the
+    origin and, around its bounding box, one DNW with one nwell ring and n-tap
+    ring (pin ``nw``) and a substrate tap outside (pin ``sub``), drawn as in
+    ``DnwRegion`` (``_enclose``).  The block's p-taps sit in the isolated
+    p-well, so the block's body net (e.g. ``B`` of its tap strips) is its own
+    net, apart from ``sub``.  The block's ports are labelled again at the top;
+    ``params['spice']`` instances the block's subcircuit (``tiling.netlist``
+    collects it).  ``dnw=False`` leaves the DNW out (planted-fault tests)."""
+    from .tile import subckt, tile_info
+    from .tiling import Port
+    lib.add(block)
+    name = name or f"{block.name}_dnw" + ("" if dnw else "_nodnw")
+    top = lib.new_cell(name)
+    top.place(block, 0, 0)
+    ports = dict(block.params.get("ports", {}))
+    clash = {nw, sub} & set(ports)
+    if clash:
+        raise ValueError(f"block ports {sorted(clash)} clash with the region's pins")
+    for n, p in ports.items():
+        top.pin(n, p.layer, p.box, draw=p.layer not in ("pwell", "nwell"))
+    boxes = _enclose(top, block.bbox(), dnw, nw, sub)
+    order = list(ports) + [nw, sub]
+    inst = f"X0 {' '.join(tile_info(block).pins)} {block.name}"
+    top.params = {"spice": subckt(name, order, [inst]), "dnw": boxes,
+                  "ports": {**ports, nw: Port("li1", top.pins[nw].box),
+                            sub: Port("li1", top.pins[sub].box)}}
+    return top
 
 
 def write(region: DnwRegion, outdir: str | Path) -> tuple[Path, Path]:

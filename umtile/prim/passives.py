@@ -25,6 +25,18 @@ by width) with ``l`` = poly_rs length; netgen merges the series segments
 (``l add``), so the netlist holds one device of the total length.  The
 fixed-width models take ``l`` only (the width is part of the name).
 
+Tiles (``umtile.prim.tile`` conventions, for ``umtile.prim.tiling.array``;
+neither mirrors):
+
+* ``Mim.tile()``: capm half its spacing (capm.2a) from each edge, the met3
+  bottom plate filling the tile (abutted plates form one plate: pin ``c1``
+  global; this also keeps KLayout capm.2b and Magic capm.11 quiet), met4 top
+  plate per cap (pin ``c0`` local).  ``Mim.for_pitch(w, h)`` sizes a cap to a
+  logic tile's pitch, to stack one cap per logic tile.
+* ``ResXhigh.tile()``: ``draw``'s resistor and substrate tap inside half the
+  urpm spacing (urpm.2) and the ``tile.MARGIN`` half-spacings; psdm fills
+  the tile.  Pins ``r0``/``r1`` local, ``sub`` global.
+
 Numbers not in ``RULES`` are stated here with their SkyWater rule names
 (periphery rules: capm.*, via3.*, licon.1b/1c, urpm.*, poly.9) and the Magic
 tech-file checks they satisfy.
@@ -36,7 +48,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..layout.gds import Cell, Library, snap
+from ..layout.gds import Cell, Library, snap, snap_up
 from ..tech import MIM, RES_XHIGH
 from ..tech.layers import GRID, rule
 
@@ -49,6 +61,8 @@ V3_SP = 0.20          # via3.2 spacing
 M3_W = 0.30           # m3.1
 M4_W = 0.30           # m4.1
 CAP_TAB = 1.0         # length of the met3 bottom-plate tab holding pin c1
+CAPM_SP = 0.84        # capm.2a capm spacing
+MIM_TILE_MARGIN = snap_up(CAPM_SP / 2)   # capm to a tile edge (facing caps at capm.2a)
 
 # ---------------------------------------------------------------- resistor rules
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # kit's fixed-width variants
@@ -62,6 +76,7 @@ PSDM_ENC = 0.11       # psdm enclosure of the resistor poly (as Magic writes it)
 NPC_ENC_R = 0.095     # npc enclosure of the resistor poly (as Magic writes it)
 URPM_ENC = 0.20       # urpm enclosure of the resistor poly (rpm.3)
 URPM_W = 1.27         # urpm.1a
+URPM_SP = 0.84        # urpm.2 urpm spacing
 L_MIN_RES = 0.5       # per segment (kit lmin)
 
 LIC = rule("licon.1")
@@ -98,6 +113,13 @@ class Mim:
 
     model = MIM
 
+    @classmethod
+    def for_pitch(cls, width: float, height: float) -> "Mim":
+        """The largest cap whose tile (``tile()``) is ``width`` x ``height``,
+        e.g. the pitch of a logic tile it is stacked over, one cap per tile."""
+        m = max(MIM_TILE_MARGIN, M3_ENC_CAPM)
+        return cls(snap(width - 2 * m), snap(height - 2 * m))
+
     @property
     def name(self) -> str:
         return f"mim_w{_fmt(self.w)}_l{_fmt(self.l)}"
@@ -119,13 +141,8 @@ class Mim:
         tab = (snap(-e - CAP_TAB), -e, -e, snap(-e + max(M3_W, min(L + 2 * e, 1.0))))
         c.pin("c1", "met3", tab)
         # top plate: via3 array on capm, met4 = capm
-        def axis(span):
-            n = max(1, math.floor((span - 2 * CAPM_ENC_V3 - V3) / (V3 + V3_SP) + 1e-9) + 1)
-            used = n * V3 + (n - 1) * V3_SP
-            o = math.floor((span - used) / 2 / GRID + 1e-9) * GRID
-            return [snap(o + k * (V3 + V3_SP)) for k in range(n)]
-        for x in axis(W):
-            for y in axis(L):
+        for x in _v3_axis(W):
+            for y in _v3_axis(L):
                 c.rect("via3", x, y, x + V3, y + V3)
         c.rect("met4", 0, 0, W, L)
         c.pin("c0", "met4", (0, 0, W, min(L, 1.0)), draw=False)
@@ -135,6 +152,53 @@ class Mim:
         if lib is None:
             return self.draw(Cell(self.name))
         return lib.cached(self.name, self.draw)
+
+    # ------------------------------------------------------------ tile
+    @property
+    def tile_name(self) -> str:
+        return self.name + "_tile"
+
+    def tile(self, lib: Library | None = None) -> Cell:
+        """The cap as a tile (``umtile.prim.tile``) for ``tiling.array``.
+
+        capm keeps half its spacing (capm.2a) from each edge, so facing caps
+        are at 0.84; the met3 bottom plate fills the whole tile and joins its
+        neighbours by abutment: one bottom plate for the array (pin ``c1``,
+        scope ``global``), which is also what keeps adjacent plates legal
+        (KLayout capm.2b flags bottom plates closer than 1.2 only where met3
+        does not fill the gap; Magic capm.11 is ``surround_ok``).  The met4 top
+        plate stays on the capm (pin ``c0``, scope ``local``: one net per cap).
+        Not mirrored (the tile is symmetric)."""
+        if lib is None:
+            return self._tile(Cell(self.tile_name))
+        return lib.cached(self.tile_name, self._tile)
+
+    def _tile(self, c: Cell) -> Cell:
+        from .tile import TileInfo, fill
+        W, L = self.w, self.l
+        m = max(MIM_TILE_MARGIN, M3_ENC_CAPM)
+        wt, ht = snap(W + 2 * m), snap(L + 2 * m)
+        c.params = {"w": W, "l": L}
+        c.rect("capm", m, m, m + W, m + L)
+        c.rect("met3", 0, 0, wt, ht)
+        for x in _v3_axis(W):
+            for y in _v3_axis(L):
+                c.rect("via3", m + x, m + y, m + x + V3, m + y + V3)
+        c.rect("met4", m, m, m + W, m + L)
+        c.pin("c0", "met4", (m, m, m + W, m + min(L, 1.0)), draw=False)
+        c.pin("c1", "met3", (0, 0, wt, m), draw=False)
+        fill(c, wt, ht)
+        c.params["tile"] = TileInfo(wt, ht, {"c0": "local", "c1": "global"},
+                                    self.spice(name=c.name))
+        return c
+
+
+def _v3_axis(span: float) -> list[float]:
+    """via3 positions (lower edges) centred along a capm side of ``span``."""
+    n = max(1, math.floor((span - 2 * CAPM_ENC_V3 - V3) / (V3 + V3_SP) + 1e-9) + 1)
+    used = n * V3 + (n - 1) * V3_SP
+    o = math.floor((span - used) / 2 / GRID + 1e-9) * GRID
+    return [snap(o + k * (V3 + V3_SP)) for k in range(n)]
 
 
 # ====================================================================== resistor
@@ -236,6 +300,54 @@ class ResXhigh:
         if lib is None:
             return self.draw(Cell(self.name))
         return lib.cached(self.name, self.draw)
+
+    # ------------------------------------------------------------ tile
+    @property
+    def tile_name(self) -> str:
+        return self.name + "_tile"
+
+    def tile(self, lib: Library | None = None) -> Cell:
+        """The resistor with its substrate tap as a tile (``umtile.prim.tile``)
+        for ``tiling.array``.
+
+        The drawing is ``draw``'s; the boundary keeps half the urpm spacing
+        (urpm.2) around the urpm marker and half-spacing margins
+        (``tile.MARGIN``) around the tap, licons and li1, so facing tiles are
+        at full spacing (and a neighbour's tap is >= 0.62 + 0.135 from this
+        resistor's poly, above poly.9's 0.48).  psdm fills the whole tile, so
+        neighbours' implants merge with no notch.  Pins ``r0``/``r1`` are
+        ``local`` (one resistor per tile), ``sub`` is ``global`` (every tile's
+        tap sits in the one substrate).  Not mirrored."""
+        if lib is None:
+            return self._tile(Cell(self.tile_name))
+        return lib.cached(self.tile_name, self._tile)
+
+    def _tile(self, c: Cell) -> Cell:
+        from ..tech.layers import gds
+        from .tile import MARGIN, TileInfo, fill, shift
+        self.draw(c)
+        margins = {gds(k): v for k, v in MARGIN.items()}
+        margins[gds("urpm")] = snap_up(URPM_SP / 2)
+        x0 = y0 = math.inf
+        x1 = y1 = -math.inf
+        for s in c.shapes:
+            g = margins.get(s.ld)
+            if g is None:
+                continue
+            xs = [p[0] * 0.001 for p in s.pts]
+            ys = [p[1] * 0.001 for p in s.pts]
+            x0, y0 = min(x0, min(xs) - g), min(y0, min(ys) - g)
+            x1, y1 = max(x1, max(xs) + g), max(y1, max(ys) + g)
+        x0 = math.floor(round(x0 / GRID, 6)) * GRID
+        y0 = math.floor(round(y0 / GRID, 6)) * GRID
+        shift(c, -x0, -y0)
+        wt, ht = snap_up(x1 - x0), snap_up(y1 - y0)
+        c.params["links"] = [(snap(b[0] - x0), snap(b[1] - y0), snap(b[2] - x0), snap(b[3] - y0))
+                             for b in c.params["links"]]
+        fill(c, wt, ht, implant="psdm")
+        c.params["tile"] = TileInfo(wt, ht, {"r0": "local", "r1": "local", "sub": "global"},
+                                    self.spice(name=c.name))
+        return c
 
 
 def write(dev, outdir: str | Path) -> tuple[Path, Path]:

@@ -117,12 +117,17 @@ def _frame(c: Cell, layer: str, outer: Box, inner: Box, enc: float) -> None:
 
 
 def ring_around(lib: Library, block: Cell, kind: str = "p", name: str | None = None,
-                net: str | None = None, gap: float | None = None) -> Cell:
+                net: str | None = None, gap: float | None = None,
+                join: dict[str, str] | None = None) -> Cell:
     """A top cell: ``block`` at the origin, a ring around its bbox, and the
     block's ports (``block.params['ports']``) labelled again at the top.
     The top's netlist (``params['spice']``) instances the block's subcircuit;
     a p ring joins the block's substrate net ``net`` (default VSS; pass the
-    block's body net name, e.g. 'B')."""
+    block's body net name, e.g. 'B').  ``join`` maps block ports that the
+    caller connects to another top net by drawing (e.g. {'VSSM': 'VSS'}):
+    they are not labelled at the top and the instance line passes the
+    joined net."""
+    join = dict(join or {})
     lib.add(block)
     name = name or f"{block.name}_ring{kind}"
     top = lib.new_cell(name)
@@ -130,7 +135,7 @@ def ring_around(lib: Library, block: Cell, kind: str = "p", name: str | None = N
     r = Ring(kind, block.bbox(), gap=gap, net=net)
     rc = r.cell(lib, name + "_ring")
     top.place(rc, 0, 0)
-    ports = dict(block.params.get("ports", {}))
+    ports = {n: p for n, p in block.params.get("ports", {}).items() if n not in join}
     for n, p in ports.items():
         top.pin(n, p.layer, p.box, draw=p.layer not in ("pwell", "nwell"))
     rnet = r.net_name
@@ -138,7 +143,7 @@ def ring_around(lib: Library, block: Cell, kind: str = "p", name: str | None = N
         top.pin(rnet, "li1", rc.pins[rnet].box)
     order = list(ports) + ([rnet] if rnet not in ports else [])
     binfo = tile_info(block)
-    inst = f"X0 {' '.join(binfo.pins)} {block.name}"
+    inst = f"X0 {' '.join(join.get(n, n) for n in binfo.pins)} {block.name}"
     lines = [inst]
     top.params = {"spice": subckt(name, order, lines), "ring": r,
                   "ports": {**ports, rnet: ports.get(rnet) or _port(rc.pins[rnet])}}

@@ -1,0 +1,174 @@
+"""Layout of the 3-T gain cell (issue 4): the tile alone and a 16x16 array
+with one ring are DRC-clean on Magic drc(full) and the kit's KLayout deck
+(feol, beol, offgrid) and match their netlists in LVS (unique match, pins,
+properties); the PEX netlist of one cell keeps the five ports and the storage
+node SN; planted faults (mis-sized storage device, shorted nets, the MIM top
+plate left untied) are caught by LVS.
+Every test writes into its own folder under build/signoff/tests/gc3t/."""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umtile.cells.gc3t import GC3T, PORTS, extracted_netlist, standalone, write_standalone
+from umtile.cells import gc3t_array
+from umtile.layout.gds import Library
+from umtile.prim.tile import tile_info
+from umtile.signoff.common import BUILD
+from umtile.signoff.drc import klayout_drc, magic_drc
+from umtile.signoff.lvs import lvs
+from umtile.tech import MIM, NFET, NFET_LVT
+
+OUT = BUILD / "tests" / "gc3t"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _tools():
+    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"sign-off tools missing from PATH: {missing} (tests do not skip)")
+
+
+def _dir(name: str) -> Path:
+    d = OUT / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def _clean(g, cell, d):
+    rm = magic_drc(g, cell, d)
+    assert rm.count == 0, rm.summary()
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    assert rk.count == 0, rk.summary()
+
+
+# ---------------------------------------------------------------- no tools
+
+def test_tile_from_parameters():
+    p = GC3T()
+    w, h = p.pitch()
+    assert (w, h) == (2.54, 2.685)                     # with the 1.06 x 1.06 MIM
+    assert GC3T(mim_w=0).pitch() == (1.995, 2.12)      # without it
+    t = p.cell()
+    info = tile_info(t)
+    assert list(info.pins) == ["WWL", "WBL", "RWL", "RBL", "VSS", "VSSM"]
+    assert info.mirror_rows and info.mirror_cols
+    assert {n: t.pins[n].layer for n in PORTS} == {"WWL": "met1", "WBL": "met2", "RWL": "met1",
+                                                   "RBL": "met2", "VSS": "li1"}
+    # rows cross left/right, columns top/bottom
+    for n in ("WWL", "RWL"):
+        assert t.pins[n].box[0] <= 0 and t.pins[n].box[2] >= w
+    for n in ("WBL", "RBL"):
+        assert t.pins[n].box[1] <= 0 and t.pins[n].box[3] >= h
+    assert any(x.text == "SN" for x in t.texts)
+    sp = p.spice("gc3t")
+    assert sp.splitlines()[1] == ".subckt gc3t WWL WBL RWL RBL VSS"
+    assert f"Xc VSS SN {MIM} w=1.06 l=1.06" in sp
+    assert f"Xc VSSM SN {MIM}" in p.tile_spice("x")
+    with pytest.raises(ValueError):
+        GC3T(w_store=0.84, w_read=0.6).cell()
+
+
+# ---------------------------------------------------------------- cell alone
+
+def test_tile_alone_drc():
+    """The bare tile (MIM version) with nothing around it."""
+    d = _dir("tile")
+    lib = Library("t")
+    t = GC3T().cell(lib)
+    g = lib.write(d / f"{t.name}.gds")
+    _clean(g, t.name, d)
+
+
+@pytest.mark.parametrize("mim", [True, False], ids=["mim", "nomim"])
+def test_cell_alone_drc_lvs(mim):
+    """The cell with its ring (and, with the MIM, the met4 tie to VSS)."""
+    p = GC3T() if mim else GC3T(mim_w=0)
+    d = _dir(f"cell_{'mim' if mim else 'nomim'}")
+    g, sp = write_standalone(p, d)
+    _clean(g, "gc3t", d)
+    r = lvs(g, "gc3t", sp, outdir=d)
+    assert r.match, r.summary()
+    text = r.layout_netlist.read_text()
+    assert re.search(rf"^X\S* \S+ WWL SN VSS {NFET_LVT} .*w=0.5 l=0.15", text, re.M), text
+    assert len(re.findall(rf"\b{NFET}\b", text)) == 2
+    assert (MIM in text) == mim
+
+
+# ---------------------------------------------------------------- array
+
+def test_array_16x16_with_ring():
+    d = _dir("array16")
+    g, sp, top = gc3t_array.write(d, GC3T(), 16, 16)
+    _clean(g, top, d)
+    r = lvs(g, top, sp, outdir=d)
+    assert r.match, r.summary()
+    ports = re.search(rf"^\.subckt {top} (.*)$", sp.read_text(), re.M).group(1).split()
+    assert len(ports) == 16 * 4 + 1 and "VSS" in ports and "VSSM" not in ports
+    assert len(re.findall(rf"^X_r\d+_c\d+ .* {GC3T().name}$", sp.read_text(), re.M)) == 256
+
+
+# ---------------------------------------------------------------- PEX
+
+def test_extracted_netlist():
+    d = _dir("pex")
+    net = extracted_netlist(d)
+    text = net.read_text()
+    assert re.search(r"^\.subckt gc3t WWL WBL RWL RBL VSS$", text, re.M), text
+    assert re.search(r"\sSN\s", text)
+    assert re.search(rf"^X\S* VSS SN {MIM} .*w=1.06", text, re.M), text
+    caps = re.findall(r"^C\S+ (\S+) (\S+) (\S+)", text, re.M)
+    assert any({"SN", "WWL"} == {a, b} for a, b, _ in caps)      # coupling to the storage node
+    assert len(caps) >= 10
+
+
+# ---------------------------------------------------------------- planted faults
+
+def test_fault_storage_missized():
+    """Layout storage gate 0.90 long, schematic 0.94: a property error."""
+    d = _dir("fault_size")
+    g, sp = write_standalone(GC3T(l_store=0.90, mim_w=0), d)
+    sp.write_text(GC3T(mim_w=0).spice("gc3t"))
+    r = lvs(g, "gc3t", sp, outdir=d)
+    assert not r.match and "property" in r.reason, r.summary()
+
+
+def test_fault_short():
+    """A met1 bar joining the WWL and RWL rows."""
+    d = _dir("fault_short")
+    p = GC3T(mim_w=0)
+    lib = Library("gc3t")
+    c = standalone(p, lib)
+    rwl, wwl = c.pins["RWL"].box, c.pins["WWL"].box
+    c.rect("met1", 0.0, rwl[1], 0.2, wwl[3])
+    g = lib.write(d / "gc3t.gds")
+    sp = d / "gc3t.spice"
+    sp.write_text(p.spice("gc3t"))
+    r = lvs(g, "gc3t", sp, outdir=d)
+    assert not r.match, r.summary()
+
+
+def test_fault_mim_untied():
+    """Without the met4 tie the MIM top plate is not VSS: LVS fails."""
+    d = _dir("fault_untied")
+    p = GC3T()
+    lib = Library("gc3t")
+    c = standalone(p, lib)
+    from umtile.tech.layers import gds
+    c.shapes = [s for s in c.shapes if s.ld not in (gds("via3"),) or _inside_capm(s, c)]
+    g = lib.write(d / "gc3t.gds")
+    sp = d / "gc3t.spice"
+    sp.write_text(p.spice("gc3t"))
+    r = lvs(g, "gc3t", sp, outdir=d)
+    assert not r.match, r.summary()
+
+
+def _inside_capm(s, c) -> bool:
+    x0, y0, x1, y1 = c.params["geom"].capm
+    (a, b), (cc, dd) = s.pts
+    return x0 * 1000 <= a and cc <= x1 * 1000 and y0 * 1000 <= b and dd <= y1 * 1000
