@@ -55,3 +55,16 @@ def test_undersized_storage_device_fails_retention(tmp_path):
 def test_design_passes_the_same_judgement(tmp_path):
     """The same judgement on the real cell and hold level passes: the faults above are what fail."""
     assert _retention_row_at_ff(tmp_path, gc3t_bench.schematic_netlist(), -0.3, "design") == "pass"
+
+
+def test_rows_met_again_on_the_extracted_cell():
+    """The retention and write-time rows on the Magic-extracted cell (short form, no Monte Carlo)."""
+    from umtile.cells.gc3t import extracted_netlist
+    net = extracted_netlist(sim.BUILD / "cells" / "gc3t_layout_test")
+    assert "SN" in net.read_text()
+    out = gc3t_bench.run("short", "extracted", netlist=net, mc_n=0)
+    assert not out["failures"], out["failures"]
+    for row in ("retention_hold", "write_time"):
+        ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), sim.RESULTS))
+        st = {(p.corner, p.temp): p.status for p in ev[row] if p.view == "extracted"}
+        assert st and all(s == "pass" for s in st.values()), (row, st)

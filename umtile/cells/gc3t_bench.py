@@ -147,7 +147,9 @@ def main(argv=None) -> int:
     ap.add_argument("--plot", type=Path)
     a = ap.parse_args(argv)
     if a.view == "extracted" and not a.netlist:
-        ap.error("--view extracted needs --netlist (a Magic-extracted gc3t subckt)")
+        from umtile.cells.gc3t import extracted_netlist
+        a.netlist = extracted_netlist(sim.BUILD / "cells" / "gc3t_layout")
+        print("extracted view:", a.netlist)
     out = run(a.form, a.view, a.netlist)
     for k, v in sorted(out["results"].items()):
         print(k, " ".join(f"{m}={x:.4g}" for m, x in v.items()))
