@@ -89,3 +89,18 @@ def test_cli_prints_every_row():
     assert p.returncode in (0, 1), p.stderr
     for rid in BRIEF_ROWS:
         assert f"[{rid}]" in p.stdout
+
+
+def test_cell_areas_reach_the_table():
+    """The area rows are measured from the drawn cells' pitches and judged (pass or FAIL)."""
+    from umtile.cells import areas
+    a = areas.save_all()
+    assert a["ratio"]["value"] == pytest.approx(a["gc3t"]["value"] / a["sram6t"]["value"], rel=1e-3)
+    ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), spec_results()))
+    for row in ("cell_area_gc3t", "cell_area_ratio", "cell_area_6t"):
+        assert all(p.status != "not measured" for p in ev[row]), row
+
+
+def spec_results():
+    from umtile.sim import RESULTS
+    return RESULTS

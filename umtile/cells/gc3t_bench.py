@@ -42,15 +42,6 @@ def _pts(results, key, view, **extra):
     return pts
 
 
-def _merge(name: str, view: str, pts: list, extra: dict | None = None):
-    old = sim.load(name) or {"points": []}
-    keep = [p for p in old["points"] if p.get("view") != view]
-    doc = {"points": keep + pts}
-    if extra:
-        doc.update(extra)
-    sim.save(name, doc)
-
-
 def run(form: str = "short", view: str = "schematic", netlist: Path | None = None,
         mc_n: int | None = None) -> dict:
     net = str(netlist or schematic_netlist())
@@ -75,18 +66,18 @@ def run(form: str = "short", view: str = "schematic", netlist: Path | None = Non
         pts = _pts(rs, "tret_ms", view)
         for p in pts:
             p["lower_bound"] = p["value"] >= bound   # never crossed within the simulated hold
-        _merge(name, view, pts, {"vmin": VMIN, "v0max": V0MAX, "hold_v": HOLD_V})
+        sim.merge_points(name, view, pts, {"vmin": VMIN, "v0max": V0MAX, "hold_v": HOLD_V})
     ratio = []
     for h in ret_h:
         z = next((z for z in ret_0 if z.job.corner == h.job.corner and z.ok), None)
         if h.ok and z is not None:
             ratio.append({"corner": h.job.corner, "temp": RET_TEMP, "view": view,
                           "value": h.measures["tret_ms"] / z.measures["tret_ms"]})
-    _merge("gc3t/retention_ratio", view, ratio)
+    sim.merge_points("gc3t/retention_ratio", view, ratio)
     wt = [r for r in res if r.job.bench.endswith("write_time.sp")]
-    _merge("gc3t/write_time", view, _pts(wt, "tw_ns", view))
+    sim.merge_points("gc3t/write_time", view, _pts(wt, "tw_ns", view))
     rd = [r for r in res if r.job.bench.endswith("read.sp")]
-    _merge("gc3t/read_development", view,
+    sim.merge_points("gc3t/read_development", view,
            [dict(p, dv1_mv=r.measures["dv1_mv"], dv0_mv=r.measures["dv0_mv"])
             for p, r in zip(_pts(rd, "dvdiff_mv", view), [r for r in rd if r.ok])])
     out = {"failures": fails, "results": {r.job.name(): r.measures for r in res if r.ok}}

@@ -40,15 +40,6 @@ def schematic_netlist(cell: SRAM6T | None = None) -> Path:
     return (cell or SRAM6T()).write_spice(sim.BUILD / "cells" / "sram6t_schematic.spice")
 
 
-def _merge(name: str, view: str, pts: list, extra: dict | None = None):
-    old = sim.load(name) or {"points": []}
-    keep = [p for p in old.get("points", []) if p.get("view") != view]
-    doc = {"points": keep + pts}
-    if extra:
-        doc.update(extra)
-    sim.save(name, doc)
-
-
 def save_area(cell: SRAM6T | None = None) -> dict:
     """The spec row cell_area_6t: the tile's x pitch times y pitch."""
     c = cell or SRAM6T()
@@ -94,13 +85,13 @@ def run(form: str = "short", view: str = "schematic", netlist: Path | None = Non
 
     out = {"failures": fails, "table": table}
     if save:
-        _merge("sram6t/hold_snm", view, pts("snm", "hold_snm_mv"), {"unit": "mV"})
-        _merge("sram6t/read_snm", view, pts("snm", "read_snm_mv"), {"unit": "mV"})
-        _merge("sram6t/write_margin", view, pts("write", "wm_mv", also=("flipped", "wl_flip_mv")),
+        sim.merge_points("sram6t/hold_snm", view, pts("snm", "hold_snm_mv"), {"unit": "mV"})
+        sim.merge_points("sram6t/read_snm", view, pts("snm", "read_snm_mv"), {"unit": "mV"})
+        sim.merge_points("sram6t/write_margin", view, pts("write", "wm_mv", also=("flipped", "wl_flip_mv")),
                {"unit": "mV", "method": "BL level at which Q falls through QB (WL, BLB at VDD)"})
-        _merge("sram6t/read_current", view, pts("read_current", "iread_ua", also=("vq_read_mv", "pu_ax_ratio")),
+        sim.merge_points("sram6t/read_current", view, pts("read_current", "iread_ua", also=("vq_read_mv", "pu_ax_ratio")),
                {"unit": "uA"})
-        _merge("sram6t/hold_leakage", view, pts("read_current", "ileak_pa"), {"unit": "pA"})
+        sim.merge_points("sram6t/hold_leakage", view, pts("read_current", "ileak_pa"), {"unit": "pA"})
         out["area"] = save_area(cell)
     n = mc_n if mc_n is not None else (50 if form == "long" else 8)
     if n:

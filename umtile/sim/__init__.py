@@ -263,6 +263,16 @@ def save(name: str, payload: dict) -> Path:
     return p
 
 
+def merge_points(name: str, view: str, pts: list, extra: dict | None = None) -> Path:
+    """Replace the points of one view (schematic or extracted) in build/results/<name>.json."""
+    old = load(name) or {"points": []}
+    keep = [p for p in old.get("points", []) if p.get("view") != view]
+    doc = {"points": keep + pts}
+    if extra:
+        doc.update(extra)
+    return save(name, doc)
+
+
 def load(name: str) -> dict | None:
     p = RESULTS / f"{name}.json"
     if not p.is_file():
