@@ -1,5 +1,17 @@
-"""Shared test set-up. The run closes with a plain 'N passed, N failed' line."""
+"""Shared test set-up: the tools must be there (tests never skip), and the run
+closes with a plain 'N passed, N failed' line."""
+import shutil
+
 import pytest
+
+TOOLS = ("ngspice", "magic", "netgen", "klayout")
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _tools():
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"tools missing from PATH: {missing} (tests do not skip)")
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):

@@ -7,7 +7,6 @@ Every test writes into its own folder under build/signoff/tests/special/."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -23,22 +22,15 @@ from umtile.signoff.lvs import lvs
 from umtile.signoff.pex import extresist_hazards, pex
 from umtile.tech.layers import gds
 
+from helpers import fresh_dir
+
 OUT = BUILD / "tests" / "special"
 
 
-@pytest.fixture(scope="session", autouse=True)
-def _tools():
-    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"sign-off tools missing from PATH: {missing} (tests do not skip)")
 
 
 def _dir(name: str) -> Path:
-    d = OUT / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_dir(OUT / name)
 
 
 def _write(dev, d: Path, spice: str | None = None, edit=None, name: str | None = None):

@@ -3,7 +3,6 @@ planted faults each deck must catch.  Every test writes into its own folder
 under build/signoff/tests/ (safe under pytest-xdist)."""
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -18,22 +17,15 @@ from umtile.signoff.lvs import lvs
 from umtile.signoff.pex import pex
 from umtile.tech.layers import RULES, gds, rule, rule_disagreements
 
+from helpers import fresh_dir
+
 OUT = BUILD / "tests"
 
 
-@pytest.fixture(scope="session", autouse=True)
-def _tools():
-    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"sign-off tools missing from PATH: {missing} (tests do not skip)")
 
 
 def _dir(name: str) -> Path:
-    d = OUT / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_dir(OUT / name)
 
 
 def _write(mos: Mos, d: Path, w_netlist=None, extra=None):

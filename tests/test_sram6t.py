@@ -7,7 +7,6 @@ Sign-off outputs go to build/signoff/tests/sram6t/<test>/."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -23,23 +22,16 @@ from umtile.signoff.lvs import lvs
 from umtile.tech import NFET, PFET
 from umtile.tech.layers import gds
 
+from helpers import fresh_dir
+
 OUT = BUILD / "tests" / "sram6t"
 HAND_AREA = 7.2          # spec row cell_area_6t, hand estimate (um2)
 
 
-@pytest.fixture(scope="session", autouse=True)
-def _tools():
-    missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"tools missing from PATH: {missing} (tests do not skip)")
 
 
 def _dir(name: str) -> Path:
-    d = OUT / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_dir(OUT / name)
 
 
 def _signoff(lib: Library, top, d: Path):

@@ -13,7 +13,6 @@ build/signoff/tests/tiled_special/."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -31,6 +30,8 @@ from umtile.signoff.lvs import lvs
 from umtile.tech import MIM, NFET
 from umtile.tech.layers import gds
 
+from helpers import fresh_dir
+
 OUT = BUILD / "tests" / "tiled_special"
 
 CAP = Mim(3.0, 2.0)
@@ -38,19 +39,10 @@ RES = ResXhigh(0.35, 4.0, 2)            # serpentine: two segments joined by li
 ROW = MosRow.fingers("n", 0.84, 0.15, 3, row_nets=("G", "S"))
 
 
-@pytest.fixture(scope="session", autouse=True)
-def _tools():
-    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"sign-off tools missing from PATH: {missing} (tests do not skip)")
 
 
 def _dir(name: str) -> Path:
-    d = OUT / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_dir(OUT / name)
 
 
 def _write(lib: Library, top, d: Path, spice: str | None = None):

@@ -6,7 +6,6 @@ Every test writes into its own folder under build/signoff/tests/tiling/."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -25,22 +24,15 @@ from umtile.signoff.lvs import lvs
 from umtile.tech import NFET, PFET
 from umtile.tech.layers import gds
 
+from helpers import fresh_dir
+
 OUT = BUILD / "tests" / "tiling"
 
 
-@pytest.fixture(scope="session", autouse=True)
-def _tools():
-    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"sign-off tools missing from PATH: {missing} (tests do not skip)")
 
 
 def _dir(name: str) -> Path:
-    d = OUT / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_dir(OUT / name)
 
 
 def _signoff(lib: Library, top, d: Path, do_lvs: bool = True):
