@@ -125,8 +125,9 @@ def plot(png: Path, netlist: Path | None = None) -> Path:
         x2, y2 = [c[5] for c in rows], [c[7] for c in rows]
         ax.plot(x1, y1, color=col, label=f"{key}: SNM {r.measures[key + '_snm_mv']:.0f} mV")
         ax.plot(x2, y2, color=col)
-    ax.set_xlim(0, VDD)
-    ax.set_ylim(0, VDD)
+    # a margin round the box, so the curves' flat parts along the rails stay visible
+    ax.set_xlim(-0.05, VDD + 0.05)
+    ax.set_ylim(-0.05, VDD + 0.05)
     ax.set_xlabel("Q (V)")
     ax.set_ylabel("QB (V)")
     ax.set_title("6T butterfly curves, tt 27 °C")
