@@ -304,3 +304,19 @@ Each limit in `spec/bank16x16.yaml` is the team's target where this analysis
 reaches it, with the hand value beside it; where the analysis shows the
 target reachable only at some corners (the 30x retention ratio), the row says
 so in `limit_reason`. No limit has been revised yet (`revised: null`).
+
+## 9. Where the drawn cells disagree with §7 (measured after the layouts)
+
+`python -m umtile.cells.areas` reads the pitches of the signed-off tiles
+(tests/test_gc3t_layout.py, tests/test_sram6t.py):
+
+| cell | hand | drawn | what the hand estimate missed |
+|---|---|---|---|
+| 3-T, MIM over the cell | 3.6 um² | 2.540 × 2.685 = 6.82 um² | MIM bottom plates of different caps must stand 1.2 um apart (capm.2b, KLayout) and capm 1.34 um from any other met3 (Magic capm.11): the 0.84 um capm spacing alone was counted |
+| 3-T, no MIM | — | 1.995 × 2.120 = 4.23 um² | the low-Vth write gate must stand 0.36 um from the standard-Vth gates (lvtn.3a), and the tap band |
+| logic-rule 6T | 7.2 um² | 2.440 × 2.590 = 6.32 um² | smaller than estimated: gates vertical, cross-couple on li1, taps shared by four cells |
+
+So at this milestone `cell_area_gc3t` and `cell_area_ratio` fail (1.08 with
+the MIM, 0.67 without it, against 0.55). The limits stay as the brief set
+them; the layout work of issue 4 goes on (a MIM whose met3 plate is VSS,
+shared across the array, so that only the capm spacing sets the pitch).
