@@ -23,6 +23,7 @@ from umtile.signoff.lvs import lvs
 from umtile.tech import MIM, NFET, NFET_LVT
 
 OUT = BUILD / "tests" / "gc3t"
+SB = GC3T(mim_w=1.06, mim_l=1.06, mim_plate="sn_bottom")     # SN on the met3 bottom plate
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -50,7 +51,7 @@ def _clean(g, cell, d):
 # ---------------------------------------------------------------- no tools
 
 def test_tile_from_parameters():
-    p = GC3T()
+    p = SB
     w, h = p.pitch()
     assert (w, h) == (2.54, 2.685)                     # with the 1.06 x 1.06 MIM
     assert GC3T(mim_w=0).pitch() == (1.995, 2.12)      # without it
@@ -77,10 +78,10 @@ def test_tile_from_parameters():
 # ---------------------------------------------------------------- cell alone
 
 def test_tile_alone_drc():
-    """The bare tile (MIM version) with nothing around it."""
+    """The bare tile (sn_bottom MIM version) with nothing around it."""
     d = _dir("tile")
     lib = Library("t")
-    t = GC3T().cell(lib)
+    t = SB.cell(lib)
     g = lib.write(d / f"{t.name}.gds")
     _clean(g, t.name, d)
 
@@ -121,7 +122,7 @@ def test_extracted_netlist():
     text = net.read_text()
     assert re.search(r"^\.subckt gc3t WWL WBL RWL RBL VSS$", text, re.M), text
     assert re.search(r"\sSN\s", text)
-    assert re.search(rf"^X\S* VSS SN {MIM} .*w=1.06", text, re.M), text
+    assert re.search(rf"^X\S* SN VSS {MIM} .*w=1.155", text, re.M), text
     caps = re.findall(r"^C\S+ (\S+) (\S+) (\S+)", text, re.M)
     assert any({"SN", "WWL"} == {a, b} for a, b, _ in caps)      # coupling to the storage node
     assert len(caps) >= 10
@@ -154,7 +155,8 @@ def test_fault_short():
 
 
 def test_fault_mim_untied():
-    """Without the met4 tie the MIM top plate is not VSS: LVS fails."""
+    """Without the via3 off the capm (the default MIM: the SN island's via3)
+    the MIM top plate is not SN: LVS fails."""
     d = _dir("fault_untied")
     p = GC3T()
     lib = Library("gc3t")
@@ -172,3 +174,51 @@ def _inside_capm(s, c) -> bool:
     x0, y0, x1, y1 = c.params["geom"].capm
     (a, b), (cc, dd) = s.pts
     return x0 * 1000 <= a and cc <= x1 * 1000 and y0 * 1000 <= b and dd <= y1 * 1000
+
+
+# ---------------------------------------------------------------- MIM with the VSS plane as bottom plate
+
+VB = GC3T(mim_w=1.155, mim_l=1.0, mim_plate="vss_bottom")     # the default
+
+
+def test_vss_bottom_from_parameters():
+    """met3 bottom plate = VSS plane (tile port VSSM, global), capm/met4 top
+    plate = SN; the SN met3 island keeps capm.11's 1.34 um from the capm,
+    which sets the y pitch (the x pitch is the no-MIM one)."""
+    assert VB == GC3T()
+    assert VB.pitch() == (1.995, 3.26)
+    assert VB.pitch()[0] == GC3T(mim_w=0).pitch()[0]
+    assert VB.name != GC3T(mim_w=1.155, mim_l=1.0, mim_plate="sn_bottom").name
+    sp = VB.spice("gc3t")
+    assert f"Xc SN VSS {MIM} w=1.155 l=1" in sp
+    assert f"Xc SN VSSM {MIM}" in VB.tile_spice("x")
+    t = VB.cell()
+    info = tile_info(t)
+    assert list(info.pins) == ["WWL", "WBL", "RWL", "RBL", "VSS", "VSSM"]
+    assert info.pins["VSSM"] == "global" and t.pins["VSSM"].layer == "met3"
+    assert t.params["geom"].capm == (0.42, 0.42, 1.575, 1.42)
+    with pytest.raises(ValueError):
+        GC3T(mim_plate="top")
+    # a wider capm widens the x pitch (capm.2a to the mirrored neighbours)
+    assert GC3T(mim_w=1.2, mim_l=1.0, mim_plate="vss_bottom").pitch() == (2.04, 3.26)
+
+
+@pytest.mark.parametrize("p", [VB, SB], ids=["vss_bottom", "sn_bottom"])
+def test_mim_plate_cell_drc_lvs(p):
+    d = _dir(f"cell_{p.mim_plate}")
+    g, sp = write_standalone(p, d)
+    _clean(g, "gc3t", d)
+    r = lvs(g, "gc3t", sp, outdir=d)
+    assert r.match, r.summary()
+    top, bot = ("SN", "VSS") if p.mim_plate == "vss_bottom" else ("VSS", "SN")
+    assert re.search(rf"^X\S* {top} {bot} {MIM} .*w={p.mim_w:g}", r.layout_netlist.read_text(), re.M)
+
+
+def test_sn_bottom_array_16x16_with_ring():
+    """The earlier default (SN on the met3 bottom plate) in the array."""
+    d = _dir("array16_sb")
+    g, sp, top = gc3t_array.write(d, SB, 16, 16)
+    _clean(g, top, d)
+    r = lvs(g, top, sp, outdir=d)
+    assert r.match, r.summary()
+    assert len(re.findall(rf"^X_r\d+_c\d+ .* {SB.name}$", sp.read_text(), re.M)) == 256

@@ -5,8 +5,10 @@ and the layout (``cell``: a tile for ``umtile.prim.tiling.array``;
 ``standalone``: the cell alone with a ring) are emitted from the same
 parameters; ``extracted_netlist`` gives the Magic PEX view for the benches.
 
-Ports: WWL WBL RWL RBL VSS (VSS is also the p-well body and the MIM top plate;
-the MIM bottom plate, met3, is SN).  The storage node is the internal net SN
+Ports: WWL WBL RWL RBL VSS (VSS is also the p-well body and, by default
+(``mim_plate="vss_bottom"``), the MIM's met3 bottom plate, a plane shared by
+the array; the capm/met4 top plate is SN.  With ``mim_plate="sn_bottom"`` the
+met3 bottom plate is SN and the top plate VSS).  The storage node is the internal net SN
 (x<inst>.sn in ngspice), labelled SN in the layout.
 
     python -m umtile.cells.gc3t [--no-mim] [--pex] [--out DIR]
@@ -31,16 +33,31 @@ class GC3T:
     l_store: float = 0.94
     w_read: float = 0.84       # read device, RWL gate, in series to RBL
     l_read: float = 0.15
-    mim_w: float = 1.06        # cap_mim_m3_1 over the cell, SN to VSS; 0 for none
-    mim_l: float = 1.06
+    mim_w: float = 1.155       # cap_mim_m3_1 over the cell, SN to VSS; 0 for none
+    mim_l: float = 1.0         # (the sn_bottom MIM of earlier revisions: 1.06 x 1.06)
     write_lvt: bool = True     # write device in nfet_01v8_lvt
+    # "sn_bottom": met3 bottom plate = SN, capm/met4 top plate = VSS (per cell);
+    # "vss_bottom": met3 bottom plate = a VSS plane shared by the array, capm/met4
+    # top plate = SN (brought up through a met3 island in a hole of the plane)
+    mim_plate: str = "vss_bottom"
+
+    def __post_init__(self):
+        if self.mim_plate not in ("sn_bottom", "vss_bottom"):
+            raise ValueError(f"mim_plate {self.mim_plate!r}: 'sn_bottom' or 'vss_bottom'")
 
     @property
     def name(self) -> str:
         def f(x):
             return f"{x:g}".replace(".", "p")
         return (f"gc3t_w{f(self.w_write)}l{f(self.l_write)}_s{f(self.w_store)}l{f(self.l_store)}"
-                f"_r{f(self.w_read)}l{f(self.l_read)}_c{f(self.mim_w)}" + ("_lvt" if self.write_lvt else ""))
+                f"_r{f(self.w_read)}l{f(self.l_read)}_c{f(self.mim_w)}"
+                + (f"x{f(self.mim_l)}" if self.mim_l != self.mim_w else "")
+                + ("_vb" if self.vss_bottom else "") + ("_lvt" if self.write_lvt else ""))
+
+    @property
+    def vss_bottom(self) -> bool:
+        """MIM with the VSS plane as bottom plate (top plate = SN)."""
+        return self.mim_w > 0 and self.mim_plate == "vss_bottom"
 
     def spice(self, name: str | None = None) -> str:
         n = name or self.name
@@ -60,9 +77,10 @@ class GC3T:
             f"ad={ad_s / 2:.4g} pd={pd_s / 2:.4g} as={mid_a:.4g} ps={mid_p:.4g}",
         ]
         if self.mim_w > 0:
-            # first terminal = capm/met4 top plate (VSS), second = met3 bottom
-            # plate (SN): the order Magic extracts and netgen compares
-            lines.append(f"Xc VSS SN {tech.MIM} w={self.mim_w:g} l={self.mim_l:g}")
+            # first terminal = capm/met4 top plate, second = met3 bottom plate:
+            # the order Magic extracts and netgen compares
+            top, bot = ("SN", "VSS") if self.vss_bottom else ("VSS", "SN")
+            lines.append(f"Xc {top} {bot} {tech.MIM} w={self.mim_w:g} l={self.mim_l:g}")
         lines.append(f".ends {n}")
         _ = e
         return "\n".join(lines) + "\n"
@@ -74,13 +92,17 @@ class GC3T:
 
     # ------------------------------------------------------------ layout
     def tile_spice(self, name: str) -> str:
-        """Netlist of the layout tile: as ``spice`` but, with a MIM, the top
-        plate (met4, joined to VSS only outside the array) on port VSSM."""
+        """Netlist of the layout tile: as ``spice`` but, with a MIM, its VSS
+        plate (the met4 top plate, or with ``vss_bottom`` the met3 plane;
+        joined to VSS only outside the array) on port VSSM."""
         text = self.spice(name)
         if self.mim_w > 0:
             text = text.replace(f".subckt {name} WWL WBL RWL RBL VSS",
                                 f".subckt {name} WWL WBL RWL RBL VSS VSSM")
-            text = text.replace(f"Xc VSS SN {tech.MIM}", f"Xc VSSM SN {tech.MIM}")
+            if self.vss_bottom:
+                text = text.replace(f"Xc SN VSS {tech.MIM}", f"Xc SN VSSM {tech.MIM}")
+            else:
+                text = text.replace(f"Xc VSS SN {tech.MIM}", f"Xc VSSM SN {tech.MIM}")
         return text
 
     def geometry(self) -> "Geom":
@@ -125,6 +147,16 @@ class GC3T:
 # VSSM; joined to VSS outside the array, see gc3t_array.py).  The kit's decks
 # keep different bottom plates 1.2 um apart (KLayout capm.2b) and capm 1.34 um
 # from any other met3 (Magic capm.11), which sets the pitch with a MIM.
+#
+# With mim_plate="vss_bottom" (the default): met3 bottom plate = a VSS plane
+# filling the tile (port VSSM; one plate over the array, so neighbouring capms
+# only keep capm.2a's 0.84), capm/met4 top plate = SN, reached from the write
+# device's SN contact by mcon/met1/via/met2/via2 to a met3 island under the top
+# edge (in a hole of the plane), via3 and a met4 strip onto the capm.  The
+# island is met3 unrelated to every capm, so it keeps 1.34 um from them (Magic
+# capm.11, KLayout capm.2b_a): with capm.1's 1.0 um minimum that sets the y
+# pitch to 0.42 + 1.0 + 1.34 + 0.50 = 3.26 um; the x pitch stays the no-MIM
+# one (a 1.155 um capm fits it).
 
 LIC = rule("licon.1")
 GATE_LIC = rule("licon.11")
@@ -170,6 +202,16 @@ PLATE_SP = 1.20       # KLayout capm.2b: between met3 bottom plates
 V3 = 0.20             # via3.1
 V3_SP = 0.20          # via3.2
 CAPM_V3 = 0.14        # capm.4
+
+# vss_bottom MIM (GC3T.mim_plate): the SN met3 island in a hole of the VSS plane
+CAPM_HALF_SP = 0.42   # capm.2a 0.84 / 2: capm to the tile edges
+ISL_TOP = 0.15        # island to the top edge (m3.2 0.3 to the mirrored row's island)
+ISL_H = 0.35          # island height: via2.5 0.085 / via3.5 0.09 on one edge + 0.065 / 0.06
+ISL_W = 0.69          # island width: m3.6 area 0.24 / 0.35
+HOLE_SP = 0.40        # plane to island: m3.3cd (the array's plane is wider than 3 um)
+V3_M3 = 0.06          # via3.4
+V3_M3_1 = 0.09        # via3.5 (two adjacent edges)
+V3_M4 = 0.065         # m4.3
 
 M1_PAD = (snap_up(VIA + 2 * VIA_M1_1), snap_up(VIA + 2 * VIA_M1))   # 0.32 x 0.26 (x, y)
 
@@ -228,7 +270,13 @@ class Geom:
                         yh_min + LIC + PC_DIFF + top_w))      # storage head under the write device
         capm = None
         mim = p.mim_w > 0
-        if mim:
+        if mim and p.vss_bottom:
+            # capm half its spacing (capm.2a) from the x edges and the bottom
+            # edge (rows mirror there); the SN met3 island under the top edge,
+            # CAPM_M3 above the capm
+            W = snap_up(max(W, 2 * CAPM_HALF_SP + p.mim_w))
+            H = snap_up(max(H, CAPM_HALF_SP + p.mim_l + CAPM_M3 + ISL_TOP + ISL_H))
+        elif mim:
             tab = CAPM_V2 + VIA2 + V2_M3                       # tab beyond the capm top edge
             m_lo = (PLATE_SP + 2 * M3_ENC_CAPM) / 2            # capm margin to a plain edge
             m_tab = (CAPM_M3 + tab) / 2                        # capm margin to the tab edge
@@ -242,7 +290,13 @@ class Geom:
         yq0 = snap(yw0 - PC_DIFF - LIC)
         if yh0 < yh_min - 1e-9:
             raise ValueError("storage gate too short for its poly head")
-        if mim:
+        if mim and p.vss_bottom:
+            cx0 = snap_up((W - p.mim_w) / 2)
+            cy0 = CAPM_HALF_SP
+            capm = (cx0, cy0, snap(cx0 + p.mim_w), snap(cy0 + p.mim_l))
+            if capm[3] + CAPM_M3 > H - ISL_TOP - ISL_H + 1e-9:
+                raise ValueError("no room for the MIM")
+        elif mim:
             m_lo = (PLATE_SP + 2 * M3_ENC_CAPM) / 2
             cy1 = snap(H - snap_up((CAPM_M3 + CAPM_V2 + VIA2 + V2_M3) / 2))
             cy0 = snap(cy1 - p.mim_l)
@@ -368,7 +422,9 @@ def draw_tile(p: GC3T, c: Cell) -> Cell:
     wbl = r("met2", snap(cxw - m2w), -m2e, snap(cxw + m2w), snap(H + m2e))
 
     # ---------------------------------------------------------- MIM
-    if g.mim:
+    if g.mim and p.vss_bottom:
+        _draw_vss_bottom_mim(p, g, c, xsn, ysn0, (rbl[0], rbl[2]), (wbl[0], wbl[2]))
+    elif g.mim:
         cx0, cy0, cx1, cy1 = g.capm
         # SN: mcon on the write SN contact, met1 to a via left of the WBL column,
         # met2 down to a via2 just above the capm, met3 tab onto the plate
@@ -416,12 +472,86 @@ def draw_tile(p: GC3T, c: Cell) -> Cell:
     return c
 
 
+def _draw_vss_bottom_mim(p: GC3T, g: Geom, c: Cell, xsn: float, ysn0: float,
+                        rbl_x: tuple[float, float], wbl_x: tuple[float, float]) -> None:
+    """MIM with the met3 bottom plate a VSS plane over the tile (port VSSM,
+    joins the neighbours' by abutment: one plate for the array) and the
+    capm/met4 top plate SN: mcon on the write device's SN contact, met1, via,
+    met2, via2 to a met3 island under the top edge (in a hole of the plane,
+    CAPM_M3 from every capm: Magic capm.11, KLayout capm.2b_a), via3 to met4,
+    met4 down onto the capm's via3 array."""
+    W, H = g.W, g.H
+    r = c.rect
+    cx0, cy0, cx1, cy1 = g.capm
+    # via1 as far right as the WBL met2 column allows; via2 left of it (not stacked)
+    v1x1 = snap(wbl_x[0] - M2_SP - VIA_M2)
+    v1x0 = snap(v1x1 - VIA)
+    cyv = snap(ysn0 + LIC / 2)
+    v1y0, v1y1 = snap(cyv - VIA / 2), snap(cyv + VIA / 2)
+    r("mcon", xsn, ysn0, snap(xsn + CT), snap(ysn0 + CT))
+    r("met1", snap(v1x0 - VIA_M1_1), snap(cyv - VIA / 2 - VIA_M1),
+      snap(max(xsn + CT + M1_ENC1, v1x1 + VIA_M1_1)), snap(cyv + VIA / 2 + VIA_M1))
+    r("via", v1x0, v1y0, v1x1, v1y1)
+    iy1 = snap(H - ISL_TOP)
+    iy0 = snap(iy1 - ISL_H)
+    v2x1 = snap(v1x0 - 0.02)
+    v2x0 = snap(v2x1 - VIA2)
+    v2y1 = snap(iy1 - rule("m3.4"))
+    v2y0 = snap(v2y1 - VIA2)
+    m2 = (snap(v2x0 - V2_M2), snap(min(v1y0 - VIA_M2_1, v2y0 - V2_M2_1)),
+          snap(v1x1 + VIA_M2), snap(v2y1 + V2_M2_1))
+    if m2[0] < rbl_x[1] + M2_SP - 1e-9 or m2[2] > wbl_x[0] - M2_SP + 1e-9:
+        raise ValueError("no room for the SN met2 between the RBL and WBL columns")
+    r("met2", *m2)
+    r("via2", v2x0, v2y0, v2x1, v2y1)
+    ix0 = snap(v2x0 - V2_M3)
+    ix1 = snap(ix0 + ISL_W)
+    if ix1 > W - ISL_TOP + 1e-9:
+        raise ValueError("the SN island does not fit in the tile")
+    r("met3", ix0, iy0, ix1, iy1)
+    v3x1, v3y1 = snap(ix1 - V3_M3_1), snap(iy1 - V3_M3_1)
+    v3x0, v3y0 = snap(v3x1 - V3), snap(v3y1 - V3)
+    if v3y0 < iy0 + V3_M3 - 1e-9 or v3x0 < v2x1:
+        raise ValueError("no room for the island's via3")
+    r("via3", v3x0, v3y0, v3x1, v3y1)
+    if cy1 + CAPM_M3 > iy0 + 1e-9:
+        raise ValueError("the SN island is closer than capm.11 to the capm")
+    # the VSS plane, with a hole HOLE_SP around the island (open at the top
+    # edge: it joins the mirrored row's hole)
+    hx0, hx1, hy0 = snap(ix0 - HOLE_SP), snap(ix1 + HOLE_SP), snap(iy0 - HOLE_SP)
+    if hy0 < cy1 + M3_ENC_CAPM - 1e-9:
+        raise ValueError("the plane's hole cuts into the bottom plate")
+    plane = r("met3", 0, 0, W, hy0)
+    if hx0 >= rule("m3.1") / 2 - 1e-9:
+        r("met3", 0, hy0, hx0, H)
+    if W - hx1 >= rule("m3.1") / 2 - 1e-9:
+        r("met3", hx1, hy0, W, H)
+    r("capm", cx0, cy0, cx1, cy1)
+    xs = _v3_axis_at(cx0, cx1)
+    ys = _v3_axis_at(cy0, cy1)
+    for x in xs:
+        for y in ys:
+            r("via3", x, y, snap(x + V3), snap(y + V3))
+    # met4: the top plate over the capm, and a strip up to the island's via3
+    r("met4", cx0, cy0, cx1, cy1)
+    r("met4", snap(v3x0 - V3_M4), cy0, snap(v3x1 + V3_M4), snap(v3y1 + V3_M4))
+    c.pin("VSSM", "met3", plane, draw=False)
+
+
+def _v3_axis_at(lo: float, hi: float) -> list[float]:
+    n = max(1, math.floor((hi - lo - 2 * CAPM_V3 - V3) / (V3 + V3_SP) + 1e-9) + 1)
+    used = n * V3 + (n - 1) * V3_SP
+    o = lo + math.floor((hi - lo - used) / 2 / GRID + 1e-9) * GRID
+    return [snap(o + k * (V3 + V3_SP)) for k in range(n)]
+
+
 # ====================================================================== VSS tie, standalone cell
 
-def vss_tie(c: Cell, cx: float, cy: float) -> None:
-    """A stack from an li1 line (VSS: a ring's li) up to met4 centred at
-    (cx, cy): mcon, met1, via, met2, via2, met3, via3, met4 pads.  The met3 pad
-    must keep CAPM_M3 from any capm (checked by the callers' DRC)."""
+def vss_tie(c: Cell, cx: float, cy: float, top: str = "met4") -> None:
+    """A stack from an li1 line (VSS: a ring's li) up to met4 (or met3, with
+    ``top="met3"``) centred at (cx, cy): mcon, met1, via, met2, via2, met3,
+    via3, met4 pads.  An unconnected met3 pad must keep CAPM_M3 from any capm
+    (checked by the callers' DRC)."""
     h = LIC / 2
     r = c.rect
     r("mcon", snap(cx - h), snap(cy - h), snap(cx + h), snap(cy + h))
@@ -432,6 +562,8 @@ def vss_tie(c: Cell, cx: float, cy: float) -> None:
     r("via2", snap(cx - VIA2 / 2), snap(cy - VIA2 / 2), snap(cx + VIA2 / 2), snap(cy + VIA2 / 2))
     m3 = 0.25                                      # 0.5 x 0.5 pad: m3.6 area 0.24
     r("met3", snap(cx - m3), snap(cy - m3), snap(cx + m3), snap(cy + m3))
+    if top == "met3":
+        return
     r("via3", snap(cx - V3 / 2), snap(cy - V3 / 2), snap(cx + V3 / 2), snap(cy + V3 / 2))
     r("met4", snap(cx - m3), snap(cy - m3), snap(cx + m3), snap(cy + m3))
 
@@ -472,8 +604,8 @@ def ring_li_sides(c: Cell, first: int = 0) -> tuple[Box, Box]:
 def standalone(p: GC3T, lib: Library, name: str = "gc3t") -> Cell:
     """One cell alone, flat (so the storage node keeps its label SN): the tile,
     one p-tap ring around it (umtile.prim.ring), the substrate labelled VSS,
-    and - with a MIM - the met4 top plate tied down to the ring on both
-    sides.  Ports WWL WBL RWL RBL VSS; netlist ``p.spice(name)``."""
+    and - with a MIM - the met4 top plate (``vss_bottom``: the met3 plane)
+    tied down to the ring on both sides.  Ports WWL WBL RWL RBL VSS; netlist ``p.spice(name)``."""
     from umtile.prim.ring import Ring
     t = p.cell(None, name + "_tile")
     top = lib.new_cell(name)
@@ -481,7 +613,9 @@ def standalone(p: GC3T, lib: Library, name: str = "gc3t") -> Cell:
     top.params = {"gc3t": p, "geom": t.params["geom"]}
     n0 = len(top.shapes)
     g = t.params["geom"]
-    ring = Ring("p", t.bbox(), gap=tie_ring_gap(t.bbox(), (g.capm[0], g.capm[2])) if g.mim else None)
+    vb = p.vss_bottom
+    ring = Ring("p", t.bbox(), gap=tie_ring_gap(t.bbox(), (g.capm[0], g.capm[2]))
+                if g.mim and not vb else None)
     pin = ring.draw(top)
     top.substrate_pin("VSS", pin)
     g = t.params["geom"]
@@ -490,8 +624,12 @@ def standalone(p: GC3T, lib: Library, name: str = "gc3t") -> Cell:
         xl, xr = snap((left[0] + left[2]) / 2), snap((right[0] + right[2]) / 2)
         cy = snap(g.H / 2)
         for x in (xl, xr):
-            vss_tie(top, x, cy)
-        top.rect("met4", snap(xl - TIE_HALF), 0, snap(xr + TIE_HALF), g.H)
+            vss_tie(top, x, cy, "met3" if vb else "met4")
+        if vb:      # met3 from the ties onto the VSS plane (the bottom plate)
+            top.rect("met3", snap(xl - TIE_HALF), snap(cy - TIE_HALF), snap(xr + TIE_HALF),
+                     snap(cy + TIE_HALF))
+        else:
+            top.rect("met4", snap(xl - TIE_HALF), 0, snap(xr + TIE_HALF), g.H)
     top.params["spice"] = p.spice(name)
     return top
 

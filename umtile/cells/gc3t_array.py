@@ -12,6 +12,8 @@ plates, tile port VSSM) form one plane over the array; the kit's capm rules
 keep met3 1.34 um from any capm, so the plane comes down to VSS only outside
 the array: a via stack (``gc3t.vss_tie``) on the ring's left and right sides
 in every row, joined to the plane by met4 - VSSM is joined to VSS at the top.
+With ``mim_plate="vss_bottom"`` the tiles' met3 planes (the bottom plates,
+port VSSM) form the plane instead; the ties stop at met3 and join it by met3.
 
 Command line::
 
@@ -35,8 +37,9 @@ def gc3t_array(lib: Library, p: GC3T | None = None, rows: int = 16, cols: int = 
     t = p.cell(lib)
     arr = array(lib, t, rows, cols, name=f"{t.name}_a{rows}x{cols}")
     mim = p.mim_w > 0
+    vb = p.vss_bottom
     gap = None
-    if mim:
+    if mim and not vb:
         cx0, _, cx1, _ = t.params["geom"].capm
         W = tile_info(t).width
         last = (cols - 1) % 2 == 1                      # last column mirrored?
@@ -52,10 +55,15 @@ def gc3t_array(lib: Library, p: GC3T | None = None, rows: int = 16, cols: int = 
         H = tile_info(t).height
         for r in range(rows):
             cy = snap((r + 0.5) * H)
-            vss_tie(top, xl, cy)
-            vss_tie(top, xr, cy)
-        top.rect("met4", snap(xl - TIE_HALF), 0, 0, info.height)
-        top.rect("met4", info.width, 0, snap(xr + TIE_HALF), info.height)
+            vss_tie(top, xl, cy, "met3" if vb else "met4")
+            vss_tie(top, xr, cy, "met3" if vb else "met4")
+            if vb:      # met3 from the ties onto the tiles' VSS plane (mid-row: plane in every row)
+                top.rect("met3", snap(xl - TIE_HALF), snap(cy - TIE_HALF), 0, snap(cy + TIE_HALF))
+                top.rect("met3", info.width, snap(cy - TIE_HALF), snap(xr + TIE_HALF),
+                         snap(cy + TIE_HALF))
+        if not vb:
+            top.rect("met4", snap(xl - TIE_HALF), 0, 0, info.height)
+            top.rect("met4", info.width, 0, snap(xr + TIE_HALF), info.height)
     return top
 
 

@@ -313,10 +313,13 @@ so in `limit_reason`. No limit has been revised yet (`revised: null`).
 | cell | hand | drawn | what the hand estimate missed |
 |---|---|---|---|
 | 3-T, MIM over the cell | 3.6 um² | 2.540 × 2.685 = 6.82 um² | MIM bottom plates of different caps must stand 1.2 um apart (capm.2b, KLayout) and capm 1.34 um from any other met3 (Magic capm.11): the 0.84 um capm spacing alone was counted |
+| 3-T, MIM 1.155 × 1.0 with a VSS bottom plate shared across the array (the default) | — | 1.995 × 3.260 = 6.50 um² | the storage node's met3 island under the capm's via3 must stand 1.34 um from every capm (capm.11, capm.2b_a): that, not the capm spacing, sets the height |
 | 3-T, no MIM | — | 1.995 × 2.120 = 4.23 um² | the low-Vth write gate must stand 0.36 um from the standard-Vth gates (lvtn.3a), and the tap band |
 | logic-rule 6T | 7.2 um² | 2.440 × 2.590 = 6.32 um² | smaller than estimated: gates vertical, cross-couple on li1, taps shared by four cells |
 
-So at this milestone `cell_area_gc3t` and `cell_area_ratio` fail (1.08 with
-the MIM, 0.67 without it, against 0.55). The limits stay as the brief set
-them; the layout work of issue 4 goes on (a MIM whose met3 plate is VSS,
-shared across the array, so that only the capm spacing sets the pitch).
+So at this milestone `cell_area_gc3t` and `cell_area_ratio` fail (1.03 with
+the MIM on a shared VSS plate, 0.67 without any MIM, against 0.55). The
+limits stay as the brief set them. A MIM per cell cannot meet the area
+target under these rules; what remains for issue 4 is to raise the storage
+capacitance without the MIM (a storage gate over more of the cell, or the
+2-T cell the brief plans), or to lower the junction leakage that sets it.
