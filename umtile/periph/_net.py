@@ -1,0 +1,35 @@
+"""Small helpers shared by the periphery netlist writers (schematic level only)."""
+from __future__ import annotations
+
+NF = "sky130_fd_pr__nfet_01v8"
+PF = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RXH = "sky130_fd_pr__res_xhigh_po_0p35"
+MIM_FF_UM2 = 2.00          # docs/device_report.md
+RSH_XHIGH = 2582.0         # ohm/sq at W = 0.35 um
+
+
+def nfet(name, d, g, s, b, w, l):
+    return f"x{name} {d} {g} {s} {b} {NF} w={w:g} l={l:g}"
+
+
+def pfet(name, d, g, s, b, w, l):
+    return f"x{name} {d} {g} {s} {b} {PF} w={w:g} l={l:g}"
+
+
+def mim(name, a, b, w, l):
+    return f"x{name} {a} {b} {MIM} w={w:g} l={l:g}"
+
+
+def res(name, a, b, sub, l):
+    return f"x{name} {a} {b} {sub} {RXH} l={l:g}"
+
+
+def res_len(r_ohm: float) -> float:
+    """Length (um) of 0.35 um wide xhigh_po poly for a resistance."""
+    return round(r_ohm / RSH_XHIGH * 0.35, 2)
+
+
+def mim_side(c_ff: float) -> float:
+    """Side (um) of a square MIM of about c_ff (area part only)."""
+    return round((c_ff / MIM_FF_UM2) ** 0.5, 2)
