@@ -1,0 +1,1 @@
+"""Bank periphery blocks (word-line drivers, ...)."""
