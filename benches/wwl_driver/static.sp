@@ -1,0 +1,39 @@
+* wwl_driver static current per row in hold: from VDD and from VNEG, separately
+* BENCH: operating point with SEL = WD = 0 (hold): WWL at VNEG; currents drawn from the VDD and VNEG supplies (the 16 cells' bit lines at 0 V, their leakage is the cells' own)
+* PARAMS: VDDV=1.8 VNEGV=-0.3
+* MEASURES: ivdd_na ivneg_na wwl_hold holdx_v
+.option gmin=1e-15 reltol=1e-6 abstol=1e-16
+vdd vdd 0 {VDDV}
+vneg vneg 0 {VNEGV}
+vpw pwiso vneg 0
+vnw nwiso vdd 0
+vwd wd 0 0
+vsel sel 0 0
+xdrv sel wd wwl vdd 0 vneg pwiso nwiso wwl_driver
+vrwl rwl 0 0
+vrbl rbl 0 0
+xc0 wwl 0 rwl rbl 0 gc3t
+xc1 wwl 0 rwl rbl 0 gc3t
+xc2 wwl 0 rwl rbl 0 gc3t
+xc3 wwl 0 rwl rbl 0 gc3t
+xc4 wwl 0 rwl rbl 0 gc3t
+xc5 wwl 0 rwl rbl 0 gc3t
+xc6 wwl 0 rwl rbl 0 gc3t
+xc7 wwl 0 rwl rbl 0 gc3t
+xc8 wwl 0 rwl rbl 0 gc3t
+xc9 wwl 0 rwl rbl 0 gc3t
+xc10 wwl 0 rwl rbl 0 gc3t
+xc11 wwl 0 rwl rbl 0 gc3t
+xc12 wwl 0 rwl rbl 0 gc3t
+xc13 wwl 0 rwl rbl 0 gc3t
+xc14 wwl 0 rwl rbl 0 gc3t
+xc15 wwl 0 rwl rbl 0 gc3t
+.control
+op
+let ivdd_na = -i(vdd)*1e9
+let ivneg_na = i(vneg)*1e9 + i(vpw)*1e9
+let wwl_hold = v(wwl)
+let holdx_v = v(xdrv.holdx)
+print ivdd_na ivneg_na wwl_hold holdx_v
+.endc
+.end
