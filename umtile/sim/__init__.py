@@ -202,7 +202,16 @@ def run(job: Job, timeout: float = 900.0) -> Result:
 
 
 def workers() -> int:
-    return max(1, int(os.environ.get("UMTILE_JOBS", os.cpu_count() or 1)))
+    """Decks at once: the cores this process may use (UMTILE_JOBS overrides),
+    shared out among pytest-xdist workers when the tests run in parallel."""
+    if "UMTILE_JOBS" in os.environ:
+        return max(1, int(os.environ["UMTILE_JOBS"]))
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    share = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1") or 1)
+    return max(1, n // max(1, share))
 
 
 def run_many(jobs: list[Job], nworkers: int | None = None) -> list[Result]:
