@@ -50,6 +50,7 @@ from dataclasses import dataclass, field
 from ..layout.gds import Box, Cell, Library, snap, snap_up
 from ..tech import NFET, PFET
 from ..tech.layers import GRID, rule
+from .nmos import gate_bar
 from .tile import MARGIN_NWELL_ENC, Pen, TileInfo, boundary_for, fill, shift, subckt
 
 LIC = rule("licon.1")
@@ -312,22 +313,7 @@ class MosRow:
         pc_sp = PC_PDIFF if self.kind == "p" else PC_DIFF
         top_li = b_top if len(bars) == 2 else s_hi
         if common and k > 1:
-            gy0 = snap_up(max(top_li + LI_SP, W + pc_sp))
-            gy1 = snap(gy0 + LIC)
-            glic = [snap(x + L / 2 - LIC / 2) for x in xg]
-            px0 = min(xg[0], snap(glic[0] - POLY_ENC))
-            px1 = max(xg[-1] + L, snap(glic[-1] + LIC + POLY_ENC))
-            pb0, pb1 = snap(gy0 - POLY_ENC_A), snap(gy1 + POLY_ENC_A)
-            for x in xg:
-                p.rect("poly", x, -ENDCAP, x + L, pb0)
-            p.rect("poly", px0, pb0, px1, pb1)
-            for x in glic:
-                p.rect("licon1", x, gy0, x + LIC, gy1)
-            p.rect("npc", glic[0] - NPC_ENC, gy0 - NPC_ENC, glic[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
-            gx0, gx1 = snap(glic[0] - LI_ENC), snap(glic[-1] + LIC + LI_ENC)
-            if (gx1 - gx0) * LIC < LI_AREA + 1e-9:
-                grow = snap_up((LI_AREA / LIC - (gx1 - gx0)) / 2 + GRID)
-                gx0, gx1 = gx0 - grow, gx1 + grow
+            gx0, gy0, gx1, gy1 = gate_bar(p, xg, L, snap_up(max(top_li + LI_SP, W + pc_sp)))
             net = self.gates[0]
             g.pins[net] = g.bars[net] = g.heads[net] = p.rect("li1", gx0, gy0, gx1, gy1)
         else:

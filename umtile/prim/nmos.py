@@ -46,6 +46,28 @@ W_MIN = rule("difftap.1")
 L_MIN = rule("poly.1a")
 
 
+def gate_bar(c, xg: list, L: float, gy0: float, y_poly0: float = -ENDCAP) -> tuple:
+    """Poly fingers at x in xg (length L) up to a poly bar at gy0 carrying one
+    licon per finger, with its npc; returns the li1 box over the licons
+    (grown to the li1 minimum area) for the caller to draw as pin or bar."""
+    gy1 = snap(gy0 + LIC)
+    glic = [snap(x + L / 2 - LIC / 2) for x in xg]
+    px0 = min(xg[0], snap(glic[0] - POLY_ENC))
+    px1 = max(xg[-1] + L, snap(glic[-1] + LIC + POLY_ENC))
+    pb0, pb1 = snap(gy0 - POLY_ENC_A), snap(gy1 + POLY_ENC_A)
+    for x in xg:
+        c.rect("poly", x, y_poly0, x + L, pb0)
+    c.rect("poly", px0, pb0, px1, pb1)
+    for x in glic:
+        c.rect("licon1", x, gy0, x + LIC, gy1)
+    c.rect("npc", glic[0] - NPC_ENC, gy0 - NPC_ENC, glic[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
+    gx0, gx1 = snap(glic[0] - LI_ENC), snap(glic[-1] + LIC + LI_ENC)
+    if (gx1 - gx0) * LIC < LI_AREA + 1e-9:
+        grow = snap_up((LI_AREA / LIC - (gx1 - gx0)) / 2 + GRID)
+        gx0, gx1 = gx0 - grow, gx1 + grow
+    return (gx0, gy0, gx1, gy1)
+
+
 def _fmt(v: float) -> str:
     s = f"{v:.3f}".rstrip("0").rstrip(".")
     return s.replace(".", "p")
@@ -133,23 +155,7 @@ class Mos:
         c.pin("D", "li1", (drn[0], d_top - LI_W, drn[-1] + LIC, d_top))
 
         # gate: poly fingers up to a poly bar carrying one licon per finger
-        gy0 = snap(d_top + LI_SP)
-        gy1 = snap(gy0 + LIC)
-        glic = [snap(x + L / 2 - LIC / 2) for x in xg]
-        px0 = min(xg[0], snap(glic[0] - POLY_ENC))
-        px1 = max(xg[-1] + L, snap(glic[-1] + LIC + POLY_ENC))
-        pb0, pb1 = snap(gy0 - POLY_ENC_A), snap(gy1 + POLY_ENC_A)
-        for x in xg:
-            c.rect("poly", x, -ENDCAP, x + L, pb0)
-        c.rect("poly", px0, pb0, px1, pb1)
-        for x in glic:
-            c.rect("licon1", x, gy0, x + LIC, gy1)
-        c.rect("npc", glic[0] - NPC_ENC, gy0 - NPC_ENC, glic[-1] + LIC + NPC_ENC, gy1 + NPC_ENC)
-        gx0, gx1 = snap(glic[0] - LI_ENC), snap(glic[-1] + LIC + LI_ENC)
-        if (gx1 - gx0) * LIC < LI_AREA + 1e-9:
-            grow = snap_up((LI_AREA / LIC - (gx1 - gx0)) / 2 + GRID)
-            gx0, gx1 = gx0 - grow, gx1 + grow
-        c.pin("G", "li1", (gx0, gy0, gx1, gy1))
+        c.pin("G", "li1", gate_bar(c, xg, L, snap(d_top + LI_SP)))
 
         # body tap on the left
         tap_w = LIC + 2 * TAP_ENC
