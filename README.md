@@ -16,6 +16,21 @@ check the tools first. Until the bank exists, `make bank` runs the long-form
 device benches, rewrites `docs/device_report.md`, and prints the
 specification table with every row not yet measured marked `not measured`.
 
+## Where the project stands
+
+| block | layout | DRC / LVS | benches | spec rows |
+|---|---|---|---|---|
+| primitives (MOS rows, taps, ring, frames, DNW, MIM, res_xhigh_po) | yes | 0 / match, alone and 4x4 | — | — |
+| gc3t cell and 16x16 array | yes | 0 / match | retention, write, read, read-path Monte Carlo; schematic and extracted | retention and write met; area fails (see docs/hand_analysis.md section 9) |
+| logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
+| write word-line driver | no | — | delay, rise/fall, hold current, stress (schematic) | device_stress (schematic) |
+| pump, detector, oscillator | no | — | loop does not regulate yet | — |
+| sense, write drivers, refresh timing, bank | no | — | — | — |
+
+`make bank` prints every row of `spec/bank16x16.yaml`; rows with no
+measurement say `not measured`, and the command exits non-zero while a
+measured row fails.
+
 ## Tools
 
 Expected on PATH: `ngspice` (45), `magic` (8.3), `netgen` (1.5), `klayout`
