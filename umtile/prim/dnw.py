@@ -249,15 +249,7 @@ def dnw_around(lib: Library, block: Cell, name: str | None = None, dnw: bool = T
     return top
 
 
-def write(region: DnwRegion, outdir: str | Path) -> tuple[Path, Path]:
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    lib = Library(region.name)
-    region.cell(lib)
-    g = lib.write(outdir / f"{region.name}.gds")
-    sp = outdir / f"{region.name}.spice"
-    sp.write_text(region.spice())
-    return g, sp
+from umtile.prim import write  # noqa: E402  (one writer for every primitive)
 
 
 def main(argv=None):

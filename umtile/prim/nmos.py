@@ -190,16 +190,7 @@ class Mos:
         return lib.cached(self.name, self.draw)
 
 
-def write(mos: Mos, outdir: str | Path) -> tuple[Path, Path]:
-    """Write <outdir>/<name>.gds and <name>.spice; returns both paths."""
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    lib = Library(mos.name)
-    mos.cell(lib)
-    gds = lib.write(outdir / f"{mos.name}.gds")
-    sp = outdir / f"{mos.name}.spice"
-    sp.write_text(mos.spice())
-    return gds, sp
+from umtile.prim import write  # noqa: E402  (one writer for every primitive)
 
 
 def main(argv=None):

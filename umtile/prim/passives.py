@@ -350,16 +350,7 @@ class ResXhigh:
         return c
 
 
-def write(dev, outdir: str | Path) -> tuple[Path, Path]:
-    """Write <outdir>/<name>.gds and <name>.spice for a Mim or ResXhigh."""
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    lib = Library(dev.name)
-    dev.cell(lib)
-    g = lib.write(outdir / f"{dev.name}.gds")
-    sp = outdir / f"{dev.name}.spice"
-    sp.write_text(dev.spice())
-    return g, sp
+from umtile.prim import write  # noqa: E402  (one writer for every primitive)
 
 
 def main(argv=None):
