@@ -68,3 +68,14 @@ def test_rows_met_again_on_the_extracted_cell():
         ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), sim.RESULTS))
         st = {(p.corner, p.temp): p.status for p in ev[row] if p.view == "extracted"}
         assert st and all(s == "pass" for s in st.values()), (row, st)
+
+
+def test_tradeoff_cell_without_mim_keeps_retention(tmp_path):
+    """The smallest cell of the issue-4 trade-off that keeps the retention row
+    (no MIM, storage 0.84/1.05, write 0.42: docs/hand_analysis.md section 10)
+    passes it at ff on the schematic; the narrow cell that fits the area row fails it."""
+    from umtile.cells.gc3t_bench import TRADEOFF
+    keep = TRADEOFF["s0.84/1.05 w0.42"].write_spice(tmp_path / "keep.spice")
+    assert _retention_row_at_ff(tmp_path / "a", keep, -0.3, "tradeoff_keep") == "pass"
+    small = TRADEOFF["s0.42/1.00 w0.42"].write_spice(tmp_path / "small.spice")
+    assert _retention_row_at_ff(tmp_path / "b", small, -0.3, "tradeoff_small") == "FAIL"

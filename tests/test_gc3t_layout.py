@@ -86,19 +86,32 @@ def test_tile_alone_drc():
     _clean(g, t.name, d)
 
 
-@pytest.mark.parametrize("mim", [True, False], ids=["mim", "nomim"])
+def test_tradeoff_cells_from_parameters():
+    """The area/retention trade-off cells of issue 4 (gc3t_bench.TRADEOFF,
+    docs/hand_analysis.md section 10): pitches from the rules."""
+    from umtile.cells.gc3t_bench import TRADEOFF
+    assert TRADEOFF["s0.42/1.00 w0.42"].pitch() == (1.57, 2.18)       # fits the 3.48 um2 of the ratio row
+    assert TRADEOFF["s0.84/1.05 w0.42"].pitch() == (1.99, 2.23)       # keeps 10 ms at ff
+    for p in TRADEOFF.values():
+        p.cell()
+
+
+NARROW = GC3T(mim_w=0, w_write=0.42, w_store=0.42, w_read=0.42, l_store=1.0)
+
+
+@pytest.mark.parametrize("mim", [True, False, "narrow"], ids=["mim", "nomim", "narrow"])
 def test_cell_alone_drc_lvs(mim):
     """The cell with its ring (and, with the MIM, the met4 tie to VSS)."""
-    p = GC3T() if mim else GC3T(mim_w=0)
-    d = _dir(f"cell_{'mim' if mim else 'nomim'}")
+    p = NARROW if mim == "narrow" else GC3T() if mim else GC3T(mim_w=0)
+    d = _dir(f"cell_{'narrow' if mim == 'narrow' else 'mim' if mim else 'nomim'}")
     g, sp = write_standalone(p, d)
     _clean(g, "gc3t", d)
     r = lvs(g, "gc3t", sp, outdir=d)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
-    assert re.search(rf"^X\S* \S+ WWL SN VSS {NFET_LVT} .*w=0.5 l=0.15", text, re.M), text
+    assert re.search(rf"^X\S* \S+ WWL SN VSS {NFET_LVT} .*w={p.w_write:g} l=0.15", text, re.M), text
     assert len(re.findall(rf"\b{NFET}\b", text)) == 2
-    assert (MIM in text) == mim
+    assert (MIM in text) == (p.mim_w > 0)
 
 
 # ---------------------------------------------------------------- array

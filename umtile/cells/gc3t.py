@@ -385,7 +385,9 @@ def draw_tile(p: GC3T, c: Cell) -> Cell:
     r("nsdm", psd[2], psd[1], W, snap(H + hl + DIFF_ENC + IMP_ENC))
 
     # ---------------------------------------------------------- li
-    vss = r("li1", snap(tl[0] - LI_ENC), snap(H - hl), snap(tl[-1] + LIC + LI_ENC), snap(H + hl))
+    # the band reaches over the stack's VSS li column (a narrow stack: no li.1 notch)
+    vss = r("li1", snap(tl[0] - LI_ENC), snap(H - hl),
+            snap(max(tl[-1] + LIC + LI_ENC, cols[-1] + LIC)), snap(H + hl))
     r("li1", cols[0], snap(g.ys1 + GATE_LIC - LI_ENC), snap(cols[-1] + LIC), snap(H - hl))
     rbl_li = r("li1", snap(cols[0] - LI_ENC), -hl, snap(cols[-1] + LIC + LI_ENC), hl)
     wbl_li = r("li1", snap(xbl - LI_ENC), snap(H - hl), snap(xbl + LIC + LI_ENC), snap(H + hl))

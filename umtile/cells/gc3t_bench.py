@@ -1,6 +1,7 @@
 """Benches of the 3-T gain cell over the spec table's corners.
 
     python -m umtile.cells.gc3t_bench [--form short|long] [--view schematic|extracted --netlist F] [--plot PNG]
+    python -m umtile.cells.gc3t_bench --tradeoff [--views schematic,extracted]
 
 Runs benches/gc3t/{retention,write_time,read}.sp and a fixed-seed Monte Carlo
 of the read path; writes the points of the spec rows retention_hold,
@@ -91,6 +92,89 @@ def run(form: str = "short", view: str = "schematic", netlist: Path | None = Non
     return out
 
 
+# Area against retention (issue 4, docs/hand_analysis.md section 10): cells
+# without the MIM, drawn by the same generator, from the smallest storage
+# device that fits the area row to the one that keeps the retention row.
+TRADEOFF = {
+    "s0.42/0.94 w0.42": GC3T(mim_w=0, w_write=0.42, w_store=0.42, w_read=0.42, l_store=0.94),
+    "s0.42/1.00 w0.42": GC3T(mim_w=0, w_write=0.42, w_store=0.42, w_read=0.42, l_store=1.0),
+    "s0.64/0.94 w0.42": GC3T(mim_w=0, w_write=0.42, w_store=0.64, w_read=0.64, l_store=0.94),
+    "s0.84/0.94 w0.50": GC3T(mim_w=0),
+    "s0.84/0.94 w0.42": GC3T(mim_w=0, w_write=0.42),
+    "s0.84/1.05 w0.42": GC3T(mim_w=0, w_write=0.42, l_store=1.05),
+    "default (MIM)": GC3T(),
+}
+
+
+def tradeoff(variants: dict | None = None, views=("schematic", "extracted")) -> list[dict]:
+    """Cell area (tile pitch) against retention with the hold (tt/ss/ff, 85 C),
+    retention at 0 V (ff) and write time (tt/ss/ff, 27/85 C) for each cell in
+    ``variants``, on the schematic and/or the Magic-extracted netlist.  Points
+    merged (by cell and view) into build/results/gc3t/area_tradeoff.json;
+    returns the points of this run."""
+    from concurrent.futures import ThreadPoolExecutor
+    from umtile.cells.gc3t import extracted_netlist
+    variants = variants or TRADEOFF
+    nets = {}
+    for k, p in variants.items():
+        tag = p.name
+        if "schematic" in views:
+            nets[(k, "schematic")] = p.write_spice(sim.BUILD / "cells" / "tradeoff" / f"{tag}.spice")
+    if "extracted" in views:
+        with ThreadPoolExecutor(max_workers=sim.workers()) as ex:
+            futs = {k: ex.submit(extracted_netlist, sim.BUILD / "cells" / "tradeoff" / p.name, p)
+                    for k, p in variants.items()}
+            for k, f in futs.items():
+                nets[(k, "extracted")] = f.result()
+    jobs = []
+    for (k, view), net in nets.items():
+        tag = f"tradeoff_{view}_{variants[k].name}"
+        for c in ("tt", "ss", "ff"):
+            jobs.append(sim.Job("gc3t/retention.sp", c, RET_TEMP, "short",
+                                params={"VH": HOLD_V, "VMIN": VMIN, "V0MAX": V0MAX, "TSTOP": "100m"},
+                                includes=[str(net)], tag=tag))
+            for t in (27.0, 85.0):
+                jobs.append(sim.Job("gc3t/write_time.sp", c, t, "short", includes=[str(net)], tag=tag))
+        jobs.append(sim.Job("gc3t/retention.sp", "ff", RET_TEMP, "short",
+                            params={"VH": 0.0, "VMIN": VMIN, "V0MAX": V0MAX, "TSTOP": "100m"},
+                            includes=[str(net)], tag=tag))
+    res = sim.run_many(jobs)
+    pts = []
+    for (k, view), net in nets.items():
+        p = variants[k]
+        w, h = p.pitch()
+        tag = f"tradeoff_{view}_{p.name}"
+        mine = [r for r in res if r.job.tag == tag]
+        bad = [r.error for r in mine if not r.ok]
+        if bad:
+            raise sim.SimError(f"{k} {view}: {bad[0]}")
+        pt = {"variant": k, "cell": p.name, "view": view, "x_pitch_um": w, "y_pitch_um": h,
+              "area_um2": round(w * h, 4)}
+        for r in mine:
+            if r.job.bench.endswith("retention.sp"):
+                key = "ret_hold" if r.job.params["VH"] == HOLD_V else "ret_zero"
+                pt[f"{key}_{r.job.corner}_ms"] = r.measures["tret_ms"]
+            else:
+                pt[f"tw_{r.job.corner}{r.job.temp:g}_ns"] = r.measures["tw_ns"]
+        pts.append(pt)
+    old = (sim.load("gc3t/area_tradeoff") or {}).get("points", [])
+    new = {(q["cell"], q["view"]) for q in pts}
+    keep = [q for q in old if (q.get("cell"), q.get("view")) not in new]
+    sim.save("gc3t/area_tradeoff", {"points": keep + pts, "vmin": VMIN, "hold_v": HOLD_V})
+    return pts
+
+
+def print_tradeoff(pts: list[dict]) -> None:
+    print(f"{'variant':18s} {'view':9s} {'pitch':>13s} {'um2':>6s} {'ret tt/ss/ff (ms)':>20s} "
+          f"{'0V ff':>6s} {'ratio':>6s} {'tw tt/ss/ff, worst 27/85 C (ns)':>30s}")
+    for p in pts:
+        tw = [max(p[f"tw_{c}27_ns"], p[f"tw_{c}85_ns"]) for c in ("tt", "ss", "ff")]
+        print(f"{p['variant']:18s} {p['view']:9s} {p['x_pitch_um']:.3f}x{p['y_pitch_um']:.3f} "
+              f"{p['area_um2']:6.3f} {p['ret_hold_tt_ms']:6.2f} {p['ret_hold_ss_ms']:6.2f} "
+              f"{p['ret_hold_ff_ms']:6.2f} {p['ret_zero_ff_ms']:6.3f} "
+              f"{p['ret_hold_ff_ms'] / p['ret_zero_ff_ms']:6.0f}   {tw[0]:.3f} {tw[1]:.3f} {tw[2]:.3f}")
+
+
 def plot(png: Path, netlist: Path | None = None) -> Path:
     """Storage-node voltage against hold time at 85 C, ff, with and without the hold."""
     import matplotlib
@@ -136,7 +220,13 @@ def main(argv=None) -> int:
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     ap.add_argument("--netlist", type=Path)
     ap.add_argument("--plot", type=Path)
+    ap.add_argument("--tradeoff", action="store_true",
+                    help="area against retention and write time for the cells in TRADEOFF")
+    ap.add_argument("--views", default="schematic,extracted")
     a = ap.parse_args(argv)
+    if a.tradeoff:
+        print_tradeoff(tradeoff(views=tuple(a.views.split(","))))
+        return 0
     if a.view == "extracted" and not a.netlist:
         from umtile.cells.gc3t import extracted_netlist
         a.netlist = extracted_netlist(sim.BUILD / "cells" / "gc3t_layout")
