@@ -1,6 +1,8 @@
 """Write word-line driver (umtile.periph.wwl_driver), short form, schematic:
-timing on a 16-cell row, hold current per row, device stress, and the planted
-fault (no nfet cascode) that the stress check must catch."""
+timing on a 16-cell row with 50 ps input edges (the bench default), hold
+current per row, device stress (also at 20 ps edges), and planted faults: the
+level-limiting pass device of N4's gate removed (the stress check must catch
+it) and the nfet cascode removed (WWL no longer reaches VDD)."""
 import pytest
 
 from umtile import sim, tech
@@ -21,13 +23,13 @@ def test_every_corner_measured(bench):
 def test_wwl_rise_and_delay_inside_write_budget(bench):
     for key, m in bench["points"].items():
         assert 20 < m["tpd_rise_ps"] < 600, (key, m)
-        assert 20 < m["trise_ps"] < 500, (key, m)      # well under the 1 ns write
+        assert 20 < m["trise_ps"] < 500, (key, m)      # VSS -> VDD edge, well under the 1 ns write
         assert m["wwl_top"] < tech.VDD + 0.1, (key, m)
 
 
 def test_two_step_pull_down_reaches_hold(bench):
     for key, m in bench["points"].items():
-        assert 0 < m["tfall_ps"] < 5000, (key, m)
+        assert 0 < m["tfall_ps"] < 2000, (key, m)     # step 1, VDD -> VSS
         assert 0 < m["tsettle_ns"] < 20, (key, m)
         assert abs(m["wwl_end"] - w.HOLD_V) < 0.005, (key, m)
 
@@ -48,10 +50,30 @@ def test_stress_within_rating(bench):
         {(p["corner"], p["temp"]) for p in bench["stress"]}
 
 
-def test_missing_cascode_is_caught():
-    """Planted fault: N3 removed (N4 drain on WWL) -> stress above 1.98 V."""
-    r = sim.run(w.tran_job(w.WWLDriver(no_cascode=True), "tt", 27.0, "short", "fault_nocasc"))
+def test_stress_margin_holds_at_20ps_edges():
+    """The margin does not hang on the input edge: 20 ps edges at ss (the worst
+    corner at 50 ps) stay within the rating."""
+    d = w.WWLDriver()
+    r = sim.run(w.tran_job(d, "ss", 27.0, "short", "edge20", params={"TR": "20p"}))
+    assert r.ok, r.error
+    assert r.measures["stress_v"] <= tech.V_RATING_1V8, r.measures
+
+
+def test_missing_level_limit_is_caught():
+    """Planted fault: HOLD (0/VDD) drives N4's gate directly -> N4 sees
+    VDD - VNEG = 2.1 V gate to source in hold: stress above 1.98 V on mn4."""
+    d = w.WWLDriver(no_limit=True)
+    r = sim.run(w.tran_job(d, "tt", 27.0, "short", "fault_nolimit"))
     assert "stress_v" in r.measures, r.error
     assert r.measures["stress_v"] > tech.V_RATING_1V8
-    names = w.device_names(w.WWLDriver(no_cascode=True))
-    assert names[int(r.measures["stress_idx"]) - 1] == "mn4"
+    assert w.device_of(w.device_names(d)[int(r.measures["stress_idx"]) - 1]) == "mn4"
+
+
+def test_missing_cascode_is_caught():
+    """Planted fault: N3 removed (N4/N5 drains on WWL): the step-1 device N5
+    clamps WWL during the write, WWL does not reach VDD (the rise is not
+    even measurable)."""
+    r = sim.run(w.tran_job(w.WWLDriver(no_cascode=True), "tt", 27.0, "short", "fault_nocasc"))
+    assert "wwl_top" in r.measures, r.error
+    assert r.measures["wwl_top"] < tech.VDD - 0.3
+    assert not r.ok

@@ -1,6 +1,6 @@
 * wwl_driver transient: one row's driver on 16 gc3t cells, a write pulse and the two-step pull-down
-* BENCH: WD rises at 1 ns (releases the hold), SEL high from 2 ns for TW; WD falls TS1 after SEL falls; then the hold settles for TSET. Delay SEL 50 % -> WWL 50 % of VNEG..VDD; rise/fall 10-90 %; settling = SEL fall to WWL within 10 mV of VNEG
-* PARAMS: VDDV=1.8 VNEGV=-0.3 TR=200p TW=5n TS1=2n TSET=20n
+* BENCH: WD rises at 1 ns (releases the hold), SEL high from 2 ns for TW; WD falls TS1 after SEL falls; then the hold settles for TSET. Delay SEL 50 % -> WWL 50 % of VNEG..VDD; rise 10-90 % of the VSS->VDD edge, fall 90-10 % of the step-1 VDD->VSS edge; settling = SEL fall to WWL within 10 mV of VNEG
+* PARAMS: VDDV=1.8 VNEGV=-0.3 TR=50p TW=5n TS1=2n TSET=20n
 * MEASURES: tpd_rise_ps tpd_fall_ps trise_ps tfall_ps tsettle_ns wwl_end wwl_top stress_v stress_idx
 * the driver (subckt wwl_driver) and the cell (subckt gc3t) come in through the harness includes;
 * the stress block (probes.inc, one .control per driver variant) is written next to the deck
@@ -37,8 +37,8 @@ let tend = 2n + TW + TS1 + TSET
 let tstep = 5p
 tran $&tstep $&tend
 let vmid = (VDDV + VNEGV)/2
-let v10 = VNEGV + 0.1*(VDDV - VNEGV)
-let v90 = VNEGV + 0.9*(VDDV - VNEGV)
+let v10 = 0.1*VDDV
+let v90 = 0.9*VDDV
 let vset = VNEGV + 0.01
 let vs50 = VDDV/2
 meas tran t_sr when v(sel)=vs50 rise=1

@@ -1,42 +1,72 @@
 """Write word-line driver of one row: WWL between VNEG (hold, -0.30 V) and VDD.
 
-Schematic only. Layout is NOT done here: it follows once the gc3t cell pitch
-has settled (the driver must fit the row pitch); the isolated p-wells
-(PWISO, and the cascode's own well on net M) sit in one deep n-well, pin NWISO.
+Netlist (``WWLDriver.spice``) and layout (``column``: a column of row drivers
+at the gc3t row pitch) come from the same device table ``WWLDriver.parts()``.
 
-Topology (docs/hand_analysis.md section 1; the two-step pull-down of the
-thesis' PDWD, docs/references/000_..., 4-2-4)::
+Topology (docs/hand_analysis.md section 1 and "WWL driver" at its end)::
 
-    VDD -P1(gate PUB)- U -P2(gate VSS, body U)- WWL         pull-up, cascoded
-    WWL -PD(gate PU, body U)- VSS                          step 1: to VSS
-    WWL -N3(gate VSS, lvt, body M)- M -N4(gate G4, lvt, body PWISO)- VNEG
-                                                           step 2: to VNEG
-    G4 in {VNEG, 0}: VSS-to-VNEG level shifter
-        NY: VSS -> G4, gate HOLDX (body G4, own well)
-        NZ: G4 -> VNEG, gate SELX (long, weak; body PWISO)
-        HOLDX / SELX: the logic HOLD / not-HOLD passed through nfets with
-        gate VDD (high level VDD - Vth: keeps NY's and NZ's oxide under 1.98 V
-        while their source is at VNEG)
+    SEL -[inv mns/mps]- SELB   (+ MOS cap mcs)        WD -[inv mnh/mph]- HOLD (+ MOS cap mch)
+    SELB / HOLD / WD -[nfet, gate VDD: mxs / mxh / mxw]- SELBX / HOLDX / WDX  (high level VDD - Vth)
+    VDD -P1(gate SELB)- U -P2(gate VSS, body U: own nwell)- WWL          pull-up, cascoded
+    WWL -N3(gate SELBX, body M: own isolated p-well)- M                  pull-down cascode
+    M -N5(gate WDX, body PWISO)- VSS                                     step 1: WWL to VSS
+    M -N4(gate HOLDX, body PWISO)- VNEG                                  step 2: WWL to VNEG
 
-Logic (VDD/VSS): PU = SEL and WD, HOLD = not WD (SEL must lie inside WD;
-SEL without WD leaves WWL in its step-1 state, never pulls up).  Timing input WD
-(word-line discharge phase, the thesis' WD_n): the bank raises WD before SEL
-(releases the hold, G4 -> VNEG) and drops it a step-1 time after SEL falls
-(WWL first to VSS through PD, then to VNEG through N3/N4).
+States (the bank raises WD before SEL and drops it a step-1 time after SEL falls):
+hold (WD=0): N3, N4 on, WWL = VNEG; release (WD=1, SEL=0): N5 clamps M to VSS
+(M is at 0 V before WWL rises, whatever the input edge), WWL at ~0 V; write
+(SEL=1): P1/P2 pull WWL to VDD, N3 off (gate 0 V, source M held at 0 V by N5):
+N3 sees exactly WWL - 0 V; step 1 (SEL falls): N3 (gate SELBX) and N5 pull WWL
+to VSS; step 2 (WD falls): N5 off, N4 on, WWL to VNEG through N3.  The
+earlier schematic's step-1 pfet (stopped near 0.8 V) and its unused VSS-to-VNEG
+level shifter are gone.  SEL must lie inside WD (SEL without WD would fight
+the hold pull-down).
 
-Stress: every pair of terminals (gate, drain, source, body) stays within 1.98 V:
-P2 and N3 are the cascodes, the bodies of P2/PD (U) and N3 (M) follow their
-source nodes so no junction sees VDD - VNEG = 2.1 V.  A variant with
-``no_cascode=True`` drops N3 (N4's drain on WWL): the planted fault.
+Stress: every pair of terminals (gate, drain, source, body) within 1.98 V, in
+every state and with fast input edges (bench default 50 ps; also checked at
+20 ps): the MOS caps load SELB/HOLD against the Miller kick of a fast input
+edge; SELBX/HOLDX/WDX stay below VDD - Vth so N3/N4/N5 see at most
+~1.95 V from gate to their VNEG source (the DC level those nodes creep to is
+in the op point the transient starts from, ``holdx_v`` of the static bench).
+Planted faults (schematic): ``no_limit`` (HOLD drives N4 directly: 2.1 V,
+caught by the stress check), ``no_cascode`` (N3 removed: WWL never reaches
+VDD).  The DNW/p-well junction (NWISO-PWISO, 2.1 V) is not a 1.8 V device
+terminal pair.
 
-Known limits: SELX's high level creeps from VDD - Vth towards VDD if WD/SEL
-stay high for long (ms): NZ's gate-to-source would then reach 2.1 V; the bank
-keeps WD/SEL high for ns.  The last 0.3 V of the pull-down runs through
-devices at |Vgs| = 0.3 V (gates at 0 V): slow settling, reported.  The
-DNW/p-well junction (NWISO-PWISO, 2.1 V) is not modelled and is a 5 V-rated
-junction, not a 1.8 V device terminal pair.
+Layout (``iso_tile`` / ``logic_tile`` / ``column``): row tiles of height =
+``GC3T().pitch()[1]`` (read, not hard-coded), odd rows mirrored, drawn flat in
+the column cell:
 
-    python -m umtile.periph.wwl_driver [--form short|long]
+* inside ONE deep n-well region for the whole column (``umtile.prim.dnw``'s
+  ``_enclose``: one DNW, one nwell/n-tap ring, pin NWISO; substrate tap = VSS):
+  N4, N5 in the isolated p-well PWISO (one region for the column), an nwell
+  strip, and N3 in its own p-well island per row (body M; nwell strips on the
+  row edges close the islands);
+* outside, at Magic's nwell.7 distance (4.5 um) from the DNW: pass devices,
+  inverter nfets and MOS caps (substrate), the VDD pfets in one nwell running
+  through the rows, P2 in its own nwell (net U) per row;
+* every device a ``Mos`` (body tap on its left, li strap to the source where
+  body = source); wiring: one met1 stub per pin down/up to its net's met2
+  track (0.40 um pitch), VDD and VNEG on met1 spines through the rows, the
+  crossing nets on met2 over the ring; WWL leaves on met1 at the right edge at
+  the height of the gc3t array's WWL row wire (abutment).
+
+Pins of the column: SEL_r<k>, WD_r<k>, WWL_r<k>, VDD, VSS, VNEG, PWISO, NWISO;
+internal nets are labelled <net>_r<k> (names in the extracted netlist).
+``extracted_driver`` / ``run_extracted``: Magic PEX of a one-row column and the
+transient bench on it (gc3t cells extracted as the load), view 'extracted'.
+
+Known limits: the pass-device levels (SELBX, HOLDX) creep in a long hold to
+the DC level where the pass device's subthreshold current meets the node's
+junction leakage (1.44-1.65 V over tt/ss/ff, 27/85 C): N3/N4 gate-source then
+1.75-1.95 V, the smallest margin of the driver (DC, not edge-dependent).  N5
+leaks VSS -> VNEG in hold (gate 0 V, source at -0.3 V): the main part of the
+hold current from VNEG.  Step 1 is slow on the extracted view at ss (the
+fall reaches mid-swing after ~2 ns, i.e. around the WD fall).  The column is
+wide: 53.5 x 57.3 um (3060 um2) for 16 rows with its ring, of
+which 12.6 um is the DNW region and its ring and 4.5 um the nwell.7 gap.
+
+    python -m umtile.periph.wwl_driver [--form short|long] [--layout DIR] [--extracted]
 """
 from __future__ import annotations
 
@@ -44,7 +74,7 @@ import argparse
 import itertools
 import sys
 import time
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim, tech
@@ -55,65 +85,83 @@ HOLD_V = -0.30
 
 @dataclass(frozen=True)
 class WWLDriver:
-    # logic (standby powered pfets: L >= 0.25)
+    """Sizes are per finger (``*_w``) with a finger count (``*_nf``): the
+    layout draws each device as one ``umtile.prim.nmos.Mos`` of that many
+    fingers, the netlist has one line per finger."""
+    # input inverters (SEL -> SELB, WD -> HOLD)
     wn_logic: float = 0.42
     ln_logic: float = 0.15
-    wp_logic: float = 0.84
-    lp_logic: float = 0.25
-    # output stage
-    w_p1: float = 3.0          # pull-up, VDD side
-    l_p1: float = 0.25
-    w_p2: float = 3.0          # pull-up cascode, gate VSS
-    l_p2: float = 0.25
-    w_pd: float = 2.0          # step 1, WWL -> VSS
-    l_pd: float = 0.25
-    w_n3: float = 4.0          # pull-down cascode, gate VSS (lvt)
-    l_n3: float = 0.15
-    w_n4: float = 4.0          # step 2, M -> VNEG (lvt)
-    l_n4: float = 0.15
-    # level shifter
+    wp_logic: float = 0.42
+    lp_logic: float = 0.25     # standby-powered pfets: L >= 0.25 (leakage)
+    nf_logic: int = 2
+    # level-limiting pass devices (gate VDD): SELB -> SELBX, HOLD -> HOLDX, WD -> WDX
     w_pass: float = 0.42
     l_pass: float = 0.15
-    w_ny: float = 0.84
-    l_ny: float = 0.15
-    w_nz: float = 0.42
-    l_nz: float = 1.0
-    no_cascode: bool = False   # planted fault: N3 removed
+    nf_pass: int = 2
+    # output stage
+    w_p1: float = 0.75         # pull-up, VDD side (gate SELB); L 0.25: its leakage feeds VNEG in hold
+    l_p1: float = 0.25
+    nf_p1: int = 6
+    w_p2: float = 0.75         # pull-up cascode, gate VSS, body U (own nwell)
+    l_p2: float = 0.25
+    nf_p2: int = 6
+    w_n3: float = 1.0          # pull-down cascode, gate SELBX, body M (own isolated p-well)
+    l_n3: float = 0.15
+    nf_n3: int = 4
+    w_n4: float = 0.5          # step 2, M -> VNEG, gate HOLDX, body PWISO
+    l_n4: float = 0.15
+    nf_n4: int = 2
+    w_n5: float = 0.5          # step 1, M -> VSS, gate WDX, body PWISO
+    l_n5: float = 0.15
+    nf_n5: int = 2
+    # MOS capacitors (nfet, gate HOLD / SELB, source/drain/body VSS): load the
+    # inverter outputs so that the Miller kick of a fast input edge (50 ps)
+    # keeps them within the rating
+    w_cap: float = 0.5
+    l_cap: float = 1.0
+    nf_cap: int = 2
+    no_cascode: bool = False   # planted fault: N3 removed (M is WWL)
+    no_limit: bool = False     # planted fault: HOLD drives N4's gate directly (no pass device)
+
+    def parts(self) -> list[tuple]:
+        """(name, kind, d, g, s, b, w, l, nf, region) of every device; region
+        'iso' = in the deep n-well (isolated p-wells), 'logic' = outside."""
+        wl, ll, wpl, lpl, nl = self.wn_logic, self.ln_logic, self.wp_logic, self.lp_logic, self.nf_logic
+        wx, lx, nx = self.w_pass, self.l_pass, self.nf_pass
+        m = "WWL" if self.no_cascode else "M"
+        d = [
+            ("mn4", "n", m, "HOLDX", "VNEG", "PWISO", self.w_n4, self.l_n4, self.nf_n4, "iso"),
+            ("mn5", "n", m, "WDX", "VSS", "PWISO", self.w_n5, self.l_n5, self.nf_n5, "iso"),
+        ]
+        if not self.no_cascode:
+            d.append(("mn3", "n", "WWL", "SELBX", "M", "M", self.w_n3, self.l_n3, self.nf_n3, "iso"))
+        d += [
+            ("mxw", "n", "WD", "VDD", "WDX", "VSS", wx, lx, nx, "logic"),
+            ("mxh", "n", "HOLD", "VDD", "HOLDX", "VSS", wx, lx, nx, "logic"),
+        ]
+        if self.no_limit:                 # HOLDX is HOLD (schematic fault for the stress check)
+            d = [tuple("HOLD" if v == "HOLDX" else v for v in p) for p in d if p[0] != "mxh"]
+        d += [
+            ("mxs", "n", "SELB", "VDD", "SELBX", "VSS", wx, lx, nx, "logic"),
+            ("mnh", "n", "HOLD", "WD", "VSS", "VSS", wl, ll, nl, "logic"),
+            ("mch", "n", "VSS", "HOLD", "VSS", "VSS", self.w_cap, self.l_cap, self.nf_cap, "logic"),
+            ("mns", "n", "SELB", "SEL", "VSS", "VSS", wl, ll, nl, "logic"),
+            ("mcs", "n", "VSS", "SELB", "VSS", "VSS", self.w_cap, self.l_cap, self.nf_cap, "logic"),
+            ("mph", "p", "HOLD", "WD", "VDD", "VDD", wpl, lpl, nl, "vdd"),
+            ("mps", "p", "SELB", "SEL", "VDD", "VDD", wpl, lpl, nl, "vdd"),
+            ("mp1", "p", "U", "SELB", "VDD", "VDD", self.w_p1, self.l_p1, self.nf_p1, "vdd"),
+            ("mp2", "p", "WWL", "VSS", "U", "U", self.w_p2, self.l_p2, self.nf_p2, "u"),
+        ]
+        return d
 
     def devices(self) -> list[tuple[str, str, str, str, str, str, float, float]]:
-        """(name, model, d, g, s, b, w, l) of every device."""
-        n, p, nl = tech.NFET, tech.PFET, tech.NFET_LVT
-        wl, ll, wpl, lpl = self.wn_logic, self.ln_logic, self.wp_logic, self.lp_logic
-        d = [
-            # NAND(SEL, WD) -> PUB ; INV -> PU
-            ("mna1", n, "PUB", "SEL", "na", "VSS", wl, ll),
-            ("mna2", n, "na", "WD", "VSS", "VSS", wl, ll),
-            ("mpa1", p, "PUB", "SEL", "VDD", "VDD", wpl, lpl),
-            ("mpa2", p, "PUB", "WD", "VDD", "VDD", wpl, lpl),
-            ("mni1", n, "PU", "PUB", "VSS", "VSS", wl, ll),
-            ("mpi1", p, "PU", "PUB", "VDD", "VDD", wpl, lpl),
-            # HOLD = not WD (the bank keeps SEL inside WD, so not SEL and not WD = not WD)
-            ("mno1", n, "HOLD", "WD", "VSS", "VSS", wl, ll),
-            ("mpo1", p, "HOLD", "WD", "VDD", "VDD", wpl, lpl),
-            ("mni2", n, "NHOLD", "HOLD", "VSS", "VSS", wl, ll),
-            ("mpi2", p, "NHOLD", "HOLD", "VDD", "VDD", wpl, lpl),
-            # level-limiting pass devices (gate VDD)
-            ("mxh", n, "HOLD", "VDD", "HOLDX", "VSS", self.w_pass, self.l_pass),
-            ("mxs", n, "NHOLD", "VDD", "SELX", "VSS", self.w_pass, self.l_pass),
-            # VSS-to-VNEG level shifter: G4 in {VNEG, 0}
-            ("mny", n, "VSS", "HOLDX", "G4", "G4", self.w_ny, self.l_ny),
-            ("mnz", n, "G4", "SELX", "VNEG", "PWISO", self.w_nz, self.l_nz),
-            # output stage
-            ("mp1", p, "U", "PUB", "VDD", "VDD", self.w_p1, self.l_p1),
-            ("mp2", p, "WWL", "VSS", "U", "U", self.w_p2, self.l_p2),
-            ("mpd", p, "VSS", "PU", "WWL", "U", self.w_pd, self.l_pd),
-        ]
-        if self.no_cascode:
-            d.append(("mn4", nl, "WWL", "G4", "VNEG", "PWISO", self.w_n4, self.l_n4))
-        else:
-            d += [("mn3", nl, "WWL", "HOLDX", "M", "M", self.w_n3, self.l_n3),
-                  ("mn4", nl, "M", "HOLDX", "VNEG", "PWISO", self.w_n4, self.l_n4)]
-        return d
+        """(name, model, d, g, s, b, w, l) of every finger (finger k>0 named <name>_<k>)."""
+        out = []
+        for nm, kind, dn, g, sn, b, w, l, nf, _r in self.parts():
+            model = tech.NFET if kind == "n" else tech.PFET
+            for k in range(nf):
+                out.append((nm if k == 0 else f"{nm}_{k}", model, dn, g, sn, b, w, l))
+        return out
 
     def spice(self, name: str = "wwl_driver") -> str:
         lines = [f"* {name}: write word-line driver, generated by umtile.periph.wwl_driver",
@@ -135,30 +183,419 @@ class WWLDriver:
         """A .control block (run after the bench's tran) printing, per device,
         the largest |V| across any two of its terminals, and the worst."""
         def vec(node):
+            if node == "VSS":
+                return "0"
             return f"v({node.lower()})" if node in PORTS else f"v({inst}.{node.lower()})"
-        outer = {"VSS": "0"}
-        lines = [".control", "let stress_v = 0", "let stress_idx = 0"]
-        for k, (nm, _m, d, g, s, b, _w, _l) in enumerate(self.devices(), 1):
-            nodes = list(dict.fromkeys([d, g, s, b]))
-            lines.append(f"let st_{nm} = 0")
-            for x, y in itertools.combinations(nodes, 2):
-                vx = vec(x) if x not in outer else outer[x]
-                vy = vec(y) if y not in outer else outer[y]
-                lines.append(f"let st_pair = vecmax(abs({vx} - {vy}))")
-                lines.append(f"if st_pair > st_{nm}")
-                lines.append(f"let st_{nm} = st_pair")
-                lines.append("end")
-            lines.append(f"if st_{nm} > stress_v")
-            lines.append(f"let stress_v = st_{nm}")
-            lines.append(f"let stress_idx = {k}")
+        return stress_control([(d[0], d[2], d[3], d[4], d[5]) for d in self.devices()], vec)
+
+
+def stress_control(devs: list[tuple[str, str, str, str, str]], vec) -> str:
+    """The stress .control block for devices (name, d, g, s, b); ``vec(node)``
+    gives the ngspice vector of a node.  Prints st_<name> per device and
+    stress_v / stress_idx (1-based index into ``devs``) for the worst."""
+    lines = [".control", "let stress_v = 0", "let stress_idx = 0"]
+    for k, (nm, d, g, s_, b) in enumerate(devs, 1):
+        nodes = list(dict.fromkeys([d, g, s_, b]))
+        lines.append(f"let st_{nm} = 0")
+        for x, y in itertools.combinations(nodes, 2):
+            lines.append(f"let st_pair = vecmax(abs({vec(x)} - {vec(y)}))")
+            lines.append(f"if st_pair > st_{nm}")
+            lines.append(f"let st_{nm} = st_pair")
             lines.append("end")
-            lines.append(f"print st_{nm}")
-        lines += ["print stress_v stress_idx", ".endc"]
-        return "\n".join(lines) + "\n"
+        lines.append(f"if st_{nm} > stress_v")
+        lines.append(f"let stress_v = st_{nm}")
+        lines.append(f"let stress_idx = {k}")
+        lines.append("end")
+        lines.append(f"print st_{nm}")
+    lines += ["print stress_v stress_idx", ".endc"]
+    return "\n".join(lines) + "\n"
 
 
 def device_names(drv: WWLDriver) -> list[str]:
     return [d[0] for d in drv.devices()]
+
+
+def device_of(name: str) -> str:
+    """The device a finger belongs to (mp1_3 -> mp1)."""
+    return name.split("_")[0]
+
+
+# ---------------------------------------------------------------- layout
+#
+# One row tile per region, height = the gc3t row pitch, odd rows mirrored:
+#
+#   iso tile (inside the deep n-well):  VNEG spine | N4 | N5 (PWISO p-well, continuous
+#       over the column) | nwell strip (NWISO) | N3 in its own p-well island (net M,
+#       closed by nwell strips on the row edges)
+#   logic tile (outside): VDD spine | pass devices, inverter nfets, MOS caps (substrate)
+#       | P-VDD nwell: mph mps mp1 | P2 in its own nwell (net U)
+#
+# Every device is a Mos (own body tap, left); a device whose body is its source
+# has an li strap tap -> source bar.  Wiring: a met1 vertical stub per pin (mcon
+# on the pin) up/down to the net's met2 horizontal track (via1); tracks on a
+# 0.40 um pitch, the WWL track at the array's WWL height so that the met1 WWL
+# reaches the right edge where the array's WWL row wire starts.  VDD / VNEG:
+# met1 spines over the full height (rows join by abutment).  PWISO: the
+# isolated p-well itself (one region for the column) and its taps.
+
+from umtile.layout.gds import Cell, Library, snap, snap_up  # noqa: E402
+from umtile.tech.layers import rule  # noqa: E402
+
+_CT = rule("ct.1")
+_VIA = rule("via.1a")
+_STUB_W = 0.26          # met1 stub: via.4a 0.055 both sides of a 0.15 via (0.26), mcon m1.4 0.03
+_STUB_END = 0.16        # stub beyond the via / mcon centre (via.5a 0.085, m1.5 0.06)
+_TRK_W = 0.26           # met2 track: m2.4 0.055 both sides of a via
+_TRK_P = 0.40           # track pitch (0.26 + m2.2 0.14)
+_STUB_P = 0.40          # stub pitch (0.26 + m1.2 0.14)
+_NW_W = rule("nwell.1")
+_NW_SP = rule("nwell.2a")
+_NDIFF_NW = rule("difftap.9")
+_DNW_NW = 4.5           # Magic nwell.7: nwell (not over DNW) to DNW
+_LI_SP = rule("li.3")
+
+
+def _fmt_n(v: float) -> str:
+    return f"{v:g}".replace(".", "p").replace("-", "m")
+
+
+class _RowTile:
+    """Drawing helper for one row tile: devices, stubs, tracks."""
+
+    def __init__(self, c: Cell, H: float, tracks: list[float]):
+        self.c, self.H, self.tracks = c, H, tracks
+        self.stubs: dict[str, list[tuple[float, float]]] = {}     # net -> [(x, pin y)]
+        self.stub_x: list[float] = []
+        self.devs = {}
+
+    def device(self, mos, x: float, y: float, pins: dict, strap: bool):
+        """Paste ``mos`` with its diffusion's lower-left at (x, y); pins maps
+        'S'/'D'/'G' to nets; strap joins the body tap to the source bar."""
+        t = mos.draw(Cell("_t"))
+        self.c.paste(t, x, y, rename={k: None for k in t.pins})
+        P = {k: (snap(b[0] + x), snap(b[1] + y), snap(b[2] + x), snap(b[3] + y)) for k, b in
+             ((k, p.box) for k, p in t.pins.items())}
+        lic = 0.17
+        col0 = snap(x + 0.06)                        # first contact column (Mos: DIFF_ENC)
+        sb = P["S"]
+        db = P["D"]
+        gb = P["G"]
+        # stub x: source at column 0, drain at its first column, gate right of the device
+        sx = snap(col0 + lic / 2)
+        dx = snap(db[0] + lic / 2)
+        right = max(sb[2], db[2], gb[2])
+        gx = snap(right + _LI_SP + lic / 2)          # gate li bar extended to the right
+        self.c.rect("li1", gb[0], gb[1], snap(gx + lic / 2 + 0.0), gb[3])
+        if strap:
+            bb = P["B"]
+            self.c.rect("li1", bb[0], sb[1], snap(sx + lic / 2), sb[3])
+            self.c.rect("li1", bb[0], sb[1], bb[2], bb[3])
+        ycen = lambda b: snap((b[1] + b[3]) / 2)
+        for key, px, b in (("S", sx, sb), ("D", dx, db), ("G", gx, gb)):
+            net = pins.get(key)
+            if net:
+                self.stubs.setdefault(net, []).append((px, ycen(b)))
+        self.devs[id(mos)] = P
+        return P, gx
+
+    def wire(self, assign: dict[str, int], extend: dict[str, tuple] | None = None):
+        """Stubs and tracks; ``assign`` net -> track index; ``extend`` net ->
+        (x0, x1) the track must cover as well (edges, spines)."""
+        extend = extend or {}
+        c = self.c
+        self.spans = {}
+        for net, pts in self.stubs.items():
+            ty = self.tracks[assign[net]]
+            xs = []
+            for px, py in pts:
+                y0, y1 = min(py, ty) - _STUB_END, max(py, ty) + _STUB_END
+                c.rect("met1", snap(px - _STUB_W / 2), snap(y0), snap(px + _STUB_W / 2), snap(y1))
+                c.rect("mcon", snap(px - _CT / 2), snap(py - _CT / 2), snap(px + _CT / 2), snap(py + _CT / 2))
+                c.rect("via", snap(px - _VIA / 2), snap(ty - _VIA / 2), snap(px + _VIA / 2), snap(ty + _VIA / 2))
+                xs.append(px)
+            x0, x1 = min(xs) - _STUB_END, max(xs) + _STUB_END
+            if net in extend:
+                e0, e1 = extend[net]
+                x0, x1 = min(x0, e0), max(x1, e1)
+            self.spans[net] = c.rect("met2", snap(x0), snap(ty - _TRK_W / 2), snap(x1), snap(ty + _TRK_W / 2))
+
+    def spine(self, net: str, x: float, track: float):
+        """met1 spine over the full height at x, via to the net's track."""
+        c = self.c
+        c.rect("met1", snap(x - _STUB_W / 2), 0, snap(x + _STUB_W / 2), self.H)
+        c.rect("via", snap(x - _VIA / 2), snap(track - _VIA / 2), snap(x + _VIA / 2), snap(track + _VIA / 2))
+
+
+def _assign(stubs: dict, fixed: dict, ntr: int, edges: dict) -> dict:
+    """Greedy interval colouring of the nets' x spans onto ``ntr`` tracks."""
+    span = {}
+    for n, pts in stubs.items():
+        xs = [p[0] for p in pts] + list(edges.get(n, ()))
+        span[n] = (min(xs) - _STUB_END, max(xs) + _STUB_END)
+    out = dict(fixed)
+    busy = {k: [] for k in range(ntr)}
+    for n, k in fixed.items():
+        busy[k].append(span[n])
+    for n in sorted((n for n in span if n not in fixed), key=lambda n: span[n][0]):
+        a, b = span[n]
+        for k in range(ntr):
+            if all(b + 0.14 <= s0 or a >= s1 + 0.14 for s0, s1 in busy[k]):
+                out[n] = k
+                busy[k].append((a, b))
+                break
+        else:
+            raise ValueError(f"no free track for {n}")
+    return out
+
+
+def _tracks(H: float, wwl_y: float) -> list[float]:
+    """Track centres on the 0.40 pitch through the array's WWL centre, keeping
+    half the met1/met2 spacing (and the stub ends) from the row edges."""
+    lo = _TRK_W / 2 + 0.07 + 0.03
+    k0 = -int((wwl_y - lo) // _TRK_P)
+    out = []
+    y = snap(wwl_y + k0 * _TRK_P)
+    while y + _STUB_END + 0.07 <= H + 1e-9:
+        if y - _STUB_END - 0.07 >= -1e-9:
+            out.append(y)
+        y = snap(y + _TRK_P)
+    return out
+
+
+def _cross_tracks(tr: list, wwl_y: float) -> dict:
+    """Tracks of the nets that cross from the iso tile to the logic tile (same in both)."""
+    return {"WWL": tr.index(wwl_y), "HOLDX": 0, "SELBX": 1, "VSS": 2, "WDX": 3}
+
+
+def _mos(part):
+    from umtile.prim.nmos import Mos
+    _nm, kind, _d, _g, _s, _b, w, l, nf, _r = part
+    return Mos(kind, w, l, nf)
+
+
+def _row_pins(part) -> dict:
+    _nm, _k, d, g, s, b, *_ = part
+    return {"D": d, "G": g, "S": s}
+
+
+DEV_Y = 0.85       # diffusion bottom of every device in its row tile (U-nwell 0.635 from the edge)
+
+
+def iso_tile(drv: WWLDriver, H: float, wwl_y: float) -> Cell:
+    """The deep-n-well part of one row (see the drawing above)."""
+    c = Cell(f"wwl_iso_h{_fmt_n(H)}" + ("_nocasc" if drv.no_cascode else ""))
+    tr = _tracks(H, wwl_y)
+    t = _RowTile(c, H, tr)
+    parts = {p[0]: p for p in drv.parts() if p[9] == "iso"}
+    x_sp = 0.30                                      # VNEG spine
+    x = snap(x_sp + _STUB_P + 0.56 + 0.06 - 0.145 + 0.2)    # N4 origin: its tap clear of the spine
+    gxs = {}
+    for nm in ("mn4", "mn5"):
+        P, gx = t.device(_mos(parts[nm]), x, DEV_Y, _row_pins(parts[nm]), strap=False)
+        gxs[nm] = gx
+        if nm == "mn4":
+            n4 = P
+        x = snap(gx + _STUB_W / 2 + 0.14 + 0.805 + 0.06)
+    pw_right = snap(gxs["mn5"] + _STUB_W / 2)       # last PWISO shape (met1 stub)
+    # nwell strip: n-diff (N5 diffusion / tap) keeps difftap.9 to it
+    diff_r = snap(x - 0.805 - 0.06 - 0.14 - _STUB_W / 2 - _LI_SP - 0.17 / 2)   # ~ right of N5's last column
+    nw0 = snap(max(pw_right, diff_r + 0.17) + _NDIFF_NW)
+    nw1 = snap(nw0 + _NW_W)
+    c.rect("nwell", nw0, 0, nw1, H)
+    x3 = snap(nw1 + _NDIFF_NW + 0.56 + 0.06)        # N3 origin: tap (x-0.56) 0.34 + 0.06 from the strip
+    if "mn3" in parts:
+        P, gx = t.device(_mos(parts["mn3"]), x3, DEV_Y, _row_pins(parts["mn3"]), strap=True)
+        W = snap_up(gx + _STUB_W / 2 + 0.30)
+    else:
+        W = snap_up(x3 + 1.0)
+    # the M island: nwell strips on the row edges from the vertical strip to the right edge
+    c.rect("nwell", nw0, 0, W, snap(_NW_W / 2))
+    c.rect("nwell", nw0, snap(H - _NW_W / 2), W, H)
+    fixed = _cross_tracks(tr, wwl_y)
+    edges = {n: (W,) for n in ("WWL", "VSS", "WDX", "HOLDX", "SELBX")}
+    edges["VNEG"] = (x_sp,)
+    a = _assign(t.stubs, fixed, len(tr), edges)
+    t.wire(a, {n: (W, W) if n != "VNEG" else (x_sp - _STUB_END, x_sp) for n in edges if n in t.stubs})
+    t.spine("VNEG", x_sp, tr[a["VNEG"]])
+    c.rect("prBoundary", 0, 0, W, H, purpose="boundary")
+    c.params = {"W": W, "H": H, "tracks": {n: tr[k] for n, k in a.items()}, "spines": {"VNEG": x_sp},
+                "nw_strip": (nw0, nw1), "pw_tap": n4["B"], "spans": t.spans}
+    return c
+
+
+def logic_tile(drv: WWLDriver, H: float, wwl_y: float) -> Cell:
+    """The part of one row outside the deep n-well."""
+    c = Cell(f"wwl_logic_h{_fmt_n(H)}")
+    tr = _tracks(H, wwl_y)
+    t = _RowTile(c, H, tr)
+    parts = [p for p in drv.parts() if p[9] != "iso"]
+    x_sp = 0.30                                      # VDD spine
+    x = snap(x_sp + _STUB_P + 0.805 + 0.2)
+    region = None
+    nw = {}
+    for p in parts:
+        r = p[9]
+        if region == "logic" and r == "vdd":
+            x = snap(x + 0.6)                        # nfet taps / n-diff to the VDD nwell
+        if region == "vdd" and r == "u":
+            x = snap(x + _NW_SP)
+        m = _mos(p)
+        P, gx = t.device(m, x, DEV_Y, _row_pins(p), strap=(p[5] == p[4]))
+        if p[1] == "p":
+            b = nw.setdefault(r, [x - 0.56 - 0.18 - 0.1, gx])
+            b[1] = gx
+        region = r
+        x = snap(gx + _STUB_W / 2 + 0.14 + 0.805 + 0.06)
+    vx = snap(gx + _STUB_W / 2 + 0.14 + _STUB_END)       # WWL via to the met1 row wire
+    W = snap_up(vx + _STUB_END + 0.10)
+    # one nwell over the VDD pfets, to the row edges (joins the mirrored rows)
+    x0, x1 = nw["vdd"]
+    c.rect("nwell", snap(x0), 0, snap(x1), H)
+    fixed = _cross_tracks(tr, wwl_y)
+    edges = {n: (0.0,) for n in ("WWL", "VSS", "WDX", "HOLDX", "SELBX")}
+    edges["VDD"] = (x_sp,)
+    edges["WWL"] = (0.0, W)
+    a = _assign(t.stubs, fixed, len(tr), edges)
+    ext = {n: (0.0, 0.0) for n in ("VSS", "WDX", "HOLDX", "SELBX")}
+    ext["WWL"] = (0.0, vx + _STUB_END)
+    ext["VDD"] = (x_sp - _STUB_END, x_sp)
+    t.wire(a, ext)
+    t.spine("VDD", x_sp, tr[a["VDD"]])
+    # WWL: via down to met1 at the array's WWL height, met1 to the right edge
+    wy = tr[a["WWL"]]
+    c.rect("via", snap(vx - _VIA / 2), snap(wy - _VIA / 2), snap(vx + _VIA / 2), snap(wy + _VIA / 2))
+    c.rect("met1", snap(vx - _STUB_END), snap(wy - _STUB_W / 2), snap(vx + _STUB_END), snap(wy + _STUB_W / 2))
+    wwl_m1 = c.rect("met1", snap(vx - _STUB_END), snap(wy - 0.115), W, snap(wy + 0.115))
+    c.rect("prBoundary", 0, 0, W, H, purpose="boundary")
+    c.params = {"W": W, "H": H, "tracks": {n: tr[k] for n, k in a.items()}, "spines": {"VDD": x_sp},
+                "wwl_m1": wwl_m1, "nw": nw, "spans": t.spans}
+    return c
+
+
+def _pitch(cell_params=None) -> tuple[float, float]:
+    """(row pitch, WWL centre) of the gc3t cell the driver column abuts."""
+    from umtile.cells.gc3t import GC3T
+    g = cell_params or GC3T()
+    t = g.cell()
+    b = t.pins["WWL"].box
+    return g.pitch()[1], snap((b[1] + b[3]) / 2)
+
+
+COL_PORTS = ("VDD", "VSS", "VNEG", "PWISO", "NWISO")
+
+
+def column_name(drv: WWLDriver, rows: int, dnw: bool = True) -> str:
+    return f"wwl_col{rows}" + ("_nocasc" if drv.no_cascode else "") + ("" if dnw else "_nodnw")
+
+
+def column(drv: WWLDriver, lib: Library, rows: int = 16, dnw: bool = True, gc=None) -> Cell:
+    """A column of ``rows`` drivers at the gc3t row pitch, odd rows mirrored:
+    the iso tiles inside ONE deep n-well region (one nwell/n-tap ring, pin
+    NWISO; substrate tap = VSS), the logic tiles to its right at the nwell.7
+    distance, the crossing nets on met2 over the ring.  Pins SEL_r<k>,
+    WD_r<k>, WWL_r<k> (met1, right edge), VDD, VSS, VNEG, PWISO, NWISO."""
+    from umtile.prim.dnw import _enclose
+    H, wy = _pitch(gc)
+    iso = iso_tile(drv, H, wy)
+    log = logic_tile(drv, H, wy)
+    top = lib.new_cell(column_name(drv, rows, dnw))
+    Wi = iso.params["W"]
+    # flat: Magic extracts the isolated p-wells (DNW drawn here) only when the
+    # devices sit in the same cell as the DNW
+    for r in range(rows):
+        _paste_row(top, iso, 0.0, r, H)
+    boxes = _enclose(top, (0.0, 0.0, Wi, snap(rows * H)), dnw, "NWISO", "VSS")
+    hx0, hy0, hx1, hy1 = boxes["hole"]
+    nw0, nw1 = iso.params["nw_strip"]
+    # close the M islands: nwell from the strip to the ring below/above the column and right of it
+    top.rect("nwell", nw0, hy0, hx1, 0.0)
+    top.rect("nwell", nw0, snap(rows * H), hx1, hy1)
+    top.rect("nwell", Wi, 0.0, hx1, snap(rows * H))
+    ox1 = boxes["outer"][2]
+    dx0 = boxes["dnw"][2]
+    # logic tiles: their nwells keep nwell.7 from the DNW; nfets come first
+    first_nw = min(b[0] for b in log.params["nw"].values())
+    xl = snap_up(max(ox1 + 0.5, dx0 + _DNW_NW - first_nw + 0.05))
+    for r in range(rows):
+        _paste_row(top, log, xl, r, H)
+    # met2 bridges over the ring for the crossing nets; labels
+    ti, tl = iso.params["tracks"], log.params["tracks"]
+    yrow = lambda r, y: snap(r * H + y) if r % 2 == 0 else snap((r + 1) * H - y)
+    for r in range(rows):
+        for n in ("WWL", "VSS", "WDX", "HOLDX", "SELBX"):
+            assert abs(ti[n] - tl[n]) < 1e-9, n
+            y = yrow(r, ti[n])
+            top.rect("met2", Wi, snap(y - _TRK_W / 2), xl, snap(y + _TRK_W / 2))
+        for n in ("SEL", "WD"):
+            y = yrow(r, tl[n])
+            x = snap(xl + log.params["spans"][n][0])
+            top.pin(f"{n}_r{r}", "met2", (x, snap(y - _TRK_W / 2), snap(x + 0.3), snap(y + _TRK_W / 2)), draw=False)
+        b = log.params["wwl_m1"]
+        y0, y1 = (b[1], b[3]) if r % 2 == 0 else (H - b[3], H - b[1])
+        top.pin(f"WWL_r{r}", "met1", (snap(xl + b[2] - 0.3), snap(r * H + y0), snap(xl + b[2]), snap(r * H + y1)),
+                draw=False)
+        # internal nets named per row (net names in the extracted netlist; not ports)
+        for tile, x0, names in ((iso, 0.0, ("M",)), (log, xl, ("SELB", "HOLD", "SELBX", "HOLDX", "WDX", "U"))):
+            for n in names:
+                if n in tile.params["spans"]:
+                    b = tile.params["spans"][n]
+                    top.label(f"{n}_r{r}", "met2", snap(x0 + b[0] + 0.1), yrow(r, tile.params["tracks"][n]))
+    sx = iso.params["spines"]["VNEG"]
+    top.pin("VNEG", "met1", (snap(sx - _STUB_W / 2), 0.0, snap(sx + _STUB_W / 2), H), draw=False)
+    sx = log.params["spines"]["VDD"]
+    top.pin("VDD", "met1", (snap(xl + sx - _STUB_W / 2), 0.0, snap(xl + sx + _STUB_W / 2), H), draw=False)
+    pb = iso.params["pw_tap"]
+    top.pin("PWISO", "li1", pb, draw=False)
+    bx = top.bbox()
+    top.rect("prBoundary", *bx, purpose="boundary")
+    top.params = {"H": H, "rows": rows, "iso": iso, "logic": log, "x_logic": xl, "dnw": boxes,
+                  "spice": column_spice(drv, rows, top.name)}
+    return top
+
+
+def _paste_row(top: Cell, tile: Cell, x: float, r: int, H: float) -> None:
+    """Copy the tile's shapes into ``top`` at row r (odd rows mirrored in y)."""
+    from umtile.layout.gds import _Shape, to_dbu
+    ix = to_dbu(x)
+    if r % 2 == 0:
+        iy = to_dbu(r * H)
+        f = lambda px, py: (px + ix, py + iy)
+    else:
+        iy = to_dbu((r + 1) * H)
+        f = lambda px, py: (px + ix, iy - py)
+    from umtile.tech.layers import gds
+    bnd = gds("prBoundary", "boundary")
+    for s in tile.shapes:
+        if s.ld == bnd:
+            continue
+        pts = [f(*p) for p in s.pts]
+        if len(pts) == 2:
+            (a, b), (c, d) = pts
+            pts = [(min(a, c), min(b, d)), (max(a, c), max(b, d))]
+        top.shapes.append(_Shape(s.ld, pts))
+
+
+def column_spice(drv: WWLDriver, rows: int, name: str) -> str:
+    """The column's netlist: one ``wwl_driver`` subcircuit per row."""
+    ports = [f"{n}_r{r}" for r in range(rows) for n in ("SEL", "WD", "WWL")] + list(COL_PORTS)
+    lines = [drv.spice("wwl_driver").rstrip(), f".subckt {name} {' '.join(ports)}"]
+    for r in range(rows):
+        lines.append(f"X{r} SEL_r{r} WD_r{r} WWL_r{r} VDD VSS VNEG PWISO NWISO wwl_driver")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_column(drv: WWLDriver, out: Path, rows: int = 16, dnw: bool = True,
+                 spice_drv: WWLDriver | None = None) -> tuple[Path, Path, str]:
+    """GDS and netlist of a driver column into ``out``; returns (gds, spice, cell)."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lib = Library("wwl_col")
+    top = column(drv, lib, rows, dnw)
+    g = lib.write(out / f"{top.name}.gds")
+    sp = out / f"{top.name}.spice"
+    sp.write_text(column_spice(spice_drv or drv, rows, top.name))
+    return g, sp, top.name
 
 
 # ---------------------------------------------------------------- benches
@@ -177,8 +614,10 @@ def netlists(drv: WWLDriver, tag: str) -> list[str]:
     return [str(cell), str(drv.write_spice(d / f"wwl_driver_{tag}.spice"))]
 
 
-def tran_job(drv: WWLDriver, corner: str, temp: float, form: str, tag: str) -> sim.Job:
-    job = sim.Job("wwl_driver/tran.sp", corner, temp, form, includes=netlists(drv, tag), tag=tag)
+def tran_job(drv: WWLDriver, corner: str, temp: float, form: str, tag: str,
+             params: dict | None = None) -> sim.Job:
+    job = sim.Job("wwl_driver/tran.sp", corner, temp, form, includes=netlists(drv, tag), tag=tag,
+                  params=dict(params or {}))
     # the stress block is included after the bench's tran (bench ends with
     # '.include probes.inc', relative to the deck's folder)
     deckdir = sim.SIMDIR / job.name()
@@ -189,6 +628,130 @@ def tran_job(drv: WWLDriver, corner: str, temp: float, form: str, tag: str) -> s
 
 def static_job(drv: WWLDriver, corner: str, temp: float, form: str, tag: str) -> sim.Job:
     return sim.Job("wwl_driver/static.sp", corner, temp, form, includes=netlists(drv, tag), tag=tag)
+
+
+# ---------------------------------------------------------------- extracted view
+
+_BENCH_NODE = {"SEL_r0": "sel", "WD_r0": "wd", "WWL_r0": "wwl", "VDD": "vdd", "VSS": "0",
+               "VNEG": "vneg", "PWISO": "pwiso", "NWISO": "nwiso"}
+
+
+def extracted_driver(out: Path, drv: WWLDriver | None = None, cells: bool = True) -> dict:
+    """Magic PEX (umtile.signoff.pex, capacitances) of a one-row driver column
+    (same code and parameters as the 16-row one, in its deep n-well), wrapped
+    as ``.subckt wwl_driver SEL WD WWL VDD VSS VNEG PWISO NWISO`` for the
+    benches; with ``cells`` also the extracted gc3t cell (its WWL wire and
+    write-device parasitics) for the bank load.  Returns the netlist paths and
+    the extracted devices (name, d, g, s, b) with bench-level node vectors."""
+    import re
+    from umtile.signoff.pex import pex
+    drv = drv or WWLDriver()
+    out = Path(out)
+    g, _sp, cell = write_column(drv, out, rows=1)
+    r = pex(g, cell, out, sub_port=None)
+    text = r.netlist.read_text()
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(cell) + r"(\s|$)", ln))
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    missing = set(_BENCH_NODE) - set(ports)
+    if missing:
+        raise ValueError(f"extracted {cell}: ports {ports}, missing {sorted(missing)}")
+    devs = []
+    k = j
+    body = []
+    while k < len(lines) and not lines[k].lower().startswith(".ends"):
+        body.append(lines[k])
+        k += 1
+    joined = []
+    for ln in body:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    for ln in joined:
+        t = ln.split()
+        if t and t[0][0] in "Xx" and len(t) > 5 and "fet" in t[5]:
+            devs.append((t[0].lower(), t[1], t[2], t[3], t[4]))
+    # wrapper: the bench instance xdrv -> x0 = the extracted column
+    pmap = {"SEL_r0": "SEL", "WD_r0": "WD", "WWL_r0": "WWL"}
+    wrap = out / "wwl_driver_extracted.spice"
+    wrap.write_text(text + "\n" + "\n".join([
+        f".subckt wwl_driver {' '.join(PORTS)}",
+        f"X0 {' '.join(pmap.get(p, p) for p in ports)} {cell}",
+        ".ends wwl_driver"]) + "\n")
+
+    def vec(node):
+        if node in _BENCH_NODE:
+            n = _BENCH_NODE[node]
+            return "0" if n == "0" else f"v({n})"
+        if not re.fullmatch(r"[A-Za-z_][\w]*", node):
+            raise ValueError(f"extracted node {node!r} has no usable name (label it in the layout)")
+        return f"v(xdrv.x0.{node.lower()})"
+    out_d = {"driver": wrap, "devices": devs, "stress": stress_control(devs, vec), "pex": r,
+             "cell": cell}
+    if cells:
+        from umtile.cells.gc3t import extracted_netlist
+        out_d["gc3t"] = extracted_netlist(out / "gc3t")
+    return out_d
+
+
+def run_extracted(out: Path | None = None, corners_: tuple = ("tt", "ss", "ff"),
+                  temps: tuple = (27.0,), form: str = "short", save: bool = True,
+                  drv: WWLDriver | None = None) -> dict:
+    """The transient bench on the extracted driver (and extracted gc3t cells as
+    the load) at the given corners; points written with view 'extracted'."""
+    t0 = time.time()
+    out = Path(out or sim.BUILD / "periph" / "wwl_extracted")
+    x = extracted_driver(out, drv)
+    jobs = []
+    for c in corners_:
+        for t in temps:
+            job = sim.Job("wwl_driver/tran.sp", c, t, form, includes=[str(x["gc3t"]), str(x["driver"])],
+                          tag="extracted")
+            dd = sim.SIMDIR / job.name()
+            dd.mkdir(parents=True, exist_ok=True)
+            (dd / "probes.inc").write_text(x["stress"])
+            jobs.append(job)
+    res = sim.run_many(jobs)
+    outp = {"failures": [r.error for r in res if not r.ok], "points": {}, "stress": [],
+            "devices": x["devices"], "extract_s": round(x["pex"].seconds, 1)}
+    pts = {k: [] for k in ("delay", "rise", "fall", "settle", "stress")}
+    for r in res:
+        if not r.ok:
+            continue
+        m = r.measures
+        base = {"corner": r.job.corner, "temp": r.job.temp, "view": "extracted"}
+        worst = " ".join(x["devices"][int(round(m["stress_idx"])) - 1])     # name d g s b
+        pts["delay"].append(dict(base, value=m["tpd_rise_ps"], fall_ps=m["tpd_fall_ps"]))
+        pts["rise"].append(dict(base, value=m["trise_ps"]))
+        pts["fall"].append(dict(base, value=m["tfall_ps"]))
+        pts["settle"].append(dict(base, value=m["tsettle_ns"], wwl_end=m["wwl_end"]))
+        pts["stress"].append(dict(base, value=m["stress_v"], device=worst))
+        outp["points"][(r.job.corner, r.job.temp)] = m
+    if save:
+        units = {"delay": "ps", "rise": "ps", "fall": "ps", "settle": "ns"}
+        for k, u in units.items():
+            _merge_view(f"periph/wwl_{k}", "extracted", pts[k], {"unit": u})
+        _merge_view("bank/device_stress", "extracted", pts["stress"], {},
+                    source="umtile.periph.wwl_driver")
+    outp["stress"] = pts["stress"]
+    outp["elapsed"] = time.time() - t0
+    return outp
+
+
+def _merge_view(name: str, view: str, pts: list, extra: dict, source: str | None = None) -> None:
+    """sim.merge_points for one view, keeping the other writers' points of that
+    view (bank/device_stress is shared with the pump): only points carrying
+    our ``source`` are replaced."""
+    if source is None:
+        sim.merge_points(name, view, pts, extra)
+        return
+    old = sim.load(name) or {"points": []}
+    others = [p for p in old.get("points", []) if p.get("view") == view and p.get("source") != source]
+    sim.merge_points(name, view, others + [dict(p, source=source) for p in pts], extra)
 
 
 def run(form: str = "short", drv: WWLDriver | None = None, tag: str = "design",
@@ -226,8 +789,8 @@ def run(form: str = "short", drv: WWLDriver | None = None, tag: str = "design",
         units = {"delay": "ps", "rise": "ps", "fall": "ps", "settle": "ns", "ivdd": "nA", "ivneg": "nA"}
         for k, u in units.items():
             sim.merge_points(f"periph/wwl_{k}", "schematic", pts[k], {"unit": u, "form": form})
-        sim.merge_points("bank/device_stress", "schematic", pts["stress"],
-                         {"source": "umtile.periph.wwl_driver"})
+        _merge_view("bank/device_stress", "schematic", pts["stress"], {},
+                    source="umtile.periph.wwl_driver")
     out["stress"] = pts["stress"]
     out["elapsed"] = time.time() - t0
     return out
@@ -236,7 +799,24 @@ def run(form: str = "short", drv: WWLDriver | None = None, tag: str = "design",
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "long"), default="short")
+    ap.add_argument("--layout", metavar="DIR", help="write the 16-row column (GDS + netlist) into DIR and stop")
+    ap.add_argument("--extracted", action="store_true",
+                    help="run the transient on the extracted driver (tt, ss, ff at 27 C) instead")
     a = ap.parse_args(argv)
+    if a.layout:
+        g, sp, cell = write_column(WWLDriver(), Path(a.layout))
+        print(g, sp, cell)
+        return 0
+    if a.extracted:
+        out = run_extracted()
+        print("corner temp  tpd_r  tpd_f  rise  fall (ps)  settle(ns)  stress(V) worst (extracted)")
+        for p in out["stress"]:
+            m = out["points"][(p["corner"], p["temp"])]
+            print(f"{p['corner']:>4} {p['temp']:4g}  {m['tpd_rise_ps']:6.0f} {m['tpd_fall_ps']:6.0f} "
+                  f"{m['trise_ps']:5.0f} {m['tfall_ps']:6.0f}  {m['tsettle_ns']:9.2f}  {p['value']:.3f} {p['device']}")
+        for f in out["failures"]:
+            print("FAILED:", f)
+        return 1 if out["failures"] else 0
     out = run(a.form)
     print("corner temp  tpd_r  tpd_f  rise  fall (ps)  settle(ns)  Ivdd  Ivneg (nA)  stress(V) worst")
     for p in sorted(out["stress"], key=lambda p: (p["corner"], p["temp"])):
