@@ -43,6 +43,9 @@ bank: tools setup devices
 	$(PY) -m umtile.cells.gc3t_bench --form long --view extracted
 	$(PY) -m umtile.cells.sram6t_bench --form long --plot docs/sram6t_butterfly.png
 	$(PY) -m umtile.cells.areas
+	$(PY) -m umtile.periph.wwl_driver --form long
+	$(PY) -m umtile.periph.wwl_driver --form long --extracted
+	$(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
 	$(PY) -m umtile.spec check
 
 # Sign-off of any layout: make drc GDS=f.gds CELL=top; make lvs GDS=f.gds CELL=top NETLIST=f.spice; make pex GDS=f.gds CELL=top

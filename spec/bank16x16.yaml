@@ -205,6 +205,22 @@ rows:
     revised: null
     result: bank/bank_area
 
+  - id: refresh_interval
+    brief: "refresh timing"
+    figure: refresh interval the replica-cell timer requests (its dummy cell reaching the trip level) over the retention of an array cell held beside it, same corner and temperature
+    unit: "x"
+    direction: max
+    limit: 0.8
+    limit_reason: "20 % kept for what the models do not hold: cell-to-cell spread of junction leakage (no mismatch on junction leakage in sky130's models), the sampling period and the refresh burst itself; the trip-level mismatch is held by a Monte Carlo point at mean - 3 sigma"
+    corners: [tt, ss, ff]
+    temps: [27, 85]
+    views: [schematic]
+    montecarlo: false
+    hand: 0.5
+    hand_note: "(V1 - V_trip) / (V1 - V_MIN) = (1.2 - 0.9) / (1.2 - 0.6) for a linear, junction-limited droop (umtile/periph/refresh_timer.py)"
+    revised: null
+    result: refresh/interval_ratio
+
   - id: device_stress
     brief: "device stress kept within the 1.8 V devices' rating"
     figure: largest voltage across any two terminals of any 1.8 V device, in any state and during transitions
