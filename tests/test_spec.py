@@ -63,6 +63,22 @@ def test_min_direction(tmp_path):
     assert st == {"ff": "FAIL", "tt": "pass", "ss": "not measured"}
 
 
+def test_worst_of_several_reports_stands(tmp_path):
+    """Two blocks report device stress at the same point: the worse one is
+    judged, whichever was written last."""
+    res = tmp_path / "r"
+    _results(res, "bank/device_stress", [
+        {"corner": "tt", "temp": 27, "view": "schematic", "value": 2.10},
+        {"corner": "tt", "temp": 27, "view": "schematic", "value": 1.90}])
+    _results(res, "gc3t/retention_hold", [
+        {"corner": "tt", "temp": 85, "value": 8.0}, {"corner": "tt", "temp": 85, "value": 12.0}])
+    ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), res))
+    st = {(p.corner, p.temp, p.view): (p.value, p.status) for p in ev["device_stress"]}
+    assert st[("tt", 27.0, "schematic")] == (2.10, "FAIL")
+    rh = {(p.corner, p.view): (p.value, p.status) for p in ev["retention_hold"]}
+    assert rh[("tt", "schematic")] == (8.0, "FAIL")
+
+
 @pytest.mark.parametrize("mutate, words", [
     (lambda r: r.pop("unit"), "missing fields"),
     (lambda r: r.update(direction="sideways"), "direction"),

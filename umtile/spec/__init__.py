@@ -132,13 +132,23 @@ def evaluate(table: dict, results: Path) -> list[tuple[dict, list[Point]]]:
         for view in row.get("views", ["schematic"]):
             for c in row["corners"]:
                 for t in row["temps"]:
-                    val = None
+                    vals = []
                     for p in pts:
                         if p.get("corner") == c and float(p.get("temp", 1e9)) == float(t) \
                                 and p.get("view", "schematic") == view:
                             v = p.get("value")
                             if isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v):
-                                val = float(v)
+                                vals.append(float(v))
+                    # several blocks may report the same row and point (device
+                    # stress): the worst one stands for the point
+                    if not vals:
+                        val = None
+                    elif row["direction"] == "min":
+                        val = min(vals)
+                    elif row["direction"] == "max":
+                        val = max(vals)
+                    else:
+                        val = vals[-1]
                     evals.append(Point(c, float(t), view, val, judge(row, c, val)))
         out.append((row, evals))
     return out
