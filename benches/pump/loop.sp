@@ -1,14 +1,14 @@
 * regulated hold-level loop: oscillator + sampled detector + negative pump
 * BENCH: hold_osc + hold_det + hold_pump from VDD = 1.8 V; bank load 1 nA plus a 14 fF x 0.3 V refresh burst every TREF; VNEG level, ripple and supply current over the last half of TSTOP
-* PARAMS: TSTOP=30u TREF=5u VPRE=-0.29 FAULT=0 ILOAD=1n
-* MEASURES: vneg_avg vneg_max vneg_min ripple_mv iavg_na vstress_max
+* PARAMS: TSTOP=30u TREF=5u VPRE=-0.30 FAULT=0 ILOAD=1n
+* MEASURES: vneg_avg vneg_max vneg_min ripple_mv iavg_na vstress_max en_duty
 * needs: subckts hold_osc hold_det hold_pump (included by the harness)
 * the short form starts the reservoir near the level (VPRE, an initial condition); long = 1 starts at 0 V
 .option gmin=1e-15 method=gear reltol=1e-4
 vdd vdd 0 1.8
 vss vss 0 0
-xo vdd vss en deb ckb ckp ckpb n0 hold_osc
-xd vdd vss vneg deb ckb en mid hold_det
+xo vdd vss en deb sc ckb ckp ckpb vbp vbn hold_osc
+xd vdd vss vneg deb sc ckb en inl inr vbp vbn hold_det
 xp vss vneg ckp ckpb pw hold_pump
 * bank load: leakage of 16 held word lines, and one row refresh (4.2 fC) every TREF
 iload vss vneg {ILOAD}
@@ -19,23 +19,27 @@ rfault vneg vss {1e13 - FAULT*(1e13-10)}
 .control
 let ts = TSTOP*(1+9*long)
 let t0 = ts/2
-tran 1n $&ts 0 2n uic
+tran 5n $&ts 0 uic
 meas tran vneg_avg avg v(vneg) from=$&t0 to=$&ts
 meas tran vneg_max max v(vneg) from=$&t0 to=$&ts
 meas tran vneg_min min v(vneg) from=$&t0 to=$&ts
 meas tran iavg avg i(vdd) from=$&t0 to=$&ts
 let ripple_mv = (vneg_max-vneg_min)*1000
 let iavg_na = -iavg*1e9
-* worst pair in the pump: flying nodes and well against each other and VNEG
+* worst pair of any 1.8 V device in the pump and the divider switch, over the whole run
 let s1 = abs(v(xp.fa)-v(xp.fb))
-let s2 = abs(v(pw)-v(vneg))
-let s3 = abs(v(pw))
-let s4 = abs(v(ckp)-v(xp.fa))
-meas tran m1 max s1 from=$&t0 to=$&ts
-meas tran m2 max s2 from=$&t0 to=$&ts
-meas tran m3 max s3 from=$&t0 to=$&ts
-meas tran m4 max s4 from=$&t0 to=$&ts
-let vstress_max = max(max(m1,m2),max(m3,m4))
-print vneg_avg vneg_max vneg_min ripple_mv iavg_na vstress_max
+let s2 = max(abs(v(xp.fa)),abs(v(xp.fb)))
+let s3 = max(abs(v(xp.fa)-v(vneg)),abs(v(xp.fb)-v(vneg)))
+let s4 = max(abs(v(pw)-v(xp.fa)),abs(v(pw)-v(xp.fb)))
+let s5 = max(abs(v(pw)-v(vneg)),abs(v(pw)))
+* detector's VNEG-domain switches: gates GB GC against B, VNEG, VSS
+let s6 = max(max(abs(v(xd.gb)-v(xd.b)),abs(v(xd.gc)-v(xd.b))),max(abs(v(xd.gb)-v(vneg)),abs(v(xd.gc)-v(vneg))))
+let s7 = max(max(abs(v(xd.gb)),abs(v(xd.gc))),abs(v(xd.b)-v(vneg)))
+let s8 = max(abs(v(deb)-v(xd.gb)),abs(v(xd.scb)-v(xd.gc)))
+let sp = max(max(max(s1,s2),max(s3,s4)),max(max(s5,s6),s7))
+meas tran vstress_max max sp from=10n to=$&ts
+let enh = v(en) gt 0.9
+meas tran en_duty avg enh from=$&t0 to=$&ts
+print vneg_avg vneg_max vneg_min ripple_mv iavg_na vstress_max en_duty
 .endc
 .end

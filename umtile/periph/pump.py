@@ -4,24 +4,30 @@
     clamps  : pfet VSS->A gate B, pfet VSS->B gate A   (n-well at VSS)
     transfer: nfet A->VNEG gate B, nfet B->VNEG gate A (isolated p-well PW)
     well    : nfet PW->A gate B, nfet PW->B gate A     (PW follows the lower flying node)
-    C_res   : VNEG to VSS, cap_mim_m3_1 (~2 pF)
+    C_res   : VNEG to VSS, cap_mim_m3_1 (~3 pF)
 
-In steady state A and B swing between VSS and about -VDD in antiphase. The
-isolated p-well PW is switched to whichever flying node is at -VDD, so it sits
-near -VDD: every source/drain-to-body junction is reverse biased and the
-transfer nfet has no body effect when it conducts. Stress (steady state,
-VDD = 1.8 V, VNEG = -0.30 V): transfer nfet gate-drain A/B pair 1.8 V,
-gate-VNEG 1.5 V, body-gate 1.8 V, body-VNEG 1.5 V; clamp pfets gate-drain
-1.8 V, gate-body (n-well at VSS) 1.8 V; the DNW of PW at VSS sees 1.8 V.
-All <= 1.8 V < 1.98 V (rating); the benches check the worst pair in transient.
-Ports: VSS VNEG CKP CKPB PW. Layout is not done (schematic level only).
+The clock comes from starved drivers (umtile.periph.osc, M_DRV copies of the
+reference current), so its edges take a good fraction of a microsecond.
+What the schematic runs show (benches/pump/loop.sp, pump.sp): the transfer
+happens during the slow falling edge itself; the falling flying node only
+gets about one Vth below VNEG (about -0.45 V at -0.30 V) while its transfer
+nfet passes the charge, and the rising node is held near VSS by its clamp;
+the worst pair in the pump stays under 1 V (vstress_max), far from the
+1.98 V rating, in every corner run. Each edge moves a few fC (about 2 mV on
+C_res); two transfers per oscillator period while EN = 1.
+C_res is 3 pF (1500 um^2 of MIM, to be stacked over the pump, detector and
+oscillator logic and the row drivers): with 2 pF the bang-bang ripple
+measured 13-16 mV at 85 C.
+Ports: VSS VNEG CKP CKPB PW.
+Status (issue 5): schematic, benched in the regulated loop (benches/pump/loop.sp,
+umtile.periph.hold_loop): level, ripple, current, stress; layout not done.
 """
 from __future__ import annotations
 
 from umtile.periph._net import mim, nfet, pfet
 
-CFLY_SIDE = 1.2      # um: 1.44 um^2 -> about 3.6 fF with perimeter, per side
-CRES_SIDE = 31.6     # um: 1000 um^2 -> about 2.0 pF
+CFLY_SIDE = 1.8      # um: 3.24 um^2 -> about 7.6 fF with perimeter, per side
+CRES_SIDE = 38.7     # um: 1500 um^2 -> about 3.0 pF
 WT, LT = 0.42, 0.15  # transfer nfets
 WC, LC = 0.42, 0.25  # clamp pfets (standby powered: L >= 0.25)
 WW, LW = 0.42, 0.15  # well switches

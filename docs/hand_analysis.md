@@ -323,3 +323,164 @@ limits stay as the brief set them. A MIM per cell cannot meet the area
 target under these rules; what remains for issue 4 is to raise the storage
 capacitance without the MIM (a storage gate over more of the cell, or the
 2-T cell the brief plans), or to lower the junction leakage that sets it.
+
+Issue 4's attempt at the area rows, and the measured area-retention trade-off: §10.
+
+## 10. Cell area against retention (issue 4)
+
+Result: **no 3-T cell drawn under these rules meets `cell_area_ratio`
+(≤ 0.55 × 6.32 = 3.48 um²) and `retention_hold` (≥ 10 ms at ff, 85 °C) at
+once.** The smallest cell that keeps every other cell row (retention, ratio,
+write time, on the schematic and the extracted view) is 4.44 um² (ratio 0.70);
+the largest cell that fits 3.48 um² keeps 5.3 ms at ff on the extracted
+netlist. The default cell (MIM, 6.50 um²) is unchanged; no limit changed.
+
+Measured with `python -m umtile.cells.gc3t_bench --tradeoff` (cells without
+the MIM drawn by the same generator, `gc3t_bench.TRADEOFF`; every cell alone
+with its ring: Magic and KLayout DRC 0, LVS match; retention with the −0.30 V
+hold at 85 °C, write time worst of 27/85 °C; points in
+`build/results/gc3t/area_tradeoff.json`):
+
+| storage W/L, write W (lvt) | pitch (um) | area um² | view | retention tt / ss / ff (ms) | ratio ff | write tt / ss / ff (ns) |
+|---|---|---|---|---|---|---|
+| 0.42/0.94, 0.42 | 1.570 × 2.120 | 3.33 | sch / ext | 5.65 / 5.10 / 4.81 — 5.78 / 5.12 / 5.00 | 124 / 122 | 0.84 / 0.94 / 0.79 — 0.85 / 0.95 / 0.80 |
+| 0.42/1.00, 0.42 | 1.570 × 2.180 | 3.42 | sch / ext | 5.97 / 5.39 / 5.08 — 6.11 / 5.41 / **5.29** | 124 / 122 | 0.86 / 0.97 / 0.81 — 0.87 / 0.98 / 0.82 |
+| 0.64/0.94, 0.42 | 1.790 × 2.120 | 3.80 | sch / ext | 8.30 / 7.44 / 7.09 — 8.44 / 7.47 / 7.30 | 125 / 123 | 0.90 / 1.00 / 0.85 — 0.91 / 1.01 / 0.86 |
+| 0.84/0.94, 0.50 | 1.995 × 2.120 | 4.23 | sch / ext | 9.70 / 8.78 / 8.34 — 9.85 / 8.83 / 8.55 | 132 / 132 | 0.90 / 1.00 / 0.83 — 0.90 / 1.01 / 0.84 |
+| 0.84/0.94, 0.42 | 1.990 × 2.120 | 4.22 | sch / ext | 10.64 / 9.53 / 9.12 — 10.77 / 9.52 / 9.32 | 124 / 124 | 0.94 / 1.05 / 0.89 — 0.95 / 1.06 / 0.90 |
+| **0.84/1.05, 0.42** | 1.990 × 2.230 | **4.44** | sch / ext | 11.74 / 10.48 / **10.06** — 11.89 / 10.50 / **10.28** | 125 / 124 | **0.991** / 1.11 / 0.94 — **0.998** / 1.12 / 0.94 |
+| default: 0.84/0.94, 0.50, MIM 1.155 × 1.0 | 1.995 × 3.260 | 6.50 | sch / ext | 14.26 / 12.95 / 12.25 — 15.62 / 13.99 / 13.58 | 132 / 130 | 0.95 / 1.06 / 0.88 — 0.98 / 1.10 / 0.91 |
+
+(The 16 × 16 array of the 4.44 um² cell with one ring was also checked:
+Magic 0, KLayout 0, LVS match.) What the sweep shows:
+
+* Retention at ff is linear in the storage gate area G = W_s·L_s:
+  ≈ 0.7 ms + 10.8 ms/um² × G (extracted; 0.55 + 10.8 × G on the schematic).
+  10 ms needs **G ≥ 0.86 um²** (extracted), 0.88 um² (schematic). The
+  extracted view gains only 2-4 % over the schematic without the MIM (the
+  wiring adds little to SN).
+* The write time bounds G from above: with the 0.42 um write device the tt
+  write time reaches 1.0 ns at G ≈ 0.88 um² (0.998 ns extracted at 0.882;
+  the 0.42/1.20 storage device gives 1.06 ns on the schematic). A wider
+  write device writes faster but leaks more: at W 0.50 the ff retention per
+  um² of gate drops 8 % (8.55 against 9.32 ms at 0.79 um²), so the window
+  closes. The only passing point found is 0.84/1.05 with W 0.42, with
+  0.6 % (schematic ff retention) and 0.2 % (extracted tt write time) to spare:
+  not a margin to build a bank on.
+* Area: in this floorplan the cell is G plus 3.0-3.6 um² of everything else
+  (read device, write device, four diffusion and three poly contacts, the
+  tap band, the spacings); 3.48 um² leaves room for G ≤ 0.42 um² at the
+  narrowest stack, half of what 10 ms needs. Meeting both would need the
+  overhead cut to ≤ 2.6 um² with G ≈ 0.88 um², i.e. the gate over a quarter of
+  the cell; the hand floorplans tried below do not come near.
+* Minimum storage-node diffusion: the write device at W 0.42 (the contacted
+  minimum) instead of 0.50 cuts the SN junction (area 0.145 → 0.122 um²,
+  perimeter 1.58 → 1.42 um) and the channel leakage by 16 %: +9 % retention
+  at ff (9.12 against 8.34 ms), at +5 % write time. Its end cannot shrink
+  below the contacted 0.29 um (licon 0.17 + 0.055 to the gate + 0.06
+  enclosure), and the SN needs that contact to reach the storage gate
+  (no buried contact in sky130), so there is no further lever here.
+* lvtn.3a: in the no-MIM tile the y pitch is set by the tap band (2.12 um)
+  and the lvtn.3a term is 2.09 um, so the 0.36 um spacing costs nothing
+  there; the write devices of mirrored columns already share one lvtn region
+  (their WWL poly joins on the column edge). A standard-Vt write device
+  (0.42, no MIM, same pitch; `gc3t_bench.tradeoff({...: GC3T(mim_w=0,
+  w_write=0.42, write_lvt=False)}, ("schematic",))`) gives 9.13 / 7.42 /
+  10.45 ms and 1.06 ns at tt: the lower '1' fails ss and the write time.
+* Tap band and bit-line contacts: already shared by the mirrored rows (RBL
+  at y = 0, WBL and the tap band at y = H); nothing left to share.
+* Other floorplans, by hand (same rules): the write device in line with the
+  stack (the stack's width across the cell) needs the storage poly head
+  beside the stack (0.52 um) and 0.69 um of height for the write diffusion;
+  (0.75 + W_s)(1.6 + G/W_s) with G = 0.88 is ≥ 4.1 um² for every W_s.
+  Poly over field adds ≈ 0.1 fF/um² against 8.3 fF/um² of gate: nothing.
+  Any MIM costs a y pitch of ≥ 0.42 + 1.0 + 1.34 + 0.50 = 3.26 um (capm.1,
+  capm.11, island) and an x pitch ≥ 0.84 + 1.0, ≥ 6.0 um².
+  A metal finger capacitor over the cell would count on the extracted view
+  only; on the schematic it would be an ideal capacitor (not allowed).
+
+What is left is a decision, not a layout: either the 2-T cell the brief
+plans, a lower leakage per um of SN diffusion than these models give, or a
+revised area row (not ours to change). If the MIM is to go, the 4.44 um²
+cell above (ratio 0.70) is the smallest that keeps every other cell row.
+
+## 11. WWL driver (issue 5): revised output stage
+
+§1's numbers for the driver change with the revised schematic
+(`umtile/periph/wwl_driver.py`):
+
+* The step-1 pfet to VSS is gone (a pfet with its gate at 0 V stops at
+  |Vtp| ≈ 0.8 V). Step 1 now runs through the nfet cascode N3 and an nfet N5
+  from its source node M to VSS (body PWISO); step 2 through N3 and N4 to VNEG.
+* N5 is on whenever WD is high, so M sits at 0 V before and while WWL is
+  high: N3's drain-source is WWL − 0 = 1.80 V plus WWL's overshoot, instead of
+  §1's 1.8 + |V_mid| ≈ 1.90 V that a fast WWL edge pushed over the rating
+  (M still at −0.3 V when WWL rose). N3's gate (SELBX) is 0 V in the write, so
+  gate-drain is 1.80 V as well; its body is M (own p-well), so drain-body too.
+* The gates of N3/N4/N5 (SELBX, HOLDX, WDX) come through nfet pass devices
+  with gate VDD: high level VDD − Vth(body) ≈ 1.2-1.3 V on an edge, creeping
+  in a long hold to the DC level where the pass device's subthreshold current
+  equals the node's junction leakage: measured 1.44-1.65 V (static bench,
+  `holdx_v`, tt/ss/ff, 27/85 °C), i.e. N3/N4 gate-source ≤ 1.65 + 0.30 =
+  1.95 V: the driver's narrowest DC margin (35 mV at ff 27 °C).
+* Miller kick of a fast input edge on an inverter output: δ ≈ ΔV·C_gd/C_node;
+  with C_gd ≈ 1 fF (0.84 + 0.84 um of gate) and ≈ 5 fF on a bare node, δ ≈ 0.2 V
+  (2.0-2.09 V measured with 50 ps ideal edges on the old schematic and on a first
+  revision without the capacitors). An nfet
+  MOS capacitor of 1 um² (≈ 8 fF) on SELB and on HOLD brings δ under 0.1 V.
+* Hold current from VNEG per row: N5 at V_GS = 0.3 V (source M at −0.3 V,
+  gate 0 V) dominates; 2 x 0.5 um at L 0.15 measured 0.2-2.2 nA (tt/ss/ff,
+  27/85 °C): 16 rows ≤ 35 nA of the 500 nA budget. A wider N5 (2 x 1.0 um,
+  faster step 1) measured 5.4 nA at ff 85 °C, so N5 stays at 2 x 0.5 um.
+
+## 12. Hold-level loop as built (issue 5, schematic) [hold_level, pump_ripple, standby_current]
+
+What changed against §6, and why (numbers from the schematic benches named
+beside them; corners and commands in the issue-5 report):
+
+* **Detector: capacitive, not resistive.** A res_xhigh_po divider from VDD to
+  VNEG pushes its own current into VNEG while it is on: 10 MΩ carries
+  0.21 uA and needs a few hundred ns to settle (distributed RC of 1.4 mm of
+  poly), about 60 fC per sample = 30 mV on 2 pF and a 15-30 nA load on a pump
+  sized for the bank's 1 nA (§6 missed this: the divider's current is a load
+  on the pump, not only on VDD). A first run with it left VNEG at +0.25 V.
+  The detector now samples −VNEG on N_S = 6 unit MIMs and compares it with
+  VDD on one unit MIM (plus 5 dummy units, so both inputs see the same
+  capacitance): trip at −VDD/6 = −0.300 V, a capacitance ratio. Charge taken
+  from VNEG per sample ≈ 6 × 2.6 fF × 0.3 V ≈ 5 fC. The VNEG-side switches
+  are lvt devices whose gates are cap-coupled from the clock and clamped one
+  Vth above VSS (swing ≈ +0.5 / −0.6…−0.9 V), so no pair sees more than ~1 V.
+* **Oscillator: one square-law bias, every gate starved.** A composite long
+  pfet (16 × L 15 um) sets I₁ ≈ 14 nA at tt 85 °C (square law: 1.5× from
+  ss 27 to ff 85 °C instead of the ~10× of a subthreshold bias); every gate
+  has a header/footer mirror of I₁/M_REF, so no slow edge draws more than
+  that. Outputs swing rail to rail (min/max within 20 mV of the rails).
+* **Pump transfers during the slow edge.** With starved clock edges the
+  falling flying node only goes about one Vth below VNEG while the transfer
+  nfet passes the charge: ≈ 2 mV per edge on 3 pF with C_fly ≈ 7.6 fF; pump
+  stress < 1 V everywhere. Delivered current with the clock always on and
+  VNEG held at −0.30 V: 2.1 nA at tt 85 °C (C_res 2 pF then; benches/pump/pump.sp).
+* **Ripple.** Bang-bang: while EN = 1 the pump makes two transfers per
+  oscillator period (4-8 us), so the ripple is about two pump steps plus the
+  2 mV refresh step plus the droop between samples: with C_res = 2 pF it
+  measured 13-16 mV (85 °C), hence **C_res = 3 pF (1500 um² of MIM)**,
+  which brings it to 6.5-10.5 mV — at the limit, not inside it with margin.
+  The area has to come from stacking over logic (§7's 1000 um² was for 2 pF).
+* **Loop current at 85 °C** (VDD, whole loop): 61-124 nA (ss-ff), inside the
+  150 nA aim; the oscillator is most of it.
+
+Open: the 27 °C and long (power-up) loop points, the ripple margin, and the
+pump capacity (≈ 2-3 nA). The WWL driver's section 11 gives up to 35 nA of
+hold current from VNEG (16 rows, ff 85 °C) against the 1 nA this loop was
+sized and benched for: if that stands, the pump is an order of magnitude too
+small and this loop must be resized with it.
+
+Detector as measured (benches/level_detector/trip.sp, 1 us clock, 20 us
+ramps): trip_up −0.287 V, trip_dn −0.291 V at tt/ss/ff 85 °C (hysteresis
+4 mV, mostly the 2 mV-per-sample ramp), i.e. about 11 mV shallower than the
+−0.300 V ratio: the sampling plate's bottom B is kicked below VNEG by SB's
+gate edge while INL is still being reset, so −VNEG is over-read. Fixed-seed
+Monte Carlo (tt_mm, 85 °C, seeds 1-4, 3.5 mV-per-sample ramp): −0.284,
+−0.272, −0.280, −0.284 V, σ ≈ 6 mV. With the −0.285 V hold_level limit this
+leaves no margin: release INL before GB falls (a delayed GB edge, within the
+d1 window of the oscillator) is the next change.
