@@ -46,6 +46,12 @@ bank: tools setup devices
 	$(PY) -m umtile.periph.wwl_driver --form long
 	$(PY) -m umtile.periph.wwl_driver --form long --extracted
 	$(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
+	$(PY) -m umtile.periph.hold_loop --form long
+	$(PY) -m umtile.periph.sense_amp --form long
+	$(PY) -m umtile.periph.rwl_driver
+	$(PY) -m umtile.periph.write_driver
+	$(PY) -m umtile.periph.write_driver --extracted
+	$(PY) -m umtile.periph.row_decoder
 	$(PY) -m umtile.spec check
 
 # Sign-off of any layout: make drc GDS=f.gds CELL=top; make lvs GDS=f.gds CELL=top NETLIST=f.spice; make pex GDS=f.gds CELL=top

@@ -1,7 +1,7 @@
 * refresh timer: one sample of the replica cell at a given storage-node level
 * BENCH: dummy cell's storage node set to VSN (initial condition, it does not move in ns); precharge P, evaluate through the dummy's read stack against the ratioed load, strobe the request latch; REQ high = refresh requested
 * PARAMS: VSN=0.9
-* MEASURES: req p_eval
+* MEASURES: req p_eval qs_fc
 * needs: subckt refresh_timer (included by the harness)
 .option gmin=1e-15 reltol=1e-4 method=gear
 vdd vdd 0 1.8
@@ -20,6 +20,8 @@ xt vdd vss wwlr wblr preb eval evalb stb rstb req refresh_timer
 tran 50p 30n uic
 meas tran req find v(req) at=29n
 meas tran p_eval find v(xt.p) at=21.9n
-print req p_eval
+meas tran qs integ i(vdd) from=0 to=30n
+let qs_fc = -qs*1e15
+print req p_eval qs_fc
 .endc
 .end

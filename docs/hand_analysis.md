@@ -484,3 +484,58 @@ Monte Carlo (tt_mm, 85 °C, seeds 1-4, 3.5 mV-per-sample ramp): −0.284,
 −0.272, −0.280, −0.284 V, σ ≈ 6 mV. With the −0.285 V hold_level limit this
 leaves no margin: release INL before GB falls (a delayed GB edge, within the
 d1 window of the oscillator) is the next change.
+
+**Loop with the bank's real load (issue 5 follow-up).** `hold_loop.run` now
+loads VNEG (ILOAD of benches/pump/loop.sp) with 16 × the WWL driver's measured
+per-row hold current, read per corner from its static bench
+(`hold_loop.bank_load`, benches/wwl_driver/static.sp), unless ILOAD is given.
+Loads: 13.4 / 3.26 / 34.8 nA at tt/ss/ff 85 °C, 1.15 / 0.21 / 3.54 nA at
+27 °C. With the pump as sized (≈ 2-3 nA) the loop saturates (EN duty 1):
+hold −0.191 / −0.276 / +0.012 V at tt/ss/ff 85 °C, and tt/ff 27 °C (−0.285 /
+−0.275 V) are at or over the −0.285 V limit.
+Scaling the pump (C_fly side 6-8 um, M_DRV 16-24) moves enough charge but
+the ripple becomes 20-150 mV (ff 85 °C reaches −0.48 V). The cause is the
+loop, not the pump: the detector samples once per oscillator period
+(T_s = 5-8 us), so a bang-bang loop's ripple is at least
+I_load·T_s/C_res = 34.8 nA × 6 us / 3 pF ≈ 70 mV at ff 85 °C (29 mV at tt).
+Holding 10 mV needs I_load·T_s ≤ 30 fC: T_s ≤ 0.86 us with 3 pF (the
+oscillator, now 40-100 nA, would need ~7× its current), or C_res ≈ 20 pF, or
+a smaller load. The load is mostly the driver's N5 (gate 0 V, source at VNEG:
+V_GS = +0.3 V in hold); holding N5's gate at VNEG in hold (a driver change)
+would take the load back toward the ~1 nA this loop was built for, and is the
+cheaper fix. The pump/ripple sizing below was not changed.
+
+## 13. Refresh timer (issue 6) [refresh_interval]
+
+The timer (`umtile/periph/refresh_timer.py`) holds one dummy cell, the array's
+cell with the same parameters, written with the array and held as the worst
+'1' is (write word line at −0.30 V, write bit line low). It leaks through the
+same junction and channel at the same temperature and corner, so its droop
+rate is the array cell's: with a junction-limited, nearly constant leakage
+current the storage node falls linearly from V1 ≈ 1.15 V (85 °C, measured)
+and the request comes at
+
+    t_req / t_ret = (V1 − V_trip) / (V1 − V_MIN) = (1.15 − 0.89) / (1.15 − 0.60) ≈ 0.47.
+
+V_trip is where the dummy's read stack (read device 0.84/0.15 in series with
+the storage device 0.84/0.94, gate at V_trip) carries the current of the
+ratioed load pfet (0.42/0.8, gate at 0 V during EVAL). Both are in saturation
+near the trip; the stack's current rises as (V_trip − Vth_n)² and the load's is
+fixed by the pfet, so V_trip moves with Vth_n − (pfet strength): the sf/fs
+corners set its spread (measured 0.83 / 0.96 V at sf / fs, 0.89 V at tt), and
+the margin against V_MIN + 0.15 V holds at all of them. Current flows only in
+the sample: `benches/refresh/trip.sp` measures at most 355 fC per sample from
+VDD (ff, 85 °C, dummy above the trip, precharge and latch included; 75–310 fC
+elsewhere). Sampled every oscillator period (5–8 µs) that would be 71 nA, too
+much for the standby row; sampled every 16 periods (80–130 µs, ≤ 2.6 % of the
+shortest 85 °C request of 5 ms) it is ≤ 4.4 nA. The divider is the bank's
+(issue 6, not drawn yet).
+
+The thesis accelerates its monitor cells (plate floating, C/20) to see its
+"bad" cells, which leak 40× the normal ones. The sky130 models hold no such
+tail and no mismatch on junction leakage; the guard here is the trip level,
+and the spec row keeps 20 % above the measured ratio for what the models do
+not show. Measured (`python -m umtile.periph.refresh_timer --form long`):
+ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
+mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
+over two and a half decades (docs/refresh_interval.png).
