@@ -21,11 +21,19 @@ specification table with every row not yet measured marked `not measured`.
 | block | layout | DRC / LVS | benches | spec rows |
 |---|---|---|---|---|
 | primitives (MOS rows, taps, ring, frames, DNW, MIM, res_xhigh_po) | yes | 0 / match, alone and 4x4 | — | — |
-| gc3t cell and 16x16 array | yes | 0 / match | retention, write, read, read-path Monte Carlo; schematic and extracted | retention and write met; area fails (see docs/hand_analysis.md section 9) |
+| gc3t cell and 16x16 array | yes | 0 / match | retention, write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
 | logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
-| write word-line driver | no | — | delay, rise/fall, hold current, stress (schematic) | device_stress (schematic) |
-| pump, detector, oscillator | no | — | loop does not regulate yet | — |
-| sense, write drivers, refresh timing, bank | no | — | — | — |
+| write word-line driver (16-row column, one DNW) | yes | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current, stress; schematic and extracted | device_stress |
+| pump, capacitive level detector, oscillator | no | — | loop regulates on the schematic | hold_level met; pump_ripple fails at 3 of 6 points; detector Monte Carlo mean 20 mV shallow |
+| sense amplifier, RBL precharge, reference | SA no; RWL driver yes | RWL driver 0 / match | column read at V_min, offset Monte Carlo | read_margin, sa_offset met (schematic) |
+| write-bit-line drivers, row decoder | yes | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses | write_time |
+| refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C, trip Monte Carlo | refresh_interval met (schematic) |
+| bank assembly, pattern test, datasheet | no | — | — | — |
+
+The bias-level detector of the brief names a res_xhigh_po divider; the one
+built is capacitive (a divider into VNEG loads the pump with its own current,
+hand_analysis.md section 12). The read reference uses a switched
+res_xhigh_po divider. Both are open points of issue 5.
 
 `make bank` prints every row of `spec/bank16x16.yaml`; rows with no
 measurement say `not measured`, and the command exits non-zero while a
