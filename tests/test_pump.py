@@ -43,7 +43,9 @@ def test_pump_nfets_in_isolated_well():
 
 @pytest.fixture(scope="module")
 def loop():
-    out = hold_loop.run("short", corners=CORNERS, temps=(85.0,), save=False)
+    # the 1 nA load the pump was sized for (docs/hand_analysis.md section 12);
+    # the bank's real load (the WWL driver's hold current) is loop_bank's
+    out = hold_loop.run("short", corners=CORNERS, temps=(85.0,), save=False, ILOAD="1n")
     assert not out["fails"], out["fails"]
     return {k: {p["corner"]: p["value"] for p in out[k]}
             for k in ("hold", "deepest", "ripple", "current", "stress", "en_duty")}
@@ -96,8 +98,40 @@ def test_device_stress(loop):
 
 def test_planted_fault_hold_level_to_ground():
     """VNEG shorted to ground: the hold_level row must fail."""
-    out = hold_loop.run("short", corners=("tt",), temps=(85.0,), save=False, FAULT=1)
+    out = hold_loop.run("short", corners=("tt",), temps=(85.0,), save=False, FAULT=1, ILOAD="1n")
     assert not out["fails"], out["fails"]
     v = out["hold"][0]["value"]
     assert abs(v) < 0.02, v
     assert spec.judge(_row("hold_level"), "tt", v) == "FAIL"
+
+
+@pytest.fixture(scope="module")
+def loop_bank():
+    """The loop loaded with 16 x the WWL driver's measured hold current from
+    VNEG (its static bench, run per corner by hold_loop.bank_load)."""
+    out = hold_loop.run("short", corners=CORNERS, temps=(85.0,), save=False)
+    assert not out["fails"], out["fails"]
+    return {k: {p["corner"]: p["value"] for p in out[k]}
+            for k in ("hold", "deepest", "ripple", "current", "load")}
+
+
+def test_bank_load_is_the_drivers(loop_bank):
+    # read from the driver's bench, not a constant: positive, and leakiest at ff
+    ld = loop_bank["load"]
+    assert all(v > 0 for v in ld.values()), ld
+    assert ld["ff"] > ld["tt"] > ld["ss"], ld
+
+
+@pytest.mark.xfail(reason="issue 5 open: with the WWL driver's hold current (13.4 / 3.3 / 34.8 nA,"
+                   " tt/ss/ff 85 C) the pump (about 2-3 nA) saturates: hold -0.191 / -0.276 / +0.012 V"
+                   " measured; a larger pump alone gives 30-150 mV bang-bang ripple (one sample per"
+                   " 5-8 us oscillator period), see docs/hand_analysis.md section 12",
+                   strict=False)
+def test_loop_regulates_with_bank_load(loop_bank):
+    row = _row("hold_level")
+    for c in CORNERS:
+        assert spec.judge(row, c, loop_bank["hold"][c]) == "pass", (c, loop_bank)
+        assert loop_bank["deepest"][c] > -0.33, (c, loop_bank)
+        assert spec.judge(_row("pump_ripple"), c, loop_bank["ripple"][c]) == "pass", (c, loop_bank)
+    for c, v in loop_bank["current"].items():
+        assert v < 500, (c, v)

@@ -1,5 +1,5 @@
 * regulated hold-level loop: oscillator + sampled detector + negative pump
-* BENCH: hold_osc + hold_det + hold_pump from VDD = 1.8 V; bank load 1 nA plus a 14 fF x 0.3 V refresh burst every TREF; VNEG level, ripple and supply current over the last half of TSTOP
+* BENCH: hold_osc + hold_det + hold_pump from VDD = 1.8 V; bank load ILOAD (umtile.periph.hold_loop sets it to 16 x the WWL driver's measured hold current per corner) plus a 14 fF x 0.3 V refresh burst every TREF; VNEG level, ripple and supply current over the last half of TSTOP
 * PARAMS: TSTOP=30u TREF=5u VPRE=-0.30 FAULT=0 ILOAD=1n
 * MEASURES: vneg_avg vneg_max vneg_min ripple_mv iavg_na vstress_max en_duty
 * needs: subckts hold_osc hold_det hold_pump (included by the harness)

@@ -18,7 +18,12 @@ trip and VNEG stays about the -0.30 V target (docs/hand_analysis.md, section
 10 mV limit (6.5-10.5 mV, bang-bang step of two pump transfers per sample plus
 the refresh step) and hold_level 1-2 mV inside its limit at tt/ss; the 27 C
 points and the long (power-up) form were not all run in this session.
-Layout not done.
+The VNEG load is 16 x the WWL driver's measured hold current per corner
+(bank_load; 13.4 / 3.3 / 34.8 nA at tt/ss/ff 85 C): with it the pump (2-3 nA)
+saturates and hold_level fails at 85 C (tests/test_pump.py,
+test_loop_regulates_with_bank_load, xfail); the bang-bang ripple floor
+I_load x T_sample / C_res (about 70 mV at ff 85 C) rules out fixing this by
+pump size alone (docs/hand_analysis.md section 12). Layout not done.
 """
 from __future__ import annotations
 
@@ -27,11 +32,12 @@ import sys
 from pathlib import Path
 
 from umtile import sim
-from umtile.periph import level_detector, osc, pump
+from umtile.periph import level_detector, osc, pump, wwl_driver
 
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (27.0, 85.0)
 SOURCE = "umtile.periph.hold_loop"
+ROWS = 16              # held word lines of the bank (spec/bank16x16.yaml)
 
 
 def schematic_netlist() -> Path:
@@ -59,11 +65,37 @@ def merge_stress(pts: list) -> Path:
     return sim.merge_points("bank/device_stress", "schematic", allp)
 
 
+def _si(v) -> float:
+    v = str(v).strip().lower()
+    for suf, f in (("n", 1e-9), ("u", 1e-6), ("p", 1e-12)):
+        if v.endswith(suf):
+            return float(v[:-1]) * f
+    return float(v)
+
+
+def bank_load(corners=CORNERS, temps=TEMPS, rows: int = ROWS) -> dict:
+    """Hold current the bank draws from VNEG, per (corner, temp), in A:
+    ``rows`` x the WWL driver's measured per-row hold current (its static
+    bench, benches/wwl_driver/static.sp, an operating point of a few s)."""
+    drv = wwl_driver.WWLDriver()
+    res = sim.run_many([wwl_driver.static_job(drv, c, t, "short", "hold_load")
+                        for c in corners for t in temps])
+    bad = [r.error for r in res if not r.ok]
+    if bad:
+        raise sim.SimError(f"wwl_driver static bench failed: {bad}")
+    return {(r.job.corner, r.job.temp): rows * max(r.measures["ivneg_na"], 0.0) * 1e-9
+            for r in res}
+
+
 def run(form: str = "short", corners=CORNERS, temps=TEMPS, save: bool = True, **params) -> dict:
-    jobs = [loop_job(c, t, form, **params) for c in corners for t in temps]
+    """Loop benches; the VNEG load (ILOAD) is the WWL driver's measured hold
+    current x ROWS per corner unless ILOAD is given."""
+    loads = {} if "ILOAD" in params else bank_load(corners, temps)
+    jobs = [loop_job(c, t, form, **dict(params, **({"ILOAD": f"{loads[(c, t)]:.4g}"} if loads else {})))
+            for c in corners for t in temps]
     res = sim.run_many(jobs)
     out = {"hold": [], "ripple": [], "current": [], "stress": [], "deepest": [],
-           "en_duty": [], "fails": [r.error for r in res if not r.ok]}
+           "en_duty": [], "load": [], "fails": [r.error for r in res if not r.ok]}
     for r in res:
         if not r.ok:
             continue
@@ -75,6 +107,7 @@ def run(form: str = "short", corners=CORNERS, temps=TEMPS, save: bool = True, **
         out["current"].append(dict(base, value=m["iavg_na"]))
         out["stress"].append(dict(base, value=m["vstress_max"], device="hold pump/detector"))
         out["en_duty"].append(dict(base, value=m["en_duty"]))
+        out["load"].append(dict(base, value=1e9 * _si(r.job.params.get("ILOAD", "1n"))))
     if save:
         ex = {"form": form, "source": SOURCE}
         sim.merge_points("periph/hold_level", "schematic", out["hold"], dict(ex, unit="V"))
@@ -89,16 +122,16 @@ def main(argv=None) -> int:
     ap.add_argument("--form", default="short", choices=("short", "long"))
     a = ap.parse_args(argv)
     out = run(a.form)
-    print("corner temp  hold(V)  deepest(V)  ripple(mV)  I(nA)  stress(V)  EN duty")
+    print("corner temp  hold(V)  deepest(V)  ripple(mV)  I(nA)  stress(V)  EN duty  load(nA)")
     key = lambda p: (p["corner"], p["temp"])
-    rows = {k: {} for k in ("hold", "deepest", "ripple", "current", "stress", "en_duty")}
+    rows = {k: {} for k in ("hold", "deepest", "ripple", "current", "stress", "en_duty", "load")}
     for k in rows:
         for p in out[k]:
             rows[k][key(p)] = p["value"]
     for c, t in sorted(rows["hold"]):
         print(f"{c:>4} {t:4g}  {rows['hold'][(c, t)]:7.4f}  {rows['deepest'][(c, t)]:8.4f}  "
               f"{rows['ripple'][(c, t)]:9.2f}  {rows['current'][(c, t)]:6.1f}  "
-              f"{rows['stress'][(c, t)]:7.3f}  {rows['en_duty'][(c, t)]:5.2f}")
+              f"{rows['stress'][(c, t)]:7.3f}  {rows['en_duty'][(c, t)]:5.2f}  {rows['load'][(c, t)]:7.2f}")
     for f in out["fails"]:
         print("FAIL", f)
     return 1 if out["fails"] else 0

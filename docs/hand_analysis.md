@@ -503,7 +503,24 @@ oscillator, now 40-100 nA, would need ~7× its current), or C_res ≈ 20 pF, or
 a smaller load. The load is mostly the driver's N5 (gate 0 V, source at VNEG:
 V_GS = +0.3 V in hold); holding N5's gate at VNEG in hold (a driver change)
 would take the load back toward the ~1 nA this loop was built for, and is the
-cheaper fix. The pump/ripple sizing below was not changed.
+cheaper fix: a probe of the driver's static bench with N5's gate tied to VNEG
+(scratch copy of the netlist, not a design) gave 0.020 / 0.013 / 0.037 nA per
+row at tt/ss/ff 85 °C (0.6 nA for 16 rows at ff), against 0.84 / 0.20 / 2.17 nA
+as drawn; a longer N5 (L 0.5) is worse (3.8 nA/row at ff, sky130's reverse
+short-channel Vth). The pump/ripple sizing below was not changed.
+
+**Ripple at the 1 nA design load (pump_ripple open point).** Measured with
+`hold_loop.run(..., ILOAD="1n")` (short form, 30 us): 4.5 / 9.6, 10.2 / 10.5,
+10.5 / 6.5 mV at tt, ss, ff (27 / 85 °C); but the window is too short at 27 °C
+(EN duty 0 at ss 27 °C: the "ripple" there is the drift from the −0.30 V
+preset, not a regulation cycle). With TSTOP = 60 us: 7.7 / 10.9, 6.7 / 8.5,
+11.2 / 10.2 mV, and EN duty 1.0 at ff 85 °C, i.e. the pump is already at
+capacity with 1 nA + the refresh burst (0.84 nA) + the detector's ≈ 5 fC per
+sample. A smaller charge per edge (C_fly side 1.4 um instead of 1.8) cuts the
+ripple (3.6-9.7 mV at 60 us) but leaves EN at 1 in every corner and the level
+at −0.280…−0.288 V (hold_level fails): less charge per edge has to come with
+more edges per period (a faster, EN-gated pump clock or a second pump phase
+on another ring node), which changes hold_osc's ports and was not done.
 
 ## 13. Refresh timer (issue 6) [refresh_interval]
 
