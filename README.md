@@ -24,7 +24,7 @@ specification table with every row not yet measured marked `not measured`.
 | gc3t cell and 16x16 array | yes | 0 / match | retention, write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
 | logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
 | write word-line driver (16-row column, one DNW) | yes | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current, stress; schematic and extracted | device_stress |
-| pump, capacitive level detector, oscillator | no | — | loop regulates on the schematic | hold_level met; pump_ripple fails at 3 of 6 points; detector Monte Carlo mean 20 mV shallow |
+| pump, capacitive level detector, oscillator | no | — | loop regulates on the schematic at a 1 nA load; with the WWL drivers' measured hold current (13–35 nA at 85 °C) it does not (hand_analysis.md section 12) | hold_level met at 1 nA only; pump_ripple fails at 3 of 6 points; detector Monte Carlo mean 20 mV shallow |
 | sense amplifier, RBL precharge, reference | SA no; RWL driver yes | RWL driver 0 / match | column read at V_min, offset Monte Carlo | read_margin, sa_offset met (schematic) |
 | write-bit-line drivers, row decoder | yes | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses | write_time |
 | refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C, trip Monte Carlo | refresh_interval met (schematic) |
