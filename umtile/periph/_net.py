@@ -33,3 +33,31 @@ def res_len(r_ohm: float) -> float:
 def mim_side(c_ff: float) -> float:
     """Side (um) of a square MIM of about c_ff (area part only)."""
     return round((c_ff / MIM_FF_UM2) ** 0.5, 2)
+
+
+def subckt(name: str, title: str, ports, devices) -> str:
+    """A .subckt of MOS devices (name, model, d, g, s, b, w, l), each with the
+    drain/source area and perimeter of a contacted end (umtile.tech), as the
+    periphery blocks emit them beside their layouts."""
+    from umtile import tech
+    lines = [f"* {name}: {title}", f".subckt {name} {' '.join(ports)}"]
+    for nm, model, d, g, s, b, w, l in devices:
+        a, pe = tech.diff_area_perim(w)
+        lines.append(f"X{nm} {d} {g} {s} {b} {model} w={w:g} l={l:g} "
+                     f"ad={a:.4g} pd={pe:.4g} as={a:.4g} ps={pe:.4g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_text(path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def cli_tail(out: dict) -> int:
+    """The end of a block's command line: elapsed time, failures, exit code."""
+    print(f"elapsed {out['elapsed']:.1f} s")
+    for f in out["failures"]:
+        print("FAILED:", f)
+    return 1 if out["failures"] else 0

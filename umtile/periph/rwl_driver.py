@@ -31,6 +31,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim
+from umtile.periph._net import cli_tail
 from umtile.cells.gc3t import GC3T
 from umtile.layout.gds import Library, snap
 from umtile.prim.frame import Driver, frame_column
@@ -144,10 +145,7 @@ def main(argv=None) -> int:
     for (c, t), m in sorted(out["points"].items()):
         print(f"{c:>4} {t:4g}  {m['tpd_rise_ps']:8.1f} {m['tpd_fall_ps']:8.1f} {m['trise_ps']:6.1f} "
               f"{m['tfall_ps']:6.1f}  {m['rwl_top']:.3f}  {m['rwl_bot']:.3f}")
-    print(f"elapsed {out['elapsed']:.1f} s")
-    for f in out["failures"]:
-        print("FAILED:", f)
-    return 1 if out["failures"] else 0
+    return cli_tail(out)
 
 
 if __name__ == "__main__":

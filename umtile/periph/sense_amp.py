@@ -46,6 +46,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim, tech
+from umtile.periph._net import cli_tail
 from umtile.cells.gc3t import GC3T
 
 VMIN = 0.60            # worst '1' after retention (umtile.cells.gc3t_bench.VMIN)
@@ -279,10 +280,7 @@ def main(argv=None) -> int:
     for (c, t), st in sorted(out["offset"].items()):
         print(f"offset {c}_mm {t:g} C: n={st.n} mean={st.mean:.2f} sigma={st.sigma:.2f} "
               f"|mean|+3sigma={three_sigma(st):.2f} mV worst={st.worst:.2f} (seed {st.worst_seed})")
-    print(f"elapsed {out['elapsed']:.1f} s")
-    for f in out["failures"]:
-        print("FAILED:", f)
-    return 1 if out["failures"] else 0
+    return cli_tail(out)
 
 
 if __name__ == "__main__":
