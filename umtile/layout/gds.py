@@ -295,3 +295,18 @@ class Library:
         opt.gds2_libname = self.name
         ly.write(str(path), opt)
         return path
+
+
+def copy_shapes(top: "Cell", tile: "Cell", f) -> None:
+    """Copy a tile's shapes flat into top, each point through f (dbu -> dbu),
+    boxes kept as (lower-left, upper-right); the tile's prBoundary stays out."""
+    from umtile.tech.layers import gds
+    bnd = gds("prBoundary", "boundary")
+    for s in tile.shapes:
+        if s.ld == bnd:
+            continue
+        pts = [f(*p) for p in s.pts]
+        if len(pts) == 2:
+            (a, b), (c, d) = pts
+            pts = [(min(a, c), min(b, d)), (max(a, c), max(b, d))]
+        top.shapes.append(_Shape(s.ld, pts))

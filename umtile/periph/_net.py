@@ -61,3 +61,14 @@ def cli_tail(out: dict) -> int:
     for f in out["failures"]:
         print("FAILED:", f)
     return 1 if out["failures"] else 0
+
+
+def fingers(parts) -> list[tuple]:
+    """(name, model, d, g, s, b, w, l) of every finger of parts given as
+    (name, 'n'|'p', d, g, s, b, w, l, nf, ...); finger k > 0 is <name>_<k>."""
+    from umtile import tech
+    out = []
+    for nm, kind, d, g, s, b, w, l, nf, *_ in parts:
+        model = tech.NFET if kind == "n" else tech.PFET
+        out += [(nm if k == 0 else f"{nm}_{k}", model, d, g, s, b, w, l) for k in range(nf)]
+    return out

@@ -269,21 +269,13 @@ class SlotRow:
 def paste_row(top: Cell, tile: Cell, x: float, y: float, mirror: bool) -> None:
     """Copy ``tile``'s shapes into ``top`` with its origin at (x, y), mirrored
     in y (about its own height) when asked; texts and pins are not copied."""
-    from umtile.layout.gds import _Shape, to_dbu
+    from umtile.layout.gds import copy_shapes, to_dbu
     from umtile.tech.layers import gds
     H = tile.params["H"]
     ix, iy = to_dbu(x), to_dbu(y)
     ih = to_dbu(H)
     f = (lambda px, py: (px + ix, iy + ih - py)) if mirror else (lambda px, py: (px + ix, py + iy))
-    bnd = gds("prBoundary", "boundary")
-    for s in tile.shapes:
-        if s.ld == bnd:
-            continue
-        pts = [f(*p) for p in s.pts]
-        if len(pts) == 2:
-            (a, b), (cc, d) = pts
-            pts = [(min(a, cc), min(b, d)), (max(a, cc), max(b, d))]
-        top.shapes.append(_Shape(s.ld, pts))
+    copy_shapes(top, tile, f)
 
 
 def row_pitch(cell=None) -> float:
