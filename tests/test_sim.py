@@ -1,5 +1,6 @@
 """The simulation harness: measures collected, failures reported with the deck's
 name and ngspice's words, a fixed-seed Monte Carlo that repeats."""
+import math
 from pathlib import Path
 
 import pytest
@@ -74,3 +75,25 @@ print x
 """)
     r = sim.run(sim.Job(str(deck)))
     assert not r.ok and "fatal" in r.error
+
+
+def test_batch_deck_gives_what_single_decks_give():
+    """Points of a batch bench share one ngspice process; each point's numbers
+    are those of its own deck, and a point that fails (t50 never reached at
+    V = 0.3) is reported as failed, while the others keep their values."""
+    bench = str(CASES / "step_batch.sp")
+    jobs = [sim.Job(bench, params={"V": v}, tag="batch") for v in (0.8, 1.0, 0.3, 1.6)]
+    many = sim.run_many(jobs, nworkers=1)
+    alone = [sim.run(sim.Job(bench, params={"V": v}, tag="alone")) for v in (0.8, 1.0, 0.3, 1.6)]
+    for m, a in zip(many, alone):
+        assert m.ok == a.ok
+        assert m.measures == a.measures
+    assert [m.ok for m in many] == [True, True, False, True]
+    assert many[0].measures["vfin"] == pytest.approx(0.8 * (1 - math.exp(-5)), rel=1e-3)
+    assert "batch4" in many[0].deck        # one deck ran the four points
+    assert "t50" in many[2].error          # the failed point says what was missing
+
+
+def test_batch_refused_for_a_bench_without_the_header():
+    assert sim.is_batch(str(CASES / "step_batch.sp"))
+    assert not sim.is_batch(str(CASES / "rc_step.sp"))

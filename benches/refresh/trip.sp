@@ -2,6 +2,7 @@
 * BENCH: dummy cell's storage node set to VSN (initial condition, it does not move in ns); precharge P, evaluate through the dummy's read stack against the ratioed load, strobe the request latch; REQ high = refresh requested
 * PARAMS: VSN=0.9
 * MEASURES: req p_eval qs_fc
+* BATCH: yes
 * needs: subckt refresh_timer (included by the harness)
 .option gmin=1e-15 reltol=1e-4 method=gear
 vdd vdd 0 1.8

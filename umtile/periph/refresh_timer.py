@@ -96,28 +96,36 @@ def trip_job(t: RefreshTimer, vsn: float, corner="tt", temp=85.0, seed=None,
                    params={"VSN": round(vsn, 4)}, includes=[str(t.write())], tag="trip")
 
 
-def trip_levels(t: RefreshTimer, keys, lo=VMIN, hi=1.2, steps=6) -> dict:
+def trip_levels(t: RefreshTimer, keys, lo=VMIN, hi=1.2, steps=(12, 10)) -> dict:
     """V_trip per key (corner, temp) or (corner_mm, temp, seed): the storage-node level below which a sample
-    sets REQ. Bisection over the dummy's storage-node level, every key in
-    lock-step (one parallel batch per step); each point is a full precharge /
-    evaluate / strobe transient (benches/refresh/trip.sp)."""
+    sets REQ. Each key is sampled on a grid of ``steps[0]`` intervals over
+    [lo, hi], then on ``steps[1]`` intervals inside the bracketing interval
+    (50 mV, then 5 mV over the default range); V_trip is the middle of the
+    last bracket. Each point is a full precharge / evaluate / strobe
+    transient (benches/refresh/trip.sp, a batch bench: the points of one key
+    run in one ngspice process). REQ must be set at every level below the
+    trip and at none above it (a non-monotonic grid is an error)."""
     keys = list(keys)
-    span = {k: [lo, hi] for k in keys}
-
-    def batch(vs):
-        res = sim.run_many([trip_job(t, v, *k) for k, v in zip(keys, vs)])
+    span = {k: (lo, hi) for k in keys}
+    for n in steps:
+        grid = {k: [span[k][0] + (span[k][1] - span[k][0]) * i / n for i in range(n + 1)]
+                for k in keys}
+        flat = [(k, v) for k in keys for v in grid[k]]
+        res = sim.run_many([trip_job(t, v, *k) for k, v in flat])
         for r in res:
             if not r.ok:
                 raise sim.SimError(r.error)
-        return [r.measures["req"] > 0.9 for r in res]
-
-    for k, a, b in zip(keys, batch([lo] * len(keys)), batch([hi] * len(keys))):
-        if not (a and not b):
-            raise sim.SimError(f"trip not bracketed in [{lo}, {hi}] V at {k}")
-    for _ in range(steps):
-        mids = [0.5 * sum(span[k]) for k in keys]
-        for k, m, req in zip(keys, mids, batch(mids)):
-            span[k][0 if req else 1] = m
+        req = {}
+        for (k, v), r in zip(flat, res):
+            req.setdefault(k, []).append(r.measures["req"] > 0.9)
+        for k in keys:
+            s = req[k]
+            if not (s[0] and not s[-1]):
+                raise sim.SimError(f"trip not bracketed in [{span[k][0]:.4f}, {span[k][1]:.4f}] V at {k}")
+            i = s.index(False)
+            if any(s[i:]) or not all(s[:i]):
+                raise sim.SimError(f"REQ not monotonic in the storage-node level at {k}: {s}")
+            span[k] = (grid[k][i - 1], grid[k][i])
     return {k: 0.5 * sum(span[k]) for k in keys}
 
 

@@ -7,6 +7,13 @@ needs and what it measures::
     * PARAMS: W=1 L=0.15          (defaults; a run may override any of them)
     * MEASURES: vth ss_mvdec ioff  (each must be printed as 'name = value')
     * OPTIONAL: ss0_mvdec          (printed only where it can be resolved)
+    * BATCH: yes                   (points that differ only in parameters may share one deck)
+
+``* BATCH: yes`` is for benches whose parameters set sources, initial
+conditions or times only, never a device's size: ngspice's ``reset`` after
+``alterparam`` does not pick a binned model again (measured on
+devices/nfet_idvg.sp at ff 85 C: L = 0.5 gave vth 0.572 V batched against
+0.505 V alone), so a size swept in a batch would be silently wrong.
 
 The harness writes a deck to build/sim/ that loads the project's one model
 library (libs.tech/combined/sky130.lib.spice) at the chosen section, sets the
@@ -120,12 +127,8 @@ def bench_path(bench: str) -> Path:
     return p
 
 
-def write_deck(job: Job) -> tuple[Path, list[str]]:
-    src = bench_path(job.bench)
-    text = src.read_text()
-    hdr = parse_header(text)
-    if not hdr["measures"]:
-        raise SimError(f"{src}: header has no '* MEASURES:' line")
+def deck_params(job: Job, hdr: dict, src: Path) -> dict:
+    """The bench's defaults overridden by the job's parameters, plus 'long' and 'tempc'."""
     unknown = set(job.params) - set(hdr["params"])
     if unknown:
         raise SimError(f"{src}: parameters {sorted(unknown)} not declared in '* PARAMS:'")
@@ -133,12 +136,30 @@ def write_deck(job: Job) -> tuple[Path, list[str]]:
     params.update({k: str(v) for k, v in job.params.items()})
     params["long"] = "1" if job.form == "long" else "0"
     params["tempc"] = f"{job.temp:g}"
+    return params
+
+
+def write_deck(job: Job, points: list[Job] | None = None) -> tuple[Path, list[str]]:
+    """Write the deck of one job. With ``points`` (jobs of a batch bench that
+    differ from ``job`` only in their parameters, see ``run_many``), the
+    deck's .control block is repeated once per point, each repetition preceded
+    by ``destroy all`` (no vector of an earlier point survives to be printed
+    again), ``alterparam`` and ``let`` of every parameter, ``reset`` and a
+    marker line that the output is split at."""
+    src = bench_path(job.bench)
+    text = src.read_text()
+    hdr = parse_header(text)
+    if not hdr["measures"]:
+        raise SimError(f"{src}: header has no '* MEASURES:' line")
+    params = deck_params(job, hdr, src)
     corner_ok = job.corner in tech.CORNERS or job.corner in tech.MISMATCH.values() \
         or job.corner == "mc"
     if not corner_ok:
         raise SimError(f"unknown corner '{job.corner}'")
     body = [l for l in text.splitlines() if l.strip().lower() != ".end"]
-    d = SIMDIR / job.name()
+    if points:
+        body = _repeat_control(body, [deck_params(p, hdr, src) for p in points], src)
+    d = SIMDIR / (job.name() + (f"-batch{len(points)}" if points else ""))
     d.mkdir(parents=True, exist_ok=True)
     deck = d / "run.sp"
     plist = " ".join(f"{k}={v}" for k, v in params.items())
@@ -160,22 +181,28 @@ def write_deck(job: Job) -> tuple[Path, list[str]]:
     return deck, hdr["measures"], hdr["optional"]
 
 
-def run(job: Job, timeout: float = 900.0) -> Result:
-    t0 = time.time()
+POINT_MARK = "@@umtile-point"
+
+
+def _repeat_control(body: list[str], plist: list[dict], src: Path) -> list[str]:
+    low = [l.strip().lower() for l in body]
     try:
-        deck, wanted, optional = write_deck(job)
-    except SimError as e:
-        return Result(job, False, {}, str(e), "", 0.0)
-    if shutil.which("ngspice") is None:
-        return Result(job, False, {}, "ngspice is not on PATH", str(deck), 0.0)
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                           capture_output=True, text=True, timeout=timeout)
-        out, err, rc = p.stdout, p.stderr, p.returncode
-    except subprocess.TimeoutExpired:
-        return Result(job, False, {}, f"timed out after {timeout:g} s", str(deck),
-                      time.time() - t0)
-    (deck.parent / "ngspice.log").write_text(out + "\n--- stderr ---\n" + err)
+        a, b = low.index(".control"), low.index(".endc")
+    except ValueError:
+        raise SimError(f"{src}: a batch bench needs one .control ... .endc block")
+    ctl = body[a + 1:b]
+    out = body[:a + 1]
+    for i, params in enumerate(plist):
+        out.append("destroy all")
+        out += [f"alterparam {k}={v}" for k, v in params.items()]
+        out += [f"let {k} = {v}" for k, v in params.items()]
+        out += ["reset", f"echo {POINT_MARK} {i}"]
+        out += ctl
+    return out + body[b:]
+
+
+def _outcome(job: Job, out: str, err: str, rc: int, wanted, optional, deck: Path,
+             t0: float) -> Result:
     meas = {}
     for line in out.splitlines():
         m = _MEAS_RE.match(line)
@@ -201,6 +228,68 @@ def run(job: Job, timeout: float = 900.0) -> Result:
     return res
 
 
+def _ngspice(deck: Path, timeout: float) -> tuple[str, str, int] | str:
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return f"timed out after {timeout:g} s"
+    (deck.parent / "ngspice.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    return p.stdout, p.stderr, p.returncode
+
+
+def run_batch(jobs: list[Job], timeout: float = 900.0) -> list[Result]:
+    """Jobs of one batch bench (``* BATCH: yes``) that differ only in their
+    parameters, in one ngspice process: the model library is read once (about
+    4 s of every deck) instead of once per point. Any error, a non-zero exit or
+    a missing point marker sends every job of the group back to ``run`` one by
+    one, so a batch never reports what a single deck would not."""
+    if len(jobs) == 1:
+        return [run(jobs[0], timeout)]
+    t0 = time.time()
+    try:
+        deck, wanted, optional = write_deck(jobs[0], points=jobs)
+    except SimError:
+        return [run(j, timeout) for j in jobs]
+    got = _ngspice(deck, timeout * len(jobs))
+    if isinstance(got, str):
+        return [run(j, timeout) for j in jobs]
+    out, err, rc = got
+    parts = re.split(rf"^{re.escape(POINT_MARK)} (\d+)\s*$", out, flags=re.M)
+    seg = {int(parts[i]): parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+    fatal = [l for l in (out + "\n" + err).splitlines()
+             if _FATAL_RE.search(l) and "measure" not in l.lower()]
+    if rc != 0 or fatal or sorted(seg) != list(range(len(jobs))):
+        return [run(j, timeout) for j in jobs]
+    res = [_outcome(j, seg[i], "", 0, wanted, optional, deck, t0) for i, j in enumerate(jobs)]
+    if not all(r.ok for r in res):
+        return [r if r.ok else run(r.job, timeout) for r in res]
+    return res
+
+
+def is_batch(bench: str) -> bool:
+    try:
+        text = bench_path(bench).read_text()
+    except SimError:
+        return False
+    return re.search(r"^\*\s*BATCH:\s*yes\b", text, re.M | re.I) is not None
+
+
+def run(job: Job, timeout: float = 900.0) -> Result:
+    t0 = time.time()
+    try:
+        deck, wanted, optional = write_deck(job)
+    except SimError as e:
+        return Result(job, False, {}, str(e), "", 0.0)
+    if shutil.which("ngspice") is None:
+        return Result(job, False, {}, "ngspice is not on PATH", str(deck), 0.0)
+    got = _ngspice(deck, timeout)
+    if isinstance(got, str):
+        return Result(job, False, {}, got, str(deck), time.time() - t0)
+    out, err, rc = got
+    return _outcome(job, out, err, rc, wanted, optional, deck, t0)
+
+
 def workers() -> int:
     """Decks at once: the cores this process may use (UMTILE_JOBS overrides),
     shared out among pytest-xdist workers when the tests run in parallel."""
@@ -214,10 +303,33 @@ def workers() -> int:
     return max(1, n // max(1, share))
 
 
+def _batch_key(job: Job):
+    return (job.bench, job.corner, job.temp, job.form, job.seed, tuple(job.includes))
+
+
 def run_many(jobs: list[Job], nworkers: int | None = None) -> list[Result]:
-    """Run independent decks in parallel (as many at once as there are cores)."""
-    with ThreadPoolExecutor(max_workers=nworkers or workers()) as ex:
-        return list(ex.map(run, jobs))
+    """Run independent decks in parallel (as many at once as there are cores).
+
+    Jobs of a batch bench (header ``* BATCH: yes``) that share bench, corner,
+    temperature, form, seed and includes run as one deck (``run_batch``),
+    split into as many groups as there are workers so the cores stay busy.
+    Results come back in the order of ``jobs``."""
+    n = nworkers or workers()
+    groups: dict = {}
+    for i, j in enumerate(jobs):
+        key = _batch_key(j) if is_batch(j.bench) else ("single", i)
+        groups.setdefault(key, []).append(i)
+    units = []
+    for idx in groups.values():
+        k = max(1, min(len(idx), -(-len(jobs) // n) if len(groups) < n else len(idx)))
+        units += [idx[a:a + k] for a in range(0, len(idx), k)]
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        outs = list(ex.map(lambda u: run_batch([jobs[i] for i in u]), units))
+    res: list = [None] * len(jobs)
+    for u, rs in zip(units, outs):
+        for i, r in zip(u, rs):
+            res[i] = r
+    return res
 
 
 @dataclass
