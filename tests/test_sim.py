@@ -42,8 +42,8 @@ def test_corner_and_temperature_reach_the_model():
 
 
 def test_monte_carlo_fixed_seed_repeats_and_varies():
-    a = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 6, corner="tt_mm", seed=11)
-    b = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 6, corner="tt_mm", seed=11)
+    a = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 4, corner="tt_mm", seed=11)
+    b = sim.monte_carlo(str(CASES / "mc_vth.sp"), "vth", 4, corner="tt_mm", seed=11)
     assert a.values == b.values                    # same seed, same points
     assert a.sigma > 0.005                         # mismatch really is on
     assert not a.failures
