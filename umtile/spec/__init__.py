@@ -38,7 +38,7 @@ class Point:
     temp: float
     view: str
     value: float | None
-    status: str          # pass, FAIL, not measured, report
+    status: str          # pass, FAIL, not measured, report, partial, FAIL (partial)
 
 
 def _num(x, row, what):
@@ -133,12 +133,14 @@ def evaluate(table: dict, results: Path) -> list[tuple[dict, list[Point]]]:
             for c in row["corners"]:
                 for t in row["temps"]:
                     vals = []
+                    partial = False
                     for p in pts:
                         if p.get("corner") == c and float(p.get("temp", 1e9)) == float(t) \
                                 and p.get("view", "schematic") == view:
                             v = p.get("value")
                             if isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v):
                                 vals.append(float(v))
+                                partial = partial or bool(p.get("partial"))
                     # several blocks may report the same row and point (device
                     # stress): the worst one stands for the point
                     if not vals:
@@ -149,7 +151,12 @@ def evaluate(table: dict, results: Path) -> list[tuple[dict, list[Point]]]:
                         val = max(vals)
                     else:
                         val = vals[-1]
-                    evals.append(Point(c, float(t), view, val, judge(row, c, val)))
+                    st = judge(row, c, val)
+                    if partial and st != "not measured":
+                        # a figure of an incomplete assembly (e.g. the bank's area
+                        # before every block is placed) never passes
+                        st = "FAIL (partial)" if st == "FAIL" else "partial"
+                    evals.append(Point(c, float(t), view, val, st))
         out.append((row, evals))
     return out
 
@@ -180,8 +187,10 @@ def check(table_path: Path = TABLE, results: Path | None = None) -> tuple[int, s
     from umtile.sim import RESULTS
     table = load_table(table_path)
     ev = evaluate(table, results or RESULTS)
-    n_fail = sum(p.status == "FAIL" for _, pts in ev for p in pts)
+    n_fail = sum(p.status.startswith("FAIL") for _, pts in ev for p in pts)
     n_pass = sum(p.status == "pass" for _, pts in ev for p in pts)
     n_nm = sum(p.status == "not measured" for _, pts in ev for p in pts)
-    text = render(ev) + f"\nspec: {n_pass} points pass, {n_fail} fail, {n_nm} not measured\n"
+    n_part = sum(p.status == "partial" for _, pts in ev for p in pts)
+    text = render(ev) + (f"\nspec: {n_pass} points pass, {n_fail} fail, {n_nm} not measured"
+                         + (f", {n_part} partial" if n_part else "") + "\n")
     return (1 if n_fail else 0), text

@@ -1,0 +1,115 @@
+"""The 16x16 bank assembly (umtile.bank, issue 6): built once from the
+placement list; Magic drc(full) and KLayout sky130A_mr.drc (feol, beol,
+offgrid) 0 on the whole bank; netgen LVS unique match with pins and
+properties, every cell of ours compared (only the kit's devices are black
+boxes); planted layout faults caught: two bit lines shorted by a met2
+bridge and an opened word-line strap (LVS), a met2 tab under m2.2 (both DRC
+decks); the bank_area point is written and never judged a pass while blocks
+are missing."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from umtile import bank as bk
+from umtile.cells.gc3t import GC3T
+from umtile.signoff.common import BUILD
+from umtile.signoff.drc import klayout_drc, magic_drc
+from umtile.signoff.lvs import lvs
+
+from helpers import fresh_dir
+
+OUT = BUILD / "tests" / "bank"
+
+
+@pytest.fixture(scope="module")
+def bank():
+    d = fresh_dir(OUT / "bank")
+    g, sp, b = bk.write(d)
+    return d, g, sp, b
+
+
+# ---------------------------------------------------------------- no tools
+
+def test_placement_from_the_blocks_pins(bank):
+    _d, _g, sp, b = bank
+    names = [x.name for x in b.blocks]
+    assert names[:5] == ["array", "wwl", "rwl", "write_driver", "decoder"]
+    arr, wwl = b.block("array"), b.block("wwl")
+    H = GC3T().pitch()[1]
+    # every word line strap starts on the driver's output pin and ends on the array's row wire
+    for r in range(bk.ROWS):
+        s = next(s for s in b.straps if s.key == ("WWL", r))
+        _l, pb = wwl.pin(f"WWL_r{r}")
+        _l, ab = arr.pin(f"WWL_r{r}")
+        assert s.box[0] == pb[0] and s.box[2] > ab[0] and (s.box[1], s.box[3]) == (ab[1], ab[3])
+        assert r * H <= ab[1] < (r + 1) * H
+    # the netlist: one instance line per block, the bank's ports on its .subckt line
+    text = sp.read_text()
+    top = re.search(rf"^\.subckt {b.name} (.*)$", text, re.M).group(1).split()
+    assert top == b.ports
+    assert len(re.findall(r"^X(array|wwl|rwl|write_driver|decoder) ", text, re.M)) == 5
+    for n in ("VDD", "VSS", "VNEG", "PWISO", "NWISO", "WEB", "VWBL", "EN", "A0", "RBL_c15", "DIN_c0", "WD_r0"):
+        assert n in b.ports, n
+    for n in ("WWL_r0", "RWL_r0", "WBL_c0", "SELB_r0"):       # joined inside the bank
+        assert n not in b.ports, n
+    assert any("sense-amp" in m for m in b.missing) and any("hold loop" in m for m in b.missing)
+
+
+def test_area_point_is_partial(bank, tmp_path):
+    from umtile import sim, spec
+    _d, _g, _sp, b = bank
+    p = bk.save_area(b)
+    pt = sim.load("bank/bank_area")["points"][0]
+    w, h, a = b.area()
+    assert pt["value"] == round(a, 1) and pt["partial"] and pt["missing"] == b.missing
+    assert 50 * 50 < a < 200 * 200
+    table = spec.load_table()
+    row = next(r for r in table["rows"] if r["id"] == "bank_area")
+    (_r, pts), = [e for e in spec.evaluate({"rows": [row]}, p.parent.parent)]
+    assert pts[0].status in ("partial", "FAIL (partial)"), pts[0]
+    # the same point without the mark would be judged on its value alone
+    assert spec.judge(row, "tt", 1000.0) == "pass"
+
+
+# ---------------------------------------------------------------- sign-off
+
+def test_bank_drc_clean(bank):
+    d, g, _sp, b = bank
+    rm = magic_drc(g, b.name, d)
+    assert rm.count == 0, rm.summary()
+    rk = klayout_drc(g, b.name, d, feol=True, beol=True, offgrid=True)
+    assert rk.count == 0, rk.summary()
+
+
+def test_bank_lvs(bank):
+    d, g, sp, b = bank
+    r = lvs(g, b.name, sp, outdir=d)
+    assert r.match, r.summary()
+    rep = r.report.read_text()
+    # only the kit's devices are black boxes: every cell of ours is compared
+    boxes = re.findall(r"cell (\S+) and Circuit 2 cell \S+ are black boxes", rep)
+    assert boxes and all(c.startswith("sky130_fd_pr__") for c in boxes), boxes
+    for c in ("gc3t_a16x16", "wwl_col16", "rwl_col16", "write_driver_row16", "row_decoder"):
+        assert re.search(rf"^{c} \(1\)", rep, re.M), c                 # instanced in the bank, matched
+    # the array's 256 cells matched instance by instance (netgen's summary of the array cell)
+    assert re.search(rf"^Number of devices: {bk.ROWS * bk.COLS}\s", rep, re.M)
+    assert re.search(r"^X\S* .*sky130_fd_pr__cap_mim_m3_1", r.layout_netlist.read_text(), re.M)
+
+
+@pytest.mark.parametrize("fault", ["short_bl", "open_wwl"])
+def test_fault_caught_by_lvs(fault):
+    d = fresh_dir(OUT / fault)
+    g, sp, b = bk.write(d, fault=fault)
+    r = lvs(g, b.name, sp, outdir=d)
+    assert not r.match, r.summary()
+
+
+def test_fault_spacing_caught_by_drc():
+    d = fresh_dir(OUT / "spacing")
+    g, _sp, b = bk.write(d, fault="spacing")
+    rm = magic_drc(g, b.name, d)
+    assert any("met2.2" in k or "Metal2 spacing" in k for k in rm.by_rule), rm.summary()
+    rk = klayout_drc(g, b.name, d, feol=True, beol=True, offgrid=True)
+    assert rk.by_rule.get("m2.2", 0) >= 1, rk.summary()
