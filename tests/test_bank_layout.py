@@ -104,6 +104,10 @@ def test_fault_caught_by_lvs(fault):
     g, sp, b = bk.write(d, fault=fault)
     r = lvs(g, b.name, sp, outdir=d)
     assert not r.match, r.summary()
+    # caught at the bank's top for the planted reason: one net fewer (two bit
+    # lines joined) or one more (the driver's output apart from the array's word line)
+    lay, sch = r.details["nets"]
+    assert lay - sch == {"short_bl": -1, "open_wwl": 1}[fault], (lay, sch)
 
 
 def test_fault_spacing_caught_by_drc():

@@ -3,56 +3,61 @@ bank's GDS and its netlist are written (LVS by construction, as
 ``umtile.prim.tiling.compose`` / ``netlist`` do for arrays).
 
     lib = Library("bank")
-    bank = build(lib)                       # Bank: .top (Cell), .spice (netlist text), .blocks
-    lib.write("build/bank/bank16x16.gds"); Path("build/bank/bank16x16.spice").write_text(bank.spice)
+    bank = build(lib)          # Bank: .top (Cell), .spice (netlist text), .blocks, .straps, .missing
+    g, sp, bank = write(Path("build/bank"))      # the same, written to <out>/bank16x16.{gds,spice}
 
-Floorplan (x to the right, y up; the array's lower-left cell corner is the origin)::
+Floorplan (x to the right, y up; origin = the array's lower-left cell corner)::
 
-         row decoder | WWL driver column (its DNW) | ring | gc3t 16x16 array | ring | RWL column
-                     |                                   | write-driver row  |
-                     |          (VDD bus, met3, under the array ring)        |
-                                                   [sense-amp row: below the write drivers, see sense_amp_row]
-                                                   [hold loop: beside the array, see hold_loop_block]
+    row decoder | RWL   |  gap  | WWL driver column          |    | ring | gc3t 16x16 array | ring
+    (mirrored:  | col.  | (nw.7)| DNW region | logic         |    |      |                  |
+     rows 15..0 |       |       |                            |    |      +------------------+
+     top-down,  |       |       |                                        | write-driver row |
+     predecode  |           (empty: the hold loop's place)               |(sense-amp row    |
+     below)     |                                                        |  below, later)   |
 
-Each block is a ``Block`` in the placement list: a cell placed at (x, y)
-(hierarchical GDS instance), its subcircuit text and port order, and a map from
-its port names to bank nets (the identity where the names already agree, e.g.
-the WWL column's WWL_r<k> and the array's WWL_r<k>).  The bank's netlist is
-one instance line per block with those nets; the bank's layout is the same
-instances plus the straps between the blocks' pins (``Strap``), each read from
-the blocks' pin boxes (nothing hard-coded):
+Each block is a ``Block`` of the placement list (``place``): a cell placed at
+(x, y) (a hierarchical GDS instance, mirrored about x for the decoder), its
+subcircuit text and port order, and a map from its ports to bank nets (the
+identity where the names agree, e.g. the WWL column's WWL_r<k> and the
+array's WWL_r<k>).  The bank's netlist is one instance line per block with
+those nets; its layout is the same instances plus the straps between the
+blocks' pins (``Strap``), every one placed from the blocks' pin boxes (read,
+never hard-coded; levels and x positions are asserted):
 
-* WWL_r<k>: met1, from the WWL column's output pin (right edge) across the
-  array's ring onto the array's WWL row wire (same height: asserted);
-* RWL_r<k>: the RWL driver column stands on the array's right, mirrored in x
-  (output facing the array), tiles flipped so that each tile's frame is the
-  array row's (the driver is drawn in the cell's mirrored row frame,
-  ``umtile.periph.rwl_driver``); met1 straps across the ring;
-* WBL_c<k>, RBL_c<k>: met2, from the write-driver row's top edge across the
-  ring onto the array's bit-line wires (same x: asserted); RBL_c<k> runs on
-  through the write-driver row to its bottom edge, where the sense-amp row
-  will meet it;
-* SEL_r<k>: the row decoder's output track -> met3 over the WWL column's
-  deep n-well region -> the WWL driver's SEL input track (``decoder=True``);
-* VDD: a met3 bus under the array ring joining the WWL column's VDD spine, the
-  write-driver row's VDD strap and the RWL column's VDD wire (and the decoder's
-  VDD spine);
-* VSS: every block's p-taps are in the one substrate (the array ring, the WWL
-  column's substrate tap, the drivers' body taps).
+* WWL_r<k>: met1 from the WWL column's output pin (its right edge) across the
+  array's ring onto the array's WWL row wire;
+* RWL_r<k>: the RWL driver tiles are flipped row by row into the frame of
+  the array row they drive (``rwl_column``: the tile is drawn in the cell's
+  mirrored row frame); output met1 -> via stack -> met3 over the WWL column on
+  a mid-row line -> via stack in the 1 um gap before the ring -> met1 onto the
+  array's RWL row wire;
+* WBL_c<k>, RBL_c<k>: met2 from the write-driver row's top-edge pins across
+  the ring onto the array's bit lines; RBL_c<k> runs on through the row to its
+  bottom edge (the sense-amp row's side) and is a bank port until then;
+* SELB_r<k>: decoder output track -> via stack -> met3 -> stack down onto the
+  RWL driver's li input pad.  The decoder is mirrored about x so that its
+  predecode tiles lie below the array (beside the write-driver row) rather
+  than above it; its row tile r then faces array row 15 - r, and the netlist
+  maps the decoder's SEL_r<r> / SELB_r<r> onto the bank's row 15 - r;
+* SEL_r<k>: decoder output -> met4 over the RWL column and the DNW region ->
+  via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room.
+  With the WWL column as drawn it finds none (the SEL track has tracks 0.40 um
+  above and below over its whole length): the decoder's SEL_r<k> and the
+  driver's input (WSEL_r<k>) are then separate bank ports, listed in
+  ``Bank.missing``; the route is drawn as soon as the column leaves room;
+* VDD: a met3 bus under the array ring (the WWL column's VDD spine and the
+  write-driver row's VDD strap) and one above the rows (decoder, RWL column,
+  WWL column);
+* VSS: every block's p-taps sit in the one substrate (array ring, the WWL
+  column's substrate tap, the drivers' and the decoder's body taps).
 
-Bank ports: the inputs still driven from outside the bank (WD_r<k>, SELB_r<k>
-= the RWL drivers' inputs, DIN_c<k>, WEB; A0..A3, EN with the decoder,
-SEL_r<k> without it), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO) and
-the read bit lines RBL_c<k> (for the sense-amp row).
+Bank ports: the inputs still driven from outside (WD_r<k>, DIN_c<k>, WEB, A0..A3,
+EN, and the SEL pair above), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
+and the read bit lines RBL_c<k>.  Not in the bank yet, with a marked place
+each (``sense_amp_row``, ``hold_loop_block``): the sense-amp row and the hold
+loop (pump, oscillator, level detector, reservoir MIM).
 
-What is not in the bank yet (placed by the functions marked below when the
-blocks have layouts): the sense-amp row and the hold loop (pump, oscillator,
-level detector, reservoir MIM).  The SELB_r<k> -> RWL input link from the
-decoder is not drawn either: the decoder sits left of the WWL column and the
-RWL column right of the array, and the array's met3/met4 (MIM) leave no
-layer to cross it below met5 (see docs/hand_analysis.md section 17).
-
-    python -m umtile.bank [--out DIR] [--no-decoder] [--skip-drc] [--skip-lvs]
+    python -m umtile.bank [--out DIR] [--png docs/bank_layout.png] [--no-pex]
 """
 from __future__ import annotations
 
@@ -65,15 +70,8 @@ from umtile.prim.tiling import expose, placement, xform
 from umtile.prim.tile import subckt, tile_info
 
 ROWS = COLS = 16
-GAP = 1.00          # between a block's bounding box and the array ring's outer edge
+GAP = 1.00          # the write-driver row's top edge to the array ring's outer edge
 DNW_NWELL = 4.5     # Magic nwell.7: nwell outside a DNW to the DNW edge
-
-# via stack sizes (sky130: via 0.15 / m1 0.055, 0.085; m2 0.055, 0.085; via2 0.20 / m2 0.04,
-# 0.085 (Magic: 0.045 beyond its 0.28 contact); met3 0.065; m3.1 0.30, m3.2 0.30)
-VIA1, VIA2 = 0.15, 0.20
-M2_PAD = 0.48       # met2 pad under a via2 (0.14 beyond it on every side)
-M3_W = 0.50         # met3 strap width (via2 0.20 + 2 x 0.15)
-M1_PAD = 0.32       # met1 pad under a via (0.085 beyond it)
 
 
 # ---------------------------------------------------------------- placement list
@@ -146,7 +144,7 @@ def array_block(lib: Library, cell=None) -> Block:
     return Block("array", top, 0.0, 0.0, netlist(top), top.name)
 
 
-def rwl_column(lib: Library, drv=None, rows: int = ROWS, mirror_x: bool = True) -> Cell:
+def rwl_column(lib: Library, drv=None, rows: int = ROWS, mirror_x: bool = False) -> Cell:
     """The RWL driver tile stacked ``rows`` times, each tile flipped to the
     frame of the array row it drives (the tile is drawn in the cell's mirrored
     row frame: flipped for even rows), mirrored in x so that its output faces
@@ -234,11 +232,14 @@ def hold_loop_block(lib: Library, bank: "Bank") -> Block | None:
     reservoir MIM over their logic; umtile.periph.pump / osc / level_detector,
     layouts not drawn yet).
 
-    When it lands it is to return a ``Block`` placed beside the array (left of
-    the WWL column's deep n-well, under the decoder's predecode, or right of the
-    RWL column: whichever bbox grows least), its VNEG output strapped (met3) to
-    the WWL column's VNEG spine (``bank.block('wwl').pin('VNEG')``); VNEG then
-    leaves the bank's port list.  Returns None until then."""
+    When it lands it is to return a ``Block`` placed in the empty corner under
+    the WWL column: x from the decoder's right edge
+    (``bank.block('decoder').bbox()[2]``) to the write-driver row's left edge,
+    y from the decoder's bottom to the WWL column's bottom (about 60 x 35 um
+    with the blocks as drawn: the bank's bbox does not grow), the reservoir
+    MIM over its logic, its VNEG output strapped (met3) to the WWL column's
+    VNEG spine (``bank.block('wwl').pin('VNEG')``, extended down out of the
+    column); VNEG then leaves the bank's port list.  Returns None until then."""
     return None
 
 
@@ -371,8 +372,9 @@ GAP_DEC = 2.0       # decoder right edge to the RWL column (SEL / SELB via stack
 GAP_ARR = 1.0       # WWL column right edge to the array ring (RWL via stacks)
 
 
-def place(lib: Library, straps: list) -> list[Block]:
-    """The placement list (blocks and the straps between them)."""
+def place(lib: Library, straps: list) -> tuple[list[Block], list[int]]:
+    """The placement list (blocks, and the straps between them appended to
+    ``straps``) and the rows whose SEL could not be routed (``_route_sel``)."""
     from umtile.cells.gc3t import GC3T
     H = GC3T().pitch()[1]
     arr = array_block(lib)

@@ -556,3 +556,68 @@ not show. Measured (`python -m umtile.periph.refresh_timer --form long`):
 ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
 mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
 over two and a half decades (docs/refresh_interval.png).
+
+## 17. Bank assembly and floorplan (issue 6) [bank_area]
+
+`umtile/bank` places the blocks that have layouts from one placement list and
+writes the bank's GDS and netlist from it (`python -m umtile.bank`; picture
+`docs/bank_layout.png`). Left to right: the row decoder (mirrored about x, so
+that its 12 predecode tiles lie below the array instead of above it; its row
+tile r faces array row 15 − r, and the netlist maps address r to row 15 − r),
+the RWL driver column (tiles flipped row by row into the frame of the array
+row they drive), 3.7 µm of gap (Magic nwell.7: 4.5 µm from the WWL column's
+deep n-well to any other nwell), the WWL driver column with its DNW, 1 µm, the
+array with its one ring; the write-driver row under the array. Word lines
+cross the ring on met1 straps (WWL straight from the driver's edge; RWL on
+met3 over the WWL column, down in the 1 µm gap), bit lines on met2 straps
+from the write-driver row's top edge, SELB on met3 from the decoder to the RWL
+drivers' inputs, VDD on two met3 buses. VSS is the substrate, tapped in every
+block.
+
+Measured (bounding boxes of the placed cells, the bank's from `Cell.bbox`):
+
+| block | drawn bbox | §7 hand figure |
+|---|---|---|
+| gc3t array 16 × 16 with its ring | 34.40 × 54.46 = 1873 µm² | 924 µm² (cells only, 3.6 µm² each; drawn cell 6.50 µm², §9) |
+| WWL driver column with DNW, its ring and substrate tap | 53.52 × 57.26 = 3064 µm² | 680 µm² |
+| RWL driver column | 2.62 × 52.16 = 136 µm² | 300 µm² with the decoder |
+| row decoder (16 row tiles + 12 predecode tiles at the row pitch) | 23.40 × 91.28 = 2136 µm² | (in the 300) |
+| write-driver row | 33.78 × 22.88 = 773 µm² | 610 µm² with precharge and sense |
+| sum of the blocks | 7983 µm² | 3389 µm² |
+| **bank bounding box** | **120.67 × 93.31 = 11 259 µm²** | 4300 µm² (sum + 25 %) |
+
+Against the 7500 µm² `bank_area` limit: the blocks alone (7983 µm²) are over it
+before the sense-amp row and the hold loop are placed. The WWL column is 41 %
+of the limit: its 16 driver rows are 18 devices in one line each (38.9 µm of
+logic beside a 14.2 µm DNW region); the decoder is 28 % (its predecode tiles
+stack 39 µm of column at the row pitch); the array is 25 % (the drawn cell is
+1.8 × §7's). The 3277 µm² between the blocks is mostly one empty corner, under
+the WWL column and left of the write-driver row (62.2 × 36.1 µm = 2244 µm²,
+crossed only by the lower VDD bus on met3), and a 35.0 × 14.1 µm strip under the
+write-driver row (493 µm²). The hold loop (pump, oscillator, detector, the
+1000 µm² reservoir MIM over its logic) and a sense-amp row up to 14 µm tall fit
+there without growing the bounding box, so the final bank may stay near
+11 300 µm², 1.5 × the limit. Bringing it under 7500 needs the WWL driver folded
+(two device lines per row pitch, or a shared pre-stage per row pair) and the
+predecode placed beside the row tiles; the bank code places whatever the
+blocks' `bbox` and pins are, so those changes need no change in it.
+
+The bank_area point is written with `partial: true` and the list of what is
+missing; `python -m umtile.spec check` prints it as `FAIL (partial)` (a partial
+figure never passes: under the limit it would print `partial`).
+
+Not in the bank yet: the sense-amp row, the hold loop, and the decoder's SEL
+outputs to the WWL drivers' SEL inputs. The WWL column's SEL met2 track has
+other tracks 0.40 µm above and below over its whole length (edge spacing
+0.14 µm, exactly m2.2), so no via2 (0.20 µm, 0.04 µm met2 enclosure: 0.28 µm of
+met2) lands on it, and the track does not reach the column's edge. The bank
+searches for a landing (`via2_on_track`) and draws the met4 route as soon as
+the column leaves room; until then SEL_r⟨k⟩ (decoder outputs) and WSEL_r⟨k⟩
+(driver inputs) are separate bank ports.
+
+Sign-off of the whole bank (hierarchical GDS, one core, `python -m umtile.bank`):
+Magic drc(full) 0 in 6.1 s, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 in
+5.8 s, netgen LVS unique match with pins and properties in 21.1 s (every cell of
+ours compared as a subcircuit; only the kit's devices are black boxes), Magic
+extraction with capacitances 21.4 s (2216 devices, 9975 capacitors). A full-bank
+Magic DRC is fast enough for CI; no split is needed.
