@@ -534,7 +534,7 @@ def build(lib: Library, name: str = "bank16x16", fault: str | None = None) -> Ba
     arr = blocks[0]
     missing = []
     if unrouted:
-        missing.append(f"decoder SEL -> WWL driver SEL on rows {unrouted}: the WWL column's SEL "
+        missing.append(f"decoder SEL -> WWL driver SEL on rows {sorted(unrouted)}: the WWL column's SEL "
                        "met2 track has met2 tracks 0.40 um above and below over its whole length, no "
                        "room for a via2 (bank ports SEL_r<k> = decoder outputs, WSEL_r<k> = driver inputs)")
     stub = Bank(name, None, blocks, straps, [], "", [])
@@ -644,5 +644,7 @@ def save_area(bank: Bank) -> Path:
         blocks[b.name] = round((x1 - x0) * (y1 - y0), 1)
     pt = {"corner": "tt", "temp": 27.0, "view": "schematic", "value": round(a, 1),
           "width_um": w, "height_um": h, "partial": bool(bank.missing), "missing": bank.missing,
+          "note": ("bounding box of the bank as placed now: " + ", ".join(b.name for b in bank.blocks)
+                   + (". Not yet in it: " + "; ".join(bank.missing) if bank.missing else "")),
           "blocks_bbox_um2": blocks, "source": "umtile.bank"}
     return sim.save("bank/bank_area", {"points": [pt], "unit": "um2"})
