@@ -9,14 +9,14 @@ bank's GDS and its netlist are written (LVS by construction, as
 Floorplan (x to the right, y up; origin = the array's lower-left cell corner)::
 
     row decoder | RWL   |  gap  | WWL driver column          |    | ring | gc3t 16x16 array | ring
-    (mirrored:  | col.  | (nw.7)| DNW region | logic         |    |      |                  |
-     rows 15..0 |       |       |                            |    |      +------------------+
-     top-down,  |       |       |                                        | write-driver row |
-     predecode  |           (empty: the hold loop's place)               |(sense-amp row    |
-     below)     |                                                        |  below, later)   |
+    row tiles   | col.  | (nw.7)| DNW region | logic         |    |      |                  |
+    rows 0..15  |       |       |                            |    |      +------------------+
+    ------------+-------+       |                                        | write-driver row |
+    predecode block     |     (empty: the hold loop's place)             |(sense-amp row    |
+    (under row 0)       |                                                |  below, later)   |
 
 Each block is a ``Block`` of the placement list (``place``): a cell placed at
-(x, y) (a hierarchical GDS instance, mirrored about x for the decoder), its
+(x, y) (a hierarchical GDS instance, optionally mirrored about x), its
 subcircuit text and port order, and a map from its ports to bank nets (the
 identity where the names agree, e.g. the WWL column's WWL_r<k> and the
 array's WWL_r<k>).  The bank's netlist is one instance line per block with
@@ -35,10 +35,9 @@ never hard-coded; levels and x positions are asserted):
   the ring onto the array's bit lines; RBL_c<k> runs on through the row to its
   bottom edge (the sense-amp row's side) and is a bank port until then;
 * SELB_r<k>: decoder output track -> via stack -> met3 -> stack down onto the
-  RWL driver's li input pad.  The decoder is mirrored about x so that its
-  predecode tiles lie below the array (beside the write-driver row) rather
-  than above it; its row tile r then faces array row 15 - r, and the netlist
-  maps the decoder's SEL_r<r> / SELB_r<r> onto the bank's row 15 - r;
+  RWL driver's li input pad.  The decoder's row tile r is level with array
+  row r; its predecode block hangs under row 0, below the RWL column and
+  beside the write-driver row's height (``umtile.periph.row_decoder.column``);
 * SEL_r<k>: decoder output -> met4 over the RWL column and the DNW region ->
   via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room.
   With the WWL column as drawn it finds none (the SEL track has tracks 0.40 um
@@ -197,19 +196,13 @@ def write_driver_block(lib: Library, y_top: float) -> Block:
 
 def decoder_block(lib: Library, x_right: float, H: float) -> Block:
     """The row decoder with its right edge (the SEL/SELB outputs) at x_right,
-    mirrored about x and placed so that its row tile r faces array row
-    15 - r: the predecode tiles go below the array (beside the write-driver
-    row) instead of above it.  Address r then selects row 15 - r (the netlist
-    maps the decoder's SEL_r<r> / SELB_r<r> onto the bank's row 15 - r)."""
+    its row tile r level with array row r (the cell's origin is row 0's
+    corner: the predecode block hangs below it, under the RWL column)."""
     from umtile.periph import row_decoder as rd
     dec = rd.RowDecoder()
-    c = rd.column(dec, lib)
-    x = snap(x_right - c.bbox()[2])
-    nets = {}
-    for r in range(ROWS):
-        nets[f"SEL_r{r}"] = f"SEL_r{ROWS - 1 - r}"
-        nets[f"SELB_r{r}"] = f"SELB_r{ROWS - 1 - r}"
-    return Block("decoder", c, x, snap(ROWS * H), dec.spice(c.name), c.name, nets, mirror=True)
+    c = rd.column(dec, lib, H)
+    x = snap(x_right - c.params["row_width"])
+    return Block("decoder", c, x, 0.0, dec.spice(c.name), c.name)
 
 
 # ---- places for the blocks still without layouts (issue 6, drawn by other helpers)
@@ -446,11 +439,11 @@ def _route_sel(dec: Block, rwl: Block, wwl: Block, straps: list, H: float) -> li
     n-well region -> stack down (met3, via2) onto the WWL driver's SEL track,
     where ``via2_on_track`` finds room for a via2.  Returns the rows where it
     found none (their SEL stays a pair of bank ports, see ``build``)."""
-    xe = dec.bbox()[2]
+    xe = snap(dec.x + dec.cell.params["row_width"])   # the row tiles' right edge (outputs)
     x_sel, x_selb = snap(xe + 0.50), snap(xe + 1.60)
     unrouted = []
     for rd in range(ROWS):
-        r = ROWS - 1 - rd                              # the bank row the decoder row drives
+        r = rd                                         # the bank row the decoder row drives
         _l, sb = dec.pin(f"SEL_r{rd}")
         _l, bb = dec.pin(f"SELB_r{rd}")
         ys, yb = mid(sb)[1], mid(bb)[1]
@@ -516,7 +509,7 @@ def _route_vdd(arr, wwl, rwl, wdr, dec, straps: list, H: float) -> None:
     rx = mid(rp)[0]
     straps.append(Strap(key, "met2", (rp[0], snap(top - 0.3), rp[2], ytop)))
     stack(straps, key, rx, ytop, "met2", "met3")
-    _l, dp = dec.pin("VDD")                            # met1 spine (mirrored: at the top)
+    _l, dp = dec.pin("VDD")                            # met1 spine, pin on the top row
     dx = mid(dp)[0]
     straps.append(Strap(key, "met1", (dp[0], snap(top - 0.3), dp[2], ytop)))
     stack(straps, key, dx, ytop, "met1", "met3")

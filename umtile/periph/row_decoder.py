@@ -16,10 +16,15 @@ pfet has L = 0.25 um (powered in standby: hand_analysis.md section 0); nfets
 L = 0.15.
 
 Layout: one tile per gate row at the gc3t row pitch (``GC3T().pitch()[1]``,
-read at run time): 16 row tiles (NAND2 + inv) and, under them, predecode
-tiles at the same pitch (pre0..3: the buffers of A_k and the inverter of
-PL_k; pre4..7: the NAND3 of PL_m; pre8..11: NAND2 + inverter of PH_n), drawn by the shared slot-row engine (``SlotRow`` below, also used,
-turned by 90 degrees, for the write-driver row).
+read at run time): 16 row tiles (NAND2 + inv, rows 0..15 from the cell's
+origin up), their met1 spines only VSS, VDD, PL0..3, PH0..3; and, under row 0,
+a compact predecode block: 6 tiles of 12 devices (``PRE_TILES``: NAND3 + inv
+of PL_m with the buffers of A_m, or two NAND2 + inv of PH_n), pfets first so
+that their nwell stays next to the spines, at the row pitch plus as many track
+pitches as their nets need (``pre_height``), the row tiles' spines continued
+through them.  The bank places the predecode under the RWL column, left of the
+write-driver row.  Drawn by the shared slot-row engine (``SlotRow`` below,
+also used, turned by 90 degrees, for the write-driver row).
 
     python -m umtile.periph.row_decoder [--form short|long] [--layout DIR]
 """
@@ -36,6 +41,16 @@ from umtile.periph._net import subckt, write_text
 
 ROWS = 16
 TEMPS = (27.0, 85.0)
+
+# Predecode tiles, top (next to row 0) to bottom: which logic groups each holds
+# (buf<k>: the two inverters of address bit k; pl<m>: NAND3 + inverter of PL_m;
+# ph<n>: NAND2 + inverter of PH_n), at most 12 devices per tile.  The top tile
+# is a short one (8 devices): in the bank it sits beside the bottom of the WWL
+# column's deep n-well ring.  Each tile is as tall as its nets need
+# (``pre_height``): 8 met2 tracks (the row pitch) or 9.
+PRE_TILES = (("pl3",), ("pl0", "buf0"), ("pl1", "buf1"), ("pl2",), ("buf2", "buf3"), ("ph0", "ph1"),
+             ("ph2", "ph3"))
+PRE_OF = {grp: f"pre{k}" for k, t in enumerate(PRE_TILES) for grp in t}
 
 
 def ports() -> list[str]:
@@ -54,18 +69,18 @@ class RowDecoder:
 
     def gates(self) -> list[tuple]:
         """(name, kind, inputs, output, group); kind 'inv' or 'nand'; group
-        'row<r>' (per-row tile) or 'pre<k>' (predecode tiles)."""
+        'row<r>' (per-row tile) or 'pre<k>' (predecode tile k, ``PRE_TILES``)."""
         g = []
-        for k in range(4):
-            g.append((f"ia{k}", "inv", (f"A{k}",), f"AB{k}", f"pre{k}"))
-            g.append((f"ib{k}", "inv", (f"AB{k}",), f"AT{k}", f"pre{k}"))
         lit = lambda k, bit: f"AT{k}" if bit else f"AB{k}"
+        for k in range(4):
+            g.append((f"ia{k}", "inv", (f"A{k}",), f"AB{k}", PRE_OF[f"buf{k}"]))
+            g.append((f"ib{k}", "inv", (f"AB{k}",), f"AT{k}", PRE_OF[f"buf{k}"]))
         for m in range(4):
-            g.append((f"npl{m}", "nand", ("EN", lit(1, m >> 1), lit(0, m & 1)), f"PLB{m}", f"pre{4 + m}"))
-            g.append((f"ipl{m}", "inv", (f"PLB{m}",), f"PL{m}", f"pre{m}"))
+            g.append((f"npl{m}", "nand", ("EN", lit(1, m >> 1), lit(0, m & 1)), f"PLB{m}", PRE_OF[f"pl{m}"]))
+            g.append((f"ipl{m}", "inv", (f"PLB{m}",), f"PL{m}", PRE_OF[f"pl{m}"]))
         for n in range(4):
-            g.append((f"nph{n}", "nand", (lit(3, n >> 1), lit(2, n & 1)), f"PHB{n}", f"pre{8 + n}"))
-            g.append((f"iph{n}", "inv", (f"PHB{n}",), f"PH{n}", f"pre{8 + n}"))
+            g.append((f"nph{n}", "nand", (lit(3, n >> 1), lit(2, n & 1)), f"PHB{n}", PRE_OF[f"ph{n}"]))
+            g.append((f"iph{n}", "inv", (f"PHB{n}",), f"PH{n}", PRE_OF[f"ph{n}"]))
         for r in range(ROWS):
             m, n = r % 4, r // 4
             g.append((f"nr{r}", "nand", (f"PL{m}", f"PH{n}"), f"SELB_r{r}", f"row{r}"))
@@ -166,10 +181,10 @@ class SlotRow:
         ``strap``: the body tap joined to the source bar in li (then B needs
         no stub of its own)."""
         from umtile.prim.nmos import Mos
-        if self.kind_prev == "n" and kind == "p":
+        if self.kind_prev != kind and self.kind_prev is not None:
+            if kind == "p" and self.nw is not None:
+                raise ValueError("one nwell per tile: the pfets in one run, before or after the nfets")
             self.x = snap(self.x + 0.6)          # n-diff / p-tap to the pfet nwell (difftap.9 + enc)
-        if self.kind_prev == "p" and kind == "n":
-            raise ValueError("place the nfets before the pfets")
         m = Mos(kind, w, l, nf)
         t = m.draw(Cell("_t"))
         x, y = self.x, self.dev_y
@@ -283,23 +298,41 @@ def row_pitch(cell=None) -> float:
     return (cell or GC3T()).pitch()[1]
 
 
-SPINES = (["VSS", "VDD", "EN"] + [f"AB{k}" for k in range(4)] + [f"AT{k}" for k in range(4)]
-          + [f"PLB{m}" for m in range(4)] + [f"PL{m}" for m in range(4)] + [f"PH{n}" for n in range(4)])
+ROW_SPINES = ["VSS", "VDD"] + [f"PL{m}" for m in range(4)] + [f"PH{n}" for n in range(4)]
+PRE_SPINES = ROW_SPINES + ["EN"] + [f"AB{k}" for k in range(4)] + [f"AT{k}" for k in range(4)]
+PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; their nwells joined across)
 
 
 def gate_tile(dec: RowDecoder, group: str, H: float) -> SlotRow:
-    """The tile of one gate group: nfets of its gates, then pfets."""
+    """The tile of one gate group.  Row tiles: nfets of its gates, then pfets,
+    spines of the row gates' inputs only (VSS, VDD, PL, PH).  Predecode tiles:
+    pfets first (the nwell next to the spines, at the left of the tile), then
+    nfets; spines those of the rows at the same x, then EN, AB, AT."""
     devs = [d for d in dec.devices() if _group_of(dec, d[0]) == group]
-    s = SlotRow(f"dec_{group}", H, SPINES)
+    row = group.startswith("row")
+    s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES)
     # nfets in reverse (a stack then runs VSS-side first: each inner node spans
-    # two neighbouring devices only), then the pfets
-    order = [d for d in devs if d[1] == "n"][::-1] + [d for d in devs if d[1] == "p"]
-    for nm, kind, d, g, so, b, w, l in order:
+    # two neighbouring devices only), and the pfets
+    ns, ps = [d for d in devs if d[1] == "n"][::-1], [d for d in devs if d[1] == "p"]
+    for nm, kind, d, g, so, b, w, l in (ns + ps if row else ps + ns):
         s.device(kind, w, l, {"D": d, "G": g, "S": so, "B": b})
     outs = [o for _n, _k, _i, o, grp in dec.gates() if grp == group and o.startswith("SEL")]
     s.finish(right=tuple(outs))
     s.c.params = {"H": H, "tile": s}
     return s
+
+
+def pre_height(dec: RowDecoder, H: float, group: str) -> float:
+    """A predecode tile's height: the row pitch plus as many met2 track
+    pitches as its nets need."""
+    for k in range(6):
+        Hp = snap(H + k * PITCH)
+        try:
+            gate_tile(dec, group, Hp)
+        except ValueError:
+            continue
+        return Hp
+    raise ValueError(f"{group}: no track assignment up to 5 extra tracks")
 
 
 def _group_of(dec: RowDecoder, dev: str) -> str:
@@ -311,30 +344,56 @@ def _group_of(dec: RowDecoder, dev: str) -> str:
 
 
 def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
-    """16 row tiles (rows 0..15 at the gc3t row pitch, odd rows mirrored
-    like the array's) and the 12 predecode tiles above them, same pitch."""
+    """16 row tiles (row r from y = r H to (r + 1) H, H the gc3t row pitch,
+    odd rows mirrored like the array's) and, below row 0 (``PRE_GAP`` apart),
+    the predecode tiles (``PRE_TILES``, top to bottom, at ``pre_height``), their
+    VSS / VDD / PL / PH spines at the row tiles' x and joined to them across
+    the gap.  The cell's origin is row 0's lower-left corner: the predecode
+    lies at negative y, beside whatever is under the array."""
     H = H or row_pitch()
-    groups = [f"row{r}" for r in range(ROWS)] + [f"pre{k}" for k in range(12)]
     top = lib.new_cell("row_decoder")
-    for i, grp in enumerate(groups):
-        s = gate_tile(dec, grp, H)
-        mir = i % 2 == 1
-        y0 = snap(i * H)
+    npre = len(PRE_TILES)
+    places = [(f"row{r}", snap(r * H), r % 2 == 1, H) for r in range(ROWS)]
+    y = -PRE_GAP
+    for k in range(npre):
+        h = pre_height(dec, H, f"pre{k}")
+        y = snap(y - h)
+        places.append((f"pre{k}", y, k % 2 == 0, h))
+    y_pre = y                                           # bottom of the predecode
+    tiles = {}
+    for grp, y0, mir, h in places:
+        s = gate_tile(dec, grp, h)
+        tiles[grp] = s
         paste_row(top, s.c, 0.0, y0, mir)
-        yof = lambda y: snap(y0 + (H - y if mir else y))
+        yof = lambda y: snap(y0 + (h - y if mir else y))
         # ports on the tracks: outputs SEL / SELB, inputs A_k
         for n, ty in s.track_of.items():
             if n.startswith("SEL") or n in ("A0", "A1", "A2", "A3"):
                 a, b = s.span[n]
                 yy = yof(ty)
                 top.pin(n, "met2", (a, snap(yy - TRK_W / 2), snap(a + 0.30), snap(yy + TRK_W / 2)), draw=False)
-    Ht = snap(len(groups) * H)
-    for n in ("VSS", "VDD", "EN"):
-        sx = s.spines[n]
-        top.pin(n, "met1", (snap(sx - STUB_W / 2), 0.0, snap(sx + STUB_W / 2), H), draw=False)
+    # the shared spines across the gap, and the nwells joined over it
+    rs, ps = tiles["row0"], tiles["pre0"]
+    for n in ROW_SPINES:
+        sx = rs.spines[n]
+        assert abs(ps.spines[n] - sx) < 1e-9
+        top.rect("met1", snap(sx - STUB_W / 2), snap(-PRE_GAP - 0.01), snap(sx + STUB_W / 2), 0.01)
+    nx0, nx1 = max(rs.nw[0], ps.nw[0]), min(rs.nw[1], ps.nw[1])
+    if nx1 - nx0 < 0.84:                                # nwell.1
+        raise ValueError(f"row 0's nwell {rs.nw} and the predecode's {ps.nw} do not overlap in x")
+    top.rect("nwell", nx0, snap(-PRE_GAP - 0.01), nx1, 0.01)
+    Ht = snap(ROWS * H)
+    for n in ("VSS", "VDD"):                            # on the top row (the bank's VDD bus is above it)
+        sx = rs.spines[n]
+        top.pin(n, "met1", (snap(sx - STUB_W / 2), snap(Ht - H), snap(sx + STUB_W / 2), Ht), draw=False)
+    sx = ps.spines["EN"]                                # on the bottom predecode tile
+    top.pin("EN", "met1", (snap(sx - STUB_W / 2), y_pre, snap(sx + STUB_W / 2), snap(y_pre + places[-1][3])),
+            draw=False)
     x0, y0, x1, y1 = top.bbox()
-    top.rect("prBoundary", 0, 0, x1, Ht, purpose="boundary")
-    top.params = {"H": H, "groups": groups}
+    top.rect("prBoundary", 0, y_pre, x1, Ht, purpose="boundary")
+    top.params = {"H": H, "pre_heights": [p[3] for p in places[ROWS:]], "groups": [p[0] for p in places],
+                  "row_width": rs.W,
+                  "pre_widths": [tiles[f"pre{k}"].W for k in range(npre)], "y_pre": y_pre}
     return top
 
 
