@@ -143,6 +143,13 @@ VIA = 0.15             # via (via.1a)
 DEV_Y = 0.85           # diffusion bottom of every device in its tile
 NDIFF_NW = 0.34        # difftap.9
 NW_ENC = 0.18          # difftap.8
+TAPLESS = 0.30         # a tapless device's origin right of its neighbour's gate stub centre:
+                       # its source stub 0.14 (m1.2) from that stub (0.13 + 0.14 - 0.02 = 0.25), margin
+
+
+def _ld_nwell():
+    from umtile.tech.layers import gds
+    return gds("nwell")
 
 
 def tracks(H: float) -> list[float]:
@@ -174,12 +181,14 @@ class SlotRow:
         self.pin_spines: list[tuple[str, float, float]] = []     # (net, x, pin y)
 
     def device(self, kind: str, w: float, l: float, pins: dict, nf: int = 1,
-               on_spine: tuple = (), strap: bool = False) -> None:
+               on_spine: tuple = (), strap: bool = False, tap: bool = True) -> None:
         """A device of ``nf`` fingers; ``pins`` maps S, D, G, B to nets.
         ``on_spine``: pins (keys) whose net gets a spine through the pin's
         stub position instead of a track (a rail touching the pin directly);
         ``strap``: the body tap joined to the source bar in li (then B needs
-        no stub of its own)."""
+        no stub of its own); ``tap`` False: no body tap of its own (the body
+        is the well a neighbour of the same kind, placed just before, taps),
+        the device moved up to ``TAPLESS`` from that neighbour's gate stub."""
         from umtile.prim.nmos import Mos
         if self.kind_prev != kind and self.kind_prev is not None:
             if kind == "p" and self.nw is not None:
@@ -187,26 +196,45 @@ class SlotRow:
             self.x = snap(self.x + 0.6)          # n-diff / p-tap to the pfet nwell (difftap.9 + enc)
         m = Mos(kind, w, l, nf)
         t = m.draw(Cell("_t"))
+        if not tap:
+            if self.kind_prev != kind:
+                raise ValueError("a tapless device follows a tapped one of its kind")
+            # the tap, its implant and its contacts lie left of the device's own implant
+            edge = -125
+            t.shapes = [sh for sh in t.shapes if max(p[0] for p in sh.pts) > edge
+                        or sh.ld == _ld_nwell()]
+            t.pins.pop("B")
+            self.x = snap(self.gx_prev + TAPLESS)
         x, y = self.x, self.dev_y
         self.c.paste(t, x, y, rename={k: None for k in t.pins})
+        # one implant over a run of tapless devices (no notch between them: nsdm.1 / psdm.1)
+        from umtile.tech.layers import gds as _gds
+        dv = next(sh for sh in t.shapes if sh.ld == _gds("diff"))
+        imp = (snap(x + dv.pts[0][0] / 1000 - 0.125), snap(y + dv.pts[0][1] / 1000 - 0.125),
+               snap(x + dv.pts[1][0] / 1000 + 0.125), snap(y + dv.pts[1][1] / 1000 + 0.125))
+        if tap:
+            self.imp_run = [kind] + list(imp)
+        else:
+            r = self.imp_run
+            r[1:] = [min(r[1], imp[0]), min(r[2], imp[1]), max(r[3], imp[2]), max(r[4], imp[3])]
+            self.c.rect("nsdm" if kind == "n" else "psdm", *r[1:])
         P = {k: (snap(b[0] + x), snap(b[1] + y), snap(b[2] + x), snap(b[3] + y))
              for k, b in ((k, p.box) for k, p in t.pins.items())}
         cx = lambda b: snap((b[0] + b[2]) / 2)
         cy = lambda b: snap((b[1] + b[3]) / 2)
         sx = snap(P["S"][0] + CT / 2)
         dx = snap(P["D"][0] + CT / 2)
-        bx = cx(P["B"])
         right = max(P["S"][2], P["D"][2])
         gx = snap(max(dx + PITCH, right + 0.17 + CT / 2))
         gb = P["G"]
         self.c.rect("li1", gb[0], gb[1], snap(gx + CT / 2), gb[3])
-        if strap:
+        if strap and tap:
             bb, sb = P["B"], P["S"]
             self.c.rect("li1", bb[0], sb[1], sb[0] + CT, sb[3])
             self.c.rect("li1", bb[0], sb[1], bb[2], bb[3])
         pts = [("S", sx, cy(P["S"])), ("D", dx, cy(P["D"])), ("G", gx, cy(gb))]
-        if not strap:
-            pts.insert(0, ("B", bx, cy(P["B"])))
+        if tap and not strap:
+            pts.insert(0, ("B", cx(P["B"]), cy(P["B"])))
         for key, px, py in pts:
             if key in on_spine:
                 self.pin_spines.append((pins[key], px, py))
@@ -218,6 +246,7 @@ class SlotRow:
                 self.nw = [x0, gx]
             self.nw[1] = snap(gx + STUB_W / 2)
         self.kind_prev = kind
+        self.gx_prev = gx
         self.x = snap(gx + STUB_W / 2 + 0.14 + 0.805 + 0.06)
 
     def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = ()) -> Cell:
@@ -300,6 +329,7 @@ def row_pitch(cell=None) -> float:
 
 ROW_SPINES = ["VSS", "VDD"] + [f"PL{m}" for m in range(4)] + [f"PH{n}" for n in range(4)]
 PRE_SPINES = ROW_SPINES + ["EN"] + [f"AB{k}" for k in range(4)] + [f"AT{k}" for k in range(4)]
+TAPS_ALL = False       # True: every device its own body tap (the drawing before the tapless runs)
 PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; their nwells joined across)
 
 
@@ -314,8 +344,12 @@ def gate_tile(dec: RowDecoder, group: str, H: float) -> SlotRow:
     # nfets in reverse (a stack then runs VSS-side first: each inner node spans
     # two neighbouring devices only), and the pfets
     ns, ps = [d for d in devs if d[1] == "n"][::-1], [d for d in devs if d[1] == "p"]
+    prev = None
     for nm, kind, d, g, so, b, w, l in (ns + ps if row else ps + ns):
-        s.device(kind, w, l, {"D": d, "G": g, "S": so, "B": b})
+        # one body tap per run of a kind (its first device): the run is at
+        # most 6 devices (< 13 um), the others sit in its well
+        s.device(kind, w, l, {"D": d, "G": g, "S": so, "B": b}, tap=TAPS_ALL or kind != prev)
+        prev = kind
     outs = [o for _n, _k, _i, o, grp in dec.gates() if grp == group and o.startswith("SEL")]
     s.finish(right=tuple(outs))
     s.c.params = {"H": H, "tile": s}
