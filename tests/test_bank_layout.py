@@ -57,6 +57,27 @@ def test_placement_from_the_blocks_pins(bank):
     assert any("sense-amp" in m for m in b.missing) and any("hold loop" in m for m in b.missing)
 
 
+def test_decoder_adds_no_height_and_leaves_the_corner(bank):
+    """The decoder's rows are level with the array's (row tile r drives bank
+    row r: its SELB output within row r's band); its predecode block stays
+    within the height the write-driver row and the WWL column already set;
+    the corner under the WWL column is free of blocks."""
+    _d, _g, _sp, b = bank
+    H = GC3T().pitch()[1]
+    dec, wdr, wwl, arr = b.block("decoder"), b.block("write_driver"), b.block("wwl"), b.block("array")
+    for r in range(bk.ROWS):
+        _l, pb = dec.pin(f"SELB_r{r}")
+        assert r * H <= pb[1] and pb[3] <= (r + 1) * H, (r, pb)
+    others = [x for x in b.blocks if x.name != "decoder"]
+    assert dec.bbox()[1] >= min(x.bbox()[1] for x in others)
+    assert dec.bbox()[3] <= max(x.bbox()[3] for x in others)
+    cx0, cy0, cx1, cy1 = b.corner()
+    assert cx1 - cx0 > 20 and cy1 - cy0 > 15
+    for x in b.blocks:
+        x0, y0, x1, y1 = x.bbox()
+        assert x1 <= cx0 or x0 >= cx1 or y1 <= cy0 or y0 >= cy1, (x.name, x.bbox(), b.corner())
+
+
 def test_area_point_is_partial(bank, tmp_path):
     from umtile import sim, spec
     _d, _g, _sp, b = bank

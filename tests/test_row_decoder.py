@@ -2,10 +2,11 @@
 bits and an enable, static CMOS, pfets L >= 0.25 um.
 Schematic bench: every address 0..15 (and back to 0) selects exactly one
 SEL_r (and one SELB_r), the right one; address -> select delay measured.
-Layout: 16 row tiles at the gc3t row pitch plus 12 predecode tiles, DRC 0 on
+Layout: 16 row tiles at the gc3t row pitch and a predecode block under row
+0 (the column's shape checked), DRC 0 on
 Magic drc(full) and KLayout sky130A_mr (feol, beol, offgrid), netgen LVS
 unique match with pins; planted fault: row 0's NAND on the wrong predecode
-line in the netlist -> LVS fails."""
+line in the netlist -> LVS fails; the walk on the extracted column (tt 85 C)."""
 from __future__ import annotations
 
 import re
@@ -75,6 +76,32 @@ def test_tiles_at_the_row_pitch(col):
     assert t.H == H and t.c.bbox()[1] >= 0 and t.c.bbox()[3] <= H + 1e-9
 
 
+def test_column_shape():
+    """Row part: 16 tiles from y = 0 to 16 H exactly (nothing above the
+    array's rows); the predecode is all below row 0 (adds no height beside
+    the rows) and every gate of the table is drawn in exactly one tile."""
+    from umtile.layout.gds import Library
+    H = GC3T().pitch()[1]
+    dec = rd.RowDecoder()
+    c = rd.column(dec, Library("t"))
+    x0, y0, x1, y1 = c.bbox()
+    assert abs(y1 - rd.ROWS * H) < 1e-9 and x0 == 0
+    assert c.params["y_pre"] < 0 and abs(y0 - c.params["y_pre"]) < 1e-9
+    pre = [g for g in c.params["groups"] if g.startswith("pre")]
+    assert abs(sum(c.params["pre_heights"]) + rd.PRE_GAP + c.params["y_pre"]) < 1e-9
+    # the rows carry only the row gates' spines: narrower than the predecode
+    assert c.params["row_width"] < min(c.params["pre_widths"])
+    drawn = {g for g in c.params["groups"]}
+    assert {g[4] for g in dec.gates()} == drawn and len(pre) == len(rd.PRE_TILES)
+    # every device in some tile, exactly once
+    n = sum(len([d for d in dec.devices() if rd._group_of(dec, d[0]) == g]) for g in drawn)
+    assert n == len(dec.devices())
+    # one body tap per run: fewer taps than devices, at least one per tile and kind
+    from umtile.tech.layers import gds
+    taps = sum(1 for s in c.shapes if s.ld == gds("tap"))
+    assert 2 * len(drawn) <= taps < len(dec.devices())
+
+
 def test_column_drc_clean(col):
     d, g, _sp, cell = col
     rm = magic_drc(g, cell, d)
@@ -93,6 +120,19 @@ def test_column_lvs(col):
     assert pins == set(rd.ports()), pins ^ set(rd.ports())
     n = sum(1 for ln in text.splitlines() if ln[:1] in "Xx" and "fet" in ln)
     assert n == len(rd.RowDecoder().devices())
+
+
+def test_extracted_decode():
+    """The decode walk on the Magic-extracted column (capacitances), tt 85 C:
+    every address selects its one row; the decode is slower than the
+    schematic's but settles within the extracted walk's slot."""
+    out = rd.run_extracted(fresh_dir(OUT / "pex"), corners_=("tt",), temps=(85.0,), save=False)
+    assert not out["failures"], out["failures"]
+    (key, m), = out["points"].items()
+    assert out["functional"][key] == [], out["functional"][key]
+    ts_ps = float(rd.EXTRACTED_TS.rstrip("n")) * 1000
+    d = max(m["tpd_sel_rise_ps"], m["tpd_sel_fall_ps"], m["tpd_selb_fall_ps"], m["tpd_selb_rise_ps"])
+    assert 20 < d < 0.9 * ts_ps, d
 
 
 def test_fault_wrong_row_input_caught_by_lvs():

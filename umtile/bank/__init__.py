@@ -226,10 +226,10 @@ def hold_loop_block(lib: Library, bank: "Bank") -> Block | None:
     layouts not drawn yet).
 
     When it lands it is to return a ``Block`` placed in the empty corner under
-    the WWL column: x from the decoder's right edge
-    (``bank.block('decoder').bbox()[2]``) to the write-driver row's left edge,
-    y from the decoder's bottom to the WWL column's bottom (about 60 x 35 um
-    with the blocks as drawn: the bank's bbox does not grow), the reservoir
+    the WWL column (``bank.corner()``: x from the decoder's predecode block's
+    right edge to the write-driver row's left edge, y from the bank's bottom
+    to the WWL column's bottom; about 51 x 22 um with the blocks as drawn, so
+    that the bank's bbox does not grow, or wider and lower if it must), the reservoir
     MIM over its logic, its VNEG output strapped (met3) to the WWL column's
     VNEG spine (``bank.block('wwl').pin('VNEG')``, extended down out of the
     column); VNEG then leaves the bank's port list.  Returns None until then."""
@@ -355,6 +355,15 @@ class Bank:
 
     def block(self, name: str) -> Block:
         return next(b for b in self.blocks if b.name == name)
+
+    def corner(self) -> Box:
+        """The empty corner under the WWL column (the hold loop's place): x
+        from the decoder's right edge (its predecode block, the widest part)
+        to the write-driver row's left edge, y from the lowest block's bottom
+        to the WWL column's bottom."""
+        dec, wdr, wwl = self.block("decoder"), self.block("write_driver"), self.block("wwl")
+        y0 = min(b.bbox()[1] for b in self.blocks)
+        return dec.bbox()[2], y0, wdr.bbox()[0], wwl.bbox()[1]
 
     def area(self) -> tuple[float, float, float]:
         x0, y0, x1, y1 = self.top.bbox()
@@ -632,6 +641,7 @@ def save_area(bank: Bank) -> Path:
     from umtile import sim
     w, h, a = bank.area()
     blocks = {}
+    names = [b.name for b in bank.blocks]
     for b in bank.blocks:
         x0, y0, x1, y1 = b.bbox()
         blocks[b.name] = round((x1 - x0) * (y1 - y0), 1)
@@ -640,4 +650,7 @@ def save_area(bank: Bank) -> Path:
           "note": ("bounding box of the bank as placed now: " + ", ".join(b.name for b in bank.blocks)
                    + (". Not yet in it: " + "; ".join(bank.missing) if bank.missing else "")),
           "blocks_bbox_um2": blocks, "source": "umtile.bank"}
+    if all(n in names for n in ("decoder", "write_driver", "wwl")):
+        x0, y0, x1, y1 = bank.corner()
+        pt["corner_under_wwl_um"] = [snap(x1 - x0), snap(y1 - y0)]
     return sim.save("bank/bank_area", {"points": [pt], "unit": "um2"})

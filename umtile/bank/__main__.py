@@ -33,6 +33,9 @@ def main(argv=None) -> int:
     for b in bank.blocks:
         x0, y0, x1, y1 = b.bbox()
         print(f"  {b.name:13s} {x1 - x0:7.3f} x {y1 - y0:7.3f} um = {(x1 - x0) * (y1 - y0):8.1f} um2")
+    cx0, cy0, cx1, cy1 = bank.corner()
+    print(f"  free corner   {cx1 - cx0:7.3f} x {cy1 - cy0:7.3f} um = {(cx1 - cx0) * (cy1 - cy0):8.1f} um2"
+          f" (under the WWL column: the hold loop's place)")
     for m in bank.missing:
         print(f"  missing: {m}")
     res = signoff(g, sp, bank.name, a.out, pex=not a.no_pex, log=print)

@@ -26,7 +26,7 @@ through them.  The bank places the predecode under the RWL column, left of the
 write-driver row.  Drawn by the shared slot-row engine (``SlotRow`` below,
 also used, turned by 90 degrees, for the write-driver row).
 
-    python -m umtile.periph.row_decoder [--form short|long] [--layout DIR]
+    python -m umtile.periph.row_decoder [--form short|long] [--layout DIR] [--extracted]
 """
 from __future__ import annotations
 
@@ -66,6 +66,8 @@ class RowDecoder:
     wp: float = 0.42          # pfets of NANDs / address inverters
     wp_out: float = 0.84      # pfet of the SEL output inverter
     lp: float = 0.25
+    wn_pre: float = 0.84      # nfet of the inverters driving spines (AB, AT; PL, PH over all 16 rows)
+    wp_pre: float = 1.68      # their pfet
 
     def gates(self) -> list[tuple]:
         """(name, kind, inputs, output, group); kind 'inv' or 'nand'; group
@@ -92,8 +94,10 @@ class RowDecoder:
         out = []
         for name, kind, ins, o, _grp in self.gates():
             if kind == "inv":
-                wp = self.wp_out if name.startswith("ir") else self.wp
-                out.append((f"{name}_n", "n", o, ins[0], "VSS", "VSS", self.wn, self.ln))
+                pre = name.startswith(("ipl", "iph", "ia", "ib"))
+                wp = self.wp_out if name.startswith("ir") else self.wp_pre if pre else self.wp
+                wn = self.wn_pre if pre else self.wn
+                out.append((f"{name}_n", "n", o, ins[0], "VSS", "VSS", wn, self.ln))
                 out.append((f"{name}_p", "p", o, ins[0], "VDD", "VDD", wp, self.lp))
             else:
                 k = len(ins)
@@ -261,6 +265,10 @@ class SlotRow:
             self.stubs.setdefault(n, [])
             span[n] = (0.0, W)
         for n, pts in self.stubs.items():
+            for _px, py in pts:     # the stub's mcon enclosed (m1.5 0.06) inside the tile's 0.07
+                if not 0.07 + 0.06 + CT / 2 - 1e-9 <= py <= H - 0.07 - 0.06 - CT / 2 + 1e-9:
+                    raise ValueError(f"{c.name}: pin of {n} at y {py} too near the tile's edge (H {H})")
+        for n, pts in self.stubs.items():
             if n in feed:
                 continue
             xs = [p[0] for p in pts]
@@ -333,14 +341,14 @@ TAPS_ALL = False       # True: every device its own body tap (the drawing before
 PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; their nwells joined across)
 
 
-def gate_tile(dec: RowDecoder, group: str, H: float) -> SlotRow:
+def gate_tile(dec: RowDecoder, group: str, H: float, dev_y: float = DEV_Y) -> SlotRow:
     """The tile of one gate group.  Row tiles: nfets of its gates, then pfets,
     spines of the row gates' inputs only (VSS, VDD, PL, PH).  Predecode tiles:
     pfets first (the nwell next to the spines, at the left of the tile), then
     nfets; spines those of the rows at the same x, then EN, AB, AT."""
     devs = [d for d in dec.devices() if _group_of(dec, d[0]) == group]
     row = group.startswith("row")
-    s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES)
+    s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES, dev_y=dev_y)
     # nfets in reverse (a stack then runs VSS-side first: each inner node spans
     # two neighbouring devices only), and the pfets
     ns, ps = [d for d in devs if d[1] == "n"][::-1], [d for d in devs if d[1] == "p"]
@@ -356,16 +364,18 @@ def gate_tile(dec: RowDecoder, group: str, H: float) -> SlotRow:
     return s
 
 
-def pre_height(dec: RowDecoder, H: float, group: str) -> float:
-    """A predecode tile's height: the row pitch plus as many met2 track
-    pitches as its nets need."""
+def pre_height(dec: RowDecoder, H: float, group: str) -> tuple[float, float]:
+    """A predecode tile's (height, device row y): the row pitch plus as few
+    met2 track pitches as its nets need, the devices moved down from
+    ``DEV_Y`` where their tallest pins would come too near the top edge."""
     for k in range(6):
         Hp = snap(H + k * PITCH)
-        try:
-            gate_tile(dec, group, Hp)
-        except ValueError:
-            continue
-        return Hp
+        for dy in (DEV_Y, snap(DEV_Y - 0.1), snap(DEV_Y - 0.2), snap(DEV_Y - 0.3)):
+            try:
+                gate_tile(dec, group, Hp, dy)
+            except ValueError:
+                continue
+            return Hp, dy
     raise ValueError(f"{group}: no track assignment up to 5 extra tracks")
 
 
@@ -387,16 +397,16 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
     H = H or row_pitch()
     top = lib.new_cell("row_decoder")
     npre = len(PRE_TILES)
-    places = [(f"row{r}", snap(r * H), r % 2 == 1, H) for r in range(ROWS)]
+    places = [(f"row{r}", snap(r * H), r % 2 == 1, H, DEV_Y) for r in range(ROWS)]
     y = -PRE_GAP
     for k in range(npre):
-        h = pre_height(dec, H, f"pre{k}")
+        h, dy = pre_height(dec, H, f"pre{k}")
         y = snap(y - h)
-        places.append((f"pre{k}", y, k % 2 == 0, h))
+        places.append((f"pre{k}", y, k % 2 == 0, h, dy))
     y_pre = y                                           # bottom of the predecode
     tiles = {}
-    for grp, y0, mir, h in places:
-        s = gate_tile(dec, grp, h)
+    for grp, y0, mir, h, dy in places:
+        s = gate_tile(dec, grp, h, dy)
         tiles[grp] = s
         paste_row(top, s.c, 0.0, y0, mir)
         yof = lambda y: snap(y0 + (h - y if mir else y))
@@ -412,6 +422,9 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
         sx = rs.spines[n]
         assert abs(ps.spines[n] - sx) < 1e-9
         top.rect("met1", snap(sx - STUB_W / 2), snap(-PRE_GAP - 0.01), snap(sx + STUB_W / 2), 0.01)
+    for n in PRE_SPINES[2:]:                            # internal spines named (extracted netlist)
+        if n != "EN":
+            top.label(n, "met1", ps.spines[n], snap(-PRE_GAP - 0.2))
     nx0, nx1 = max(rs.nw[0], ps.nw[0]), min(rs.nw[1], ps.nw[1])
     if nx1 - nx0 < 0.84:                                # nwell.1
         raise ValueError(f"row 0's nwell {rs.nw} and the predecode's {ps.nw} do not overlap in x")
@@ -472,6 +485,10 @@ def run(form: str = "short", dec: RowDecoder | None = None, tag: str = "design",
     dec = dec or RowDecoder()
     t0 = time.time()
     res = sim.run_many([job(dec, c, t, form, tag) for c in (corners_ or corners(form)) for t in temps])
+    return _collect(res, "schematic", form, save, t0)
+
+
+def _collect(res: list, view: str, form: str, save: bool, t0: float) -> dict:
     out = {"failures": [r.error for r in res if not r.ok], "points": {}, "functional": {}}
     pts = []
     for r in res:
@@ -482,13 +499,59 @@ def run(form: str = "short", dec: RowDecoder | None = None, tag: str = "design",
         out["points"][key] = m
         out["functional"][key] = check(m)
         d = max(m["tpd_sel_rise_ps"], m["tpd_sel_fall_ps"], m["tpd_selb_fall_ps"], m["tpd_selb_rise_ps"])
-        pts.append({"corner": key[0], "temp": key[1], "view": "schematic", "value": d,
+        pts.append({"corner": key[0], "temp": key[1], "view": view, "value": d,
                     "en_ps": m["tpd_en_ps"], "functional_errors": len(out["functional"][key])})
     if save:
-        sim.merge_points("periph/decoder_delay", "schematic", pts,
+        sim.merge_points("periph/decoder_delay", view, pts,
                          {"unit": "ps", "form": form, "source": "umtile.periph.row_decoder"})
     out["elapsed"] = time.time() - t0
     return out
+
+
+def extracted_column(out: Path, dec: RowDecoder | None = None) -> Path:
+    """Magic PEX (capacitances) of the drawn column, wrapped as ``.subckt
+    row_decoder`` with the schematic's port order for the bench."""
+    import re
+    from umtile.signoff.pex import pex
+    dec = dec or RowDecoder()
+    out = Path(out)
+    g, _sp, cell = write_column(dec, out)
+    r = pex(g, cell, out, sub_port=None)
+    text = re.sub(r"\n\+", " ", r.netlist.read_text())
+    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", text, re.M)
+    xports, sports = m.group(1).split(), ports()
+    if set(xports) != set(sports):
+        raise ValueError(f"extracted {cell}: ports {sorted(set(xports) ^ set(sports))} differ")
+    pex_name = f"{cell}_pex"
+    text = re.sub(r"^(\.subckt\s+)" + re.escape(cell) + r"\b", r"\g<1>" + pex_name, text, flags=re.M)
+    text = re.sub(r"^(\.ends\s+)" + re.escape(cell) + r"\b", r"\g<1>" + pex_name, text, flags=re.M)
+    wrap = out / "row_decoder_extracted.spice"
+    wrap.write_text(text + "\n" + "\n".join([
+        f".subckt row_decoder {' '.join(sports)}",
+        f"X0 {' '.join(xports)} {pex_name}",
+        ".ends row_decoder"]) + "\n")
+    return wrap
+
+
+EXTRACTED_TS = "2.4n"   # address slot of the extracted walk (see run_extracted)
+
+
+def run_extracted(out: Path | None = None, corners_: tuple = ("tt", "ss"), temps: tuple = (85.0,),
+                  form: str = "short", save: bool = True, dec: RowDecoder | None = None,
+                  ts: str = EXTRACTED_TS) -> dict:
+    """The decode bench on the extracted column (view 'extracted').  The
+    drawn PL / PH spines carry ~40 fF each (52 um of met1 beside their
+    neighbours, crossed by every row's tracks), so the extracted decode takes
+    about 1.0 to 1.2 ns: the walk samples each address at 90 % of a ``ts``
+    slot (the schematic bench's 1.2 ns slot would sample before the edge has
+    settled); the delays are measured on the 15 -> 0 step either way."""
+    dec = dec or RowDecoder()
+    t0 = time.time()
+    wrap = extracted_column(Path(out or sim.BUILD / "periph" / "row_decoder_pex"), dec)
+    res = sim.run_many([sim.Job("row_decoder/decode.sp", c, t, form, params={"TS": ts},
+                                includes=[str(wrap)], tag="extracted")
+                        for c in corners_ for t in temps])
+    return _collect(res, "extracted", form, save, t0)
 
 
 def _table(out: dict) -> None:
@@ -504,11 +567,17 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "long"), default="short")
     ap.add_argument("--layout", metavar="DIR", help="write the 16-row column (GDS + netlist) into DIR and stop")
+    ap.add_argument("--extracted", action="store_true",
+                    help="the bench on the Magic-extracted column (tt, ss at 85 C; long form: every corner)")
     a = ap.parse_args(argv)
     if a.layout:
         print(*write_column(RowDecoder(), Path(a.layout)))
         return 0
-    out = run(a.form)
+    if a.extracted:
+        out = run_extracted(form=a.form, corners_=corners(a.form) if a.form == "long" else ("tt", "ss"),
+                            temps=TEMPS if a.form == "long" else (85.0,))
+    else:
+        out = run(a.form)
     _table(out)
     print(f"elapsed {out['elapsed']:.1f} s")
     for f in out["failures"]:
