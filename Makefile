@@ -52,6 +52,7 @@ bank: tools setup devices
 	$(PY) -m umtile.periph.write_driver
 	$(PY) -m umtile.periph.write_driver --extracted
 	$(PY) -m umtile.periph.row_decoder
+	$(PY) -m umtile.periph.row_decoder --form long --extracted
 	$(PY) -m umtile.bank --out build/bank --png docs/bank_layout.png
 	$(PY) -m umtile.spec check
 
