@@ -253,11 +253,14 @@ class SlotRow:
         self.gx_prev = gx
         self.x = snap(gx + STUB_W / 2 + 0.14 + 0.805 + 0.06)
 
-    def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = ()) -> Cell:
+    def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = (),
+               reach: dict | None = None) -> Cell:
         """Assign tracks, draw stubs, tracks, spines, nwell and boundary.
         ``right``: nets whose track runs to the right edge (outputs);
         ``fixed``: net -> track index; ``feed``: nets with no stub whose track
-        runs over the full width (feed-throughs, track index in ``fixed``)."""
+        runs over the full width (feed-throughs, track index in ``fixed``);
+        ``reach``: net -> x its track runs to (for a via2 pad there: 0.185
+        either side of x)."""
         c, H = self.c, self.H
         W = snap_up(self.x - 0.805 - 0.06 + 0.2)
         span = {}
@@ -276,6 +279,8 @@ class SlotRow:
                 xs.append(self.spines[n])
             if n in right:
                 xs.append(W + STUB_END)
+            if reach and n in reach:
+                xs += [snap(reach[n] - 0.03), snap(reach[n] + 0.03)]
             span[n] = (snap(min(xs) - STUB_END), snap(min(max(xs) + STUB_END, W)))
         assign = dict(fixed or {})
         busy = {k: [] for k in range(len(self.tr))}
@@ -335,7 +340,17 @@ def row_pitch(cell=None) -> float:
     return (cell or GC3T()).pitch()[1]
 
 
-ROW_SPINES = ["VSS", "VDD"] + [f"PL{m}" for m in range(4)] + [f"PH{n}" for n in range(4)]
+# The predecoded lines PL0..3, PH0..3 run on met3 over the tiles (``LINES``, at
+# LINE_X), each tile reaching its line through a via2 on a met2 track at the
+# tile's bottom or top edge (the via2's 0.28 um met2 pad then bulges by 0.01 um
+# towards the edge, keeping m2.2 to the next track); only VSS, VDD and the
+# predecode's inputs (EN, AB, AT) are met1 spines at the left.
+LINES = [f"PL{m}" for m in range(4)] + [f"PH{n}" for n in range(4)]
+LINE_W = 0.34          # met3 line: via2 0.20 + 2 x 0.07 (via2 m3 enclosure 0.065)
+LINE_PITCH = 0.64      # LINE_W + m3.2 0.30
+LINE_X0 = 2.50         # first line's centre (over the row tiles' devices)
+LINE_X = {n: snap(LINE_X0 + LINE_PITCH * k) for k, n in enumerate(LINES)}
+ROW_SPINES = ["VSS", "VDD"]
 PRE_SPINES = ROW_SPINES + ["EN"] + [f"AB{k}" for k in range(4)] + [f"AT{k}" for k in range(4)]
 TAPS_ALL = False       # True: every device its own body tap (the drawing before the tapless runs)
 PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; their nwells joined across)
@@ -359,7 +374,17 @@ def gate_tile(dec: RowDecoder, group: str, H: float, dev_y: float = DEV_Y) -> Sl
         s.device(kind, w, l, {"D": d, "G": g, "S": so, "B": b}, tap=TAPS_ALL or kind != prev)
         prev = kind
     outs = [o for _n, _k, _i, o, grp in dec.gates() if grp == group and o.startswith("SEL")]
-    s.finish(right=tuple(outs))
+    lines = [n for n in LINES if n in s.stubs]
+    if len(lines) > 2:
+        raise ValueError(f"{group}: {lines}: a tile reaches at most two met3 lines (its edge tracks)")
+    edge = {n: (0, len(s.tr) - 1)[i] for i, n in enumerate(lines)}
+    s.finish(right=tuple(outs), fixed=edge, reach={n: LINE_X[n] for n in lines})
+    s.vias2 = {}
+    for n, k in edge.items():                    # via2 onto the line, its pad bulging to the edge
+        x, y = LINE_X[n], snap(s.tr[k] + (-0.01 if k == 0 else 0.01))
+        s.c.rect("met2", snap(x - 0.185), snap(y - 0.14), snap(x + 0.185), snap(y + 0.14))
+        s.c.rect("via2", snap(x - 0.10), snap(y - 0.10), snap(x + 0.10), snap(y + 0.10))
+        s.vias2[n] = y
     s.c.params = {"H": H, "tile": s}
     return s
 
@@ -416,15 +441,24 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
                 a, b = s.span[n]
                 yy = yof(ty)
                 top.pin(n, "met2", (a, snap(yy - TRK_W / 2), snap(a + 0.30), snap(yy + TRK_W / 2)), draw=False)
+    # the met3 lines, from their lowest via2 to their highest
+    ys = {}
+    for grp, y0, mir, h, _dy in places:
+        for n, y in tiles[grp].vias2.items():
+            ys.setdefault(n, []).append(snap(y0 + (h - y if mir else y)))
+    for n in LINES:
+        x = LINE_X[n]
+        top.rect("met3", snap(x - LINE_W / 2), snap(min(ys[n]) - 0.17), snap(x + LINE_W / 2),
+                 snap(max(ys[n]) + 0.17))
+        top.label(n, "met3", x, snap(max(ys[n])))
     # the shared spines across the gap, and the nwells joined over it
     rs, ps = tiles["row0"], tiles["pre0"]
     for n in ROW_SPINES:
         sx = rs.spines[n]
         assert abs(ps.spines[n] - sx) < 1e-9
         top.rect("met1", snap(sx - STUB_W / 2), snap(-PRE_GAP - 0.01), snap(sx + STUB_W / 2), 0.01)
-    for n in PRE_SPINES[2:]:                            # internal spines named (extracted netlist)
-        if n != "EN":
-            top.label(n, "met1", ps.spines[n], snap(-PRE_GAP - 0.2))
+    for n in PRE_SPINES[3:]:                            # internal spines named (extracted netlist)
+        top.label(n, "met1", ps.spines[n], snap(-PRE_GAP - 0.2))
     nx0, nx1 = max(rs.nw[0], ps.nw[0]), min(rs.nw[1], ps.nw[1])
     if nx1 - nx0 < 0.84:                                # nwell.1
         raise ValueError(f"row 0's nwell {rs.nw} and the predecode's {ps.nw} do not overlap in x")
