@@ -171,7 +171,7 @@ class SlotRow:
     """One tile: devices in a row, stubs, tracks, spines (see above)."""
 
     def __init__(self, name: str, H: float, spines: list[str], track_ys: list[float] | None = None,
-                 dev_y: float = DEV_Y):
+                 dev_y: float = DEV_Y, lead: float | None = None):
         self.c = Cell(name)
         self.dev_y = dev_y
         self.H = H
@@ -179,7 +179,9 @@ class SlotRow:
         self.spines = {n: snap(0.30 + PITCH * k) for k, n in enumerate(spines)}
         self.stubs: dict[str, list[tuple[float, float]]] = {}
         x_last = max(self.spines.values()) if spines else -0.3
-        self.x = snap(x_last + PITCH + 0.805 + 0.2)       # next device origin (its tap clears the spines)
+        # next device origin (its tap clears the spines); ``lead``: from the
+        # last spine's centre (its tap's stub 0.14 from the spine: >= 0.875)
+        self.x = snap(x_last + (PITCH + 0.805 + 0.2 if lead is None else lead))
         self.nw: list[float] | None = None
         self.kind_prev = None
         self.pin_spines: list[tuple[str, float, float]] = []     # (net, x, pin y)
@@ -351,6 +353,7 @@ LINE_PITCH = 0.64      # LINE_W + m3.2 0.30
 LINE_X0 = 2.50         # first line's centre (over the row tiles' devices)
 LINE_X = {n: snap(LINE_X0 + LINE_PITCH * k) for k, n in enumerate(LINES)}
 ROW_SPINES = ["VSS", "VDD"]
+LEAD = 0.90            # the first device's origin right of the last spine (SlotRow ``lead``)
 PRE_SPINES = ROW_SPINES + ["EN"] + [f"AB{k}" for k in range(4)] + [f"AT{k}" for k in range(4)]
 TAPS_ALL = False       # True: every device its own body tap (the drawing before the tapless runs)
 PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; their nwells joined across)
@@ -363,7 +366,7 @@ def gate_tile(dec: RowDecoder, group: str, H: float, dev_y: float = DEV_Y) -> Sl
     nfets; spines those of the rows at the same x, then EN, AB, AT."""
     devs = [d for d in dec.devices() if _group_of(dec, d[0]) == group]
     row = group.startswith("row")
-    s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES, dev_y=dev_y)
+    s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES, dev_y=dev_y, lead=LEAD)
     # nfets in reverse (a stack then runs VSS-side first: each inner node spans
     # two neighbouring devices only), and the pfets
     ns, ps = [d for d in devs if d[1] == "n"][::-1], [d for d in devs if d[1] == "p"]
