@@ -17,14 +17,15 @@ L = 0.15.
 
 Layout: one tile per gate row at the gc3t row pitch (``GC3T().pitch()[1]``,
 read at run time): 16 row tiles (NAND2 + inv, rows 0..15 from the cell's
-origin up), their met1 spines only VSS, VDD, PL0..3, PH0..3; and, under row 0,
-a compact predecode block: 6 tiles of 12 devices (``PRE_TILES``: NAND3 + inv
-of PL_m with the buffers of A_m, or two NAND2 + inv of PH_n), pfets first so
-that their nwell stays next to the spines, at the row pitch plus as many track
-pitches as their nets need (``pre_height``), the row tiles' spines continued
-through them.  The bank places the predecode under the RWL column, left of the
-write-driver row.  Drawn by the shared slot-row engine (``SlotRow`` below,
-also used, turned by 90 degrees, for the write-driver row).
+origin up, met1 spines VSS and VDD only); under row 0 a compact predecode
+block: 7 tiles of at most 12 devices (``PRE_TILES``), pfets first so that
+their nwell stays next to the spines (VSS, VDD, EN, AB, AT), each as tall as
+its nets need (``pre_height``).  The predecoded lines PL0..3 / PH0..3 run on
+met3 over both parts (``LINES``), every tile reaching them with a via2 on an
+edge met2 track.  One body tap per run of a device kind.  The bank places the
+predecode under the RWL column, left of the write-driver row.  Drawn by the
+shared slot-row engine (``SlotRow`` below, also used, turned by 90 degrees,
+for the write-driver row).
 
     python -m umtile.periph.row_decoder [--form short|long] [--layout DIR] [--extracted]
 """
@@ -361,9 +362,10 @@ PRE_GAP = 0.30         # row 0's bottom to the predecode's top (met1 spacing; th
 
 def gate_tile(dec: RowDecoder, group: str, H: float, dev_y: float = DEV_Y) -> SlotRow:
     """The tile of one gate group.  Row tiles: nfets of its gates, then pfets,
-    spines of the row gates' inputs only (VSS, VDD, PL, PH).  Predecode tiles:
-    pfets first (the nwell next to the spines, at the left of the tile), then
-    nfets; spines those of the rows at the same x, then EN, AB, AT."""
+    spines VSS, VDD.  Predecode tiles: pfets first (the nwell next to the
+    spines, at the left of the tile), then nfets; spines VSS, VDD at the rows'
+    x, then EN, AB, AT.  The PL / PH nets of a tile sit on its edge tracks,
+    which run to their met3 line's x and carry a via2 there."""
     devs = [d for d in dec.devices() if _group_of(dec, d[0]) == group]
     row = group.startswith("row")
     s = SlotRow(f"dec_{group}", H, ROW_SPINES if row else PRE_SPINES, dev_y=dev_y, lead=LEAD)
@@ -373,7 +375,7 @@ def gate_tile(dec: RowDecoder, group: str, H: float, dev_y: float = DEV_Y) -> Sl
     prev = None
     for nm, kind, d, g, so, b, w, l in (ns + ps if row else ps + ns):
         # one body tap per run of a kind (its first device): the run is at
-        # most 6 devices (< 13 um), the others sit in its well
+        # most 6 devices (< 9 um), the others sit in its well
         s.device(kind, w, l, {"D": d, "G": g, "S": so, "B": b}, tap=TAPS_ALL or kind != prev)
         prev = kind
     outs = [o for _n, _k, _i, o, grp in dec.gates() if grp == group and o.startswith("SEL")]
@@ -419,9 +421,10 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
     """16 row tiles (row r from y = r H to (r + 1) H, H the gc3t row pitch,
     odd rows mirrored like the array's) and, below row 0 (``PRE_GAP`` apart),
     the predecode tiles (``PRE_TILES``, top to bottom, at ``pre_height``), their
-    VSS / VDD / PL / PH spines at the row tiles' x and joined to them across
-    the gap.  The cell's origin is row 0's lower-left corner: the predecode
-    lies at negative y, beside whatever is under the array."""
+    VSS / VDD spines at the row tiles' x and joined to them across the gap, the
+    met3 lines PL / PH over both.  The cell's origin is row 0's lower-left
+    corner: the predecode lies at negative y, beside whatever is under the
+    array."""
     H = H or row_pitch()
     top = lib.new_cell("row_decoder")
     npre = len(PRE_TILES)

@@ -627,74 +627,77 @@ Magic DRC is fast enough for CI; no split is needed.
 Update of §17's numbers. The row decoder (`umtile/periph/row_decoder.py`) was
 23.40 × 91.28 µm: 16 row tiles and 12 predecode tiles stacked at the gc3t row
 pitch, the predecode reaching 39 µm below the array and setting the bank's
-height. It is now drawn in two parts from the same gate table (the netlist's
-devices are the same 168; only the spine-driving inverters are larger, below):
+height. It is now drawn in two parts from the same gate table (the same 168
+devices; only the spine-driving inverters are larger, see the delay below):
 
 * **Row part**: 16 tiles at the row pitch read from `GC3T().pitch()[1]`
   (3.26 µm), rows 0..15 from the cell's origin up, 52.16 µm = the array's 16
-  rows, level with them (tile r drives bank row r; the decoder is no longer
-  mirrored and the netlist maps SEL_r⟨r⟩ to row r). A row tile carries only the
-  spines its gates use (VSS, VDD, PL0..3, PH0..3: 10 instead of 23, 4.1 µm
-  instead of 9.3 µm) and one body tap per run of a device kind (the NAND2 +
-  inverter's three nfets share one p-tap, the three pfets one n-tap; a run is
-  at most 6 devices, under 9 µm, well inside any latch-up distance): **14.86 µm** wide, from 23.40.
+  rows and level with them (tile r drives bank row r; the decoder is no longer
+  mirrored). A row tile has two met1 spines (VSS, VDD) instead of 23: the eight
+  predecoded lines PL0..3 / PH0..3 run on met3 over the devices (0.34 µm wide
+  at 0.64 µm pitch, 5.1 µm of the tile), each tile reaching its two lines with
+  a via2 on its bottom and top met2 tracks (the via2's 0.28 µm met2 pad on a
+  0.26 µm track bulges by 0.01 µm towards the tile edge, keeping the 0.14 µm
+  m2.2 to the next track: the landing the WWL column's SEL track lacks, §17).
+  One body tap per run of a device kind (the NAND2 + inverter's three nfets
+  share one p-tap, its three pfets one n-tap; a run is at most 6 devices,
+  under 9 µm, inside any latch-up distance). **11.16 µm** wide, from 23.40.
 * **Predecode block**: 7 tiles of at most 12 devices under row 0 (0.30 µm gap,
-  the row tiles' 10 spines continued across it, the nwells joined over it):
-  NAND3 + inverter of PL_m with the two inverters of A_m, or two NAND2 +
-  inverter of PH_n, or the A2/A3 buffers. Each tile is the row pitch plus as
-  many track pitches as its nets need (3.26 or 3.66 µm: 9 met2 tracks for the
-  12-device tiles) — 24.42 µm in all, so it ends at y = −24.72 µm, above the
-  write-driver row's bottom (−25.03 µm): it adds no height. Its pfets come
-  first, next to the spines, so the predecode's nwells all lie left of
-  x = −60.5 µm in the bank, ≥ 5.1 µm from the WWL column's deep n-well (Magic
-  nwell.7: 4.5 µm). The top tile (next to the WWL column's DNW ring, whose
-  p-tap/nwell ring reaches down to y = −3.07 µm) holds 8 devices only and is
-  21.11 µm wide; the tiles below are 26.41 µm.
+  VSS/VDD spines continued across it, the nwells joined over it): NAND3 +
+  inverter of PL_m with the two inverters of A_m, or two NAND2 + inverter of
+  PH_n, or the A2/A3 buffers. Each tile is the row pitch plus as many track
+  pitches as its nets need (3.26 or 3.66 µm: 9 met2 tracks for the 12-device
+  tiles), 24.42 µm in all, so it ends at y = −24.72 µm, above the write-driver
+  row's bottom (−25.03 µm): it adds no height. Its pfets come first, next to
+  the spines, so the predecode's nwells stay ≥ 4.5 µm (Magic nwell.7) from the
+  WWL column's deep n-well. The top tile (beside the WWL column's DNW ring,
+  which reaches down to y = −3.07 µm) holds 8 devices and is 17.41 µm wide;
+  the others 22.71 µm.
 
-Measured (`python -m umtile.bank --png docs/bank_layout.png`, bounding boxes
+Measured (`python -m umtile.bank --png docs/bank_layout.png`; bounding boxes
 from `Cell.bbox`):
 
 | | §17 | now |
 |---|---|---|
-| row decoder bbox | 23.40 × 91.28 = 2136 µm² | 26.10 × 76.88 = 2007 µm² (L-shaped: rows 14.86 × 52.16 = 775 µm², predecode tiles 593 µm²) |
-| bank width (decoder's left edge to the array ring's right edge) | 120.67 µm | 112.13 µm |
-| bank height (WWL column's top ring to the write-driver row's bottom) | 93.31 µm (decoder) | 79.22 µm |
-| **bank bounding box** | **11 259 µm²** | **112.13 × 79.22 = 8 882 µm²** (−21 %) |
+| row decoder bbox | 23.40 × 91.28 = 2136 µm² | 22.40 × 76.88 = 1722 µm² (L-shaped: rows 11.16 × 52.16 = 582 µm², predecode tiles 503 µm²) |
+| bank width | 120.67 µm | 108.42 µm |
+| bank height | 93.31 µm (set by the decoder) | 79.22 µm (WWL column's ring top to write-driver row's bottom) |
+| **bank bounding box** | **11 259 µm²** | **108.42 × 79.22 = 8 589 µm²** (−24 %) |
 | empty corner under the WWL column (`Bank.corner()`) | 62.2 × 36.1 µm | 51.0 × 22.0 = 1120 µm² |
 
-The bank is still 1.18 × the 7500 µm² limit (`FAIL (partial)`: the point stays
-`partial: true`, the sense-amp row, the hold loop and the SEL routes are
+The bank is still 1.15 × the 7500 µm² limit: the point stays `partial: true`
+(`FAIL (partial)`; the sense-amp row, the hold loop and the SEL routes are
 missing). Its height is now the WWL column (57.26 µm with its ring) over the
-write-driver row (22.88 µm); its width is 53.5 µm of WWL column, 34.4 µm of
-array, 14.9 µm of decoder rows and 9.4 µm of RWL column and gaps. The hold
-loop's corner (x from the predecode's right edge to the write-driver row, y
-from the bank's bottom to the WWL column's bottom) is 51.0 × 22.0 µm: the
-1000 µm² reservoir MIM over its logic fills it nearly whole; a sense-amp row
-under the write-driver row will lower the bank's bottom and enlarge the corner
-by its height.
+write-driver row (22.88 µm); of its width, 53.5 µm is the WWL column, 34.4 µm
+the array, 11.2 µm the decoder rows and 9.4 µm the RWL column and the gaps
+(2.0 µm for the SEL/SELB stacks, 3.7 µm of nwell.7 before the DNW, 1.0 µm
+before the ring). The hold loop's corner (x from the predecode's right edge
+to the write-driver row, y from the bank's bottom to the WWL column's bottom)
+is 51.0 × 22.0 µm: the 1000 µm² reservoir MIM over its logic fills it nearly
+whole; a sense-amp row under the write-driver row lowers the bank's bottom
+and deepens the corner by its height. Under 7500 µm² now needs the WWL column
+narrower (§17).
 
-Delay. The decoder's spines are long (PL/PH: from their predecode tile to row
-15, up to 77 µm of met1 at 0.40 µm pitch beside their neighbours, crossed by
-every row's met2 tracks): Magic extraction gives 35–41 fF on each PL/PH line,
-15–21 fF on AB/AT, 28 fF on EN. With the former 0.42/0.42 µm spine-driving
-inverters the extracted decode at tt 85 °C took 2.51 ns (and 2.92 ns for §17's
-column, same netlist, its 23 full-height spines), 4 × the schematic's 0.62 ns
-(the decode bench with TS = 6 ns on each extracted column, worst of the four
-A → SEL/SELB delays).
-The inverters that drive spines (A buffers, PL/PH) are now 0.84/1.68 µm
-(`wn_pre`, `wp_pre`; pfet still L = 0.25 µm), which fit the same tiles:
+Delay. The decoder's predecoded lines are long (from their predecode tile up
+to row 15, up to 77 µm). With them as met1 spines at 0.40 µm pitch (the first
+version of this layout, and §17's column) Magic extraction gave 35–41 fF per
+PL/PH line, and with the former 0.42/0.42 µm inverters driving them the
+extracted decode at tt 85 °C took 2.51 ns (2.92 ns for §17's column, same
+netlist), 4 × the schematic's 0.62 ns (decode bench with TS = 6 ns on each
+extracted column, worst of the four A → SEL/SELB delays). On met3 at 0.64 µm
+pitch the lines carry 18–25 fF (AB/AT spines 15–19 fF, EN 28 fF), and the
+inverters that drive lines and spines (A buffers, PL/PH) are now 0.84/1.68 µm
+(`wn_pre`, `wp_pre`; pfet L = 0.25 µm), in the same tiles:
 
-| A → SEL / SELB worst (ps) | tt 85 °C | ss 85 °C |
-|---|---|---|
-| schematic (`python -m umtile.periph.row_decoder`) | 453 | 533 |
-| extracted column (`python -m umtile.periph.row_decoder --extracted`) | 1037 | 1224 |
+| A → SEL / SELB worst (ps) | tt 85 °C | ss 85 °C | worst of 5 corners × 27/85 °C |
+|---|---|---|---|
+| schematic (`python -m umtile.periph.row_decoder`) | 453 | 533 | 542 (ss 27 °C) |
+| extracted column (`python -m umtile.periph.row_decoder [--form long] --extracted`) | 974 | 1148 | 1167 (ss 27 °C) |
 
 The extracted walk samples each address at 90 % of a 2.4 ns slot (the
-schematic bench's 1.2 ns slot samples before the extracted decode settles);
-16/16 addresses decode on both views at tt and ss 85 °C; the long form
-(`--form long --extracted`, in `make bank`: tt, ss, ff, sf, fs at 27 and
-85 °C) decodes 16/16 at every corner, worst 1238 ps (ss 27 °C). Getting the extracted
-decode under 1 ns at ss would take the PL/PH lines off met1 (met3/met4 over the
-devices: also 3.2 µm less row width, but each row then needs a via2 landing on
-a met2 track with room beside it, the same problem as the WWL column's SEL
-track in §17) or fewer rows per line.
+schematic bench's 1.2 ns slot samples about when the extracted decode
+settles); 16/16 addresses decode on both views at every corner (tt, ss, ff,
+sf, fs as the project names them, 27 and 85 °C). The remaining wire load is
+mostly the 16 rows' gate and crossing capacitance on each line; a faster
+decode would need fewer rows per line (a third predecode level) rather than
+more drive.
