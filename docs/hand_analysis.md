@@ -681,7 +681,7 @@ narrower (§17).
 Delay. The decoder's predecoded lines are long (from their predecode tile up
 to row 15, up to 77 µm). With them as met1 spines at 0.40 µm pitch (the first
 version of this layout, and §17's column) Magic extraction gave 35–41 fF per
-PL/PH line, and with the former 0.42/0.42 µm inverters driving them the
+PL/PH line (up to 45 fF in §17's column), and with the former 0.42/0.42 µm inverters driving them the
 extracted decode at tt 85 °C took 2.51 ns (2.92 ns for §17's column, same
 netlist), 4 × the schematic's 0.62 ns (decode bench with TS = 6 ns on each
 extracted column, worst of the four A → SEL/SELB delays). On met3 at 0.64 µm
@@ -691,7 +691,7 @@ inverters that drive lines and spines (A buffers, PL/PH) are now 0.84/1.68 µm
 
 | A → SEL / SELB worst (ps) | tt 85 °C | ss 85 °C | worst of 5 corners × 27/85 °C |
 |---|---|---|---|
-| schematic (`python -m umtile.periph.row_decoder`) | 453 | 533 | 542 (ss 27 °C) |
+| schematic (`python -m umtile.periph.row_decoder [--form long]`) | 453 | 533 | 542 (ss 27 °C) |
 | extracted column (`python -m umtile.periph.row_decoder [--form long] --extracted`) | 974 | 1148 | 1167 (ss 27 °C) |
 
 The extracted walk samples each address at 90 % of a 2.4 ns slot (the
