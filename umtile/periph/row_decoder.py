@@ -206,8 +206,10 @@ class SlotRow:
         if not tap:
             if self.kind_prev != kind:
                 raise ValueError("a tapless device follows a tapped one of its kind")
-            # the tap, its implant and its contacts lie left of the device's own implant
-            edge = -125
+            # the tap, its implant and its contacts lie left of the device's own
+            # implant, whose left edge is at -nsd.5a (0.125 um) in the Mos frame
+            from umtile.tech.layers import rule
+            edge = -round(rule("nsd.5a") * 1000)
             t.shapes = [sh for sh in t.shapes if max(p[0] for p in sh.pts) > edge
                         or sh.ld == _ld_nwell()]
             t.pins.pop("B")
