@@ -52,6 +52,8 @@ bank: tools setup devices
 	$(PY) -m umtile.periph.write_driver
 	$(PY) -m umtile.periph.write_driver --extracted
 	$(PY) -m umtile.periph.row_decoder
+	$(PY) -m umtile.bank.pattern --form long
+	$(PY) -m umtile.bank.datasheet
 	$(PY) -m umtile.spec check
 
 # Sign-off of any layout: make drc GDS=f.gds CELL=top; make lvs GDS=f.gds CELL=top NETLIST=f.spice; make pex GDS=f.gds CELL=top

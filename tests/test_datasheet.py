@@ -1,0 +1,93 @@
+"""Datasheet (umtile.bank.datasheet): every spec row is listed; a row with no
+result is 'not measured', a point over its limit is 'fail', one within it
+'pass', judged by umtile.spec on the same results; the pattern test and the
+figures appear (a missing figure is said to be missing)."""
+import json
+import re
+from pathlib import Path
+
+from helpers import fresh_dir
+
+from umtile import sim, spec
+from umtile.bank import datasheet as ds
+
+OUT = sim.BUILD / "test_datasheet"
+
+
+def _results(d: Path, name: str, points: list) -> None:
+    p = d / f"{name}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"points": points}))
+
+
+def _row_line(text: str, rid: str) -> str:
+    return next(ln for ln in text.splitlines() if ln.startswith(f"| `{rid}` |"))
+
+
+def _section(text: str, rid: str) -> str:
+    a = text.index(f"### `{rid}`")
+    b = text.find("\n### ", a + 1)
+    return text[a:b if b > 0 else len(text)]
+
+
+def test_datasheet_marks_missing_failing_and_passing_rows():
+    d = fresh_dir(OUT / "case1")
+    res, docs = d / "results", d / "docs"
+    docs.mkdir()
+    # write_time (max 1.0 ns at tt): tt 27 C fails on the schematic, tt 85 C passes
+    _results(res, "gc3t/write_time", [
+        {"corner": "tt", "temp": 27, "view": "schematic", "value": 1.7},
+        {"corner": "tt", "temp": 85, "view": "schematic", "value": 0.8}])
+    # cell_area_gc3t (max 3.96 um2, tt 27 C, schematic only): passes
+    _results(res, "cells/cell_area_gc3t", [{"corner": "tt", "temp": 27, "view": "schematic",
+                                            "value": 3.5}])
+    (docs / "gc3t_retention.png").write_bytes(b"\x89PNG")
+    out = ds.write(docs / "datasheet.md", spec.TABLE, res, docs)
+    text = out.read_text()
+    table = spec.load_table()
+    for row in table["rows"]:                                  # every row, with its wording
+        assert f"`{row['id']}`" in text and row["brief"].replace("|", "\\|") in text
+    wt = _section(text, "write_time")
+    assert re.search(r"\| tt \| 27 \| 1\.7 ns: fail \|", wt), wt
+    assert re.search(r"\| tt \| 85 \| 0\.8 ns: pass \|", wt), wt
+    assert re.search(r"\| ss \| 85 \| not measured \| not measured \|", wt), wt
+    assert "| fail |" in _row_line(text, "write_time")
+    ca = _row_line(text, "cell_area_gc3t")
+    assert ca.endswith("| pass | — |"), ca                      # schematic only: extracted not held
+    assert "not held" in _section(text, "cell_area_gc3t")
+    rh = _row_line(text, "retention_hold")
+    assert rh.endswith("| not measured | not measured |"), rh
+    # figures: the one present is linked, the others said to be missing
+    assert "(gc3t_retention.png)" in text
+    assert "`bank_layout.png` not generated yet" in text
+    assert "## Pattern test" in text and "not measured" in text.split("## Pattern test")[1]
+
+
+def test_datasheet_agrees_with_the_spec_checker():
+    """Same verdict counts as umtile.spec.check on the same results."""
+    d = fresh_dir(OUT / "case2")
+    res = d / "results"
+    _results(res, "bank/sa_offset", [{"corner": c, "temp": 85, "view": "schematic", "value": v}
+                                     for c, v in (("tt", 20.0), ("ss", 30.0), ("ff", 24.9))])
+    _results(res, "bank/pattern_test", [{"corner": "ff", "temp": 85, "view": "schematic", "value": 3,
+                                         "pattern": "march", "bits_read": 768, "rows": list(range(16)),
+                                         "hold_ms": 10}])
+    text = ds.render(spec.TABLE, res, d)
+    rc, check = spec.check(spec.TABLE, res)
+    m = re.search(r"spec: (\d+) points pass, (\d+) fail, (\d+) not measured", check)
+    assert f"Points: {m.group(1)} pass, {m.group(2)} fail, {m.group(3)} not measured." in text
+    assert rc == 1 and m.group(2) == "1"
+    so = _section(text, "sa_offset")
+    assert "| ss | 85 | 30 mV: fail |" in so and "| ff | 85 | 24.9 mV: pass |" in so
+    pat = text.split("## Pattern test")[1].split("## Figures")[0]
+    assert re.search(r"\| schematic \| ff \| 85 \| march \| all 16 \| 10 \| 768 \| 3 \| fail \|", pat), pat
+
+
+def test_module_writes_the_file():
+    d = fresh_dir(OUT / "case3")
+    rc = ds.main(["--results", str(d / "none"), "--out", str(d / "datasheet.md")])
+    assert rc == 0
+    text = (d / "datasheet.md").read_text()
+    n_rows = len(spec.load_table()["rows"])
+    assert text.count("\n### `") == n_rows
+    assert "0 pass, 0 fail" in text

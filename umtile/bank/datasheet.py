@@ -1,0 +1,171 @@
+"""The bank's datasheet: docs/datasheet.md from the specification table and the
+measured results.
+
+    python -m umtile.bank.datasheet [--table spec/bank16x16.yaml] [--results build/results]
+                                    [--out docs/datasheet.md]
+
+Every row of spec/bank16x16.yaml is listed with the brief's wording, its limit,
+the hand-analysis value and the measured value at each corner and temperature
+it is held at, on the schematic and on the Magic-extracted netlist, each
+judged pass / fail / not measured (or 'report' for a row without a limit).
+The values and the verdicts come from ``umtile.spec`` (``load_table``,
+``evaluate``): the same results and the same judgement as
+``python -m umtile.spec check``.  A view a row is not held on is shown as
+'—'.  The pattern test (umtile.bank.pattern, build/results/bank/pattern_test)
+and links to the figures in docs/ follow.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from umtile import spec
+from umtile.spec import VIEWS
+
+ROOT = spec.ROOT
+OUT = ROOT / "docs" / "datasheet.md"
+FIGURES = (("gc3t_retention.png", "3-T cell retention at 85 °C, with and without the negative hold"),
+           ("sram6t_butterfly.png", "logic-rule 6T cell butterfly curves"),
+           ("refresh_interval.png", "refresh interval of the replica-cell timer against retention"),
+           ("bank_layout.png", "the 16x16 bank layout"))
+STATUS = {"pass": "pass", "FAIL": "fail", "not measured": "not measured", "report": "report"}
+PATTERN_RESULT = "bank/pattern_test"
+
+
+def _val(p, unit: str) -> str:
+    return "—" if p.value is None else f"{p.value:.4g} {unit}"
+
+
+def row_status(points) -> str:
+    """One word for a row: fail if any point fails, else not measured if any
+    point is missing, else pass (report for a row without a limit)."""
+    st = [p.status for p in points]
+    if "FAIL" in st:
+        return "fail"
+    if "not measured" in st:
+        return "not measured"
+    if st and all(s == "report" for s in st):
+        return "report"
+    return "pass"
+
+
+def _cell(text: str) -> str:
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
+def spec_section(evaluated) -> list[str]:
+    L = ["## Specification", "",
+         "| row | brief | limit | hand analysis | schematic | extracted |",
+         "|---|---|---|---|---|---|"]
+    for row, pts in evaluated:
+        hand = "—" if row["hand"] is None else f"{row['hand']:g} {row['unit']}"
+        by_view = {}
+        for v in VIEWS:
+            vp = [p for p in pts if p.view == v]
+            by_view[v] = row_status(vp) if vp else "—"
+        L.append(f"| `{row['id']}` | {_cell(row['brief'])} | {_cell(spec._lim_text(row))} {row['unit']} "
+                 f"| {hand} | {by_view['schematic']} | {by_view['extracted']} |")
+    L.append("")
+    for row, pts in evaluated:
+        L += [f"### `{row['id']}`: {_cell(row['brief'])}", ""]
+        if row.get("figure"):
+            L += [f"Figure: {row['figure']}.", ""]
+        hand = "—" if row["hand"] is None else f"{row['hand']:g} {row['unit']}"
+        L += [f"Limit: {spec._lim_text(row)} {row['unit']}; hand analysis {hand}; "
+              f"held on: {', '.join(row.get('views', ['schematic']))}.", ""]
+        L += ["| corner | temp (°C) | schematic | extracted |", "|---|---|---|---|"]
+        keys = []
+        for p in pts:
+            if (p.corner, p.temp) not in keys:
+                keys.append((p.corner, p.temp))
+        for c, t in keys:
+            cells = []
+            for v in VIEWS:
+                p = next((p for p in pts if (p.corner, p.temp, p.view) == (c, t, v)), None)
+                if p is None:
+                    cells.append("— (not held)")
+                elif p.value is None:
+                    cells.append("not measured")
+                else:
+                    cells.append(f"{_val(p, row['unit'])}: {STATUS[p.status]}")
+            L.append(f"| {c} | {t:g} | {cells[0]} | {cells[1]} |")
+        L.append("")
+    return L
+
+
+def pattern_section(results: Path) -> list[str]:
+    L = ["## Pattern test", "",
+         "Write / hold / read of every bit of the 16x16 bank at 85 °C (`python -m umtile.bank.pattern`, "
+         "docs/hand_analysis.md section 18): bits read back wrong per run.", ""]
+    try:
+        pts = spec.load_points(results, PATTERN_RESULT)
+    except spec.SpecError as e:
+        return L + [f"not measured ({e})", ""]
+    if not pts:
+        return L + ["not measured", ""]
+    L += ["| view | corner | temp (°C) | pattern | rows | hold (ms) | bits read | wrong | verdict |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for p in sorted(pts, key=lambda p: (p.get("view", ""), p.get("corner", ""), p.get("pattern", ""))):
+        v = p.get("value")
+        ok = isinstance(v, (int, float)) and v == 0 and p.get("bits_read", 0) > 0
+        rows = p.get("rows") or []
+        rtxt = "all 16" if len(rows) == 16 else ",".join(map(str, rows))
+        L.append(f"| {p.get('view', 'schematic')} | {p.get('corner')} | {p.get('temp', 0):g} | "
+                 f"{p.get('pattern')} | {rtxt} | {p.get('hold_ms', 0):g} | {p.get('bits_read', 0)} | "
+                 f"{v} | {'pass' if ok else 'fail'} |")
+    return L + [""]
+
+
+def figures_section(docs: Path) -> list[str]:
+    L = ["## Figures", ""]
+    for name, what in FIGURES:
+        if (docs / name).is_file():
+            L.append(f"* [{what}]({name})")
+        else:
+            L.append(f"* {what}: `{name}` not generated yet")
+    return L + [""]
+
+
+def render(table_path: Path = spec.TABLE, results: Path | None = None, docs: Path | None = None) -> str:
+    from umtile.sim import RESULTS
+    results = Path(results or RESULTS)
+    table = spec.load_table(table_path)
+    ev = spec.evaluate(table, results)
+    n = {k: sum(p.status == k for _, pts in ev for p in pts) for k in ("pass", "FAIL", "not measured")}
+    L = [f"# Datasheet: {table.get('table', 'bank')}", "",
+         "Generated by `python -m umtile.bank.datasheet` from `spec/bank16x16.yaml` and the results "
+         "under `build/results` (the same values and verdicts as `python -m umtile.spec check`). "
+         "Do not edit by hand.", "",
+         f"Points: {n['pass']} pass, {n['FAIL']} fail, {n['not measured']} not measured.", ""]
+    L += spec_section(ev)
+    L += pattern_section(results)
+    L += figures_section(Path(docs) if docs else ROOT / "docs")
+    return "\n".join(L)
+
+
+def write(out: Path = OUT, table_path: Path = spec.TABLE, results: Path | None = None,
+          docs: Path | None = None) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(table_path, results, docs if docs else out.parent))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--table", type=Path, default=spec.TABLE)
+    ap.add_argument("--results", type=Path, default=None)
+    ap.add_argument("--out", type=Path, default=OUT)
+    a = ap.parse_args(argv)
+    try:
+        p = write(a.out, a.table, a.results)
+    except spec.SpecError as e:
+        print(f"spec error: {e}", file=sys.stderr)
+        return 2
+    print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
