@@ -97,7 +97,8 @@ def test_short_form_reads_every_bit_right(short):
         assert min(b["sn"] for b in ones) > VMIN, key
         assert max(b["sn"] for b in v["bits"] if b["expect"] == 0) < 0.2, key
     doc = sim.load("bank/pattern_test")
-    got = {(q["corner"], q["pattern"]): q["value"] for q in doc["points"] if q["view"] == "schematic"}
+    got = {(q["corner"], q["pattern"]): q["value"] for q in doc["points"]
+           if q["view"] == "schematic" and tuple(q["rows"]) == p.SHORT_ROWS}
     assert got == {("tt", "checker_march"): 0, ("ff", "checker_march"): 0}
 
 

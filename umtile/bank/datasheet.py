@@ -50,6 +50,13 @@ def row_status(points) -> str:
     return "pass"
 
 
+def limit_text(row: dict) -> str:
+    """The limit as umtile.spec prints it, with the unit (none for a reported row)."""
+    if row["direction"] == "report":
+        return "reported, no limit"
+    return f"{spec._lim_text(row)} {row['unit']}"
+
+
 def _cell(text: str) -> str:
     return str(text).replace("|", "\\|").replace("\n", " ")
 
@@ -64,7 +71,7 @@ def spec_section(evaluated) -> list[str]:
         for v in VIEWS:
             vp = [p for p in pts if p.view == v]
             by_view[v] = row_status(vp) if vp else "—"
-        L.append(f"| `{row['id']}` | {_cell(row['brief'])} | {_cell(spec._lim_text(row))} {row['unit']} "
+        L.append(f"| `{row['id']}` | {_cell(row['brief'])} | {_cell(limit_text(row))} "
                  f"| {hand} | {by_view['schematic']} | {by_view['extracted']} |")
     L.append("")
     for row, pts in evaluated:
@@ -72,7 +79,7 @@ def spec_section(evaluated) -> list[str]:
         if row.get("figure"):
             L += [f"Figure: {row['figure']}.", ""]
         hand = "—" if row["hand"] is None else f"{row['hand']:g} {row['unit']}"
-        L += [f"Limit: {spec._lim_text(row)} {row['unit']}; hand analysis {hand}; "
+        L += [f"Limit: {limit_text(row)}; hand analysis {hand}; "
               f"held on: {', '.join(row.get('views', ['schematic']))}.", ""]
         L += ["| corner | temp (°C) | schematic | extracted |", "|---|---|---|---|"]
         keys = []

@@ -52,7 +52,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from umtile import sim
+from umtile import sim, tech
 from umtile.cells.gc3t import GC3T
 from umtile.periph.row_decoder import RowDecoder
 from umtile.periph.rwl_driver import RWLDriver
@@ -408,7 +408,7 @@ def judge(res: sim.Result, sq: Sequence) -> dict:
         m = _Q.match(line)
         if m:
             vals[(m.group(1), int(m.group(2)), int(m.group(3)))] = float(m.group(4))
-    vdd = 1.8
+    vdd = tech.VDD
     for k, op, _ts, _t0 in sq.reads:
         for c in range(COLS):
             q = vals.get(("q", k, c))
@@ -480,12 +480,29 @@ def run(form: str = "short", corners_: tuple | None = None, patterns_: tuple | N
                     "rows": list(rows), "decoder": dec, "seconds": round(r.seconds, 1),
                     "maps": bit_maps(v["bits"]), "wrong_bits": bad[:64]})
     if save:
-        sim.merge_points("bank/pattern_test", view, pts,
-                         {"unit": "wrong bits", "figure": "bits read back wrong, write / hold / read "
-                          "at 85 C", "source": "umtile.bank.pattern", "form": form})
+        save_points(pts)
     out["points"] = pts
     out["elapsed"] = time.time() - t0
     return out
+
+
+RESULT = "bank/pattern_test"
+
+
+def _key(pt: dict) -> tuple:
+    return (pt.get("view"), pt.get("corner"), pt.get("pattern"), tuple(pt.get("rows") or ()))
+
+
+def save_points(pts: list) -> Path:
+    """Points into build/results/bank/pattern_test.json, replacing those of the
+    same view, corner, pattern and rows (the short and the long form keep their
+    own points side by side)."""
+    old = sim.load(RESULT) or {}
+    new = {_key(q) for q in pts}
+    keep = [q for q in old.get("points", []) if _key(q) not in new]
+    return sim.save(RESULT, {"points": keep + pts, "unit": "wrong bits",
+                             "figure": "bits read back wrong, write / hold / read at 85 C",
+                             "source": "umtile.bank.pattern"})
 
 
 def report(out: dict) -> str:

@@ -556,3 +556,92 @@ not show. Measured (`python -m umtile.periph.refresh_timer --form long`):
 ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
 mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
 over two and a half decades (docs/refresh_interval.png).
+
+## 18. Pattern test of the whole bank (issue 6) [no spec row; datasheet "Pattern test"]
+
+`umtile/bank/pattern.py` with `benches/bank/pattern.sp`: the 16x16 bank as one
+schematic subcircuit, `bank16x16` (256 gc3t cells, 16 WWL drivers with the
+two-step pull-down to VNEG, 16 RWL drivers, a write and a read row decoder,
+16 write drivers, 16 RBL precharges and sense amplifiers, the switched
+reference divider — every block's own netlist), driven through write / hold /
+read sequences at 85 °C. Every address is a 16-bit row. Patterns: all zeros,
+all ones, checkerboard, its inverse (write every row, hold, read every row)
+and a march — ⇑w0, hold, ⇑(r0, w1), hold, ⇓(r1, w0), hold, ⇑r0 — so every
+cell is written, read back, written with its complement and read again,
+each read one hold after its write, with the rows on both sides of the one
+read holding the other value in turn. Every bit is sampled at the sense
+strobe (a '1' above 0.8 VDD, a '0' below 0.2 VDD; anything between counts
+wrong) and printed as a 16x16 map per read phase (X = wrong), with the
+storage node of every read cell just before its read; the count is made
+twice, in ngspice and in Python from the same samples, and must agree.
+
+**Hold length: 10 ms**, the retention_hold limit. The refresh timer asks
+for a refresh at 0.31–0.53 of the retention at 85 °C (§13), 5–7.5 ms over
+tt/ss/ff; a cell written just after a refresh waits one full interval, so a
+bank that reads every bit after 10 ms reads after any interval the timer
+requests, and the hold is still below the leakiest corner's retention
+(12.2 ms at ff, §3), so the test is not run where it must fail. The hold is
+one transient segment with a 0.1 ms maximum step; the nanosecond edges
+around it are resolved by the sources' breakpoints.
+
+Timing (`Timing` in pattern.py, slots of 9 ns per write and 16 ns per read):
+write — data and WD at the slot start (WD releases the hold), WEB low at
+0.2 ns, WEN (write decoder → SEL → WWL) high from 1 ns for 4 ns (twice the
+ss write-time limit), WEB high 1.5 ns and WD low 2 ns after WEN falls;
+read — RBL out of park at 0.2 ns, precharge 0.3–1.3 ns, reference on, REN
+(read decoder → SELB → RWL) at 1.4 ns, SAE 10 ns after RWL (the column
+bench's TS), data sampled 1.8 ns later, then park.
+
+What the bench simplifies, and why no failure mode is hidden by it:
+
+* VNEG (and the isolated p-well) come from a source at −0.30 V and VWBL
+  from a 1.5 V source: the pump, detector and their ripple are benched on
+  their own (hold_level, pump_ripple, §12). The planted fault below shows
+  how much the bank depends on that level.
+* WD is one signal for all 16 WWL drivers: during each write every
+  unselected word line steps from −0.30 V to 0 V for about 7 ns and back.
+  That is pessimistic, never kinder than a per-row WD: the held cells see the
+  0 V level (retention 0.09 ms at ff, §3) for 48 × 7 ns = 0.34 µs per march
+  phase, 0.4 % of that retention, and the step couples the same charge
+  into each storage node on the way down as on the way up.
+* Two row decoders on one address (EN = WEN for the WWL drivers' SEL,
+  EN = REN for the RWL drivers through SELB): the one decoder of the
+  layout gives SEL and SELB of the same row together, and the read/write
+  gating between it and the drivers is not drawn yet. The short form drives
+  the rows' selects from the bench instead (the decoder is checked on all 16
+  addresses by `benches/row_decoder/decode.sp` and, in the long form, here).
+* Parallel fingers are one instance with m = the finger count
+  (`merge_fingers`; the test checks that every device keeps its terminals,
+  sizes and total count): the same circuit, 2083 device instances instead
+  of 2755 for ngspice to evaluate (1747 instead of 2419 without the decoders).
+* ngspice parses the deck in its HSPICE-compatible mode (`.spiceinit`:
+  `set ngbehavior=hs`): the default mode expands the kit's device
+  subcircuits in a time that grows with the square of their number (measured:
+  17 s for 256 cells, 53 s for 512, 140 s for the bank); the hs mode takes
+  5 s for the bank. Same library, same models, same numbers: the cell's
+  write-time bench gives the same figures in both modes to 0.1 %
+  (tests/test_pattern.py), and the first bank run gave identical storage
+  node and output samples (1.207021 V / −0.0431 V) either way.
+* Bit-line wires: 5 fF of met2 on every WBL and RBL (bench load, as the
+  column benches); 0 for an extracted netlist that carries its wires.
+* Short form (CI): tt and ff at 85 °C, one sequence — ⇑w(checkerboard),
+  hold, ⇑(r checkerboard, w inverse), hold, ⇑r inverse — on rows 0, 5, 10
+  and 15 (addresses 0000, 0101, 1010, 1111: every address bit at 0 and at 1),
+  the whole bank present. The twelve rows it does not touch start with a
+  full '1' (1.2 V) in every cell: the worst neighbours for reading a '0'
+  (their read stacks leak into the RBL, as in the column bench). Every
+  address is run by the long form (`make bank`: tt, ss, ff, five patterns,
+  all 16 rows, with the decoders).
+* Not covered here: 27 °C (the read's weakest '1' is at the slow-nfet corners
+  at 27 °C: the column bench at V_min covers it), sf/fs, mismatch, and the
+  extracted view (below).
+
+**Extracted view.** `python -m umtile.bank.pattern --netlist F --view
+extracted` runs the same bench on any netlist that defines `bank16x16`
+with the ports of `PORTS` (with the decoders; `PORTS_NODEC` without):
+CW is then 0, the storage-node samples are dropped (their names are the
+extractor's), points go to the 'extracted' view. The bank assembly of issue 6
+(another branch) does not carry the sense-amplifier row yet and names its
+ports differently (per-row WD_r<k>, one decoder); a wrapper subcircuit mapping
+its extracted netlist plus the schematic sense-amplifier row onto `PORTS` is
+what is left to do.
