@@ -645,3 +645,27 @@ extractor's), points go to the 'extracted' view. The bank assembly of issue 6
 ports differently (per-row WD_r<k>, one decoder); a wrapper subcircuit mapping
 its extracted netlist plus the schematic sense-amplifier row onto `PORTS` is
 what is left to do.
+
+Measured (schematic, 85 °C, hold 10 ms at −0.30 V):
+
+| run | corners | bits read | wrong | lowest '1' / highest '0' storage node at its read |
+|---|---|---|---|---|
+| long form (`python -m umtile.bank.pattern --form long`): zeros, ones, checkerboard, inverse, march; all 16 rows; decoders | tt / ss / ff | 3 × 1792 = 5376 | **0** | tt 0.823 / 0.000 V, ss 0.771 / 0.000 V, ff 0.763 / 0.002 V |
+| short form (`--form short`, tests/test_pattern.py): checkerboard march on rows 0, 5, 10, 15, other rows at '1' | tt / ff | 2 × 128 | **0** | tt 0.822 V, ff 0.763 V / < 0.2 mV |
+
+The lowest '1' after the hold is 0.16 V above the read's V_min (0.60 V) at
+ff, in line with §3's droop (1.21 V written, 12.2 ms to 0.60 V at ff). The
+march's '1' is the lowest of all patterns: its reads of '1' come after a
+hold plus the other rows' operations.
+
+**Planted fault: hold level at ground** (VNEG = PWISO = 0 V, tt; the test's
+fixture): row 0 written with '1's and read after 0.05 ms reads right (storage
+nodes 1.128 V); written again and read after the 10 ms hold, **16 of 16 bits
+read wrong**, storage nodes at 0.000 V (retention at 0 V is 0.41 ms at tt,
+§3). The per-bit map shows the row as `XXXXXXXXXXXXXXXX`.
+
+Cost, one core (taskset), ngspice 45: the long form 4044 s (15 runs: 160–290 s
+for a write-all/read-all pattern, 485–575 s for the march; about 5 s per
+operation for ~2080 device instances and about 15 s of loading and parsing per
+run); the short form 97–99 s per corner; tests/test_pattern.py with tests/test_datasheet.py
+256 s (short form 197 s, fault 41 s, parse-mode check 18 s).
