@@ -16,7 +16,11 @@ The bench (benches/bank/pattern.sp) holds the whole bank as one subcircuit,
   the hold level (the pump and its detector are benched on their own), the
   control sequence, and a met2 wire load CW on every bit line.
 
-Patterns (every address = all 16 rows, each a 16-bit word, in every pattern):
+Forms: long (``make bank``) - tt/ss/ff, the five patterns below on every
+address (all 16 rows, each a 16-bit word), with the decoders; short (the
+tests) - tt/ff, ``checker_march`` on rows 0, 5, 10, 15 (every address bit at
+0 and 1), row selects from the bench, the other rows starting at '1'.
+Patterns:
 all zeros, all ones, checkerboard and its inverse (write every row, hold,
 read every row), and a march: w0 on every row, hold, ascending (r0, w1),
 hold, descending (r1, w0), hold, ascending r0 - every cell is written,
