@@ -1,0 +1,574 @@
+"""Layouts of the hold-level loop: negative pump, oscillator, level detector,
+and the three as one block with the reservoir MIM over all of them.
+
+Every layout is drawn from the block's own SPICE netlist text
+(``pump.netlist()``, ``osc.netlist()``, ``level_detector.netlist()``): the
+device lines are parsed (model, nets, w, l, m) and each becomes one
+``umtile.prim.nmos.Mos`` of m fingers, each MIM line one cap_mim_m3_1 of its
+w x l.  A change of a sizing constant in those modules therefore flows into
+the layout, and the LVS reference is that same netlist text.
+
+Drawing (``block``), one flat cell per block, x to the right, y up::
+
+    logic rows   (slot rows of umtile.periph.row_decoder.SlotRow, stacked with
+                  a 1.4 um gap: nfets (substrate) then pfets in one nwell per
+                  row, the row's pfets share one body net)
+    ... 4.5 um (Magic nwell.7) ...
+    isolated p-well rows in ONE deep n-well region (umtile.prim.dnw._enclose:
+                  nwell/n-tap ring tied to VSS by an mcon on the VSS spine,
+                  substrate tap VSS): nfets whose body is not VSS
+    spines: met1 vertical lines on the left, one per port / multi-row / MIM net,
+            at x = 0.30 + 0.40 k, k from a shared list (SHARED) first, so the
+            three blocks stacked in the loop block join by their spines.
+
+Small MIMs ride over their row: the row is 0.6 um taller than its tracks
+(a band with no met2 track); the MIM's two nets get full-width met2 tracks in
+that row, each net lands in the band on a met1 stub -> via1 -> met2 pad ->
+via2 -> met3 pad at a free column: the bottom-plate net's pad inside the
+plate, the top-plate net's pad an island 1.2 um (capm.2b_a) right of the
+plate, reached by met4 from the top plate (via3 on the island).
+
+The pump's reservoir C_res lands on the VNEG and VSS spines above the pump's
+rows and rises over whatever sits above: in the loop block, the detector and
+the oscillator (``loop_block``).  The other blocks keep their MIMs
+right of ``cap_xmin`` (1.2 um clear of the reservoir's bottom plate).
+
+    python -m umtile.periph.hold_layout [--out DIR] [--block pump|osc|det|loop|all]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from umtile.layout.gds import Cell, Library, copy_shapes, snap, snap_up, to_dbu
+from umtile.periph._net import MIM
+from umtile.periph.row_decoder import CT, PITCH, STUB_END, STUB_W, TRK_W, VIA, SlotRow, tracks
+from umtile.tech.layers import gds
+
+# spine order shared by the three blocks (the loop block joins them by abutment of these)
+SHARED = ("VNEG", "VSS", "VDD", "EN", "DEB", "SC", "CKB", "CKP", "CKPB", "VBP", "VBN")
+ROW_GAP = 1.4            # between rows: nwell.2a (1.27) between the rows' nwells
+DNW_NW = 4.5             # Magic nwell.7: nwell (not over DNW) to DNW
+BAND = 0.6               # landing band above a cap row's tracks
+V2 = 0.20                # via2 (exact)
+PAD = 0.37               # met2 pad around via1 + via2 (via2.4 0.04, 0.085 directional)
+ISL = 0.50               # met3 island (m3.6 area 0.24)
+V3 = 0.20
+M3_ENC = 0.14            # capm.3
+BOT_SP = 1.20            # capm.2b_a: bottom plate to other met3
+CAPM_VIA2 = 0.17         # via2 edge to capm: Magic capm.8 0.1, plus the via2 half-width
+ROW_W = 44.0             # target width of a device row (um), spines excluded
+
+
+# ---------------------------------------------------------------- netlist
+
+@dataclass
+class Dev:
+    name: str
+    kind: str            # 'n' / 'p'
+    lvt: bool
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    m: int = 1
+
+
+@dataclass
+class Cap:
+    name: str
+    top: str             # c0: capm / met4
+    bot: str             # c1: met3
+    w: float
+    l: float
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devs: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
+
+
+def parse(text: str) -> Netlist:
+    """The first .subckt of ``text``: its MOS and MIM lines (x-instances)."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    nl = None
+    for ln in lines:
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            if nl is None:
+                nl = Netlist(t[1], t[2:])
+            continue
+        if t[0].lower().startswith(".ends"):
+            if nl is not None:
+                break
+            continue
+        if nl is None or t[0][0] not in "xX":
+            continue
+        kv = dict(p.split("=", 1) for p in t if "=" in p)
+        pos = [p for p in t[1:] if "=" not in p]
+        model = pos[-1]
+        if model == MIM:
+            nl.caps.append(Cap(t[0][1:], pos[0], pos[1], float(kv["w"]), float(kv["l"])))
+        elif "fet" in model:
+            d, g, s, b = pos[:4]
+            nl.devs.append(Dev(t[0][1:], "n" if "nfet" in model else "p", model.endswith("_lvt"),
+                               d, g, s, b, float(kv["w"]), float(kv["l"]), int(kv.get("m", 1))))
+        else:
+            raise ValueError(f"{nl.name}: no layout for {ln}")
+    if nl is None:
+        raise ValueError("no .subckt")
+    return nl
+
+
+# ---------------------------------------------------------------- rows
+
+def _advance(d: Dev) -> float:
+    """x a device takes in a slot row."""
+    s = SlotRow("_m", 6.0, [])
+    x0 = s.x
+    s.device(d.kind, d.w, d.l, {"D": d.d, "G": d.g, "S": d.s, "B": d.b}, nf=d.m, strap=d.b == d.s)
+    return s.x - x0
+
+
+def _rows(devs: list, width: float) -> list[list]:
+    """Chunks of devices (netlist order) whose n-then-p slot row fits ``width``;
+    pfets of different bodies never share a row."""
+    rows, cur, wcur, body = [], [], 0.0, None
+    for d in devs:
+        a = _advance(d)
+        pb = d.b if d.kind == "p" else None
+        clash = pb is not None and body is not None and pb != body
+        if cur and (wcur + a + 0.6 > width or clash):
+            rows.append(cur)
+            cur, wcur, body = [], 0.0, None
+        cur.append(d)
+        wcur += a
+        if pb is not None:
+            body = pb
+    if cur:
+        rows.append(cur)
+    return rows
+
+
+def _met1_boxes(c: Cell) -> list:
+    m1 = gds("met1")
+    out = []
+    for s in c.shapes:
+        if s.ld == m1 and len(s.pts) == 2:
+            (a, b), (cc, d) = s.pts
+            out.append((a * 1e-3, b * 1e-3, cc * 1e-3, d * 1e-3))
+    return out
+
+
+class _Row:
+    """One slot row (tile frame) with its caps."""
+
+    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines):
+        self.devs, self.caps = devs, caps
+        feed = tuple(dict.fromkeys(n for c in caps for n in (c.top, c.bot)))
+        err = None
+        for k in range(40):
+            H_tr = snap(3.2 + 0.4 * k)
+            try:
+                s = self._build(name, H_tr, spines, feed, keep_spines)
+            except ValueError as e:
+                err = e
+                continue
+            if caps:
+                try:
+                    self._caps(s, H_tr, cap_xmin)
+                except _NoRoom:
+                    # widen: rebuild with padding until the caps fit (max a few tries)
+                    ok = False
+                    for pad in (4.0, 8.0, 12.0, 16.0, 24.0, 32.0):
+                        s = self._build(name, H_tr, spines, feed, keep_spines, pad=pad)
+                        try:
+                            self._caps(s, H_tr, cap_xmin)
+                            ok = True
+                            break
+                        except _NoRoom:
+                            continue
+                    if not ok:
+                        raise ValueError(f"{name}: no room for caps {[c.name for c in caps]}")
+            self.s, self.H_tr = s, H_tr
+            self.H = s.H
+            self.W = s.W
+            return
+        raise ValueError(f"{name}: {err}")
+
+    def _build(self, name, H_tr, spines, feed, keep_spines, pad=0.0) -> SlotRow:
+        H = snap(H_tr + BAND) if self.caps else H_tr
+        s = SlotRow(name, H, list(spines), track_ys=tracks(H_tr))
+        order = [d for d in self.devs if d.kind == "n"] + [d for d in self.devs if d.kind == "p"]
+        for d in order:
+            x0 = s.x
+            s.device(d.kind, d.w, d.l, {"D": d.d, "G": d.g, "S": d.s, "B": d.b}, nf=d.m,
+                     strap=d.b == d.s)
+            if d.lvt:
+                _lvtn(s.c, x0, s.dev_y, d)
+        s.x = snap(s.x + pad)
+        s.spines = {n: x for n, x in s.spines.items() if n in keep_spines}
+        s.finish(feed=feed)
+        return s
+
+    def _caps(self, s: SlotRow, H_tr: float, cap_xmin: float):
+        """Caps from the right end leftwards, landings in the band."""
+        H = s.H
+        yl = snap(H_tr + 0.25)
+        obst = _met1_boxes(s.c)
+        x_lo = max(cap_xmin, max(s.spines.values(), default=0.0) + 0.8)
+        cursor = s.W
+
+        def free(px, ytr):
+            y0, y1 = ytr - STUB_END, yl + STUB_END
+            for b in obst:
+                if b[0] < px + STUB_W / 2 + 0.14 and b[2] > px - STUB_W / 2 - 0.14 \
+                        and b[1] < y1 + 0.14 and b[3] > y0 - 0.14:
+                    return False
+            return True
+
+        def col(lo, hi, net):
+            x = snap_up(hi) if False else snap(hi)
+            while x >= lo - 1e-9:
+                if free(x, s.track_of[net]):
+                    return x
+                x = snap(x - 0.05)
+            return None
+
+        placed = []
+        for cap in self.caps:
+            pw, ph = snap(cap.w + 2 * M3_ENC), snap(cap.l + 2 * M3_ENC)
+            if ph + 0.1 > H:
+                raise ValueError(f"cap {cap.name} taller than its row")
+            ok = None
+            xa = col(x_lo + 0.6 + pw + BOT_SP + ISL / 2, cursor - ISL / 2 - 0.1, cap.top)
+            while xa is not None:
+                px1 = snap(xa - ISL / 2 - BOT_SP)
+                px0 = snap(px1 - pw)
+                if px0 < x_lo:
+                    break
+                # bottom-plate pad left of the plate, via2 >= 0.1 from capm (Magic capm.8)
+                xb = col(px0 - 0.6, snap(px0 - CAPM_VIA2), cap.bot)
+                if xb is not None and xb - PAD / 2 < x_lo - 1e-9:
+                    xb = None
+                if xb is not None:
+                    ok = (xa, xb, px0, px1)
+                    break
+                xa = col(x_lo + 0.6 + pw + BOT_SP + ISL / 2, xa - 0.05, cap.top)
+            if ok is None:
+                raise _NoRoom(cap.name)
+            xa, xb, px0, px1 = ok
+            placed.append((cap, xa, xb, px0, px1, pw, ph))
+            for px in (xa, xb):
+                obst.append((px - STUB_W / 2, s.track_of[cap.top if px == xa else cap.bot] - STUB_END,
+                             px + STUB_W / 2, yl + STUB_END))
+            cursor = snap(xb - PAD / 2 - BOT_SP)
+        c = s.c
+        for cap, xa, xb, px0, px1, pw, ph in placed:
+            py1 = H
+            py0 = snap(py1 - ph)
+            _landing(c, xa, s.track_of[cap.top], yl, island=True)
+            _landing(c, xb, s.track_of[cap.bot], yl, island=False)
+            _mim(c, px0, py0, cap.w, cap.l)
+            c.rect("met3", snap(xb - PAD / 2), snap(yl - PAD / 2), px0, snap(yl + PAD / 2))
+            # met4 from the top plate to the island (via3 on it)
+            cx1 = snap(px0 + M3_ENC + cap.w)
+            c.rect("met4", snap(cx1 - 0.3), snap(yl - ISL / 2), snap(xa + ISL / 2), snap(yl + ISL / 2))
+            c.rect("via3", snap(xa - V3 / 2), snap(yl - V3 / 2), snap(xa + V3 / 2), snap(yl + V3 / 2))
+        self.placed = placed
+
+
+class _NoRoom(Exception):
+    pass
+
+
+def _lvtn(c: Cell, x: float, y: float, d: Dev):
+    """lvtn over an lvt device's diffusion and gates (0.18 around)."""
+    from umtile.prim.nmos import Mos
+    t = Mos(d.kind, d.w, d.l, d.m).draw(Cell("_l"))
+    dg = gds("diff")
+    xs = [p[0] * 1e-3 for s_ in t.shapes if s_.ld == dg for p in s_.pts]
+    c.rect("lvtn", snap(x + min(xs) - 0.2), snap(y - 0.25), snap(x + max(xs) + 0.2), snap(y + d.w + 0.25))
+
+
+def _landing(c: Cell, px: float, ytr: float, yl: float, island: bool):
+    """met1 stub from a net's met2 track (via1) up to yl, via1 + met2 pad +
+    via2 + met3 pad there (an island of min area when ``island``)."""
+    c.rect("met1", snap(px - STUB_W / 2), snap(ytr - STUB_END), snap(px + STUB_W / 2), snap(yl + STUB_END))
+    c.rect("via", snap(px - VIA / 2), snap(ytr - VIA / 2), snap(px + VIA / 2), snap(ytr + VIA / 2))
+    _stack(c, px, yl, island)
+
+
+def _stack(c: Cell, px: float, y: float, island: bool):
+    c.rect("via", snap(px - VIA / 2), snap(y - VIA / 2), snap(px + VIA / 2), snap(y + VIA / 2))
+    c.rect("met2", snap(px - PAD / 2), snap(y - PAD / 2), snap(px + PAD / 2), snap(y + PAD / 2))
+    c.rect("via2", snap(px - V2 / 2), snap(y - V2 / 2), snap(px + V2 / 2), snap(y + V2 / 2))
+    h = ISL / 2 if island else PAD / 2
+    c.rect("met3", snap(px - h), snap(y - h), snap(px + h), snap(y + h))
+
+
+def _mim(c: Cell, x0: float, y0: float, w: float, l: float):
+    """cap_mim_m3_1 with its bottom plate's lower-left at (x0, y0): met3 plate
+    (capm.3 around capm), capm = met4 top plate with a via3 array
+    (umtile.prim.passives' drawing without its met3 tab)."""
+    from umtile.prim.passives import _v3_axis
+    cx, cy = snap(x0 + M3_ENC), snap(y0 + M3_ENC)
+    c.rect("met3", x0, y0, snap(cx + w + M3_ENC), snap(cy + l + M3_ENC))
+    c.rect("capm", cx, cy, snap(cx + w), snap(cy + l))
+    c.rect("met4", cx, cy, snap(cx + w), snap(cy + l))
+    for vx in _v3_axis(w):
+        for vy in _v3_axis(l):
+            c.rect("via3", snap(cx + vx), snap(cy + vy), snap(cx + vx + V3), snap(cy + vy + V3))
+
+
+# ---------------------------------------------------------------- block
+
+def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
+          cap_xmin: float = 0.0, row_w: float = ROW_W, skip_caps: tuple = (),
+          labels: bool = True) -> Cell:
+    """One flat cell from a netlist (see module doc).  ``skip_caps``: caps
+    drawn by the caller (the pump's reservoir).  Returns the cell with
+    ``params`` rows, spines, dnw boxes, heights."""
+    from umtile.prim.dnw import _enclose
+    nl = parse(text)
+    name = name or nl.name
+    caps = [c for c in nl.caps if c.name not in skip_caps]
+    logic = [d for d in nl.devs if not (d.kind == "n" and d.b != "VSS")]
+    iso = [d for d in nl.devs if d.kind == "n" and d.b != "VSS"]
+    if len({d.b for d in iso}) > 1:
+        raise ValueError(f"{name}: one isolated p-well net per block ({ {d.b for d in iso} })")
+    lrows = _rows(logic, row_w)
+    irows = _rows(iso, row_w) if iso else []
+    # caps: round robin over the logic rows, largest first
+    assign = {i: [] for i in range(len(lrows))}
+    for k, cap in enumerate(sorted(caps, key=lambda c: -c.w * c.l)):
+        assign[k % max(1, len(lrows))].append(cap)
+    # spines: ports, nets in more than one row, cap nets
+    seen = {}
+    for i, r in enumerate(irows + lrows):
+        for d in r:
+            for n in (d.d, d.g, d.s, d.b):
+                seen.setdefault(n, set()).add(i)
+    multi = {n for n, rs in seen.items() if len(rs) > 1}
+    capn = {n for c in nl.caps for n in (c.top, c.bot)}
+    want = set(nl.ports) | multi | capn
+    extra = sorted(n for n in want if n not in SHARED)
+    spines = list(SHARED) + extra
+    keep = set(want)
+    top = lib.new_cell(name)
+    rows = []
+    y = 0.0
+    # isolated rows first (bottom), inside the DNW ring
+    ibox = None
+    for k, r in enumerate(irows):
+        R = _Row(f"{name}_i{k}", r, spines, [], 0.0, keep)
+        rows.append((R, y))
+        y = snap(y + R.H + ROW_GAP)
+    boxes = None
+    if irows:
+        y_top = snap(y - ROW_GAP)
+        xs1 = max(R.W for R, _ in rows)
+        ibox = (0.0, 0.0, xs1, y_top)
+        for R, y0 in rows:
+            copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y0): (px, py + oy))
+        boxes = _enclose(top, _core(top), dnw, "NWISO", "VSS")
+        y = snap(boxes["dnw"][3] + DNW_NW)
+    first_logic = len(rows)
+    for k, r in enumerate(lrows):
+        R = _Row(f"{name}_r{k}", r, spines, assign[k], cap_xmin, keep)
+        rows.append((R, y))
+        copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y): (px, py + oy))
+        y = snap(y + R.H + ROW_GAP)
+    y_end = snap(y - ROW_GAP)
+    # spines across the gaps (and the ring), one pin per port
+    s0 = rows[0][0].s
+    sx = dict(s0.spines)
+    for n, x in sx.items():
+        top.rect("met1", snap(x - STUB_W / 2), 0.0, snap(x + STUB_W / 2), y_end)
+    if boxes is not None:
+        _tie_ring(top, boxes, sx["VSS"])
+    for n in nl.ports:
+        x = sx[n]
+        top.pin(n, "met1", (snap(x - STUB_W / 2), snap(y_end - 0.6), snap(x + STUB_W / 2), y_end), draw=False)
+    if labels:
+        done = set(nl.ports)
+        for R, y0 in rows:
+            for n, ty in R.s.track_of.items():
+                if n in done:
+                    continue
+                done.add(n)
+                a, b = R.s.span[n]
+                top.label(n, "met2", snap(a + 0.1) if n not in sx else snap(sx[n] + 0.2), snap(y0 + ty))
+    x0, y0, x1, y1 = top.bbox()
+    top.params = {"netlist": nl, "rows": rows, "spines": sx, "dnw": boxes, "y_end": y_end,
+                  "first_logic": first_logic, "spine_list": spines}
+    return top
+
+
+def _core(c: Cell):
+    """Bounding box of everything drawn so far (the isolated rows)."""
+    return c.bbox()
+
+
+def _tie_ring(top: Cell, boxes: dict, x_vss: float):
+    """mcon from the VSS spine to the ring's top li (the DNW region's n-well at VSS)."""
+    from umtile.prim.dnw import RING_W, TAP_W, LIC
+    ox0, oy0, ox1, oy1 = boxes["outer"]
+    m = snap((RING_W - TAP_W) / 2)
+    ty1 = oy1 - m
+    lt = snap(ty1 - TAP_W / 2 - LIC / 2)
+    top.rect("mcon", snap(x_vss - CT / 2), lt, snap(x_vss + CT / 2), snap(lt + CT))
+
+
+# ---------------------------------------------------------------- the three blocks
+
+def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump") -> Cell:
+    """The pump: transfer and well nfets in the DNW p-well PW, clamps in an
+    nwell at VSS, the flying caps over its rows, C_res landing on the VNEG and
+    VSS spines above the rows and rising over what sits above them."""
+    from umtile.periph import pump
+    text = pump.netlist()
+    nl = parse(text)
+    res = [c for c in nl.caps if c.top == "VNEG" and c.bot == "VSS"]
+    if len(res) != 1:
+        raise ValueError("pump: one reservoir cap VNEG/VSS expected")
+    cres = res[0]
+    top = block(lib, text, name, dnw=dnw, skip_caps=(cres.name,))
+    sx = top.params["spines"]
+    ye = top.params["y_end"]
+    xn, xs = sx["VNEG"], sx["VSS"]
+    yn = snap(ye + 0.8)                     # VNEG island
+    ys = snap(yn + ISL / 2 + BOT_SP + PAD / 2 + 0.05)    # VSS pad: bottom plate's corner
+    for x, yy in ((xn, yn), (xs, ys)):
+        top.rect("met1", snap(x - STUB_W / 2), ye, snap(x + STUB_W / 2), snap(yy + STUB_END))
+    _stack(top, xn, yn, island=True)
+    _stack(top, xs, ys, island=False)
+    px0, py0 = snap(xs + CAPM_VIA2 + V2 / 2 - M3_ENC), snap(ys - PAD / 2)
+    _mim(top, px0, py0, cres.w, cres.l)
+    # VNEG: via3 on the island, met4 up and into the top plate
+    cx0, cy0 = snap(px0 + M3_ENC), snap(py0 + M3_ENC)
+    top.rect("via3", snap(xn - V3 / 2), snap(yn - V3 / 2), snap(xn + V3 / 2), snap(yn + V3 / 2))
+    top.rect("met4", snap(xn - ISL / 2), snap(yn - ISL / 2), snap(xn + ISL / 2), snap(cy0 + 0.6))
+    top.rect("met4", snap(xn - ISL / 2), cy0, snap(cx0 + 0.6), snap(cy0 + 0.6))
+    top.params["cres"] = (px0, py0, snap(px0 + cres.w + 2 * M3_ENC), snap(py0 + cres.l + 2 * M3_ENC))
+    return top
+
+
+def osc_cell(lib: Library, cap_xmin: float = 0.0, name: str = "hold_osc") -> Cell:
+    from umtile.periph import osc
+    return block(lib, osc.netlist(), name, cap_xmin=cap_xmin)
+
+
+def det_cell(lib: Library, cap_xmin: float = 0.0, dnw: bool = True, name: str = "hold_det") -> Cell:
+    from umtile.periph import level_detector
+    return block(lib, level_detector.netlist(), name, dnw=dnw, cap_xmin=cap_xmin)
+
+
+def finish_cell(c: Cell) -> Cell:
+    c.rect("prBoundary", *c.bbox(), purpose="boundary")
+    return c
+
+
+def area(c: Cell) -> tuple[float, float, float]:
+    x0, y0, x1, y1 = c.bbox()
+    return round(x1 - x0, 3), round(y1 - y0, 3), round((x1 - x0) * (y1 - y0), 1)
+
+
+# ---------------------------------------------------------------- writers
+
+def write_block(which: str, out: Path, dnw: bool = True) -> tuple[Path, Path, str]:
+    """GDS and reference netlist of one block ('pump', 'osc', 'det') or the
+    loop block ('loop'); returns (gds, spice, cell)."""
+    from umtile.periph import level_detector, osc, pump
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lib = Library(f"hold_{which}")
+    suffix = "" if dnw else "_nodnw"
+    if which == "pump":
+        c = finish_cell(pump_cell(lib, dnw, "hold_pump" + suffix))
+        text = pump.netlist().replace(".subckt hold_pump ", f".subckt {c.name} ").replace(
+            ".ends hold_pump", f".ends {c.name}")
+    elif which == "osc":
+        c = finish_cell(osc_cell(lib))
+        text = osc.netlist()
+    elif which == "det":
+        c = finish_cell(det_cell(lib, dnw=dnw, name="hold_det" + suffix))
+        text = level_detector.netlist().replace(".subckt hold_det ", f".subckt {c.name} ").replace(
+            ".ends hold_det", f".ends {c.name}")
+    elif which == "loop":
+        c = loop_block(lib)
+        text = c.params["spice"]
+    else:
+        raise ValueError(which)
+    g = lib.write(out / f"{c.name}.gds")
+    sp = out / f"{c.name}.spice"
+    sp.write_text(text)
+    return g, sp, c.name
+
+
+LOOP_PORTS = ("VDD", "VSS", "VNEG", "EN", "DEB", "SC", "CKB", "CKP", "CKPB", "VBP", "VBN")
+BLOCK_GAP = 2.0
+
+
+def loop_block(lib: Library, name: str = "hold_loop_blk") -> Cell:
+    """Pump at the bottom, detector and oscillator above it under the pump's
+    reservoir MIM; the shared spines (SHARED) run through all three."""
+    from umtile.periph import level_detector, osc, pump
+    p = pump_cell(lib)
+    xmin = snap(p.params["cres"][2] + BOT_SP + 0.2)
+    d = det_cell(lib, cap_xmin=xmin)
+    o = osc_cell(lib, cap_xmin=xmin)
+    top = lib.new_cell(name)
+    top.place(p, 0, 0)
+    # the detector's DNW keeps nwell.7 from the pump's top row
+    yp = p.params["y_end"]
+    db = d.params["dnw"]["dnw"] if d.params["dnw"] else None
+    dy0 = d.bbox()[1]
+    yd = snap_up(max(yp + BLOCK_GAP - dy0, (yp + DNW_NW - db[1]) if db else 0.0))
+    top.place(d, 0, yd)
+    yo = snap_up(yd + d.params["y_end"] + BLOCK_GAP - o.bbox()[1])
+    top.place(o, 0, yo)
+    y_end = snap(yo + o.params["y_end"])
+    sx = p.params["spines"]
+    for k, n in enumerate(SHARED):
+        x = snap(0.30 + PITCH * k)
+        assert all(c.params["spines"].get(n, x) == x for c in (p, d, o)), n
+        top.rect("met1", snap(x - STUB_W / 2), 0.0, snap(x + STUB_W / 2), y_end)
+        if n in LOOP_PORTS:
+            top.pin(n, "met1", (snap(x - STUB_W / 2), snap(y_end - 0.6), snap(x + STUB_W / 2), y_end),
+                    draw=False)
+    top.rect("prBoundary", *top.bbox(), purpose="boundary")
+    spice = (osc.netlist() + pump.netlist() + level_detector.netlist()
+             + f".subckt {name} {' '.join(LOOP_PORTS)}\n"
+             "xo VDD VSS EN DEB SC CKB CKP CKPB VBP VBN hold_osc\n"
+             "xd VDD VSS VNEG DEB SC CKB EN INL INR VBP VBN hold_det\n"
+             "xp VSS VNEG CKP CKPB PW hold_pump\n"
+             f".ends {name}\n")
+    top.params = {"spice": spice, "pump": p, "det": d, "osc": o, "y": {"pump": 0.0, "det": yd, "osc": yo},
+                  "cres": p.params["cres"]}
+    return top
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default="build/periph/hold_layout")
+    ap.add_argument("--block", default="all", choices=("pump", "osc", "det", "loop", "all"))
+    a = ap.parse_args(argv)
+    for b in (("pump", "osc", "det", "loop") if a.block == "all" else (a.block,)):
+        g, sp, cell = write_block(b, Path(a.out) / b)
+        print(g, sp, cell)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
