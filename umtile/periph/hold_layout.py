@@ -60,6 +60,8 @@ V3 = 0.20
 M3_ENC = 0.14            # capm.3
 BOT_SP = 1.20            # capm.2b_a: bottom plate to other met3
 CAPM_VIA2 = 0.17         # via2 edge to capm: Magic capm.8 0.1, plus the via2 half-width
+LVT_PAD = 0.4            # around an lvt device: Magic lvtn.3a (FET to lvtn 0.36)
+LU_LEN = 10.0            # a device longer than this gets a second body tap on its right
 ROW_W = 44.0             # target width of a device row (um), spines excluded
 
 
@@ -211,11 +213,16 @@ class _Row:
         s = SlotRow(name, H, list(spines), track_ys=tracks(H_tr))
         order = [d for d in self.devs if d.kind == "n"] + [d for d in self.devs if d.kind == "p"]
         for d in order:
-            x0 = s.x
+            if d.lvt:
+                s.x = snap(s.x + LVT_PAD)
+            x0 = snap(s.x + 0.6) if (s.kind_prev == "n" and d.kind == "p") else s.x
             s.device(d.kind, d.w, d.l, {"D": d.d, "G": d.g, "S": d.s, "B": d.b}, nf=d.m,
                      strap=d.b == d.s)
             if d.lvt:
                 _lvtn(s.c, x0, s.dev_y, d)
+                s.x = snap(s.x + LVT_PAD)
+            if _diff_len(d) > LU_LEN:
+                _end_tap(s, d)
         s.x = snap(s.x + pad)
         s.spines = {n: x for n, x in s.spines.items() if n in keep_spines}
         s.finish(feed=feed)
@@ -290,6 +297,33 @@ class _Row:
 
 class _NoRoom(Exception):
     pass
+
+
+def _diff_len(d: Dev) -> float:
+    from umtile.prim.nmos import Mos
+    t = Mos(d.kind, d.w, d.l, d.m).draw(Cell("_l"))
+    return t.bbox()[2]
+
+
+def _end_tap(s: SlotRow, d: Dev):
+    """A body tap right after a long device (latch-up: Magic LU.2/LU.3 want
+    every diffusion within 15 um of a tap; the device's own tap is on its
+    left): the tap part of a one-finger Mos (shapes left of its diffusion),
+    with a stub to the body net's track."""
+    from umtile.prim.nmos import Mos
+    t = Mos(d.kind, d.w, 0.15, 1).draw(Cell("_t"))
+    x, y = s.x, s.dev_y
+    keep = [sh for sh in t.shapes if max(p[0] for p in sh.pts) <= 0]
+    for sh in keep:
+        pts = [(px + to_dbu(x), py + to_dbu(y)) for px, py in sh.pts]
+        from umtile.layout.gds import _Shape
+        s.c.shapes.append(_Shape(sh.ld, pts))
+    b = t.pins["B"].box
+    bx, by = snap(x + (b[0] + b[2]) / 2), snap(y + (b[1] + b[3]) / 2)
+    s.stubs.setdefault(d.b, []).append((bx, by))
+    if d.kind == "p" and s.nw is not None:
+        s.nw[1] = max(s.nw[1], snap(x - 0.27 + 0.2))
+    s.x = snap(x + 1.1)          # the next device's tap keeps difftap.3 from this one
 
 
 def _lvtn(c: Cell, x: float, y: float, d: Dev):
