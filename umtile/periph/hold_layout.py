@@ -175,7 +175,7 @@ def _met1_boxes(c: Cell) -> list:
 class _Row:
     """One slot row (tile frame) with its caps."""
 
-    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines):
+    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines, pad_ok=True):
         self.devs, self.caps = devs, caps
         feed = tuple(dict.fromkeys(n for c in caps for n in (c.top, c.bot)))
         err = None
@@ -190,6 +190,8 @@ class _Row:
                 try:
                     self._caps(s, H_tr, cap_xmin)
                 except _NoRoom:
+                    if not pad_ok:
+                        raise
                     # widen: rebuild with padding until the caps fit (max a few tries)
                     ok = False
                     for pad in (4.0, 8.0, 12.0, 16.0, 24.0, 32.0):
@@ -282,17 +284,45 @@ class _Row:
             cursor = snap(xb - PAD / 2 - BOT_SP)
         c = s.c
         for cap, xa, xb, px0, px1, pw, ph in placed:
-            py1 = H
-            py0 = snap(py1 - ph)
+            # the cap sits over the row's devices; its bottom plate runs up to
+            # the row's top (the landing pad joins its side in the band)
+            py0 = snap(s.dev_y - M3_ENC)        # capm from the diffusion's bottom up
+            py1 = snap(py0 + ph)
+            if py1 > H_tr - 0.3:
+                py1 = snap(H_tr - 0.3)
+                py0 = snap(py1 - ph)
             _landing(c, xa, s.track_of[cap.top], yl, island=True)
             _landing(c, xb, s.track_of[cap.bot], yl, island=False)
             _mim(c, px0, py0, cap.w, cap.l)
+            c.rect("met3", px0, py0, px1, H)
             c.rect("met3", snap(xb - PAD / 2), snap(yl - PAD / 2), px0, snap(yl + PAD / 2))
-            # met4 from the top plate to the island (via3 on it)
-            cx1 = snap(px0 + M3_ENC + cap.w)
+            # met4 from the top plate's upper right corner to the island (via3 on it)
+            cx1, cy1 = snap(px0 + M3_ENC + cap.w), snap(py1 - M3_ENC)
+            c.rect("met4", snap(cx1 - 0.3), snap(cy1 - 0.3), cx1, snap(yl + ISL / 2))
             c.rect("met4", snap(cx1 - 0.3), snap(yl - ISL / 2), snap(xa + ISL / 2), snap(yl + ISL / 2))
             c.rect("via3", snap(xa - V3 / 2), snap(yl - V3 / 2), snap(xa + V3 / 2), snap(yl + V3 / 2))
         self.placed = placed
+        # the cap nets' tracks were drawn over the full row (feed): cut each
+        # back to what it joins (its stubs, its spine, its landings)
+        land = {}
+        for cap, xa, xb, *_ in placed:
+            land.setdefault(cap.top, []).append(xa)
+            land.setdefault(cap.bot, []).append(xb)
+        m2 = gds("met2")
+        for n, xs_l in land.items():
+            xs = xs_l + [p[0] for p in s.stubs.get(n, [])]
+            if n in s.spines:
+                xs.append(s.spines[n])
+            a, b = to_dbu(snap(min(xs) - STUB_END)), to_dbu(snap(max(xs) + STUB_END))
+            ty = s.track_of[n]
+            y0 = to_dbu(snap(ty - TRK_W / 2))
+            for sh in s.c.shapes:
+                if sh.ld == m2 and len(sh.pts) == 2 and sh.pts[0][1] == y0 and sh.pts[0][0] == 0:
+                    sh.pts = [(a, sh.pts[0][1]), (b, sh.pts[1][1])]
+                    break
+            else:
+                raise ValueError(f"track of {n} not found")
+            s.span[n] = (a * 1e-3, b * 1e-3)
 
 
 class _NoRoom(Exception):
@@ -383,10 +413,6 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
         raise ValueError(f"{name}: one isolated p-well net per block ({ {d.b for d in iso} })")
     lrows = _rows(logic, row_w)
     irows = _rows(iso, row_w) if iso else []
-    # caps: round robin over the logic rows, largest first
-    assign = {i: [] for i in range(len(lrows))}
-    for k, cap in enumerate(sorted(caps, key=lambda c: -c.w * c.l)):
-        assign[k % max(1, len(lrows))].append(cap)
     # spines: ports, nets in more than one row, cap nets
     seen = {}
     for i, r in enumerate(irows + lrows):
@@ -397,15 +423,18 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     capn = {n for c in nl.caps for n in (c.top, c.bot)}
     want = set(nl.ports) | multi | capn
     extra = sorted(n for n in want if n not in SHARED)
-    spines = list(SHARED) + extra
+    spines = list(SHARED)
+    for k, n in enumerate(extra):          # an empty slot between two extra spines
+        spines += [n, f"_gap{k}"]
     keep = set(want)
     top = lib.new_cell(name)
+    built = _build_rows(name, irows, lrows, caps, spines, keep, cap_xmin)
     rows = []
     y = 0.0
     # isolated rows first (bottom), inside the DNW ring
     ibox = None
-    for k, r in enumerate(irows):
-        R = _Row(f"{name}_i{k}", r, spines, [], 0.0, keep)
+    for k in range(len(irows)):
+        R = built[k]
         rows.append((R, y))
         y = snap(y + R.H + ROW_GAP)
     boxes = None
@@ -415,11 +444,11 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
         ibox = (0.0, 0.0, xs1, y_top)
         for R, y0 in rows:
             copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y0): (px, py + oy))
-        boxes = _enclose(top, _core(top), dnw, "NWISO", "VSS")
+        boxes = _enclose(top, _core(top), dnw, "VSS", "VSS")   # ring tied to VSS (below)
         y = snap(boxes["dnw"][3] + DNW_NW)
     first_logic = len(rows)
-    for k, r in enumerate(lrows):
-        R = _Row(f"{name}_r{k}", r, spines, assign[k], cap_xmin, keep)
+    for k in range(len(lrows)):
+        R = built[len(irows) + k]
         rows.append((R, y))
         copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y): (px, py + oy))
         y = snap(y + R.H + ROW_GAP)
@@ -447,6 +476,48 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     top.params = {"netlist": nl, "rows": rows, "spines": sx, "dnw": boxes, "y_end": y_end,
                   "first_logic": first_logic, "spine_list": spines}
     return top
+
+
+def _build_rows(name, irows, lrows, caps, spines, keep, cap_xmin) -> list:
+    """The rows (isolated first), the small caps spread over them: round
+    robin, largest first; a cap that finds no free landing columns in its row
+    moves to the row holding the fewest caps; rows are widened only when that
+    fails."""
+    allr = [(f"{name}_i{k}", r) for k, r in enumerate(irows)] + [(f"{name}_r{k}", r) for k, r in enumerate(lrows)]
+    n = len(allr)
+    assign = {i: [] for i in range(n)}
+    order = list(range(len(irows), n)) + list(range(len(irows)))   # logic rows first
+    for k, cap in enumerate(sorted(caps, key=lambda c: -c.w * c.l)):
+        assign[order[k % n]].append(cap)
+    built: dict = {}
+    tried = set()
+    for _attempt in range(4 * n + 4 * len(caps)):
+        fail = None
+        for i in range(n):
+            if i in built:
+                continue
+            try:
+                built[i] = _Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, keep, pad_ok=False)
+            except _NoRoom as e:
+                fail = (i, e.args[0])
+                break
+        if fail is None:
+            return [built[i] for i in range(n)]
+        i, cname = fail
+        cap = next(c for c in assign[i] if c.name == cname)
+        cands = [j for j in range(n) if j != i and (cname, j) not in tried]
+        if not cands:
+            break
+        j = min(cands, key=lambda j: (len(assign[j]), j))
+        tried.add((cname, j))
+        assign[i].remove(cap)
+        assign[j].append(cap)
+        built.pop(i, None)
+        built.pop(j, None)
+    for i in range(n):
+        if i not in built:
+            built[i] = _Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, keep, pad_ok=True)
+    return [built[i] for i in range(n)]
 
 
 def _core(c: Cell):
@@ -494,6 +565,7 @@ def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump") -> Cell:
     top.rect("via3", snap(xn - V3 / 2), snap(yn - V3 / 2), snap(xn + V3 / 2), snap(yn + V3 / 2))
     top.rect("met4", snap(xn - ISL / 2), snap(yn - ISL / 2), snap(xn + ISL / 2), snap(cy0 + 0.6))
     top.rect("met4", snap(xn - ISL / 2), cy0, snap(cx0 + 0.6), snap(cy0 + 0.6))
+    top.params["y_stack"] = snap(ys + PAD / 2 + 0.2)     # the landing strip above the rows
     top.params["cres"] = (px0, py0, snap(px0 + cres.w + 2 * M3_ENC), snap(py0 + cres.l + 2 * M3_ENC))
     return top
 
@@ -555,25 +627,31 @@ BLOCK_GAP = 2.0
 
 
 def loop_block(lib: Library, name: str = "hold_loop_blk") -> Cell:
-    """Pump at the bottom, detector and oscillator above it under the pump's
-    reservoir MIM; the shared spines (SHARED) run through all three."""
+    """Pump at the bottom, the oscillator above it under the pump's reservoir
+    MIM, the detector on top; the shared spines (SHARED) run through all
+    three (met1 over the full height, drawn here)."""
     from umtile.periph import level_detector, osc, pump
     p = pump_cell(lib)
     xmin = snap(p.params["cres"][2] + BOT_SP + 0.2)
-    d = det_cell(lib, cap_xmin=xmin)
-    o = osc_cell(lib, cap_xmin=xmin)
+    o = osc_cell(lib, cap_xmin=xmin)       # under the reservoir: its own caps right of it
+    d = det_cell(lib)
     top = lib.new_cell(name)
-    top.place(p, 0, 0)
-    # the detector's DNW keeps nwell.7 from the pump's top row
-    yp = p.params["y_end"]
-    db = d.params["dnw"]["dnw"] if d.params["dnw"] else None
-    dy0 = d.bbox()[1]
-    yd = snap_up(max(yp + BLOCK_GAP - dy0, (yp + DNW_NW - db[1]) if db else 0.0))
-    top.place(d, 0, yd)
-    yo = snap_up(yd + d.params["y_end"] + BLOCK_GAP - o.bbox()[1])
-    top.place(o, 0, yo)
-    y_end = snap(yo + o.params["y_end"])
-    sx = p.params["spines"]
+    ys = {}
+    y_prev = None
+    for key, c in (("pump", p), ("osc", o), ("det", d)):
+        if y_prev is None:
+            y = 0.0
+        else:
+            y = y_prev + BLOCK_GAP - c.bbox()[1]
+            if c.params["dnw"]:         # nwell.7: the rows below keep 4.5 um from this DNW
+                y = max(y, y_prev + DNW_NW - c.params["dnw"]["dnw"][1])
+            y = snap_up(y)
+        top.place(c, 0, y)
+        ys[key] = y
+        if key == "det" and y + c.bbox()[1] < p.params["cres"][3] + BOT_SP:
+            raise ValueError("the detector's caps would meet the reservoir: the oscillator is too short")
+        y_prev = snap(y + c.params.get("y_stack", c.params["y_end"]))
+    y_end = y_prev
     for k, n in enumerate(SHARED):
         x = snap(0.30 + PITCH * k)
         assert all(c.params["spines"].get(n, x) == x for c in (p, d, o)), n
@@ -588,19 +666,142 @@ def loop_block(lib: Library, name: str = "hold_loop_blk") -> Cell:
              "xd VDD VSS VNEG DEB SC CKB EN INL INR VBP VBN hold_det\n"
              "xp VSS VNEG CKP CKPB PW hold_pump\n"
              f".ends {name}\n")
-    top.params = {"spice": spice, "pump": p, "det": d, "osc": o, "y": {"pump": 0.0, "det": yd, "osc": yo},
+    top.params = {"spice": spice, "pump": p, "det": d, "osc": o, "y": ys,
                   "cres": p.params["cres"]}
     return top
+
+
+# ---------------------------------------------------------------- extracted view
+
+def _header(text: str, cell: str) -> tuple[int, int, list]:
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(cell) + r"(\s|$)", ln))
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    return i, j, ports
+
+
+def extracted_netlists(out: Path) -> dict:
+    """Magic PEX (umtile.signoff.pex, capacitances, flat) of the pump, the
+    oscillator and the detector, each as drawn (the pump with C_res), every
+    .subckt header rewritten to the schematic's port order so that the loop
+    bench (benches/pump/loop.sp) instantiates them unchanged.  Returns
+    {'spice': combined file, 'pex': {block: PexResult}}."""
+    from umtile.signoff.pex import pex
+    out = Path(out)
+    texts, res = [], {}
+    for which in ("osc", "det", "pump"):
+        g, sp, cell = write_block(which, out / which)
+        sch_ports = parse(sp.read_text()).ports
+        r = pex(g, cell, out / which, sub_port=None)
+        text = r.netlist.read_text()
+        i, j, ports = _header(text, cell)
+        if set(ports) != set(sch_ports):
+            raise ValueError(f"extracted {cell}: ports {ports} != schematic {sch_ports}")
+        lines = text.splitlines()
+        lines[i:j] = [f".subckt {cell} {' '.join(sch_ports)}"]
+        texts.append("\n".join(lines))
+        res[which] = r
+    f = out / "hold_extracted.spice"
+    f.write_text("\n".join(texts) + "\n")
+    return {"spice": f, "pex": res}
+
+
+def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), form: str = "short",
+                  save: bool = True, iload: str | None = None) -> dict:
+    """The loop bench (benches/pump/loop.sp, hold_loop's load policy: 16 x the
+    WWL driver's measured hold current per corner unless ``iload``) on the
+    extracted pump, oscillator and detector, and on the schematic at the same
+    points for comparison; the extracted points are saved with view
+    'extracted' (hold_level, pump_ripple, loop_current)."""
+    import time
+    from umtile import sim
+    from umtile.periph import hold_loop
+    t0 = time.time()
+    out = Path(out or sim.BUILD / "periph" / "hold_extracted")
+    x = extracted_netlists(out)
+    cs = sorted({c for c, _ in points})
+    ts = sorted({t for _, t in points})
+    loads = {} if iload else hold_loop.bank_load(tuple(cs), tuple(ts))
+    jobs = []
+    for c, t in points:
+        p = {"ILOAD": iload or f"{loads[(c, t)]:.4g}"}
+        jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted"))
+        jobs.append(hold_loop.loop_job(c, t, form, **p))
+    res = sim.run_many(jobs)
+    o = {"failures": [r.error for r in res if not r.ok], "points": {}, "pex": x["pex"]}
+    pts = {"hold": [], "ripple": [], "current": []}
+    for r in res:
+        if not r.ok:
+            continue
+        m = r.measures
+        view = "extracted" if r.job.tag == "extracted" else "schematic"
+        o["points"][(r.job.corner, r.job.temp, view)] = dict(m, iload=r.job.params["ILOAD"])
+        if view == "extracted":
+            base = {"corner": r.job.corner, "temp": r.job.temp, "view": "extracted",
+                    "load_a": r.job.params["ILOAD"]}
+            pts["hold"].append(dict(base, value=m["vneg_max"]))
+            pts["ripple"].append(dict(base, value=m["ripple_mv"]))
+            pts["current"].append(dict(base, value=m["iavg_na"]))
+    if save:
+        ex = {"form": form, "source": "umtile.periph.hold_layout"}
+        sim.merge_points("periph/hold_level", "extracted", pts["hold"], dict(ex, unit="V"))
+        sim.merge_points("periph/pump_ripple", "extracted", pts["ripple"], dict(ex, unit="mV"))
+        sim.merge_points("periph/loop_current", "extracted", pts["current"], dict(ex, unit="nA"))
+    o["elapsed"] = time.time() - t0
+    return o
+
+
+def mim_over_logic(gds_path: Path, cell: str, grow: float = 0.5) -> list[tuple]:
+    """Per capm shape of the flattened cell: (x0, y0, x1, y1, fraction of its
+    area over logic), logic = diffusion, tap, poly, li1, met1 and met2 shapes grown
+    by ``grow`` um (the device rows and their wiring)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds_path))
+    top = ly.cell(cell)
+    reg = lambda n: kdb.Region(top.begin_shapes_rec(ly.find_layer(*gds(n))))
+    logic = kdb.Region()
+    for n in ("diff", "tap", "poly", "li1", "met1", "met2"):
+        logic += reg(n)
+    logic = logic.merged().sized(to_dbu(grow))
+    out = []
+    for p in reg("capm").merged().each():
+        r = kdb.Region(p)
+        a = r.area()
+        b = p.bbox()
+        out.append((b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3,
+                    (r & logic).area() / a))
+    return out
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default="build/periph/hold_layout")
     ap.add_argument("--block", default="all", choices=("pump", "osc", "det", "loop", "all"))
+    ap.add_argument("--extracted", action="store_true",
+                    help="the loop bench on the extracted blocks at tt 27 C and ff 85 C (saved, view 'extracted')")
     a = ap.parse_args(argv)
+    if a.extracted:
+        o = run_extracted()
+        print("corner temp view        hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)")
+        for (c, t, v), m in sorted(o["points"].items()):
+            print(f"{c:>4} {t:4g} {v:10s}  {m['vneg_max']:7.4f}  {m['vneg_avg']:7.4f}  {m['ripple_mv']:9.2f}  "
+                  f"{m['iavg_na']:6.1f}  {m['vstress_max']:7.3f}  {m['en_duty']:5.2f}  {m['iload']}")
+        for k, r in o["pex"].items():
+            print(f"pex {k}: {r.n_devices} devices, {r.n_caps} caps, {r.total_cap_fF:.0f} fF")
+        print(f"elapsed {o['elapsed']:.0f} s")
+        for f in o["failures"]:
+            print("FAILED:", f)
+        return 1 if o["failures"] else 0
     for b in (("pump", "osc", "det", "loop") if a.block == "all" else (a.block,)):
         g, sp, cell = write_block(b, Path(a.out) / b)
+        lib = Library("_a")
         print(g, sp, cell)
+        print("  capm over logic:", ", ".join(f"{x1 - x0:.1f}x{y1 - y0:.1f} {100 * f:.0f}%"
+                                             for x0, y0, x1, y1, f in mim_over_logic(g, cell)))
     return 0
 
 
