@@ -537,12 +537,12 @@ def _tie_ring(top: Cell, boxes: dict, x_vss: float):
 
 # ---------------------------------------------------------------- the three blocks
 
-def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump") -> Cell:
+def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str | None = None) -> Cell:
     """The pump: transfer and well nfets in the DNW p-well PW, clamps in an
     nwell at VSS, the flying caps over its rows, C_res landing on the VNEG and
     VSS spines above the rows and rising over what sits above them."""
     from umtile.periph import pump
-    text = pump.netlist()
+    text = text or pump.netlist()
     nl = parse(text)
     res = [c for c in nl.caps if c.top == "VNEG" and c.bot == "VSS"]
     if len(res) != 1:
@@ -570,14 +570,15 @@ def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump") -> Cell:
     return top
 
 
-def osc_cell(lib: Library, cap_xmin: float = 0.0, name: str = "hold_osc") -> Cell:
+def osc_cell(lib: Library, cap_xmin: float = 0.0, name: str = "hold_osc", text: str | None = None) -> Cell:
     from umtile.periph import osc
-    return block(lib, osc.netlist(), name, cap_xmin=cap_xmin)
+    return block(lib, text or osc.netlist(), name, cap_xmin=cap_xmin)
 
 
-def det_cell(lib: Library, cap_xmin: float = 0.0, dnw: bool = True, name: str = "hold_det") -> Cell:
+def det_cell(lib: Library, cap_xmin: float = 0.0, dnw: bool = True, name: str = "hold_det",
+             text: str | None = None) -> Cell:
     from umtile.periph import level_detector
-    return block(lib, level_detector.netlist(), name, dnw=dnw, cap_xmin=cap_xmin)
+    return block(lib, text or level_detector.netlist(), name, dnw=dnw, cap_xmin=cap_xmin)
 
 
 def finish_cell(c: Cell) -> Cell:
@@ -591,6 +592,12 @@ def area(c: Cell) -> tuple[float, float, float]:
 
 
 # ---------------------------------------------------------------- writers
+
+def netlist_texts() -> dict:
+    """The three blocks' schematic netlists (the layouts' only source of sizes)."""
+    from umtile.periph import level_detector, osc, pump
+    return {"pump": pump.netlist(), "osc": osc.netlist(), "det": level_detector.netlist()}
+
 
 def write_block(which: str, out: Path, dnw: bool = True) -> tuple[Path, Path, str]:
     """GDS and reference netlist of one block ('pump', 'osc', 'det') or the
@@ -752,6 +759,20 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
         sim.merge_points("periph/loop_current", "extracted", pts["current"], dict(ex, unit="nA"))
     o["elapsed"] = time.time() - t0
     return o
+
+
+def signoff(g: Path, cell: str, sp: Path, d: Path) -> dict:
+    """Magic drc(full), KLayout sky130A_mr.drc (feol, beol, offgrid) and netgen
+    LVS of one written block: {'magic', 'klayout', 'lvs'} results."""
+    from umtile.signoff.drc import klayout_drc, magic_drc
+    from umtile.signoff.lvs import lvs
+    return {"magic": magic_drc(g, cell, d),
+            "klayout": klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True),
+            "lvs": lvs(g, cell, sp, outdir=d)}
+
+
+def subckt_pins(text: str, cell: str) -> list[str]:
+    return _header(text, cell)[2]
 
 
 def mim_over_logic(gds_path: Path, cell: str, grow: float = 0.5) -> list[tuple]:

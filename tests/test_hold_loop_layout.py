@@ -1,0 +1,67 @@
+"""The hold-level loop as one block (umtile.periph.hold_layout.loop_block,
+issue 5): pump, oscillator and detector cells stacked on shared spines, the
+pump's reservoir MIM over the oscillator.  DRC 0 (Magic drc(full), KLayout
+sky130A_mr.drc feol/beol/offgrid), hierarchical LVS unique match with pins;
+the reservoir stands over logic; the loop bench (benches/pump/loop.sp) on
+the Magic-extracted blocks at tt 27 C (short form) regulates VNEG below
+ground within the rating."""
+from __future__ import annotations
+
+import pytest
+
+from umtile import tech
+from umtile.periph import hold_layout as h
+from umtile.periph import pump
+from umtile.signoff.common import BUILD
+
+from helpers import fresh_dir
+
+OUT = BUILD / "tests" / "hold_loop_layout"
+
+
+@pytest.fixture(scope="module")
+def blk():
+    d = fresh_dir(OUT / "loop")
+    g, sp, cell = h.write_block("loop", d)
+    return d, g, sp, cell, h.signoff(g, cell, sp, d)
+
+
+def test_loop_drc_clean(blk):
+    *_, r = blk
+    assert r["magic"].count == 0, r["magic"].summary()
+    assert r["klayout"].count == 0, r["klayout"].summary()
+
+
+def test_loop_lvs(blk):
+    d, g, sp, cell, r = blk
+    assert r["lvs"].match, r["lvs"].summary()
+    assert set(h.subckt_pins(r["lvs"].layout_netlist.read_text(), cell)) == set(h.LOOP_PORTS)
+
+
+def test_reservoir_over_logic(blk):
+    d, g, sp, cell, r = blk
+    caps = h.mim_over_logic(g, cell)
+    side = h.parse(pump.netlist()).caps
+    big = max(caps, key=lambda c: (c[2] - c[0]) * (c[3] - c[1]))
+    assert abs((big[2] - big[0]) - max(c.w for c in side)) < 1e-6, big
+    # most of the reservoir's capm lies over the oscillator's rows and wiring
+    assert big[4] > 0.6, big
+
+
+@pytest.fixture(scope="module")
+def ext():
+    o = h.run_extracted(fresh_dir(OUT / "pex"), points=(("tt", 27.0),), save=False)
+    assert not o["failures"], o["failures"]
+    return o
+
+
+def test_extracted_loop_holds_vneg_below_ground(ext):
+    m = ext["points"][("tt", 27.0, "extracted")]
+    assert -0.40 < m["vneg_max"] < -0.20, m
+    assert m["ripple_mv"] < 50, m
+    assert m["vstress_max"] < tech.V_RATING_1V8, m
+    # every device of the three blocks came through the extraction
+    n = sum(r.n_devices for r in ext["pex"].values())
+    want = sum(sum(d_.m for d_ in nl.devs) + len(nl.caps) for nl in
+               (h.parse(t) for t in h.netlist_texts().values()))
+    assert n == want, (n, want)
