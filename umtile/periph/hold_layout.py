@@ -426,9 +426,8 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     spines = list(SHARED)
     for k, n in enumerate(extra):          # an empty slot between two extra spines
         spines += [n, f"_gap{k}"]
-    keep = set(want)
     top = lib.new_cell(name)
-    built = _build_rows(name, irows, lrows, caps, spines, keep, cap_xmin)
+    built, rng = _build_rows(name, irows, lrows, caps, spines, want, set(nl.ports), cap_xmin)
     rows = []
     y = 0.0
     # isolated rows first (bottom), inside the DNW ring
@@ -453,11 +452,13 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
         copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y): (px, py + oy))
         y = snap(y + R.H + ROW_GAP)
     y_end = snap(y - ROW_GAP)
-    # spines across the gaps (and the ring), one pin per port
-    s0 = rows[0][0].s
-    sx = dict(s0.spines)
+    # spines across the gaps (and the ring) over each net's row range, one pin per port
+    sx = {n: x for n, x in SlotRow("_s", 1.0, list(spines)).spines.items() if n in want}
     for n, x in sx.items():
-        top.rect("met1", snap(x - STUB_W / 2), 0.0, snap(x + STUB_W / 2), y_end)
+        lo, hi = rng[n]
+        y0 = 0.0 if n in nl.ports else rows[lo][1]
+        y1 = y_end if n in nl.ports else snap(rows[hi][1] + rows[hi][0].H)
+        top.rect("met1", snap(x - STUB_W / 2), y0, snap(x + STUB_W / 2), y1)
     if boxes is not None:
         _tie_ring(top, boxes, sx["VSS"])
     for n in nl.ports:
@@ -478,46 +479,81 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     return top
 
 
-def _build_rows(name, irows, lrows, caps, spines, keep, cap_xmin) -> list:
-    """The rows (isolated first), the small caps spread over them: round
-    robin, largest first; a cap that finds no free landing columns in its row
-    moves to the row holding the fewest caps; rows are widened only when that
-    fails."""
+def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple[list, dict]:
+    """The rows (isolated first) and each spine net's row range.
+
+    Small caps go to a row that already holds one of their nets (the one with
+    the fewest caps), else round robin; a cap that finds no free landing
+    columns in its row moves to the row holding the fewest caps; rows are
+    widened only when that fails.  A spine runs only over the rows from the
+    first to the last one using its net (devices or caps), except the nets in
+    ``full`` (ports), which run over all rows."""
     allr = [(f"{name}_i{k}", r) for k, r in enumerate(irows)] + [(f"{name}_r{k}", r) for k, r in enumerate(lrows)]
     n = len(allr)
+    dev_rows: dict = {}
+    for i, (_nm, r) in enumerate(allr):
+        for d in r:
+            for net in (d.d, d.g, d.s, d.b):
+                dev_rows.setdefault(net, set()).add(i)
     assign = {i: [] for i in range(n)}
     order = list(range(len(irows), n)) + list(range(len(irows)))   # logic rows first
     for k, cap in enumerate(sorted(caps, key=lambda c: -c.w * c.l)):
-        assign[order[k % n]].append(cap)
+        near = [i for i in order if i in dev_rows.get(cap.top, ()) or i in dev_rows.get(cap.bot, ())]
+        assign[min(near, key=lambda i: len(assign[i])) if near else order[k % n]].append(cap)
+
+    def ranges():
+        rs = {}
+        for net in want:
+            if net in full:
+                rs[net] = (0, n - 1)
+                continue
+            idx = set(dev_rows.get(net, ()))
+            idx |= {i for i in range(n) for c in assign[i] if net in (c.top, c.bot)}
+            rs[net] = (min(idx), max(idx))
+        return rs
+
+    def keep_of(i, rs):
+        return frozenset(net for net, (lo, hi) in rs.items() if lo <= i <= hi)
+
     built: dict = {}
     tried = set()
     for _attempt in range(4 * n + 4 * len(caps)):
+        rs = ranges()
+        for i in list(built):
+            if built[i][1] != keep_of(i, rs):
+                built.pop(i)
         fail = None
         for i in range(n):
             if i in built:
                 continue
+            kp = keep_of(i, rs)
             try:
-                built[i] = _Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, keep, pad_ok=False)
+                built[i] = (_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=False), kp)
             except _NoRoom as e:
                 fail = (i, e.args[0])
                 break
         if fail is None:
-            return [built[i] for i in range(n)]
+            return [built[i][0] for i in range(n)], rs
         i, cname = fail
         cap = next(c for c in assign[i] if c.name == cname)
         cands = [j for j in range(n) if j != i and (cname, j) not in tried]
         if not cands:
             break
-        j = min(cands, key=lambda j: (len(assign[j]), j))
+        j = min(cands, key=lambda j: (len(assign[j]), abs(j - i)))
         tried.add((cname, j))
         assign[i].remove(cap)
         assign[j].append(cap)
         built.pop(i, None)
         built.pop(j, None)
+    rs = ranges()
+    out = []
     for i in range(n):
-        if i not in built:
-            built[i] = _Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, keep, pad_ok=True)
-    return [built[i] for i in range(n)]
+        kp = keep_of(i, rs)
+        if i in built and built[i][1] == kp:
+            out.append(built[i][0])
+        else:
+            out.append(_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=True))
+    return out, rs
 
 
 def _core(c: Cell):
