@@ -62,6 +62,10 @@ BOT_SP = 1.20            # capm.2b_a: bottom plate to other met3
 CAPM_VIA2 = 0.17         # via2 edge to capm: Magic capm.8 0.1, plus the via2 half-width
 LVT_PAD = 0.4            # around an lvt device: Magic lvtn.3a (FET to lvtn 0.36)
 LU_LEN = 10.0            # a device longer than this gets a second body tap on its right
+# the oscillator's starved stages switch a few fF with a few nA: its tracks on
+# every other track (0.8 um pitch) and its own spines 1.6 um apart keep the
+# coupling between ring nodes (Miller-doubled) small
+OSC_WIRING = {"track_stride": 2, "spine_gap": 1, "mixed": True}
 ROW_W = 44.0             # target width of a device row (um), spines excluded
 
 
@@ -175,8 +179,8 @@ def _met1_boxes(c: Cell) -> list:
 class _Row:
     """One slot row (tile frame) with its caps."""
 
-    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines, pad_ok=True):
-        self.devs, self.caps = devs, caps
+    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines, pad_ok=True, stride=1, mixed=False):
+        self.devs, self.caps, self.stride, self.mixed = devs, caps, stride, mixed
         feed = tuple(dict.fromkeys(n for c in caps for n in (c.top, c.bot)))
         err = None
         for k in range(40):
@@ -212,8 +216,9 @@ class _Row:
 
     def _build(self, name, H_tr, spines, feed, keep_spines, pad=0.0) -> SlotRow:
         H = snap(H_tr + BAND) if self.caps else H_tr
-        s = SlotRow(name, H, list(spines), track_ys=tracks(H_tr))
-        order = [d for d in self.devs if d.kind == "n"] + [d for d in self.devs if d.kind == "p"]
+        s = (_MixedRow if self.mixed else SlotRow)(name, H, list(spines), track_ys=tracks(H_tr)[::self.stride])
+        order = list(self.devs) if self.mixed else (
+            [d for d in self.devs if d.kind == "n"] + [d for d in self.devs if d.kind == "p"])
         for d in order:
             if d.lvt:
                 s.x = snap(s.x + LVT_PAD)
@@ -225,6 +230,7 @@ class _Row:
                 s.x = snap(s.x + LVT_PAD)
             if _diff_len(d) > LU_LEN:
                 _end_tap(s, d)
+        s.dev_end = s.x
         s.x = snap(s.x + pad)
         s.spines = {n: x for n, x in s.spines.items() if n in keep_spines}
         s.finish(feed=feed)
@@ -235,8 +241,9 @@ class _Row:
         H = s.H
         yl = snap(H_tr + 0.25)
         obst = _met1_boxes(s.c)
-        x_lo = max(cap_xmin, max(s.spines.values(), default=0.0) + 0.8)
-        cursor = s.W
+        # landings may use the free slots between the block's own spines, not the
+        # shared ones (the loop block runs those over every block)
+        x_lo = max(cap_xmin, snap(0.30 + PITCH * len(SHARED) + 0.05))
 
         def free(px, ytr):
             y0, y1 = ytr - STUB_END, yl + STUB_END
@@ -255,33 +262,39 @@ class _Row:
             return None
 
         placed = []
+        taken: list = []            # x extents of the caps placed (plate, pads), BOT_SP kept between
         for cap in self.caps:
             pw, ph = snap(cap.w + 2 * M3_ENC), snap(cap.l + 2 * M3_ENC)
             if ph + 0.1 > H:
                 raise ValueError(f"cap {cap.name} taller than its row")
-            ok = None
-            xa = col(x_lo + 0.6 + pw + BOT_SP + ISL / 2, cursor - ISL / 2 - 0.1, cap.top)
-            while xa is not None:
-                px1 = snap(xa - ISL / 2 - BOT_SP)
-                px0 = snap(px1 - pw)
-                if px0 < x_lo:
-                    break
-                # bottom-plate pad left of the plate, via2 >= 0.1 from capm (Magic capm.8)
-                xb = col(px0 - 0.6, snap(px0 - CAPM_VIA2), cap.bot)
-                if xb is not None and xb - PAD / 2 < x_lo - 1e-9:
-                    xb = None
-                if xb is not None:
-                    ok = (xa, xb, px0, px1)
-                    break
-                xa = col(x_lo + 0.6 + pw + BOT_SP + ISL / 2, xa - 0.05, cap.top)
-            if ok is None:
+            near_a = [p[0] for p in s.stubs.get(cap.top, [])] + ([s.spines[cap.top]] if cap.top in s.spines else [])
+            near_b = [p[0] for p in s.stubs.get(cap.bot, [])] + ([s.spines[cap.bot]] if cap.bot in s.spines else [])
+            best = None
+            xa = snap(s.W - ISL / 2 - 0.1)
+            lo_a = x_lo + 0.6 + pw + BOT_SP + ISL / 2
+            while xa >= lo_a - 1e-9:
+                if free(xa, s.track_of[cap.top]):
+                    px1 = snap(xa - ISL / 2 - BOT_SP)
+                    px0 = snap(px1 - pw)
+                    # bottom-plate pad left of the plate, via2 >= 0.1 from capm (Magic capm.8)
+                    xb = col(px0 - 0.6, snap(px0 - CAPM_VIA2), cap.bot)
+                    if xb is not None and xb - PAD / 2 >= x_lo - 1e-9:
+                        e0, e1 = xb - PAD / 2, xa + ISL / 2
+                        if all(e1 + BOT_SP <= t0 or e0 >= t1 + BOT_SP for t0, t1 in taken):
+                            cost = (min((abs(xa - v) for v in near_a), default=0.0)
+                                    + min((abs(xb - v) for v in near_b), default=0.0)
+                                    + 10.0 * max(0.0, px1 - s.dev_end))      # plate off the devices
+                            if best is None or cost < best[0]:
+                                best = (cost, xa, xb, px0, px1)
+                xa = snap(xa - 0.2)
+            if best is None:
                 raise _NoRoom(cap.name)
-            xa, xb, px0, px1 = ok
+            _c, xa, xb, px0, px1 = best
             placed.append((cap, xa, xb, px0, px1, pw, ph))
+            taken.append((xb - PAD / 2, xa + ISL / 2))
             for px in (xa, xb):
                 obst.append((px - STUB_W / 2, s.track_of[cap.top if px == xa else cap.bot] - STUB_END,
                              px + STUB_W / 2, yl + STUB_END))
-            cursor = snap(xb - PAD / 2 - BOT_SP)
         c = s.c
         for cap, xa, xb, px0, px1, pw, ph in placed:
             # the cap sits over the row's devices; its bottom plate runs up to
@@ -323,6 +336,31 @@ class _Row:
             else:
                 raise ValueError(f"track of {n} not found")
             s.span[n] = (a * 1e-3, b * 1e-3)
+
+
+class _MixedRow(SlotRow):
+    """A slot row whose devices keep their netlist order (n and p mixed: a
+    gate's nfets and pfets side by side, so its nets stay short); every run
+    of pfets gets its own nwell (all of one body net), 0.6 um of n-side
+    spacing at each change (as SlotRow between its nfets and pfets)."""
+
+    def __init__(self, *a, **k):
+        super().__init__(*a, **k)
+        self.nw_done: list = []
+
+    def device(self, kind, w, l, pins, nf=1, on_spine=(), strap=False):
+        if self.kind_prev == "p" and kind == "n":
+            self.nw_done.append(self.nw)
+            self.nw = None
+            self.x = snap(self.x + 0.6)
+            self.kind_prev = None
+        super().device(kind, w, l, pins, nf=nf, on_spine=on_spine, strap=strap)
+
+    def finish(self, *a, **k):
+        c = super().finish(*a, **k)
+        for x0, x1 in self.nw_done:
+            c.rect("nwell", x0, 0, x1, self.H)
+        return c
 
 
 class _NoRoom(Exception):
@@ -399,6 +437,7 @@ def _mim(c: Cell, x0: float, y0: float, w: float, l: float):
 
 def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
           cap_xmin: float = 0.0, row_w: float = ROW_W, skip_caps: tuple = (),
+          track_stride: int = 1, spine_gap: int = 1, mixed: bool = False,
           labels: bool = True) -> Cell:
     """One flat cell from a netlist (see module doc).  ``skip_caps``: caps
     drawn by the caller (the pump's reservoir).  Returns the cell with
@@ -422,12 +461,25 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     multi = {n for n, rs in seen.items() if len(rs) > 1}
     capn = {n for c in nl.caps for n in (c.top, c.bot)}
     want = set(nl.ports) | multi | capn
+    if mixed:
+        # gates using the most block-internal multi-row nets first: their
+        # tracks to the spines on the left stay short
+        def gate(d):
+            return d.name.split("_", 1)[1] if "_" in d.name else d.name
+
+        def rank(r):
+            g = {}
+            for d in r:
+                g.setdefault(gate(d), []).append(d)
+            score = lambda ds: -len({n for d in ds for n in (d.d, d.g, d.s) if n in multi and n not in SHARED})
+            return [d for k in sorted(g, key=lambda k: score(g[k])) for d in g[k]]
+        lrows = [rank(r) for r in lrows]
     extra = sorted(n for n in want if n not in SHARED)
     spines = list(SHARED)
     for k, n in enumerate(extra):          # an empty slot between two extra spines
-        spines += [n, f"_gap{k}"]
+        spines += [n] + [f"_gap{k}_{j}" for j in range(spine_gap)]
     top = lib.new_cell(name)
-    built, rng = _build_rows(name, irows, lrows, caps, spines, want, set(nl.ports), cap_xmin)
+    built, rng = _build_rows(name, irows, lrows, caps, spines, want, set(nl.ports), cap_xmin, track_stride, mixed)
     rows = []
     y = 0.0
     # isolated rows first (bottom), inside the DNW ring
@@ -453,7 +505,7 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
         y = snap(y + R.H + ROW_GAP)
     y_end = snap(y - ROW_GAP)
     # spines across the gaps (and the ring) over each net's row range, one pin per port
-    sx = {n: x for n, x in SlotRow("_s", 1.0, list(spines)).spines.items() if n in want}
+    sx = {n: x for n, x in SlotRow("_s", 1.0, list(spines)).spines.items() if n in rng}
     for n, x in sx.items():
         lo, hi = rng[n]
         y0 = 0.0 if n in nl.ports else rows[lo][1]
@@ -479,7 +531,7 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     return top
 
 
-def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple[list, dict]:
+def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin, stride=1, mixed=False) -> tuple[list, dict]:
     """The rows (isolated first) and each spine net's row range.
 
     Small caps go to a row that already holds one of their nets (the one with
@@ -502,6 +554,7 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple
         assign[min(near, key=lambda i: len(assign[i])) if near else order[k % n]].append(cap)
 
     def ranges():
+        """Row range of every net that needs a spine (ports: all rows)."""
         rs = {}
         for net in want:
             if net in full:
@@ -509,7 +562,8 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple
                 continue
             idx = set(dev_rows.get(net, ()))
             idx |= {i for i in range(n) for c in assign[i] if net in (c.top, c.bot)}
-            rs[net] = (min(idx), max(idx))
+            if len(idx) > 1:
+                rs[net] = (min(idx), max(idx))
         return rs
 
     def keep_of(i, rs):
@@ -528,7 +582,7 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple
                 continue
             kp = keep_of(i, rs)
             try:
-                built[i] = (_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=False), kp)
+                built[i] = (_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=False, stride=stride, mixed=mixed), kp)
             except _NoRoom as e:
                 fail = (i, e.args[0])
                 break
@@ -552,7 +606,7 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin) -> tuple
         if i in built and built[i][1] == kp:
             out.append(built[i][0])
         else:
-            out.append(_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=True))
+            out.append(_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=True, stride=stride, mixed=mixed))
     return out, rs
 
 
@@ -608,7 +662,7 @@ def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str
 
 def osc_cell(lib: Library, cap_xmin: float = 0.0, name: str = "hold_osc", text: str | None = None) -> Cell:
     from umtile.periph import osc
-    return block(lib, text or osc.netlist(), name, cap_xmin=cap_xmin)
+    return block(lib, text or osc.netlist(), name, cap_xmin=cap_xmin, **OSC_WIRING)
 
 
 def det_cell(lib: Library, cap_xmin: float = 0.0, dnw: bool = True, name: str = "hold_det",
