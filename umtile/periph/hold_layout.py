@@ -524,7 +524,7 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
                     continue
                 done.add(n)
                 a, b = R.s.span[n]
-                top.label(n, "met2", snap(a + 0.1) if n not in sx else snap(sx[n] + 0.2), snap(y0 + ty))
+                top.label(n, "met2", snap((a + b) / 2), snap(y0 + ty))
     x0, y0, x1, y1 = top.bbox()
     top.params = {"netlist": nl, "rows": rows, "spines": sx, "dnw": boxes, "y_end": y_end,
                   "first_logic": first_logic, "spine_list": spines}
@@ -682,6 +682,38 @@ def area(c: Cell) -> tuple[float, float, float]:
 
 
 # ---------------------------------------------------------------- writers
+
+def osc_period(out: Path | None = None, corner: str = "tt", temp: float = 27.0) -> dict:
+    """benches/osc/osc_start.sp (power-up start) on the schematic and on the
+    Magic-extracted oscillator: {'schematic': measures, 'extracted': measures,
+    'ring_fF': {node: total extracted cap}}."""
+    from umtile import sim
+    from umtile.periph import osc
+    from umtile.signoff.pex import _cap_fF, pex
+    out = Path(out or sim.BUILD / "periph" / "hold_osc_extracted")
+    g, sp, cell = write_block("osc", out)
+    r = pex(g, cell, out, sub_port=None)
+    text = r.netlist.read_text()
+    i, j, _ports = _header(text, cell)
+    lines = text.splitlines()
+    lines[i:j] = [f".subckt {cell} {' '.join(parse(sp.read_text()).ports)}"]
+    xf = out / "hold_osc_extracted.spice"
+    xf.write_text("\n".join(lines) + "\n")
+    sf = out / "hold_osc_schematic.spice"
+    sf.write_text(osc.netlist())
+    ring = {n: 0.0 for n in ("n0", "n1", "n2", "n3", "n4")}
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][0] in "Cc" and len(t) >= 4:
+            for nn in t[1:3]:
+                if nn in ring:
+                    ring[nn] += _cap_fF(t[3])
+    res = sim.run_many([sim.Job("osc/osc_start.sp", corner, temp, "short", includes=[str(f)], tag=v)
+                        for v, f in (("schematic", sf), ("extracted", xf))])
+    o = {r_.job.tag: (r_.measures if r_.ok else r_.error) for r_ in res}
+    o["ring_fF"] = {k: round(v, 1) for k, v in ring.items()}
+    return o
+
 
 def netlist_texts() -> dict:
     """The three blocks' schematic netlists (the layouts' only source of sizes)."""
@@ -892,9 +924,17 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default="build/periph/hold_layout")
     ap.add_argument("--block", default="all", choices=("pump", "osc", "det", "loop", "all"))
+    ap.add_argument("--osc-period", action="store_true",
+                    help="the oscillator's period from power-up, schematic and extracted (tt 27 C)")
     ap.add_argument("--extracted", action="store_true",
                     help="the loop bench on the extracted blocks at tt 27 C and ff 85 C (saved, view 'extracted')")
     a = ap.parse_args(argv)
+    if a.osc_period:
+        o = osc_period()
+        for k in ("schematic", "extracted"):
+            print(k, o[k])
+        print("extracted ring-node capacitance (fF):", o["ring_fF"])
+        return 0 if all(isinstance(o[k], dict) for k in ("schematic", "extracted")) else 1
     if a.extracted:
         o = run_extracted()
         print("corner temp view        hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)")
