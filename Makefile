@@ -47,6 +47,7 @@ bank: tools setup devices
 	$(PY) -m umtile.periph.wwl_driver --form long --extracted
 	$(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
 	$(PY) -m umtile.periph.hold_loop --form long
+	$(PY) -m umtile.periph.hold_layout --extracted
 	$(PY) -m umtile.periph.sense_amp --form long
 	$(PY) -m umtile.periph.rwl_driver
 	$(PY) -m umtile.periph.write_driver

@@ -44,8 +44,9 @@ def test_reservoir_over_logic(blk):
     side = h.parse(pump.netlist()).caps
     big = max(caps, key=lambda c: (c[2] - c[0]) * (c[3] - c[1]))
     assert abs((big[2] - big[0]) - max(c.w for c in side)) < 1e-6, big
-    # most of the reservoir's capm lies over the oscillator's rows and wiring
-    assert big[4] > 0.6, big
+    # the reservoir's capm lies over the oscillator's devices (diffusion, poly,
+    # li, 0.5 um around) for a good part, and over its devices or wiring mostly
+    assert big[4] > 0.35 and big[5] > 0.6, big
 
 
 @pytest.fixture(scope="module")

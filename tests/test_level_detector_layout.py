@@ -45,7 +45,9 @@ def test_det_caps_over_the_rows(blk):
     d, g, sp, cell, r = blk
     caps = h.mim_over_logic(g, cell)
     assert len(caps) == len(h.parse(level_detector.netlist()).caps)
-    assert min(f for *_, f in caps) > 0.5, caps
+    # every cap over the rows' devices or wiring, most of them over devices
+    assert min(fw for *_, fw in caps) > 0.3, caps
+    assert sum(1 for *_, f, _fw in caps if f > 0.5) >= 2 * len(caps) // 3, caps
 
 
 def test_fault_det_dnw_removed_caught_by_lvs():

@@ -31,7 +31,7 @@ plate, reached by met4 from the top plate (via3 on the island).
 The pump's reservoir C_res lands on the VNEG and VSS spines above the pump's
 rows and rises over whatever sits above: in the loop block, the detector and
 the oscillator (``loop_block``).  The other blocks keep their MIMs
-right of ``cap_xmin`` (1.2 um clear of the reservoir's bottom plate).
+out of the x range ``keepout`` (the reservoir's plate and 1.2 um around it).
 
     python -m umtile.periph.hold_layout [--out DIR] [--block pump|osc|det|loop|all]
 """
@@ -179,8 +179,9 @@ def _met1_boxes(c: Cell) -> list:
 class _Row:
     """One slot row (tile frame) with its caps."""
 
-    def __init__(self, name, devs, spines, caps, cap_xmin, keep_spines, pad_ok=True, stride=1, mixed=False):
+    def __init__(self, name, devs, spines, caps, keepout, keep_spines, pad_ok=True, stride=1, mixed=False):
         self.devs, self.caps, self.stride, self.mixed = devs, caps, stride, mixed
+        self.pad_ok = pad_ok
         feed = tuple(dict.fromkeys(n for c in caps for n in (c.top, c.bot)))
         err = None
         for k in range(40):
@@ -192,7 +193,7 @@ class _Row:
                 continue
             if caps:
                 try:
-                    self._caps(s, H_tr, cap_xmin)
+                    self._caps(s, H_tr, keepout)
                 except _NoRoom:
                     if not pad_ok:
                         raise
@@ -201,7 +202,7 @@ class _Row:
                     for pad in (4.0, 8.0, 12.0, 16.0, 24.0, 32.0):
                         s = self._build(name, H_tr, spines, feed, keep_spines, pad=pad)
                         try:
-                            self._caps(s, H_tr, cap_xmin)
+                            self._caps(s, H_tr, keepout)
                             ok = True
                             break
                         except _NoRoom:
@@ -236,14 +237,18 @@ class _Row:
         s.finish(feed=feed)
         return s
 
-    def _caps(self, s: SlotRow, H_tr: float, cap_xmin: float):
+    def _caps(self, s: SlotRow, H_tr: float, keepout: float):
         """Caps from the right end leftwards, landings in the band."""
         H = s.H
         yl = snap(H_tr + 0.25)
         obst = _met1_boxes(s.c)
         # landings may use the free slots between the block's own spines, not the
         # shared ones (the loop block runs those over every block)
-        x_lo = max(cap_xmin, snap(0.30 + PITCH * len(SHARED) + 0.05))
+        x_lo = snap(0.30 + PITCH * len(SHARED) + 0.05)
+        if keepout:                  # an x range kept clear (the reservoir's plate above)
+            taken_init = [keepout]
+        else:
+            taken_init = []
 
         def free(px, ytr):
             y0, y1 = ytr - STUB_END, yl + STUB_END
@@ -261,8 +266,12 @@ class _Row:
                 x = snap(x - 0.05)
             return None
 
+        # x extents of the row's devices (diffusion, poly, tap): a cap's capm should stand over them
+        devl = {gds(n) for n in ("diff", "poly", "tap")}
+        devx = sorted((sh.pts[0][0] * 1e-3, sh.pts[1][0] * 1e-3) for sh in s.c.shapes
+                      if sh.ld in devl and len(sh.pts) == 2)
         placed = []
-        taken: list = []            # x extents of the caps placed (plate, pads), BOT_SP kept between
+        taken: list = list(taken_init)   # x extents of the caps placed (plate, pads), BOT_SP kept between
         for cap in self.caps:
             pw, ph = snap(cap.w + 2 * M3_ENC), snap(cap.l + 2 * M3_ENC)
             if ph + 0.1 > H:
@@ -283,13 +292,15 @@ class _Row:
                         if all(e1 + BOT_SP <= t0 or e0 >= t1 + BOT_SP for t0, t1 in taken):
                             cost = (min((abs(xa - v) for v in near_a), default=0.0)
                                     + min((abs(xb - v) for v in near_b), default=0.0)
-                                    + 10.0 * max(0.0, px1 - s.dev_end))      # plate off the devices
+                                    + 40.0 * (1.0 - _covered(devx, px0 + M3_ENC, px1 - M3_ENC)))
                             if best is None or cost < best[0]:
                                 best = (cost, xa, xb, px0, px1)
                 xa = snap(xa - 0.2)
             if best is None:
                 raise _NoRoom(cap.name)
             _c, xa, xb, px0, px1 = best
+            if not self.pad_ok and _covered(devx, px0 + M3_ENC, px1 - M3_ENC) < 0.5:
+                raise _NoRoom(cap.name)      # first passes: only over devices (else try another row)
             placed.append((cap, xa, xb, px0, px1, pw, ph))
             taken.append((xb - PAD / 2, xa + ISL / 2))
             for px in (xa, xb):
@@ -361,6 +372,20 @@ class _MixedRow(SlotRow):
         for x0, x1 in self.nw_done:
             c.rect("nwell", x0, 0, x1, self.H)
         return c
+
+
+def _covered(iv: list, a: float, b: float) -> float:
+    """Fraction of [a, b] covered by the union of the x intervals ``iv`` (sorted)."""
+    cov, cur = 0.0, a
+    for x0, x1 in iv:
+        if x1 <= cur or x0 >= b:
+            continue
+        lo = max(x0, cur)
+        hi = min(x1, b)
+        if hi > lo:
+            cov += hi - lo
+            cur = hi
+    return cov / (b - a) if b > a else 0.0
 
 
 class _NoRoom(Exception):
@@ -436,7 +461,7 @@ def _mim(c: Cell, x0: float, y0: float, w: float, l: float):
 # ---------------------------------------------------------------- block
 
 def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
-          cap_xmin: float = 0.0, row_w: float = ROW_W, skip_caps: tuple = (),
+          keepout: tuple | None = None, row_w: float = ROW_W, skip_caps: tuple = (),
           track_stride: int = 1, spine_gap: int = 1, mixed: bool = False,
           labels: bool = True) -> Cell:
     """One flat cell from a netlist (see module doc).  ``skip_caps``: caps
@@ -479,7 +504,7 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     for k, n in enumerate(extra):          # an empty slot between two extra spines
         spines += [n] + [f"_gap{k}_{j}" for j in range(spine_gap)]
     top = lib.new_cell(name)
-    built, rng = _build_rows(name, irows, lrows, caps, spines, want, set(nl.ports), cap_xmin, track_stride, mixed)
+    built, rng = _build_rows(name, irows, lrows, caps, spines, want, set(nl.ports), keepout, track_stride, mixed)
     rows = []
     y = 0.0
     # isolated rows first (bottom), inside the DNW ring
@@ -531,7 +556,7 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     return top
 
 
-def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin, stride=1, mixed=False) -> tuple[list, dict]:
+def _build_rows(name, irows, lrows, caps, spines, want, full, keepout, stride=1, mixed=False) -> tuple[list, dict]:
     """The rows (isolated first) and each spine net's row range.
 
     Small caps go to a row that already holds one of their nets (the one with
@@ -582,7 +607,7 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin, stride=1
                 continue
             kp = keep_of(i, rs)
             try:
-                built[i] = (_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=False, stride=stride, mixed=mixed), kp)
+                built[i] = (_Row(allr[i][0], allr[i][1], spines, assign[i], keepout, kp, pad_ok=False, stride=stride, mixed=mixed), kp)
             except _NoRoom as e:
                 fail = (i, e.args[0])
                 break
@@ -606,7 +631,7 @@ def _build_rows(name, irows, lrows, caps, spines, want, full, cap_xmin, stride=1
         if i in built and built[i][1] == kp:
             out.append(built[i][0])
         else:
-            out.append(_Row(allr[i][0], allr[i][1], spines, assign[i], cap_xmin, kp, pad_ok=True, stride=stride, mixed=mixed))
+            out.append(_Row(allr[i][0], allr[i][1], spines, assign[i], keepout, kp, pad_ok=True, stride=stride, mixed=mixed))
     return out, rs
 
 
@@ -627,10 +652,20 @@ def _tie_ring(top: Cell, boxes: dict, x_vss: float):
 
 # ---------------------------------------------------------------- the three blocks
 
-def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str | None = None) -> Cell:
+def cres_x() -> float:
+    """x of the reservoir's plate: where the oscillator's devices begin (right
+    of its spines), so that the plate stands over the oscillator's rows."""
+    from umtile.periph import osc
+    c = osc_cell(Library("_x"))
+    return snap(SlotRow("_x", 1.0, list(c.params["spine_list"])).x - 1.0)
+
+
+def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str | None = None,
+              x_res: float | None = None) -> Cell:
     """The pump: transfer and well nfets in the DNW p-well PW, clamps in an
     nwell at VSS, the flying caps over its rows, C_res landing on the VNEG and
-    VSS spines above the rows and rising over what sits above them."""
+    VSS spines above the rows and rising over what sits above them (its plate
+    from ``x_res``, default ``cres_x()``: over the oscillator in the loop block)."""
     from umtile.periph import pump
     text = text or pump.netlist()
     nl = parse(text)
@@ -649,6 +684,10 @@ def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str
     _stack(top, xn, yn, island=True)
     _stack(top, xs, ys, island=False)
     px0, py0 = snap(xs + CAPM_VIA2 + V2 / 2 - M3_ENC), snap(ys - PAD / 2)
+    x_res = cres_x() if x_res is None else x_res
+    if x_res > px0:                          # the VSS pad's met3 runs right to the plate
+        top.rect("met3", snap(xs - PAD / 2), py0, x_res, snap(ys + PAD / 2))
+        px0 = snap(x_res)
     _mim(top, px0, py0, cres.w, cres.l)
     # VNEG: via3 on the island, met4 up and into the top plate
     cx0, cy0 = snap(px0 + M3_ENC), snap(py0 + M3_ENC)
@@ -660,15 +699,15 @@ def pump_cell(lib: Library, dnw: bool = True, name: str = "hold_pump", text: str
     return top
 
 
-def osc_cell(lib: Library, cap_xmin: float = 0.0, name: str = "hold_osc", text: str | None = None) -> Cell:
+def osc_cell(lib: Library, keepout: tuple | None = None, name: str = "hold_osc", text: str | None = None) -> Cell:
     from umtile.periph import osc
-    return block(lib, text or osc.netlist(), name, cap_xmin=cap_xmin, **OSC_WIRING)
+    return block(lib, text or osc.netlist(), name, keepout=keepout, **OSC_WIRING)
 
 
-def det_cell(lib: Library, cap_xmin: float = 0.0, dnw: bool = True, name: str = "hold_det",
+def det_cell(lib: Library, keepout: tuple | None = None, dnw: bool = True, name: str = "hold_det",
              text: str | None = None) -> Cell:
     from umtile.periph import level_detector
-    return block(lib, text or level_detector.netlist(), name, dnw=dnw, cap_xmin=cap_xmin)
+    return block(lib, text or level_detector.netlist(), name, dnw=dnw, keepout=keepout)
 
 
 def finish_cell(c: Cell) -> Cell:
@@ -761,8 +800,8 @@ def loop_block(lib: Library, name: str = "hold_loop_blk") -> Cell:
     three (met1 over the full height, drawn here)."""
     from umtile.periph import level_detector, osc, pump
     p = pump_cell(lib)
-    xmin = snap(p.params["cres"][2] + BOT_SP + 0.2)
-    o = osc_cell(lib, cap_xmin=xmin)       # under the reservoir: its own caps right of it
+    r = p.params["cres"]
+    o = osc_cell(lib, keepout=(snap(r[0] - BOT_SP - 0.2), snap(r[2] + BOT_SP + 0.2)))   # under the reservoir
     d = det_cell(lib)
     top = lib.new_cell(name)
     ys = {}
@@ -835,11 +874,18 @@ def extracted_netlists(out: Path) -> dict:
         res[which] = r
     f = out / "hold_extracted.spice"
     f.write_text("\n".join(texts) + "\n")
-    return {"spice": f, "pex": res}
+    sch = netlist_texts()
+    mixed = {}
+    for k, which in enumerate(("osc", "det", "pump")):
+        # one block extracted, the other two schematic (which block's parasitics matter)
+        mf = out / f"hold_extracted_{which}_only.spice"
+        mf.write_text(texts[k] + "\n" + "".join(sch[o] for o in ("osc", "det", "pump") if o != which))
+        mixed[which] = mf
+    return {"spice": f, "pex": res, "only": mixed}
 
 
 def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), form: str = "short",
-                  save: bool = True, iload: str | None = None) -> dict:
+                  save: bool = True, iload: str | None = None, only: bool = False) -> dict:
     """The loop bench (benches/pump/loop.sp, hold_loop's load policy: 16 x the
     WWL driver's measured hold current per corner unless ``iload``) on the
     extracted pump, oscillator and detector, and on the schematic at the same
@@ -859,6 +905,10 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
         p = {"ILOAD": iload or f"{loads[(c, t)]:.4g}"}
         jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted"))
         jobs.append(hold_loop.loop_job(c, t, form, **p))
+        if only:       # one block extracted at a time (not saved)
+            for which, mf in x["only"].items():
+                jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(mf)],
+                                    tag=f"extracted_{which}_only"))
     res = sim.run_many(jobs)
     o = {"failures": [r.error for r in res if not r.ok], "points": {}, "pex": x["pex"]}
     pts = {"hold": [], "ripple": [], "current": []}
@@ -866,7 +916,7 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
         if not r.ok:
             continue
         m = r.measures
-        view = "extracted" if r.job.tag == "extracted" else "schematic"
+        view = r.job.tag if r.job.tag.startswith("extracted") else "schematic"
         o["points"][(r.job.corner, r.job.temp, view)] = dict(m, iload=r.job.params["ILOAD"])
         if view == "extracted":
             base = {"corner": r.job.corner, "temp": r.job.temp, "view": "extracted",
@@ -898,25 +948,27 @@ def subckt_pins(text: str, cell: str) -> list[str]:
 
 
 def mim_over_logic(gds_path: Path, cell: str, grow: float = 0.5) -> list[tuple]:
-    """Per capm shape of the flattened cell: (x0, y0, x1, y1, fraction of its
-    area over logic), logic = diffusion, tap, poly, li1, met1 and met2 shapes grown
-    by ``grow`` um (the device rows and their wiring)."""
+    """Per capm shape of the flattened cell: (x0, y0, x1, y1, f_dev, f_wired):
+    the fraction of its area over devices (diffusion, tap, poly, li1 grown by
+    ``grow`` um) and over devices or their wiring (met1, met2 as well)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds_path))
     top = ly.cell(cell)
     reg = lambda n: kdb.Region(top.begin_shapes_rec(ly.find_layer(*gds(n))))
-    logic = kdb.Region()
-    for n in ("diff", "tap", "poly", "li1", "met1", "met2"):
-        logic += reg(n)
-    logic = logic.merged().sized(to_dbu(grow))
+    dev = kdb.Region()
+    for n in ("diff", "tap", "poly", "li1"):
+        dev += reg(n)
+    wired = dev + reg("met1") + reg("met2")
+    dev = dev.merged().sized(to_dbu(grow))
+    wired = wired.merged().sized(to_dbu(grow))
     out = []
     for p in reg("capm").merged().each():
         r = kdb.Region(p)
         a = r.area()
         b = p.bbox()
         out.append((b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3,
-                    (r & logic).area() / a))
+                    (r & dev).area() / a, (r & wired).area() / a))
     return out
 
 
@@ -926,6 +978,8 @@ def main(argv=None) -> int:
     ap.add_argument("--block", default="all", choices=("pump", "osc", "det", "loop", "all"))
     ap.add_argument("--osc-period", action="store_true",
                     help="the oscillator's period from power-up, schematic and extracted (tt 27 C)")
+    ap.add_argument("--only", action="store_true",
+                    help="with --extracted: also one block extracted at a time (tt 27 C only, not saved)")
     ap.add_argument("--extracted", action="store_true",
                     help="the loop bench on the extracted blocks at tt 27 C and ff 85 C (saved, view 'extracted')")
     a = ap.parse_args(argv)
@@ -936,10 +990,10 @@ def main(argv=None) -> int:
         print("extracted ring-node capacitance (fF):", o["ring_fF"])
         return 0 if all(isinstance(o[k], dict) for k in ("schematic", "extracted")) else 1
     if a.extracted:
-        o = run_extracted()
-        print("corner temp view        hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)")
+        o = run_extracted(points=(("tt", 27.0),), save=False, only=True) if a.only else run_extracted()
+        print("corner temp view                  hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)")
         for (c, t, v), m in sorted(o["points"].items()):
-            print(f"{c:>4} {t:4g} {v:10s}  {m['vneg_max']:7.4f}  {m['vneg_avg']:7.4f}  {m['ripple_mv']:9.2f}  "
+            print(f"{c:>4} {t:4g} {v:20s}  {m['vneg_max']:7.4f}  {m['vneg_avg']:7.4f}  {m['ripple_mv']:9.2f}  "
                   f"{m['iavg_na']:6.1f}  {m['vstress_max']:7.3f}  {m['en_duty']:5.2f}  {m['iload']}")
         for k, r in o["pex"].items():
             print(f"pex {k}: {r.n_devices} devices, {r.n_caps} caps, {r.total_cap_fF:.0f} fF")
@@ -951,8 +1005,9 @@ def main(argv=None) -> int:
         g, sp, cell = write_block(b, Path(a.out) / b)
         lib = Library("_a")
         print(g, sp, cell)
-        print("  capm over logic:", ", ".join(f"{x1 - x0:.1f}x{y1 - y0:.1f} {100 * f:.0f}%"
-                                             for x0, y0, x1, y1, f in mim_over_logic(g, cell)))
+        print("  capm (side: % over devices / % over devices or wiring):",
+              ", ".join(f"{x1 - x0:.1f}: {100 * f:.0f}/{100 * fw:.0f}"
+                        for x0, y0, x1, y1, f, fw in mim_over_logic(g, cell)))
     return 0
 
 
