@@ -21,15 +21,11 @@ OUT = BUILD / "tests" / "hold_loop_layout"
 
 @pytest.fixture(scope="module")
 def blk():
-    d = fresh_dir(OUT / "loop")
-    g, sp, cell = h.write_block("loop", d)
-    return d, g, sp, cell, h.signoff(g, cell, sp, d)
+    return h.signed_off("loop", fresh_dir(OUT / "loop"))
 
 
 def test_loop_drc_clean(blk):
-    *_, r = blk
-    assert r["magic"].count == 0, r["magic"].summary()
-    assert r["klayout"].count == 0, r["klayout"].summary()
+    assert not h.drc_errors(blk[-1])
 
 
 def test_loop_lvs(blk):

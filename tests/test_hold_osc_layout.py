@@ -17,15 +17,11 @@ OUT = BUILD / "tests" / "hold_osc_layout"
 
 @pytest.fixture(scope="module")
 def blk():
-    d = fresh_dir(OUT / "osc")
-    g, sp, cell = h.write_block("osc", d)
-    return d, g, sp, cell, h.signoff(g, cell, sp, d)
+    return h.signed_off("osc", fresh_dir(OUT / "osc"))
 
 
 def test_osc_drc_clean(blk):
-    *_, r = blk
-    assert r["magic"].count == 0, r["magic"].summary()
-    assert r["klayout"].count == 0, r["klayout"].summary()
+    assert not h.drc_errors(blk[-1])
 
 
 def test_osc_lvs(blk):

@@ -20,15 +20,11 @@ OUT = BUILD / "tests" / "level_detector_layout"
 
 @pytest.fixture(scope="module")
 def blk():
-    d = fresh_dir(OUT / "det")
-    g, sp, cell = h.write_block("det", d)
-    return d, g, sp, cell, h.signoff(g, cell, sp, d)
+    return h.signed_off("det", fresh_dir(OUT / "det"))
 
 
 def test_det_drc_clean(blk):
-    *_, r = blk
-    assert r["magic"].count == 0, r["magic"].summary()
-    assert r["klayout"].count == 0, r["klayout"].summary()
+    assert not h.drc_errors(blk[-1])
 
 
 def test_det_lvs_with_lvt_devices(blk):

@@ -25,15 +25,11 @@ OUT = BUILD / "tests" / "pump_layout"
 
 @pytest.fixture(scope="module")
 def blk():
-    d = fresh_dir(OUT / "pump")
-    g, sp, cell = h.write_block("pump", d)
-    return d, g, sp, cell, h.signoff(g, cell, sp, d)
+    return h.signed_off("pump", fresh_dir(OUT / "pump"))
 
 
 def test_pump_drc_clean(blk):
-    *_, r = blk
-    assert r["magic"].count == 0, r["magic"].summary()
-    assert r["klayout"].count == 0, r["klayout"].summary()
+    assert not h.drc_errors(blk[-1])
 
 
 def test_pump_lvs_and_isolated_pwell(blk):

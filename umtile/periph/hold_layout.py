@@ -943,6 +943,17 @@ def signoff(g: Path, cell: str, sp: Path, d: Path) -> dict:
             "lvs": lvs(g, cell, sp, outdir=d)}
 
 
+def signed_off(which: str, d: Path, dnw: bool = True) -> tuple:
+    """write_block + signoff: (dir, gds, spice, cell, {'magic', 'klayout', 'lvs'})."""
+    g, sp, cell = write_block(which, d, dnw)
+    return d, g, sp, cell, signoff(g, cell, sp, d)
+
+
+def drc_errors(r: dict) -> list[str]:
+    """The sign-off's DRC summaries that are not clean (empty when both decks pass)."""
+    return [x.summary() for x in (r["magic"], r["klayout"]) if x.count]
+
+
 def subckt_pins(text: str, cell: str) -> list[str]:
     return _header(text, cell)[2]
 

@@ -557,6 +557,95 @@ ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
 mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
 over two and a half decades (docs/refresh_interval.png).
 
+## 15. Layouts of the pump, oscillator and level detector (issue 5) [hold_level, pump_ripple]
+
+Built by `umtile/periph/hold_layout.py` from the three netlists' own text
+(`pump.netlist()`, `osc.netlist()`, `level_detector.netlist()`): every MOS
+line becomes one `Mos` of m fingers, every MIM line one cap_mim_m3_1 of its
+w × l, so a re-tuned constant (C_fly, C_res, M_DRV, ...) flows into the
+layout and the LVS reference is that same text. Rows are the row decoder's
+slot rows (each device with its own tap, met1 stubs to met2 tracks, met1
+spines on the left for ports and nets used in more than one row, a spine only
+over the rows of its net); nfets whose body is not VSS go into one isolated
+p-well inside one deep n-well (ring tied to VSS; pump: PW, detector: VNEG);
+pfets whose body is VSS (pump clamps, detector SCP) get their own row and
+nwell; lvt devices get lvtn. Commands: `python -m umtile.periph.hold_layout`
+(GDS + netlists, MIM cover), `--extracted` (loop bench on the extracted
+blocks, saved as view 'extracted'), `--extracted --only`, `--osc-period`.
+
+Sign-off (tests/test_pump_layout.py, test_hold_osc_layout.py,
+test_level_detector_layout.py, test_hold_loop_layout.py): Magic drc(full) 0,
+KLayout sky130A_mr.drc (feol, beol, offgrid) 0, netgen unique match with pins
+for hold_pump, hold_osc, hold_det and the loop block hold_loop_blk
+(hierarchical: the three cells and the shared spines). Planted faults: the
+pump's DNW removed → PW and VSS merge, LVS fails; the same for the detector
+(VNEG and VSS merge).
+
+Areas (bounding boxes, measured on the generated cells):
+
+| cell | W × H (um) | area (um²) | note |
+|---|---|---|---|
+| hold_pump, devices and wiring | 23.7 × 19.5 | 461 | 6 devices, DNW ring 23.7 × 7.9; flying caps over its two rows |
+| hold_pump with C_res | 60.8 × 58.1 | 3530 | the 38.98 um bottom plate sits where the oscillator goes |
+| hold_osc | 69.6 × 98.8 | 6876 | 87 device lines (137 fingers); 16 bias pfets of L 15 um take 7 rows |
+| hold_det | 63.8 × 46.0 | 2936 | 34 device lines, 14 unit/gate MIMs over its rows, DNW ring 24 × 7.9 |
+| hold_loop_blk | 72.0 × 168.7 | 12153 | pump at the bottom, oscillator, detector on top |
+
+MIM over logic (`mim_over_logic`: fraction of each capm over diffusion,
+tap, poly or li1 grown by 0.5 um, and over those or met1/met2): the
+reservoir C_res (38.7 × 38.7 um) lands on the VNEG and VSS spines just
+above the pump's rows and stands over the oscillator's first rows (the bias
+pfets and their wiring), 43 % over devices, 69 % over devices or wiring;
+no cap of the oscillator or detector lies within 1.2 um (capm.2b_a) of its
+plate. Small caps: 10 of the 14 detector MIMs, the oscillator's ring MIM
+and one pump flying cap stand over devices (76–100 %); three detector unit
+caps stand over met1/met2 wiring only (0 % over devices, 100 % over wiring),
+and one detector unit cap and the other pump flying cap found no free
+landing columns there and stand mostly on the widened end of their row
+(34 % and 19 % over wiring). Standing alone the pump's C_res is over empty
+area: it is meant to be placed in the loop block only.
+
+**Extracted view (tt 27 °C, short form, the bank load of hold_loop, 16 × the
+WWL driver's hold current = 1.15 nA).** `python -m umtile.periph.hold_layout
+--extracted` and `--extracted --only`:
+
+| view | hold (V) | ripple (mV) | I(VDD) (nA) | EN duty |
+|---|---|---|---|---|
+| schematic | −0.2853 | 4.3 | 65 | 1.00 |
+| all three extracted | −0.2684 | 10.3 | 120 | 1.00 |
+| only the pump extracted | −0.2846 | 3.2 | 70 | 1.00 |
+| only the oscillator extracted | −0.2828 | 7.5 | 111 | 0.30 |
+| only the detector extracted | −0.3029 | 7.2 | 72 | 1.00 |
+
+At ff 85 °C (34.8 nA load) both views saturate as section 12 says
+(schematic +0.012 V, extracted +0.046 V, ripple 157 / 165 mV). With the 1 nA
+design load instead (`run_extracted(iload='1n', save=False)`): extracted
+−0.270 V (tt 27) and −0.252 V (ff 85) against −0.286 / −0.301 V on the
+schematic. So the layout costs the loop 15–50 mV of level, and the cause is
+the oscillator: `--osc-period` (benches/osc/osc_start.sp, started from 0 V
+as the loop bench starts, period after 150 us) gives 7.13 us on the
+schematic and 63.2 us on the extracted oscillator, with 19–42 fF of wiring
+on each ring node (n0 23, n1 20, n2 24, n3 42, n4 19 fF) against the ~2 fF
+per stage the starved ring was sized for; the coupling between consecutive
+ring nodes (up to 9 fF, Miller-doubled) is the largest part. Sparser tracks
+(0.8 um pitch), netlist-order rows (a gate's n and p side by side), spines
+only over their rows and the gates with shared nets first took the ring
+nodes from 24–60 fF (first drawing) to 19–42 fF; the engine
+cannot go much further, because every multi-row net runs back to its spine
+on the left of the block. The pump's own parasitics do not matter (only-pump
+run within 1 mV of the schematic): its charge moves during the slow clock
+edges, not by C_fly/(C_fly + C_par) alone.
+
+The extracted oscillator also rests at its DC balance point (all five ring
+nodes at 1.143 V) when a bench starts it from the operating point
+(benches/osc/osc.sp): the schematic starts only from numerical noise. Both
+views start from 0 V in the loop bench.
+
+Open: a compact hand-placed ring (the five stages and their decode gates in
+one abutted group, ring nodes on short li/met1) or a stronger bias for the
+ring; until then hold_level and pump_ripple fail on the extracted view as
+well as on the schematic with the bank load.
+
 ## 17. Bank assembly and floorplan (issue 6) [bank_area]
 
 `umtile/bank` places the blocks that have layouts from one placement list and
