@@ -1,39 +1,47 @@
 """Layouts of the hold-level loop: negative pump, oscillator, level detector,
-and the three as one block with the reservoir MIM over all of them.
+and the three as one block with the pump's reservoir MIM over the oscillator.
 
 Every layout is drawn from the block's own SPICE netlist text
 (``pump.netlist()``, ``osc.netlist()``, ``level_detector.netlist()``): the
 device lines are parsed (model, nets, w, l, m) and each becomes one
-``umtile.prim.nmos.Mos`` of m fingers, each MIM line one cap_mim_m3_1 of its
-w x l.  A change of a sizing constant in those modules therefore flows into
-the layout, and the LVS reference is that same netlist text.
+``umtile.prim.nmos.Mos`` of m fingers (lvt models get lvtn), each MIM line
+one cap_mim_m3_1 of its w x l.  A change of a sizing constant in those
+modules therefore flows into the layout, and the LVS reference is that same
+netlist text.
 
 Drawing (``block``), one flat cell per block, x to the right, y up::
 
     logic rows   (slot rows of umtile.periph.row_decoder.SlotRow, stacked with
                   a 1.4 um gap: nfets (substrate) then pfets in one nwell per
-                  row, the row's pfets share one body net)
+                  row, the row's pfets share one body net; the oscillator's
+                  rows keep netlist order, an nwell per run of pfets)
     ... 4.5 um (Magic nwell.7) ...
     isolated p-well rows in ONE deep n-well region (umtile.prim.dnw._enclose:
                   nwell/n-tap ring tied to VSS by an mcon on the VSS spine,
                   substrate tap VSS): nfets whose body is not VSS
-    spines: met1 vertical lines on the left, one per port / multi-row / MIM net,
-            at x = 0.30 + 0.40 k, k from a shared list (SHARED) first, so the
-            three blocks stacked in the loop block join by their spines.
+    spines: met1 vertical lines on the left at x = 0.30 + 0.40 k, k from a
+            shared list (SHARED) first, so the three blocks stacked in the
+            loop block join by their spines; then one per other port (all
+            rows) or net used in more than one row (only over its rows).
 
-Small MIMs ride over their row: the row is 0.6 um taller than its tracks
-(a band with no met2 track); the MIM's two nets get full-width met2 tracks in
-that row, each net lands in the band on a met1 stub -> via1 -> met2 pad ->
-via2 -> met3 pad at a free column: the bottom-plate net's pad inside the
-plate, the top-plate net's pad an island 1.2 um (capm.2b_a) right of the
-plate, reached by met4 from the top plate (via3 on the island).
+Small MIMs stand over their row's devices: the row is 0.6 um taller than its
+tracks (a band with no met2 track); each of the MIM's two nets lands in the
+band on a met1 stub -> via1 -> met2 pad -> via2 -> met3 pad at a free column
+near its other pins: the bottom-plate net's pad left of the plate (its met3
+joins the plate, which runs up to the band), the top-plate net's pad an
+island 1.2 um (capm.2b_a) right of the plate, reached by met4 from the top
+plate (via3 on the island).  A cap that finds no columns over devices moves
+to another row; only if none has room is a row widened.
 
 The pump's reservoir C_res lands on the VNEG and VSS spines above the pump's
-rows and rises over whatever sits above: in the loop block, the detector and
-the oscillator (``loop_block``).  The other blocks keep their MIMs
-out of the x range ``keepout`` (the reservoir's plate and 1.2 um around it).
+rows; its plate starts where the oscillator's devices start (``cres_x``), so
+that in the loop block (``loop_block``: pump, oscillator, detector from the
+bottom) it stands over the oscillator's rows.  The oscillator keeps its own
+MIM out of that x range (``keepout``).
 
     python -m umtile.periph.hold_layout [--out DIR] [--block pump|osc|det|loop|all]
+    python -m umtile.periph.hold_layout --extracted [--only]   # loop bench on the extracted blocks
+    python -m umtile.periph.hold_layout --osc-period           # oscillator period, schematic and extracted
 """
 from __future__ import annotations
 
@@ -62,9 +70,10 @@ BOT_SP = 1.20            # capm.2b_a: bottom plate to other met3
 CAPM_VIA2 = 0.17         # via2 edge to capm: Magic capm.8 0.1, plus the via2 half-width
 LVT_PAD = 0.4            # around an lvt device: Magic lvtn.3a (FET to lvtn 0.36)
 LU_LEN = 10.0            # a device longer than this gets a second body tap on its right
-# the oscillator's starved stages switch a few fF with a few nA: its tracks on
-# every other track (0.8 um pitch) and its own spines 1.6 um apart keep the
-# coupling between ring nodes (Miller-doubled) small
+# the oscillator's starved stages switch a few fF with a few nA: tracks on
+# every other track (0.8 um pitch), rows in netlist order (a gate's nfets and
+# pfets side by side) keep its ring nodes short and apart (hand_analysis.md
+# section 15: they still carry 19-42 fF each)
 OSC_WIRING = {"track_stride": 2, "spine_gap": 1, "mixed": True}
 ROW_W = 44.0             # target width of a device row (um), spines excluded
 
@@ -508,16 +517,12 @@ def block(lib: Library, text: str, name: str | None = None, dnw: bool = True,
     rows = []
     y = 0.0
     # isolated rows first (bottom), inside the DNW ring
-    ibox = None
     for k in range(len(irows)):
         R = built[k]
         rows.append((R, y))
         y = snap(y + R.H + ROW_GAP)
     boxes = None
     if irows:
-        y_top = snap(y - ROW_GAP)
-        xs1 = max(R.W for R, _ in rows)
-        ibox = (0.0, 0.0, xs1, y_top)
         for R, y0 in rows:
             copy_shapes(top, R.s.c, lambda px, py, oy=to_dbu(y0): (px, py + oy))
         boxes = _enclose(top, _core(top), dnw, "VSS", "VSS")   # ring tied to VSS (below)

@@ -620,11 +620,11 @@ WWL driver's hold current = 1.15 nA).** `python -m umtile.periph.hold_layout
 At ff 85 °C (34.8 nA load) both views saturate as section 12 says
 (schematic +0.012 V, extracted +0.046 V, ripple 157 / 165 mV). With the 1 nA
 design load instead (`run_extracted(iload='1n', save=False)`): extracted
-−0.270 V (tt 27) and −0.252 V (ff 85) against −0.286 / −0.301 V on the
+−0.270 V (tt 27) and −0.254 V (ff 85) against −0.286 / −0.301 V on the
 schematic. So the layout costs the loop 15–50 mV of level, and the cause is
 the oscillator: `--osc-period` (benches/osc/osc_start.sp, started from 0 V
 as the loop bench starts, period after 150 us) gives 7.13 us on the
-schematic and 63.2 us on the extracted oscillator, with 19–42 fF of wiring
+schematic and 63.3 us on the extracted oscillator, with 19–42 fF of wiring
 on each ring node (n0 23, n1 20, n2 24, n3 42, n4 19 fF) against the ~2 fF
 per stage the starved ring was sized for; the coupling between consecutive
 ring nodes (up to 9 fF, Miller-doubled) is the largest part. Sparser tracks
