@@ -591,6 +591,14 @@ Areas (bounding boxes, measured on the generated cells):
 | hold_det | 63.8 × 46.0 | 2936 | 34 device lines, 14 unit/gate MIMs over its rows, DNW ring 24 × 7.9 |
 | hold_loop_blk | 72.0 × 168.7 | 12153 | pump at the bottom, oscillator, detector on top |
 
+The loop block as drawn is larger than the whole bank of section 19
+(108.4 × 79.2 um = 8589 um²) and does not fit the corner the bank keeps for
+it (about 51 × 22 um, `umtile.bank.hold_loop_block`): the 1500 um² reservoir
+alone exceeds that corner, and the oscillator's slot rows (16 bias pfets of
+L 15 um, 29 spines) take 6876 um². The block is therefore not placed in the
+bank; a denser oscillator (below) and the reservoir over the row drivers, as
+section 12 planned, are what would make it fit.
+
 MIM over logic (`mim_over_logic`: fraction of each capm over diffusion,
 tap, poly or li1 grown by 0.5 um, and over those or met1/met2): the
 reservoir C_res (38.7 × 38.7 um) lands on the VNEG and VSS spines just
