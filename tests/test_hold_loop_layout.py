@@ -47,7 +47,7 @@ def test_reservoir_over_logic(blk):
 
 @pytest.fixture(scope="module")
 def ext():
-    o = h.run_extracted(fresh_dir(OUT / "pex"), points=(("tt", 27.0),), save=False)
+    o = h.run_extracted(fresh_dir(OUT / "pex"), points=(("tt", 27.0),), save=False, schematic=False)
     assert not o["failures"], o["failures"]
     return o
 

@@ -890,12 +890,14 @@ def extracted_netlists(out: Path) -> dict:
 
 
 def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), form: str = "short",
-                  save: bool = True, iload: str | None = None, only: bool = False) -> dict:
+                  save: bool = True, iload: str | None = None, only: bool = False,
+                  schematic: bool = True) -> dict:
     """The loop bench (benches/pump/loop.sp, hold_loop's load policy: 16 x the
     WWL driver's measured hold current per corner unless ``iload``) on the
-    extracted pump, oscillator and detector, and on the schematic at the same
-    points for comparison; the extracted points are saved with view
-    'extracted' (hold_level, pump_ripple, loop_current)."""
+    extracted pump, oscillator and detector, and (``schematic``) on the
+    schematic at the same points for comparison (not saved); with ``only``
+    also one block extracted at a time.  The extracted points are saved with
+    view 'extracted' (hold_level, pump_ripple, loop_current)."""
     import time
     from umtile import sim
     from umtile.periph import hold_loop
@@ -909,7 +911,8 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
     for c, t in points:
         p = {"ILOAD": iload or f"{loads[(c, t)]:.4g}"}
         jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted"))
-        jobs.append(hold_loop.loop_job(c, t, form, **p))
+        if schematic:
+            jobs.append(hold_loop.loop_job(c, t, form, **p))
         if only:       # one block extracted at a time (not saved)
             for which, mf in x["only"].items():
                 jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(mf)],
