@@ -599,7 +599,9 @@ L 15 um, 29 spines) take 6876 um². The block is therefore not placed in the
 bank; a denser oscillator (below) and the reservoir over the row drivers, as
 section 12 planned, are what would make it fit.
 
-MIM over logic (`mim_over_logic`: fraction of each capm over diffusion,
+Picture: docs/hold_loop_layout.png (the loop block, pump at the bottom, the
+reservoir over the oscillator's bias rows, the detector with its DNW ring on
+top). MIM over logic (`mim_over_logic`: fraction of each capm over diffusion,
 tap, poly or li1 grown by 0.5 um, and over those or met1/met2): the
 reservoir C_res (38.7 × 38.7 um) lands on the VNEG and VSS spines just
 above the pump's rows and stands over the oscillator's first rows (the bias
