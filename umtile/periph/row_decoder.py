@@ -128,6 +128,10 @@ VIA = 0.15             # via (via.1a)
 DEV_Y = 0.85           # diffusion bottom of every device in its tile
 NDIFF_NW = 0.34        # difftap.9
 NW_ENC = 0.18          # difftap.8
+PAD_W = 0.28           # met2 pad under a via2 (via2.1a 0.20 + 2 x via2.4 0.04)
+PAD_L = 0.37           # along the track: via2 + 2 x via2.4a 0.085
+VIA2 = 0.20            # via2.1a
+M3_W = 0.34            # met3 line over via2 pads (via2 + 2 x m3.4 0.065, rounded up)
 
 
 def tracks(H: float) -> list[float]:
@@ -155,6 +159,7 @@ class SlotRow:
         x_last = max(self.spines.values()) if spines else -0.3
         self.x = snap(x_last + PITCH + 0.805 + 0.2)       # next device origin (its tap clears the spines)
         self.nw: list[float] | None = None
+        self.nws: list[list[float]] = []         # closed nwells (a pfet group followed by nfets)
         self.kind_prev = None
         self.pin_spines: list[tuple[str, float, float]] = []     # (net, x, pin y)
 
@@ -169,7 +174,11 @@ class SlotRow:
         if self.kind_prev == "n" and kind == "p":
             self.x = snap(self.x + 0.6)          # n-diff / p-tap to the pfet nwell (difftap.9 + enc)
         if self.kind_prev == "p" and kind == "n":
-            raise ValueError("place the nfets before the pfets")
+            # close the pfet group's nwell; the next p-tap / n-diff keep
+            # difftap.9 (0.34) from it
+            self.nws.append(self.nw)
+            self.nw = None
+            self.x = snap(self.x + NDIFF_NW)
         m = Mos(kind, w, l, nf)
         t = m.draw(Cell("_t"))
         x, y = self.x, self.dev_y
@@ -205,13 +214,21 @@ class SlotRow:
         self.kind_prev = kind
         self.x = snap(gx + STUB_W / 2 + 0.14 + 0.805 + 0.06)
 
-    def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = ()) -> Cell:
+    def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = (),
+               left: tuple = (), upper: dict | None = None) -> Cell:
         """Assign tracks, draw stubs, tracks, spines, nwell and boundary.
-        ``right``: nets whose track runs to the right edge (outputs);
-        ``fixed``: net -> track index; ``feed``: nets with no stub whose track
-        runs over the full width (feed-throughs, track index in ``fixed``)."""
+        ``right`` / ``left``: nets whose track runs to the right / left edge
+        (outputs); ``fixed``: net -> track index; ``feed``: nets with no stub
+        whose track runs over the full width (feed-throughs, track index in
+        ``fixed``); ``upper``: net -> track index of nets carried on met3 over
+        that track: on met2 each of their stubs has only a pad (via + via2),
+        the met3 line joins the pads (a second routing level where four met2
+        tracks are not enough)."""
         c, H = self.c, self.H
         W = snap_up(self.x - 0.805 - 0.06 + 0.2)
+        upper = dict(upper or {})
+        ups = {n: sorted(self.stubs.pop(n)) for n in upper}
+        pads = {n: [(snap(px - PAD_L / 2), snap(px + PAD_L / 2)) for px, _py in pts] for n, pts in ups.items()}
         span = {}
         for n in feed:
             self.stubs.setdefault(n, [])
@@ -224,11 +241,18 @@ class SlotRow:
                 xs.append(self.spines[n])
             if n in right:
                 xs.append(W + STUB_END)
-            span[n] = (snap(min(xs) - STUB_END), snap(min(max(xs) + STUB_END, W)))
+            if n in left:
+                xs.append(-STUB_END)
+            span[n] = (snap(max(min(xs) - STUB_END, 0.0)), snap(min(max(xs) + STUB_END, W)))
         assign = dict(fixed or {})
         busy = {k: [] for k in range(len(self.tr))}
         for n, k in assign.items():
             busy[k].append(span[n])
+        for n, k in upper.items():
+            for a, b in pads[n]:
+                if not all(b + 0.14 <= s0 or a >= s1 + 0.14 for s0, s1 in busy[k]):
+                    raise ValueError(f"{c.name}: met3 pad of {n} at {a} collides on track {k}")
+                busy[k].append((a, b))
         for n in sorted((n for n in span if n not in assign), key=lambda n: span[n][0]):
             a, b = span[n]
             for k in range(len(self.tr)):
@@ -254,13 +278,26 @@ class SlotRow:
             if n in self.spines:
                 sx = self.spines[n]
                 c.rect("via", snap(sx - VIA / 2), snap(ty - VIA / 2), snap(sx + VIA / 2), snap(ty + VIA / 2))
+        for n, k in upper.items():
+            ty = self.tr[k]
+            for (a, b), (px, py) in zip(pads[n], ups[n]):
+                c.rect("met1", snap(px - STUB_W / 2), snap(max(min(py, ty) - STUB_END, 0.07)),
+                       snap(px + STUB_W / 2), snap(min(max(py, ty) + STUB_END, H - 0.07)))
+                c.rect("mcon", snap(px - CT / 2), snap(py - CT / 2), snap(px + CT / 2), snap(py + CT / 2))
+                c.rect("via", snap(px - VIA / 2), snap(ty - VIA / 2), snap(px + VIA / 2), snap(ty + VIA / 2))
+                c.rect("met2", a, snap(ty - PAD_W / 2), b, snap(ty + PAD_W / 2))
+                c.rect("via2", snap(px - VIA2 / 2), snap(ty - VIA2 / 2), snap(px + VIA2 / 2), snap(ty + VIA2 / 2))
+            xa, xb = pads[n][0][0], pads[n][-1][1]
+            c.rect("met3", xa, snap(ty - M3_W / 2), xb, snap(ty + M3_W / 2))
+            self.track_of[n] = ty
+            span[n] = (xa, xb)
         for n, sx in self.spines.items():
             c.rect("met1", snap(sx - STUB_W / 2), 0, snap(sx + STUB_W / 2), H)
         for n, px, py in self.pin_spines:
             c.rect("met1", snap(px - STUB_W / 2), 0, snap(px + STUB_W / 2), H)
             c.rect("mcon", snap(px - CT / 2), snap(py - CT / 2), snap(px + CT / 2), snap(py + CT / 2))
-        if self.nw:
-            c.rect("nwell", self.nw[0], 0, self.nw[1], H)
+        for nw in self.nws + ([self.nw] if self.nw else []):
+            c.rect("nwell", nw[0], 0, nw[1], H)
         c.rect("prBoundary", 0, 0, W, H, purpose="boundary")
         self.W = W
         return c

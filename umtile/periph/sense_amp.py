@@ -46,7 +46,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim, tech
-from umtile.periph._net import cli_tail
+from umtile.periph._net import cli_tail, fingers
 from umtile.cells.gc3t import GC3T
 
 VMIN = 0.60            # worst '1' after retention (umtile.cells.gc3t_bench.VMIN)
@@ -58,6 +58,7 @@ GRID = 0.005
 SA_PORTS = ("INP", "INN", "SAE", "OUTP", "OUTN", "D", "DB", "VDD", "VSS")
 PRE_PORTS = ("RBL", "PREB", "PARK", "VDD", "VSS")
 DIV_PORTS = ("VREF", "ENB", "VDD", "VSS")
+SLICE_PORTS = ("RBL", "PREB", "PARK", "VREF", "SAE", "OUTP", "OUTN", "D", "DB", "VDD", "VSS")
 
 
 def _g(x: float) -> float:
@@ -72,28 +73,43 @@ def _line(name, model, d, g, s, b, w, l):
 
 @dataclass(frozen=True)
 class SenseAmp:
+    """Per-finger width ``w_*``, length ``l_*``, finger count ``nf_*``: the
+    netlist has one line per finger, as the layout (``slice_tile``) draws
+    them; in the 1.995 um column tile no finger is wider than 0.6 um (a
+    wider one's gate bar comes within poly.2 / npc.2 of the mirrored
+    neighbour's; hand_analysis.md section 16).  Totals as designed: input
+    pair 4.0, latch 2.0 / 2.0, tail 2.0, inverter pfets 0.84, second delay
+    inverter 0.84 / 1.68."""
     # StrongARM latch (hand_analysis.md section 4: input pair W 2 / L 0.5)
-    # W 4 (not the hand analysis' 2): the 16-point MC at tt 85 C gave |mean| + 3 sigma
+    # total W 4 (not the hand analysis' 2): the 16-point MC at tt 85 C gave |mean| + 3 sigma
     # = 25.0 mV with W 2 / latch W 1, 18.6 with W 4, 15.6 with W 4 / latch W 2
-    w_in: float = 4.0
+    w_in: float = 0.5
+    nf_in: int = 8
     l_in: float = 0.5
-    w_ln: float = 2.0          # cross-coupled nfets
+    w_ln: float = 0.5          # cross-coupled nfets
+    nf_ln: int = 4
     l_ln: float = 0.5
-    w_lp: float = 2.0          # cross-coupled pfets
+    w_lp: float = 0.5          # cross-coupled pfets
+    nf_lp: int = 4
     l_lp: float = 0.5
-    w_tail: float = 2.0
+    w_tail: float = 0.5
+    nf_tail: int = 4
     l_tail: float = 0.15
     w_iso: float = 0.42        # input isolation pfets (gate SAE)
     l_iso: float = 0.15
     w_rst: float = 0.42        # reset pfets (standby-powered pfets: L >= 0.25)
     l_rst: float = 0.25
     wn_inv: float = 0.42       # output inverters
-    wp_inv: float = 0.84
-    wn_dly2: float = 0.84      # second delay inverter drives the tail and the resets
-    wp_dly2: float = 1.68
+    wp_inv: float = 0.42
+    nfp_inv: int = 2
+    wn_dly2: float = 0.42      # second delay inverter drives the tail and the resets
+    nfn_dly2: int = 2
+    wp_dly2: float = 0.42
+    nfp_dly2: int = 4
     lp_inv: float = 0.25
     # precharge / park
-    w_pre: float = 1.0
+    w_pre: float = 0.5
+    nf_pre: int = 2
     l_pre: float = 0.25
     w_park: float = 0.42
     l_park: float = 0.15
@@ -109,44 +125,52 @@ class SenseAmp:
     r_bot_l: float = 60.0
 
     # -------------------------------------------------------------- netlists
-    def sa_devices(self):
-        n, p = tech.NFET, tech.PFET
+    def sa_parts(self) -> list[tuple]:
+        """(name, kind, d, g, s, b, w, l, nf) of the sense amplifier."""
         return [
             # SAE -> SAEB -> SAD: the latch fires (tail on, resets off) a two-gate delay
             # after SAE has closed the isolation pfets
-            ("md1n", n, "SAEB", "SAE", "VSS", "VSS", self.wn_inv, 0.15),
-            ("md1p", p, "SAEB", "SAE", "VDD", "VDD", self.wp_inv, self.lp_inv),
-            ("md2n", n, "SAD", "SAEB", "VSS", "VSS", self.wn_dly2, 0.15),
-            ("md2p", p, "SAD", "SAEB", "VDD", "VDD", self.wp_dly2, self.lp_inv),
-            ("mt", n, "TS", "SAD", "VSS", "VSS", self.w_tail, self.l_tail),
-            ("mi1", p, "IP", "SAE", "INP", "VDD", self.w_iso, self.l_iso),
-            ("mi2", p, "IN", "SAE", "INN", "VDD", self.w_iso, self.l_iso),
-            ("m1", n, "X", "IP", "TS", "VSS", self.w_in, self.l_in),
-            ("m2", n, "Y", "IN", "TS", "VSS", self.w_in, self.l_in),
-            ("m3", n, "OUTN", "OUTP", "X", "VSS", self.w_ln, self.l_ln),
-            ("m4", n, "OUTP", "OUTN", "Y", "VSS", self.w_ln, self.l_ln),
-            ("m5", p, "OUTN", "OUTP", "VDD", "VDD", self.w_lp, self.l_lp),
-            ("m6", p, "OUTP", "OUTN", "VDD", "VDD", self.w_lp, self.l_lp),
-            ("mr1", p, "OUTN", "SAD", "VDD", "VDD", self.w_rst, self.l_rst),
-            ("mr2", p, "OUTP", "SAD", "VDD", "VDD", self.w_rst, self.l_rst),
-            ("mr3", p, "X", "SAD", "VDD", "VDD", self.w_rst, self.l_rst),
-            ("mr4", p, "Y", "SAD", "VDD", "VDD", self.w_rst, self.l_rst),
+            ("md1n", "n", "SAEB", "SAE", "VSS", "VSS", self.wn_inv, 0.15, 1),
+            ("md1p", "p", "SAEB", "SAE", "VDD", "VDD", self.wp_inv, self.lp_inv, self.nfp_inv),
+            ("md2n", "n", "SAD", "SAEB", "VSS", "VSS", self.wn_dly2, 0.15, self.nfn_dly2),
+            ("md2p", "p", "SAD", "SAEB", "VDD", "VDD", self.wp_dly2, self.lp_inv, self.nfp_dly2),
+            ("mt", "n", "TS", "SAD", "VSS", "VSS", self.w_tail, self.l_tail, self.nf_tail),
+            ("mi1", "p", "IP", "SAE", "INP", "VDD", self.w_iso, self.l_iso, 1),
+            ("mi2", "p", "IN", "SAE", "INN", "VDD", self.w_iso, self.l_iso, 1),
+            ("m1", "n", "X", "IP", "TS", "VSS", self.w_in, self.l_in, self.nf_in),
+            ("m2", "n", "Y", "IN", "TS", "VSS", self.w_in, self.l_in, self.nf_in),
+            ("m3", "n", "OUTN", "OUTP", "X", "VSS", self.w_ln, self.l_ln, self.nf_ln),
+            ("m4", "n", "OUTP", "OUTN", "Y", "VSS", self.w_ln, self.l_ln, self.nf_ln),
+            ("m5", "p", "OUTN", "OUTP", "VDD", "VDD", self.w_lp, self.l_lp, self.nf_lp),
+            ("m6", "p", "OUTP", "OUTN", "VDD", "VDD", self.w_lp, self.l_lp, self.nf_lp),
+            ("mr1", "p", "OUTN", "SAD", "VDD", "VDD", self.w_rst, self.l_rst, 1),
+            ("mr2", "p", "OUTP", "SAD", "VDD", "VDD", self.w_rst, self.l_rst, 1),
+            ("mr3", "p", "X", "SAD", "VDD", "VDD", self.w_rst, self.l_rst, 1),
+            ("mr4", "p", "Y", "SAD", "VDD", "VDD", self.w_rst, self.l_rst, 1),
             # D = not OUTP: a '1' (RBL below the reference) pulls OUTP low
-            ("mid", n, "D", "OUTP", "VSS", "VSS", self.wn_inv, 0.15),
-            ("mipd", p, "D", "OUTP", "VDD", "VDD", self.wp_inv, self.lp_inv),
-            ("midb", n, "DB", "OUTN", "VSS", "VSS", self.wn_inv, 0.15),
-            ("mipdb", p, "DB", "OUTN", "VDD", "VDD", self.wp_inv, self.lp_inv),
+            ("mid", "n", "D", "OUTP", "VSS", "VSS", self.wn_inv, 0.15, 1),
+            ("mipd", "p", "D", "OUTP", "VDD", "VDD", self.wp_inv, self.lp_inv, self.nfp_inv),
+            ("midb", "n", "DB", "OUTN", "VSS", "VSS", self.wn_inv, 0.15, 1),
+            ("mipdb", "p", "DB", "OUTN", "VDD", "VDD", self.wp_inv, self.lp_inv, self.nfp_inv),
         ]
 
+    def pre_parts(self) -> list[tuple]:
+        return [("mpre", "p", "RBL", "PREB", "VDD", "VDD", self.w_pre, self.l_pre, self.nf_pre),
+                ("mpark", "n", "RBL", "PARK", "VSS", "VSS", self.w_park, self.l_park, 1)]
+
+    def sa_devices(self):
+        """(name, model, d, g, s, b, w, l) per finger (finger k > 0: <name>_<k>)."""
+        return fingers(self.sa_parts())
+
     def pre_devices(self):
-        return [("mpre", tech.PFET, "RBL", "PREB", "VDD", "VDD", self.w_pre, self.l_pre),
-                ("mpark", tech.NFET, "RBL", "PARK", "VSS", "VSS", self.w_park, self.l_park)]
+        return fingers(self.pre_parts())
 
     def div_devices(self):
         return [("men", tech.PFET, "VT", "ENB", "VDD", "VDD", self.w_en, self.l_en)]
 
     def spice(self, prefix: str = "") -> str:
-        """All three subcircuits (names prefixed by ``prefix``)."""
+        """The subcircuits sa, rbl_pre, read_slice (rbl_pre + sa of one column)
+        and ref_div (names prefixed by ``prefix``)."""
         out = [f"* read column: generated by umtile.periph.sense_amp", f"* {self}"]
 
         def sub(name, ports, devs, extra=()):
@@ -157,6 +181,9 @@ class SenseAmp:
 
         sub("sa", SA_PORTS, self.sa_devices())
         sub("rbl_pre", PRE_PORTS, self.pre_devices())
+        sub("read_slice", SLICE_PORTS, [],
+            [f"Xpre RBL PREB PARK VDD VSS {prefix}rbl_pre",
+             f"Xsa RBL VREF SAE OUTP OUTN D DB VDD VSS {prefix}sa"])
         sub("ref_div", DIV_PORTS, self.div_devices(),
             [f"Xrt VT VREF VSS {RXH} l={self.r_top_l:g}",
              f"Xrb VREF VSS VSS {RXH} l={self.r_bot_l:g}"])
@@ -166,6 +193,153 @@ class SenseAmp:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.spice())
         return path
+
+
+# ---------------------------------------------------------------- layout
+#
+# One read column slice (rbl_pre + sa) per gc3t column, drawn by the slot-row
+# engine of the decoder (``umtile.periph.row_decoder.SlotRow``) in the write
+# driver's transposed frame (``umtile.periph.write_driver.paste_transposed``:
+# tile x -> layout y, the tile's fixed height is the gc3t column pitch read
+# at run time).  Every rail (VSS, VDD, SAE, VREF, PREB, PARK) is a met1 spine
+# through its pins, across the row, joined in the write driver's end cap
+# (``write_driver.end_cap``).  Four met2 column tracks fit the pitch; the
+# slice's nets need five or more at some point of any device order (hand
+# analysis section 16), so OUTP and OUTN run on met3 above two of the tracks,
+# with only a via pad on met2 at each of their pins (``SlotRow.finish(upper=)``).
+# RBL's track is the array's RBL wire x and reaches the top edge (array side);
+# D and DB reach the bottom edge.  Odd columns are mirrored in x as the
+# array's are.
+
+DEV_Y = 0.43     # diffusion bottom in the tile: a 0.42 device's source mcon keeps m1.5 at the edge
+W_MAX = 0.60     # widest finger (gate bar within poly.2 / npc.2 of the mirrored neighbour's)
+SLICE_NETS = {"INP": "RBL", "INN": "VREF"}       # sa port -> slice net
+RAILS = ("VSS", "VDD", "SAE", "VREF", "PREB", "PARK")
+# device order along the slice, far end first (search: hand_analysis.md section 16)
+ORDER = ("mid", "m5", "mipd", "mipdb", "m3", "midb", "md1n", "md2n", "mr3", "md1p", "md2p", "mr1",
+         "m6", "mr4", "mr2", "mt", "m2", "m1", "m4", "mpark", "mpre", "mi1", "mi2")
+UPPER = ("OUTP", "OUTN")
+
+
+def slice_tracks(cell=None) -> tuple[float, float, list[float]]:
+    """(column pitch, RBL x, met2 track centres across the pitch): one track at
+    the array's RBL wire, the others spaced for a via2 pad (0.28) beside a
+    track (0.26) where a met3 net sits."""
+    from umtile.layout.gds import snap, snap_up
+    from umtile.periph.row_decoder import PAD_W, STUB_END, TRK_W
+    from umtile.periph.write_driver import _col_tracks
+    H, fix = _col_tracks(cell)
+    rbl = fix["RBL"]
+    gap = snap_up(PAD_W / 2 + 0.14 + TRK_W / 2)        # pad beside a track
+    t0 = snap_up(STUB_END + 0.07)
+    tr = [t0, rbl, snap(rbl + gap), snap(rbl + 2 * gap + 0.02)]
+    if rbl - t0 < gap - 1e-9 or tr[-1] > H - t0 + 1e-9 or 2 * (H - tr[-1]) - 0.34 < 0.30 - 1e-9:
+        raise ValueError(f"column pitch {H} / RBL x {rbl}: tracks {tr} do not fit")
+    return H, rbl, tr
+
+
+def slice_tile(sa: "SenseAmp", cell=None):
+    """The slot-row tile of one read column slice (tile frame)."""
+    from umtile.periph.row_decoder import SlotRow
+    H, rbl, tr = slice_tracks(cell)
+    s = SlotRow("read_slice_tile", H, [], tr, dev_y=DEV_Y)
+    parts = {p[0]: p for p in sa.sa_parts() + sa.pre_parts()}
+    if set(parts) != set(ORDER):
+        raise ValueError(f"ORDER and the device table differ: {set(parts) ^ set(ORDER)}")
+    for nm in ORDER:
+        _n, kind, d, g, so, b, w, l, nf = parts[nm]
+        pins = {k: SLICE_NETS.get(v, v) for k, v in (("D", d), ("G", g), ("S", so), ("B", b))}
+        strap = pins["B"] == pins["S"]
+        rail = tuple(k for k, v in pins.items() if v in RAILS and not (k == "B" and strap))
+        s.device(kind, w, l, pins, nf=nf, on_spine=rail, strap=strap)
+    s.finish(fixed={"RBL": tr.index(rbl)}, right=("RBL",), left=("D", "DB"),
+             upper={"OUTP": tr.index(rbl), "OUTN": 3})
+    s.c.params = {"H": H, "tile": s}
+    return s
+
+
+COL_PINS = ("RBL", "OUTP", "OUTN", "D", "DB")
+
+
+def row(sa: "SenseAmp", lib, cols: int = 16, cell=None, name: str | None = None):
+    """``cols`` slices side by side at the gc3t column pitch (odd columns
+    mirrored), the write driver's end cap on the left; a block (tile info and
+    ports, for ``ring_around``).  Pins RBL_c<k> (met2, top edge = array side,
+    at the array's RBL x), D_c<k>, DB_c<k> (met2, bottom edge), OUTP_c<k>,
+    OUTN_c<k> (met3), and the rails (met2 straps)."""
+    from umtile.layout.gds import snap
+    from umtile.periph.row_decoder import TRK_W
+    from umtile.periph.write_driver import end_cap, paste_transposed
+    from umtile.prim.tile import TileInfo
+    from umtile.prim.tiling import Port
+    s = slice_tile(sa, cell)
+    W, L = s.H, s.W
+    top = lib.new_cell(name or f"read_row{cols}")
+    ports = {}
+    for c in range(cols):
+        mir = c % 2 == 1
+        x0 = snap(c * W)
+        paste_transposed(top, s.c, x0, 0.0, mir)
+        xof = lambda y: snap(x0 + (W - y if mir else y))
+        for n in COL_PINS:
+            a, b = s.span[n]
+            xx = xof(s.track_of[n])
+            ya = a if n in ("D", "DB") else (snap(b - 0.30) if n == "RBL" else snap((a + b) / 2 - 0.15))
+            lay = "met3" if n in UPPER else "met2"
+            hw = 0.17 if n in UPPER else TRK_W / 2
+            box = (snap(xx - hw), ya, snap(xx + hw), snap(ya + 0.30))
+            top.pin(f"{n}_c{c}", lay, box, draw=False)
+            ports[f"{n}_c{c}"] = Port(lay, box)
+        for n in ("TS", "X", "Y", "IP", "IN", "SAD", "SAEB"):
+            a, _b = s.span[n]
+            top.label(f"{n}_c{c}", "met2", xof(s.track_of[n]), snap(a + 0.10))
+    x_cap = end_cap(top, s, RAILS)
+    for n in RAILS:
+        p = top.pins[n]
+        ports[n] = Port(p.layer, p.box)
+    top.rect("prBoundary", x_cap, 0, snap(cols * W), L, purpose="boundary")
+    names = [f"{n}_c{c}" for c in range(cols) for n in COL_PINS] + list(RAILS)
+    top.params = {"W": W, "L": L, "tile": TileInfo(snap(cols * W - x_cap), L, {n: "global" for n in names},
+                                                  row_spice(sa, cols, top.name, header=False)),
+                  "ports": ports, "slice": s}
+    return top
+
+
+def row_spice(sa: "SenseAmp", cols: int, name: str, header: bool = True) -> str:
+    ports = [f"{n}_c{c}" for c in range(cols) for n in COL_PINS] + list(RAILS)
+    lines = [sa.spice().rstrip()] if header else []
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    for c in range(cols):
+        lines.append(f"X{c} RBL_c{c} PREB PARK VREF SAE OUTP_c{c} OUTN_c{c} D_c{c} DB_c{c} VDD VSS read_slice")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_row(sa: "SenseAmp", out: Path, cols: int = 16, ring: bool = True):
+    """GDS + LVS netlist of ``cols`` slices, with one p-tap ring (VSS) around
+    them when ``ring``; RBL wires carried over the ring to its outer edge (the
+    array abuts there).  Returns (gds, spice, top cell name)."""
+    from umtile.layout.gds import Library, snap
+    from umtile.prim.ring import ring_around
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lib = Library("read_column")
+    blk = row(sa, lib, cols, name=f"read_row{cols}" + ("_core" if ring else ""))
+    text = row_spice(sa, cols, blk.name)
+    if ring:
+        top = ring_around(lib, blk, "p", net="VSS", name=f"read_row{cols}")
+        y1 = top.bbox()[3]
+        for c in range(cols):
+            b = blk.params["ports"][f"RBL_c{c}"].box
+            top.rect("met2", b[0], b[1], b[2], y1)
+            top.pin(f"RBL_c{c}", "met2", (b[0], snap(y1 - 0.30), b[2], y1), draw=False)
+        text += top.params["spice"]
+    else:
+        top = blk
+    g = lib.write(out / f"{top.name}.gds")
+    sp = out / f"{top.name}.spice"
+    sp.write_text(text)
+    return g, sp, top.name
 
 
 # ---------------------------------------------------------------- benches

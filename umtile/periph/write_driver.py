@@ -191,13 +191,33 @@ def paste_transposed(top, tile, x0: float, y0: float, mirror: bool) -> None:
 RAILS = ("VSS", "VDD", "VWBL", "WEB")
 
 
+def end_cap(top, s, rails) -> float:
+    """Left of column 0 of a row of transposed slot-row tiles ``s``: one met2
+    strap per rail net (a pin), a via on each of its rails, the rails
+    extended to it.  Returns the cap's left edge."""
+    from umtile.layout.gds import snap
+    from umtile.periph.row_decoder import PITCH, STUB_END, STUB_W, TRK_W, VIA
+    ys_of: dict[str, list[float]] = {}
+    for n, px, _py in s.pin_spines:
+        ys_of.setdefault(n, []).append(px)
+    for k, n in enumerate(rails):
+        sx = snap(-0.40 - PITCH * k)
+        ys = sorted(set(ys_of[n]))
+        for y in ys:
+            top.rect("met1", snap(sx - STUB_END), snap(y - STUB_W / 2), 0.0, snap(y + STUB_W / 2))
+            top.rect("via", snap(sx - VIA / 2), snap(y - VIA / 2), snap(sx + VIA / 2), snap(y + VIA / 2))
+        top.pin(n, "met2", (snap(sx - TRK_W / 2), snap(ys[0] - STUB_END), snap(sx + TRK_W / 2),
+                            snap(ys[-1] + STUB_END)))
+    return snap(-0.40 - PITCH * (len(rails) - 1) - STUB_END - 0.10)
+
+
 def row(drv: WriteDriver, lib, cols: int = 16, cell=None):
     """``cols`` drivers side by side at the gc3t column pitch (odd columns
     mirrored), WBL/RBL column wires ending on the top edge under the
     array's; an end cap on the left joins each rail net's rails.  Pins
     DIN_c<k>, WBL_c<k>, RBL_c<k> (met2), WEB, VDD, VSS, VWBL (met2 straps)."""
     from umtile.layout.gds import snap
-    from umtile.periph.row_decoder import PITCH, STUB_END, STUB_W, TRK_W, VIA
+    from umtile.periph.row_decoder import TRK_W
     s = driver_tile(drv, cell)
     W, L = s.H, s.W
     top = lib.new_cell(f"write_driver_row{cols}")
@@ -217,19 +237,7 @@ def row(drv: WriteDriver, lib, cols: int = 16, cell=None):
         for n in ("DB", "X"):
             a, _b = s.span[n]
             top.label(f"{n}_c{c}", "met2", xof(s.track_of[n]), snap(a + 0.10))
-    # end cap: one met2 strap per rail net, vias on its rails, rails extended to it
-    rails: dict[str, list[float]] = {}
-    for n, px, _py in s.pin_spines:
-        rails.setdefault(n, []).append(px)
-    for k, n in enumerate(RAILS):
-        sx = snap(-0.40 - PITCH * k)
-        ys = sorted(set(rails[n]))
-        for y in ys:
-            top.rect("met1", snap(sx - STUB_END), snap(y - STUB_W / 2), 0.0, snap(y + STUB_W / 2))
-            top.rect("via", snap(sx - VIA / 2), snap(y - VIA / 2), snap(sx + VIA / 2), snap(y + VIA / 2))
-        top.pin(n, "met2", (snap(sx - TRK_W / 2), snap(ys[0] - STUB_END), snap(sx + TRK_W / 2),
-                            snap(ys[-1] + STUB_END)))
-    x_cap = snap(-0.40 - PITCH * (len(RAILS) - 1) - STUB_END - 0.10)
+    x_cap = end_cap(top, s, RAILS)
     top.rect("prBoundary", x_cap, 0, snap(cols * W), L, purpose="boundary")
     top.params = {"W": W, "L": L, "tile": s}
     return top
