@@ -120,9 +120,11 @@ class SenseAmp:
     # switch's drop, 1.775 V: the '0' line sits 0.08-0.10 V above VDD at the sense
     # instant (word-line and precharge-gate coupling), the weakest '1' (fs and ss,
     # 27 C) 0.1-0.14 V below VDD.  Rbot 20 um (VREF 1.725 V) left 28 mV at fs 27 C,
-    # 40 um (1.763 V) 62 mV, 60 um (1.775 V) 73 mV (column bench, schematic)
-    r_top_l: float = 0.5
-    r_bot_l: float = 60.0
+    # 40 um (1.763 V) 62 mV, 60 um (1.775 V) 73 mV (column bench, schematic, Rtop 0.5).
+    # Drawn: Rtop 0.6 / Rbot 72 (same ratio): Magic drc(full) flags a 0.5 um long
+    # res_xhigh_po body (its width check, 'uhrpoly resistor width < 0.35um'); 0.6 passes
+    r_top_l: float = 0.6
+    r_bot_l: float = 72.0
 
     # -------------------------------------------------------------- netlists
     def sa_parts(self) -> list[tuple]:
@@ -339,6 +341,100 @@ def write_row(sa: "SenseAmp", out: Path, cols: int = 16, ring: bool = True):
     g = lib.write(out / f"{top.name}.gds")
     sp = out / f"{top.name}.spice"
     sp.write_text(text)
+    return g, sp, top.name
+
+
+# ---------------------------------------------------------------- reference divider layout
+#
+# One per bank, flat: Rbot (res_xhigh_po 0.35, r_bot_l in DIV_SEGS series
+# segments, netgen merges them) at the origin, Rtop beside it, the switch
+# pfet right of Rtop; met1 wires (0.26 wide, mcon at each end): VREF from
+# Rbot's first head up and over to Rtop's top head, VT from Rtop's bottom
+# head to the pfet drain, VSS as a bus under both resistors joining Rbot's
+# far head and both substrate taps.  ENB on the gate bar (li1), VDD on the
+# source bar (li1, joined to the n-tap as in the slot row).
+
+DIV_SEGS = 6
+M1W = 0.26          # met1 wire holding an mcon (m1.4 0.03 across)
+M1END = 0.145       # wire end beyond the mcon centre (m1.5 0.06 one direction)
+
+
+def _wire(c, pts) -> None:
+    """met1 wire through points (axis-parallel legs), mcon-ready ends."""
+    from umtile.layout.gds import snap
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        x0, x1, y0, y1 = min(xa, xb), max(xa, xb), min(ya, yb), max(ya, yb)
+        if y0 == y1:
+            c.rect("met1", snap(x0 - M1END), snap(y0 - M1W / 2), snap(x1 + M1END), snap(y0 + M1W / 2))
+        else:
+            c.rect("met1", snap(x0 - M1W / 2), snap(y0 - M1END), snap(x0 + M1W / 2), snap(y1 + M1END))
+
+
+def _mcon(c, x, y) -> None:
+    from umtile.layout.gds import snap
+    from umtile.periph.row_decoder import CT
+    c.rect("mcon", snap(x - CT / 2), snap(y - CT / 2), snap(x + CT / 2), snap(y + CT / 2))
+
+
+def ref_div_cell(sa: "SenseAmp", lib, name: str = "ref_div"):
+    from umtile.layout.gds import snap
+    from umtile.prim.nmos import Mos
+    from umtile.prim.passives import ResXhigh
+    c = lib.new_cell(name)
+    rb = ResXhigh(0.35, sa.r_bot_l, DIV_SEGS).draw(lib.new_cell(f"{name}_rbot"))
+    rt = ResXhigh(0.35, sa.r_top_l, 1).draw(lib.new_cell(f"{name}_rtop"))
+    mp = Mos("p", sa.w_en, sa.l_en, 1).draw(lib.new_cell(f"{name}_men"))
+    xt = snap(rb.bbox()[2] + 3.3)                    # Rtop: urpm.2 and poly.9 clear of Rbot
+    xp, yp = snap(xt + 2.5), -1.5                    # pfet: its tap clear of Rtop (poly.9)
+    c.paste(rb, 0, 0, rename={k: None for k in rb.pins})
+    c.paste(rt, xt, 0, rename={k: None for k in rt.pins})
+    c.paste(mp, xp, yp, rename={k: None for k in mp.pins})
+    mid = lambda b, dx=0.0: snap((b[0] + b[2]) / 2 + dx)
+    P = {("b", k): v.box for k, v in rb.pins.items()}
+    P.update({("t", k): tuple(snap(v + (xt if i % 2 == 0 else 0)) for i, v in enumerate(p.box))
+              for k, p in rt.pins.items()})
+    P.update({("p", k): (snap(p.box[0] + xp), snap(p.box[1] + yp), snap(p.box[2] + xp), snap(p.box[3] + yp))
+              for k, p in mp.pins.items()})
+    y_head, y_vref, y_vss = -1.0, 1.5, -3.0
+    # VREF: Rbot r0 -> Rtop r1
+    a, b = (mid(P["b", "r0"]), y_head), (mid(P["t", "r1"]), y_vref)
+    _wire(c, [a, (a[0], y_vref), b])
+    _mcon(c, *a), _mcon(c, *b)
+    c.pin("VREF", "met1", (snap(b[0] - 1.2), snap(y_vref - M1W / 2), snap(b[0] - 0.9), snap(y_vref + M1W / 2)),
+          draw=False)
+    # VT: Rtop r0 -> pfet drain
+    a = (mid(P["t", "r0"]), y_head)
+    d = (mid(P["p", "D"]), mid((0, P["p", "D"][1], 0, P["p", "D"][3])))
+    _wire(c, [a, (d[0], y_head), d])
+    _mcon(c, *a), _mcon(c, *d)
+    c.label("VT", "met1", d[0], y_head)
+    # VSS bus: Rbot r1, both substrate taps
+    drops = [(mid(P["b", "sub"]), snap(P["b", "sub"][1] + 0.3)), (mid(P["b", "r1"]), y_head),
+             (mid(P["t", "sub"]), snap(P["t", "sub"][1] + 0.3))]
+    for x, y in drops:
+        _wire(c, [(x, y), (x, y_vss)])
+        _mcon(c, x, y)
+    _wire(c, [(drops[0][0], y_vss), (drops[-1][0], y_vss)])
+    c.pin("VSS", "met1", (snap(drops[1][0] - 0.15), snap(y_vss - M1W / 2), snap(drops[1][0] + 0.15),
+                          snap(y_vss + M1W / 2)), draw=False)
+    # pfet: n-tap joined to the source bar in li1 (as SlotRow's strap); pins on li1
+    bb, sb = P["p", "B"], P["p", "S"]
+    c.rect("li1", bb[0], sb[1], sb[0] + 0.17, sb[3])
+    c.rect("li1", bb[0], sb[1], bb[2], bb[3])
+    c.pin("VDD", "li1", sb, draw=False)
+    c.pin("ENB", "li1", P["p", "G"], draw=False)
+    return c
+
+
+def write_ref_div(sa: "SenseAmp", out: Path):
+    from umtile.layout.gds import Library
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lib = Library("ref_div")
+    top = ref_div_cell(sa, lib)
+    g = lib.write(out / f"{top.name}.gds")
+    sp = out / f"{top.name}.spice"
+    sp.write_text(sa.spice())
     return g, sp, top.name
 
 
