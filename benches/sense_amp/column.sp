@@ -3,7 +3,8 @@
 * PARAMS: VSN1=0.6 VSN0=0.35 VSNU=1.1 VDDV=1.8 VWWL=-0.3 TR=100p TS=10n CW=5f
 * MEASURES: dv1_mv dv0_mv vref_mv margin_mv d1 d0 outn0 outp1 ivdd_ua
 * OPTIONAL: tsd1 tso0
-* subckts gc3t (the cell) and sa, rbl_pre, ref_div (umtile.periph.sense_amp) come in through the harness includes
+* subckts gc3t (the cell) and read_slice (rbl_pre + sa of one column), sa, ref_div (umtile.periph.sense_amp;
+* schematic or extracted) come in through the harness includes
 * CW: bit-line wire capacitance (a bench load: met2 along the column)
 .option reltol=1e-3
 vdd vdd 0 {VDDV}
@@ -15,7 +16,6 @@ venb enb 0 pwl(0 {VDDV} 0.3n {VDDV} {0.3n+TR} 0)
 vrwl rwl 0 pwl(0 0 1.5n 0 {1.5n+TR} {VDDV})
 vsae sae 0 pwl(0 0 {1.5n+TS} 0 {1.5n+TR+TS} {VDDV})
 * column 1
-xpre1 rbl1 preb park vdd 0 rbl_pre
 cw1 rbl1 0 {CW}
 xs1 wwl wbl rwl rbl1 0 gc3t
 xu1_1 wwl wbl 0 rbl1 0 gc3t
@@ -34,7 +34,6 @@ xu1_13 wwl wbl 0 rbl1 0 gc3t
 xu1_14 wwl wbl 0 rbl1 0 gc3t
 xu1_15 wwl wbl 0 rbl1 0 gc3t
 * column 0
-xpre0 rbl0 preb park vdd 0 rbl_pre
 cw0 rbl0 0 {CW}
 xs0 wwl wbl rwl rbl0 0 gc3t
 xu0_1 wwl wbl 0 rbl0 0 gc3t
@@ -53,9 +52,9 @@ xu0_13 wwl wbl 0 rbl0 0 gc3t
 xu0_14 wwl wbl 0 rbl0 0 gc3t
 xu0_15 wwl wbl 0 rbl0 0 gc3t
 xdiv vref enb vdd 0 ref_div
-* sense amplifiers: the two reading, 14 more on the shared reference
-xsa1 rbl1 vref sae outp1 outn1 d1 db1 vdd 0 sa
-xsa0 rbl0 vref sae outp0 outn0 d0 db0 vdd 0 sa
+* sense amplifiers: the two reading (in their read_slice), 14 more on the shared reference
+xrs1 rbl1 preb park vref sae outp1 outn1 d1 db1 vdd 0 read_slice
+xrs0 rbl0 preb park vref sae outp0 outn0 d0 db0 vdd 0 read_slice
 xsa2 vdd vref sae outp2 outn2 d2 db2 vdd 0 sa
 xsa3 vdd vref sae outp3 outn3 d3 db3 vdd 0 sa
 xsa4 vdd vref sae outp4 outn4 d4 db4 vdd 0 sa

@@ -35,7 +35,7 @@ line is left on (TS = 10 ns).
 Every cell-side size is read from ``umtile.cells.gc3t.GC3T`` at run time (the
 benches instantiate the gc3t cell's own netlist).
 
-    python -m umtile.periph.sense_amp [--form short|long] [--mc N]
+    python -m umtile.periph.sense_amp [--form short|long] [--mc N] [--extracted] [--layout DIR]
 """
 from __future__ import annotations
 
@@ -240,8 +240,10 @@ def slice_tracks(cell=None) -> tuple[float, float, list[float]]:
     return H, rbl, tr
 
 
-def slice_tile(sa: "SenseAmp", cell=None):
-    """The slot-row tile of one read column slice (tile frame)."""
+def slice_tile(sa: "SenseAmp", cell=None, drawn: dict | None = None):
+    """The slot-row tile of one read column slice (tile frame).  ``drawn``
+    maps a device name to a (w, l) drawn instead of the table's (planted
+    faults only: the netlist keeps the table)."""
     from umtile.periph.row_decoder import SlotRow
     H, rbl, tr = slice_tracks(cell)
     s = SlotRow("read_slice_tile", H, [], tr, dev_y=DEV_Y)
@@ -250,6 +252,7 @@ def slice_tile(sa: "SenseAmp", cell=None):
         raise ValueError(f"ORDER and the device table differ: {set(parts) ^ set(ORDER)}")
     for nm in ORDER:
         _n, kind, d, g, so, b, w, l, nf = parts[nm]
+        w, l = (drawn or {}).get(nm, (w, l))
         pins = {k: SLICE_NETS.get(v, v) for k, v in (("D", d), ("G", g), ("S", so), ("B", b))}
         strap = pins["B"] == pins["S"]
         rail = tuple(k for k, v in pins.items() if v in RAILS and not (k == "B" and strap))
@@ -263,7 +266,7 @@ def slice_tile(sa: "SenseAmp", cell=None):
 COL_PINS = ("RBL", "OUTP", "OUTN", "D", "DB")
 
 
-def row(sa: "SenseAmp", lib, cols: int = 16, cell=None, name: str | None = None):
+def row(sa: "SenseAmp", lib, cols: int = 16, cell=None, name: str | None = None, drawn: dict | None = None):
     """``cols`` slices side by side at the gc3t column pitch (odd columns
     mirrored), the write driver's end cap on the left; a block (tile info and
     ports, for ``ring_around``).  Pins RBL_c<k> (met2, top edge = array side,
@@ -274,7 +277,7 @@ def row(sa: "SenseAmp", lib, cols: int = 16, cell=None, name: str | None = None)
     from umtile.periph.write_driver import end_cap, paste_transposed
     from umtile.prim.tile import TileInfo
     from umtile.prim.tiling import Port
-    s = slice_tile(sa, cell)
+    s = slice_tile(sa, cell, drawn)
     W, L = s.H, s.W
     top = lib.new_cell(name or f"read_row{cols}")
     ports = {}
@@ -317,7 +320,7 @@ def row_spice(sa: "SenseAmp", cols: int, name: str, header: bool = True) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_row(sa: "SenseAmp", out: Path, cols: int = 16, ring: bool = True):
+def write_row(sa: "SenseAmp", out: Path, cols: int = 16, ring: bool = True, drawn: dict | None = None):
     """GDS + LVS netlist of ``cols`` slices, with one p-tap ring (VSS) around
     them when ``ring``; RBL wires carried over the ring to its outer edge (the
     array abuts there).  Returns (gds, spice, top cell name)."""
@@ -326,7 +329,7 @@ def write_row(sa: "SenseAmp", out: Path, cols: int = 16, ring: bool = True):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     lib = Library("read_column")
-    blk = row(sa, lib, cols, name=f"read_row{cols}" + ("_core" if ring else ""))
+    blk = row(sa, lib, cols, name=f"read_row{cols}" + ("_core" if ring else ""), drawn=drawn)
     text = row_spice(sa, cols, blk.name)
     if ring:
         top = ring_around(lib, blk, "p", net="VSS", name=f"read_row{cols}")
@@ -456,9 +459,9 @@ def netlists(sa: SenseAmp, tag: str, cell_netlist: Path | None = None) -> list[s
 
 def column_job(sa: SenseAmp, corner: str, temp: float, form: str = "short", tag: str = "design",
                seed: int | None = None, params: dict | None = None,
-               cell_netlist: Path | None = None) -> sim.Job:
+               cell_netlist: Path | None = None, includes: list | None = None) -> sim.Job:
     return sim.Job("sense_amp/column.sp", corner, temp, form, seed, dict(params or {}),
-                   tag=tag, includes=netlists(sa, tag, cell_netlist))
+                   tag=tag, includes=includes or netlists(sa, tag, cell_netlist))
 
 
 def with_tsense(m: dict) -> dict:
@@ -471,8 +474,8 @@ def with_tsense(m: dict) -> dict:
 
 
 def offset_mc(sa: SenseAmp, corner: str, temp: float, n: int, form: str = "short",
-              tag: str = "design", params: dict | None = None) -> sim.MCStats:
-    inc = netlists(sa, tag)
+              tag: str = "design", params: dict | None = None, includes: list | None = None) -> sim.MCStats:
+    inc = includes or netlists(sa, tag)
     return sim.monte_carlo("sense_amp/offset.sp", "vos_mv", n, corner=f"{corner}_mm", temp=temp,
                            seed=1, params=dict(params or {}), form=form, worst="max", includes=inc)
 
@@ -484,12 +487,18 @@ def three_sigma(st: sim.MCStats) -> float:
 
 def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc_n: int | None = None,
         save: bool = True, view: str = "schematic", cell_netlist: Path | None = None,
-        off_temps: tuple | None = None) -> dict:
+        off_temps: tuple | None = None, corners_: tuple | None = None, temps: tuple = TEMPS,
+        off_corners: tuple = ("tt", "ss", "ff"), includes: list | None = None,
+        params: dict | None = None) -> dict:
+    """Column reads at ``corners_`` x ``temps`` and the offset Monte Carlo at
+    ``off_corners`` x ``off_temps``; points saved under ``view`` (with
+    ``includes`` replacing the schematic netlists, e.g. the extracted view)."""
     sa = sa or SenseAmp()
     t0 = time.time()
     n = mc_n if mc_n is not None else (50 if form == "long" else 8)
-    cs = corners(form)
-    jobs = [column_job(sa, c, t, form, tag, cell_netlist=cell_netlist) for c in cs for t in TEMPS]
+    cs = corners_ or corners(form)
+    jobs = [column_job(sa, c, t, form, tag, cell_netlist=cell_netlist, includes=includes, params=params)
+            for c in cs for t in temps]
     res = sim.run_many(jobs)
     out = {"failures": [r.error for r in res if not r.ok], "points": {}, "offset": {}}
     for r in res:
@@ -499,17 +508,17 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
     # 27 C read-margin points are divided by the 85 C offset of the same corner
     # (each point says so in 'offset_temp'); off_temps=TEMPS measures both
     off_temps = tuple(off_temps or (85.0,))
-    for c in ("tt", "ss", "ff"):
+    for c in off_corners:
         for t in off_temps:
             if n:
-                st = offset_mc(sa, c, t, n, form, tag)
+                st = offset_mc(sa, c, t, n, form, tag, includes=includes)
                 out["offset"][(c, t)] = st
                 out["failures"] += st.failures
     if save and n:
         pts, mpts = [], []
         for (c, t), st in out["offset"].items():
-            if t == 85.0 and view == "schematic":
-                pts.append({"corner": c, "temp": t, "view": "schematic", "value": three_sigma(st),
+            if t == 85.0:
+                pts.append({"corner": c, "temp": t, "view": view, "value": three_sigma(st),
                             "mean_mv": st.mean, "sigma_mv": st.sigma, "n": st.n, "seed": 1,
                             "section": f"{c}_mm"})
         for (c, t), m in out["points"].items():
@@ -524,7 +533,7 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
                          "dv0_mv": m["dv0_mv"], "vref_mv": m["vref_mv"],
                          "tsense_ns": m["tsense_ns"]})
         if pts:
-            sim.merge_points("bank/sa_offset", "schematic", pts,
+            sim.merge_points("bank/sa_offset", view, pts,
                              {"unit": "mV", "figure": "|mean| + 3 sigma of the input offset",
                               "source": "umtile.periph.sense_amp", "form": form})
         sim.merge_points("bank/read_margin", view, mpts,
@@ -533,13 +542,94 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
     return out
 
 
+# ---------------------------------------------------------------- extracted view
+
+def _subckt_ports(text: str, cell: str) -> list[str]:
+    import re
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell}")
+    return m.group(1).split()
+
+
+def extracted_views(out: Path, sa: SenseAmp | None = None) -> dict:
+    """Magic PEX (umtile.signoff.pex, capacitances) of a one-column row (the
+    same code and parameters as the 16-column one, end cap included) and of the
+    reference divider, wrapped for the benches as ``read_slice`` (the slice),
+    ``sa`` (the same slice, precharge and park held off: the offset bench and
+    the 14 idle amplifiers of the column bench) and ``ref_div``; and the
+    extracted gc3t cell.  Returns {'includes': [...], 'devices': n, 'pex': ...}."""
+    from umtile.cells.gc3t import extracted_netlist
+    from umtile.signoff.pex import pex
+    sa = sa or SenseAmp()
+    out = Path(out)
+    g, _sp, cell = write_row(sa, out / "slice", cols=1, ring=False)
+    rs = pex(g, cell, out / "slice")
+    gd, _spd, celld = write_ref_div(sa, out / "div")
+    rd_ = pex(gd, celld, out / "div")
+    ts, td = rs.netlist.read_text(), rd_.netlist.read_text()
+    ps, pd = _subckt_ports(ts, cell), _subckt_ports(td, celld)
+    want = {f"{n}_c0" for n in COL_PINS} | set(RAILS) | {"VSS"}
+    if not want <= set(ps) or not set(DIV_PORTS) <= set(pd):
+        raise ValueError(f"extracted ports {ps} / {pd}")
+    nm = lambda p: p[:-3] if p.endswith("_c0") else p
+    slice_map = {p: nm(p) for p in ps}
+    sa_map = dict(slice_map, RBL_c0="INP", VREF="INN", PREB="VDD", PARK="VSS")
+    wrap = (out / "read_column_extracted.spice").resolve()
+    wrap.write_text(ts + "\n" + td.replace(f".subckt {celld} ", f".subckt {celld}_x ", 1)
+                    .replace(f".ends {celld}", f".ends {celld}_x") + "\n" + "\n".join([
+                        f".subckt read_slice {' '.join(SLICE_PORTS)}",
+                        f"X0 {' '.join(slice_map[p] for p in ps)} {cell}",
+                        ".ends read_slice",
+                        f".subckt sa {' '.join(SA_PORTS)}",
+                        f"X0 {' '.join(sa_map[p] for p in ps)} {cell}",
+                        ".ends sa",
+                        f".subckt ref_div {' '.join(DIV_PORTS)}",
+                        f"X0 {' '.join(pd)} {celld}_x",
+                        ".ends ref_div"]) + "\n")
+    return {"includes": [str(extracted_netlist(out / "gc3t")), str(wrap)], "pex": rs, "pex_div": rd_,
+            "cell": cell, "devices": rs.n_devices}
+
+
+EXTRACTED_CORNERS = ("tt", "ss")      # tt and the slow extreme, at 85 C (short form)
+
+
+def run_extracted(out: Path | None = None, form: str = "short", sa: SenseAmp | None = None,
+                  corners_: tuple = EXTRACTED_CORNERS, temps: tuple = (85.0,), mc_n: int | None = None,
+                  save: bool = True) -> dict:
+    """The column read and the offset Monte Carlo on the extracted slice,
+    divider and gc3t cells; points saved with view 'extracted'.  CW = 0: the
+    extracted cells carry their own piece of the bit line."""
+    t0 = time.time()
+    sa = sa or SenseAmp()
+    x = extracted_views(Path(out or sim.BUILD / "periph" / "sa_extracted"), sa)
+    o = run(form, sa, tag="extracted", mc_n=mc_n, save=save, view="extracted", corners_=corners_,
+            temps=temps, off_corners=corners_, includes=x["includes"], params={"CW": "0"})
+    o["extracted"] = x
+    o["elapsed"] = time.time() - t0
+    return o
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "long"), default="short")
     ap.add_argument("--both-temps", action="store_true", help="offset Monte Carlo at 27 C too")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo points per corner (default 8 short, 50 long)")
+    ap.add_argument("--layout", metavar="DIR", help="write the 16-column read row and the divider (GDS + netlists) into DIR and stop")
+    ap.add_argument("--extracted", action="store_true",
+                    help="column read and offset MC on the extracted slice, divider and gc3t cells "
+                         "(tt, ss at 85 C; --form long: every corner, 27 and 85 C)")
     a = ap.parse_args(argv)
-    out = run(a.form, mc_n=a.mc, off_temps=TEMPS if a.both_temps else None)
+    if a.layout:
+        print(*write_row(SenseAmp(), Path(a.layout)))
+        print(*write_ref_div(SenseAmp(), Path(a.layout)))
+        return 0
+    if a.extracted:
+        out = (run_extracted(form="long", corners_=corners("long"), temps=TEMPS, mc_n=a.mc)
+               if a.form == "long" else run_extracted(mc_n=a.mc))
+    else:
+        out = run(a.form, mc_n=a.mc, off_temps=TEMPS if a.both_temps else None)
     print("corner temp  dv1   dv0  vref  margin(mV)  3sig-offset(mV)  ratio  tsense(ns)  D1 D0")
     for (c, t), m in sorted(out["points"].items()):
         st = out["offset"].get((c, t)) or out["offset"].get((c, 85.0))

@@ -1,0 +1,156 @@
+"""Read column layout (umtile.periph.sense_amp, issue 6): one read slice
+(RBL precharge/park + StrongARM sense amplifier) per gc3t column, drawn at
+the column pitch read from GC3T; 16 of them in a row with one p-tap ring,
+RBL wires at the array's RBL x on the array side.  DRC 0 (Magic drc(full),
+KLayout sky130A_mr feol/beol/offgrid), LVS unique match with pins and sizes;
+the reference divider (res_xhigh_po + switch) likewise.  Planted fault: one
+input transistor of the pair drawn narrower -> LVS property error.
+Extracted view (short form): the column read at V_min and the offset Monte
+Carlo (8 points) on the Magic-extracted slice, divider and gc3t cells at tt
+and ss, 85 C; the points are written with view 'extracted' and the spec
+rows read_margin and sa_offset are judged on them."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from umtile import sim, spec, tech
+from umtile.cells.gc3t import GC3T
+from umtile.periph import sense_amp as s
+from umtile.signoff.common import BUILD
+from umtile.signoff.drc import klayout_drc, magic_drc
+from umtile.signoff.lvs import lvs
+
+from helpers import fresh_dir
+
+OUT = BUILD / "tests" / "sense_amp_layout"
+
+
+def _ports(netlist_text: str, cell: str) -> set[str]:
+    m = re.search(r"^\.subckt\s+" + cell + r"\s+(.*(?:\n\+.*)*)", netlist_text, re.M)
+    return set(m.group(1).replace("\n+", " ").split())
+
+
+def test_slice_at_the_column_pitch_and_rbl_x():
+    g = GC3T()
+    b = g.cell().pins["RBL"].box
+    t = s.slice_tile(s.SenseAmp())
+    assert t.H == g.pitch()[0]
+    assert t.track_of["RBL"] == pytest.approx((b[0] + b[2]) / 2)
+    assert t.span["RBL"][1] == t.W                       # RBL reaches the array side
+    assert t.span["D"][0] == 0 and t.span["DB"][0] == 0  # outputs reach the far side
+    # every finger within the width the pitch allows
+    assert max(p[6] for p in s.SenseAmp().sa_parts() + s.SenseAmp().pre_parts()) <= s.W_MAX
+
+
+@pytest.fixture(scope="module")
+def row16():
+    d = fresh_dir(OUT / "row16")
+    g, sp, cell = s.write_row(s.SenseAmp(), d, 16)
+    return d, g, sp, cell
+
+
+def test_row_drc_clean(row16):
+    d, g, _sp, cell = row16
+    rm = magic_drc(g, cell, d)
+    assert rm.count == 0, rm.summary()
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    assert rk.count == 0, rk.summary()
+
+
+def test_row_lvs(row16):
+    d, g, sp, cell = row16
+    r = lvs(g, cell, sp, outdir=d)
+    assert r.match, r.summary()
+    text = r.layout_netlist.read_text()
+    want = {f"{n}_c{c}" for c in range(16) for n in s.COL_PINS} | set(s.RAILS)
+    pins = _ports(text, cell)
+    assert pins == want, pins ^ want
+    sa = s.SenseAmp()
+    n = sum(1 for ln in text.splitlines() if ln[:1] in "Xx" and "fet" in ln)
+    assert n == 16 * (len(sa.sa_devices()) + len(sa.pre_devices()))
+
+
+def test_rbl_pins_at_the_array_wires(row16):
+    """RBL_c<k> on the ring's outer top edge, at column k's RBL x (odd columns
+    mirrored as the array's), so the row abuts the array."""
+    import klayout.db as kdb
+    d, g, _sp, cell = row16
+    ly = kdb.Layout()
+    ly.read(str(g))
+    top = ly.cell(cell)
+    y_top = top.bbox().top * ly.dbu
+    W = GC3T().pitch()[0]
+    b = GC3T().cell().pins["RBL"].box
+    x_rbl = (b[0] + b[2]) / 2
+    found = {}
+    for it in top.begin_shapes_rec(ly.layer(68, 16)):      # met2.pin
+        sh = it.shape()
+        if sh.is_text():
+            continue
+        bx = sh.bbox().transformed(it.trans())
+        found[(bx.center().x * ly.dbu, bx.top * ly.dbu)] = True
+    for c in range(16):
+        x = c * W + (W - x_rbl if c % 2 else x_rbl)
+        assert any(abs(px - x) < 1e-3 and abs(py - y_top) < 1e-3 for px, py in found), (c, x)
+
+
+def test_ref_div_drc_lvs():
+    d = fresh_dir(OUT / "div")
+    g, sp, cell = s.write_ref_div(s.SenseAmp(), d)
+    rm = magic_drc(g, cell, d)
+    assert rm.count == 0, rm.summary()
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    assert rk.count == 0, rk.summary()
+    r = lvs(g, cell, sp, outdir=d)
+    assert r.match, r.summary()
+    assert _ports(r.layout_netlist.read_text(), cell) == set(s.DIV_PORTS)
+
+
+def test_fault_missized_input_device_fails_lvs():
+    """m1 (one input transistor of the pair) drawn at W 0.42 per finger
+    instead of 0.5: the netlist is the table's, LVS must fail on properties."""
+    d = fresh_dir(OUT / "fault_m1")
+    sa = s.SenseAmp()
+    g, sp, cell = s.write_row(sa, d, 1, ring=False, drawn={"m1": (0.42, sa.l_in)})
+    r = lvs(g, cell, sp, outdir=d)
+    assert not r.match and "property" in r.reason, r.summary()
+
+
+# ---------------------------------------------------------------- extracted view
+
+def _status(row_id, view):
+    ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), sim.RESULTS))
+    return {(p.corner, p.temp): (p.status, p.value) for p in ev[row_id] if p.view == view}
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    out = s.run_extracted(fresh_dir(OUT / "pex"))
+    assert not out["failures"], out["failures"]
+    return out
+
+
+def test_extracted_column_reads(extracted):
+    pts = extracted["points"]
+    assert set(pts) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}
+    x = extracted["extracted"]
+    sa = s.SenseAmp()
+    assert x["devices"] == len(sa.sa_devices()) + len(sa.pre_devices())
+    v = tech.VDD
+    for key, m in pts.items():
+        assert m["d1"] > 0.9 * v and m["outp1"] < 0.1 * v, (key, m)     # '1' read as 1
+        assert m["d0"] < 0.1 * v and m["outn0"] < 0.1 * v, (key, m)     # '0' read as 0, resolved
+        assert 0 < m["tsense_ns"] < 15 and m["margin_mv"] > 0, (key, m)
+
+
+def test_extracted_offset_and_spec_rows(extracted):
+    for key, st in extracted["offset"].items():
+        assert st.n == 8 and not st.failures and st.sigma > 0.5, (key, st)
+    off = _status("sa_offset", "extracted")
+    assert set(off) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}, off
+    assert all(st == "pass" for st, _ in off.values()), off
+    rm = _status("read_margin", "extracted")
+    assert set(rm) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}, rm
+    assert all(st == "pass" for st, _ in rm.values()), rm
