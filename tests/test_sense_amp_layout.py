@@ -76,6 +76,7 @@ def test_rbl_pins_at_the_array_wires(row16):
     """RBL_c<k> on the ring's outer top edge, at column k's RBL x (odd columns
     mirrored as the array's), so the row abuts the array."""
     import klayout.db as kdb
+    from umtile.tech.layers import gds
     d, g, _sp, cell = row16
     ly = kdb.Layout()
     ly.read(str(g))
@@ -85,12 +86,13 @@ def test_rbl_pins_at_the_array_wires(row16):
     b = GC3T().cell().pins["RBL"].box
     x_rbl = (b[0] + b[2]) / 2
     found = {}
-    for it in top.begin_shapes_rec(ly.layer(68, 16)):      # met2.pin
+    it = top.begin_shapes_rec(ly.layer(*gds("met2", "pin")))
+    while not it.at_end():
         sh = it.shape()
-        if sh.is_text():
-            continue
-        bx = sh.bbox().transformed(it.trans())
-        found[(bx.center().x * ly.dbu, bx.top * ly.dbu)] = True
+        if not sh.is_text():
+            bx = sh.bbox().transformed(it.trans())
+            found[(bx.center().x * ly.dbu, bx.top * ly.dbu)] = True
+        it.next()
     for c in range(16):
         x = c * W + (W - x_rbl if c % 2 else x_rbl)
         assert any(abs(px - x) < 1e-3 and abs(py - y_top) < 1e-3 for px, py in found), (c, x)

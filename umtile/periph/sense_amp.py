@@ -75,17 +75,20 @@ def _line(name, model, d, g, s, b, w, l):
 class SenseAmp:
     """Per-finger width ``w_*``, length ``l_*``, finger count ``nf_*``: the
     netlist has one line per finger, as the layout (``slice_tile``) draws
-    them; in the 1.995 um column tile no finger is wider than 0.6 um (a
-    wider one's gate bar comes within poly.2 / npc.2 of the mirrored
-    neighbour's; hand_analysis.md section 16).  Totals as designed: input
-    pair 4.0, latch 2.0 / 2.0, tail 2.0, inverter pfets 0.84, second delay
-    inverter 0.84 / 1.68."""
+    them; in the 1.995 um column tile no finger is wider than ``W_MAX`` (hand
+    analysis section 16).  Totals: input pair 4.06 (L 0.7), latch 2.0 / 2.0,
+    tail 2.0, inverter pfets 0.84, second delay inverter 0.84 / 1.68."""
     # StrongARM latch (hand_analysis.md section 4: input pair W 2 / L 0.5)
     # total W 4 (not the hand analysis' 2): the 16-point MC at tt 85 C gave |mean| + 3 sigma
-    # = 25.0 mV with W 2 / latch W 1, 18.6 with W 4, 15.6 with W 4 / latch W 2
-    w_in: float = 0.5
-    nf_in: int = 8
-    l_in: float = 0.5
+    # = 25.0 mV with W 2 / latch W 1, 18.6 with W 4, 15.6 with W 4 / latch W 2 (one
+    # device each).  Drawn as fingers at the column pitch the 8-point MC at tt 85 C
+    # gave 28.3 mV (W 0.5 x 8, L 0.5), 25.9 (0.6 x 7, L 0.5), 23.6 (L 0.6), 21.7
+    # (L 0.7; drawn 0.58 x 7: a 0.59-0.6 finger takes a second contact row and
+    # its source bar comes too near the tile edge), 19.3 (0.5 x 8, L 1.0; but the larger gate shares the bit line's
+    # charge and loads the reference: the read failed); hand_analysis.md section 16
+    w_in: float = 0.58
+    nf_in: int = 7
+    l_in: float = 0.7
     w_ln: float = 0.5          # cross-coupled nfets
     nf_ln: int = 4
     l_ln: float = 0.5
@@ -214,7 +217,8 @@ class SenseAmp:
 # array's are.
 
 DEV_Y = 0.43     # diffusion bottom in the tile: a 0.42 device's source mcon keeps m1.5 at the edge
-W_MAX = 0.60     # widest finger (gate bar within poly.2 / npc.2 of the mirrored neighbour's)
+W_MAX = 0.58     # widest finger: wider ones take a second contact row (source bar within
+                 # m1.4 of the edge) or, from 0.7, a gate bar within poly.2 / npc.2 of the neighbour's
 SLICE_NETS = {"INP": "RBL", "INN": "VREF"}       # sa port -> slice net
 RAILS = ("VSS", "VDD", "SAE", "VREF", "PREB", "PARK")
 # device order along the slice, far end first (search: hand_analysis.md section 16)
@@ -597,15 +601,21 @@ EXTRACTED_CORNERS = ("tt", "ss")      # tt and the slow extreme, at 85 C (short 
 
 def run_extracted(out: Path | None = None, form: str = "short", sa: SenseAmp | None = None,
                   corners_: tuple = EXTRACTED_CORNERS, temps: tuple = (85.0,), mc_n: int | None = None,
-                  save: bool = True) -> dict:
+                  save: bool = True, cells: str = "extracted") -> dict:
     """The column read and the offset Monte Carlo on the extracted slice,
-    divider and gc3t cells; points saved with view 'extracted'.  CW = 0: the
-    extracted cells carry their own piece of the bit line."""
+    divider and (``cells='extracted'``) gc3t cells; points saved with view
+    'extracted'.  CW = 0 there: the extracted cells carry their own piece of
+    the bit line.  ``cells='schematic'`` (never saved) keeps the schematic
+    cell and the bench's wire, to tell the slice's share from the cells'."""
     t0 = time.time()
     sa = sa or SenseAmp()
     x = extracted_views(Path(out or sim.BUILD / "periph" / "sa_extracted"), sa)
-    o = run(form, sa, tag="extracted", mc_n=mc_n, save=save, view="extracted", corners_=corners_,
-            temps=temps, off_corners=corners_, includes=x["includes"], params={"CW": "0"})
+    inc, par = x["includes"], {"CW": "0"}
+    if cells == "schematic":
+        d = sim.BUILD / "periph"
+        inc, par, save = [str(GC3T().write_spice((d / "gc3t_schematic_sa.spice").resolve())), inc[1]], {}, False
+    o = run(form, sa, tag=f"extracted_{cells}", mc_n=mc_n, save=save, view="extracted", corners_=corners_,
+            temps=temps, off_corners=corners_, includes=inc, params=par)
     o["extracted"] = x
     o["elapsed"] = time.time() - t0
     return o
