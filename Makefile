@@ -48,6 +48,7 @@ bank: tools setup devices
 	$(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
 	$(PY) -m umtile.periph.hold_loop --form long
 	$(PY) -m umtile.periph.sense_amp --form long
+	$(PY) -m umtile.periph.sense_amp --form long --extracted
 	$(PY) -m umtile.periph.rwl_driver
 	$(PY) -m umtile.periph.write_driver
 	$(PY) -m umtile.periph.write_driver --extracted

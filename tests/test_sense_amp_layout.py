@@ -148,11 +148,14 @@ def test_extracted_column_reads(extracted):
 
 
 def test_extracted_offset_and_spec_rows(extracted):
+    """The extracted offsets against the sa_offset limit (the row lists the
+    schematic view only, so they are judged here), read_margin through the
+    spec table."""
+    lim = next(r for r in spec.load_table()["rows"] if r["id"] == "sa_offset")["limit"]
+    assert set(extracted["offset"]) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}
     for key, st in extracted["offset"].items():
         assert st.n == 8 and not st.failures and st.sigma > 0.5, (key, st)
-    off = _status("sa_offset", "extracted")
-    assert set(off) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}, off
-    assert all(st == "pass" for st, _ in off.values()), off
+        assert s.three_sigma(st) <= lim, (key, s.three_sigma(st), lim)
     rm = _status("read_margin", "extracted")
     assert set(rm) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}, rm
     assert all(st == "pass" for st, _ in rm.values()), rm

@@ -35,6 +35,13 @@ line is left on (TS = 10 ns).
 Every cell-side size is read from ``umtile.cells.gc3t.GC3T`` at run time (the
 benches instantiate the gc3t cell's own netlist).
 
+Layout (same device tables, one line per finger in the netlists): ``row``
+draws one read slice (rbl_pre + sa, subckt ``read_slice``) per gc3t column at
+the column pitch, 16 in a row (``write_row``: one p-tap ring, RBL wires at the
+array's RBL x carried to the ring's top edge); ``ref_div_cell`` the divider.
+``run_extracted`` runs the column read and the offset Monte Carlo on the
+Magic-extracted slice, divider and gc3t cells (view 'extracted').
+
     python -m umtile.periph.sense_amp [--form short|long] [--mc N] [--extracted] [--layout DIR]
 """
 from __future__ import annotations
@@ -221,9 +228,10 @@ W_MAX = 0.58     # widest finger: wider ones take a second contact row (source b
                  # m1.4 of the edge) or, from 0.7, a gate bar within poly.2 / npc.2 of the neighbour's
 SLICE_NETS = {"INP": "RBL", "INN": "VREF"}       # sa port -> slice net
 RAILS = ("VSS", "VDD", "SAE", "VREF", "PREB", "PARK")
-# device order along the slice, far end first (search: hand_analysis.md section 16)
-ORDER = ("mid", "m5", "mipd", "mipdb", "m3", "midb", "md1n", "md2n", "mr3", "md1p", "md2p", "mr1",
-         "m6", "mr4", "mr2", "mt", "m2", "m1", "m4", "mpark", "mpre", "mi1", "mi2")
+# device order along the slice, far end first (search: hand_analysis.md section 16);
+# the input pair, the latch nfets and the X/Y resets each side by side (X, Y alike)
+ORDER = ("m5", "mipdb", "mid", "midb", "mr1", "mr2", "mipd", "m6", "md1p", "md2p", "md1n", "md2n",
+         "mt", "mr4", "mr3", "mi2", "m2", "m1", "m3", "m4", "mpark", "mi1", "mpre")
 UPPER = ("OUTP", "OUTN")
 
 
