@@ -9,3 +9,12 @@ def fresh_dir(d: Path) -> Path:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     return d
+
+
+def assert_drc_clean(gds, cell, outdir) -> None:
+    """0 errors in Magic drc(full) and KLayout sky130A_mr (feol, beol, offgrid)."""
+    from umtile.signoff.drc import klayout_drc, magic_drc
+    rm = magic_drc(gds, cell, outdir)
+    assert rm.count == 0, rm.summary()
+    rk = klayout_drc(gds, cell, outdir, feol=True, beol=True, offgrid=True)
+    assert rk.count == 0, rk.summary()

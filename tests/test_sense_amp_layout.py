@@ -19,10 +19,9 @@ from umtile import sim, spec, tech
 from umtile.cells.gc3t import GC3T
 from umtile.periph import sense_amp as s
 from umtile.signoff.common import BUILD
-from umtile.signoff.drc import klayout_drc, magic_drc
 from umtile.signoff.lvs import lvs
 
-from helpers import fresh_dir
+from helpers import assert_drc_clean, fresh_dir
 
 OUT = BUILD / "tests" / "sense_amp_layout"
 
@@ -53,10 +52,7 @@ def row16():
 
 def test_row_drc_clean(row16):
     d, g, _sp, cell = row16
-    rm = magic_drc(g, cell, d)
-    assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
-    assert rk.count == 0, rk.summary()
+    assert_drc_clean(g, cell, d)
 
 
 def test_row_lvs(row16):
@@ -101,10 +97,7 @@ def test_rbl_pins_at_the_array_wires(row16):
 def test_ref_div_drc_lvs():
     d = fresh_dir(OUT / "div")
     g, sp, cell = s.write_ref_div(s.SenseAmp(), d)
-    rm = magic_drc(g, cell, d)
-    assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
-    assert rk.count == 0, rk.summary()
+    assert_drc_clean(g, cell, d)
     r = lvs(g, cell, sp, outdir=d)
     assert r.match, r.summary()
     assert _ports(r.layout_netlist.read_text(), cell) == set(s.DIV_PORTS)

@@ -72,3 +72,19 @@ def fingers(parts) -> list[tuple]:
         model = tech.NFET if kind == "n" else tech.PFET
         out += [(nm if k == 0 else f"{nm}_{k}", model, d, g, s, b, w, l) for k in range(nf)]
     return out
+
+
+def write_layout(out, lib_name: str, build, spice) -> tuple:
+    """Build a top cell with ``build(lib)`` in a new Library, write
+    <out>/<top>.gds and <out>/<top>.spice (``spice(top)`` gives the text).
+    Returns (gds, spice path, top cell name)."""
+    from pathlib import Path
+    from umtile.layout.gds import Library
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lib = Library(lib_name)
+    top = build(lib)
+    g = lib.write(out / f"{top.name}.gds")
+    sp = out / f"{top.name}.spice"
+    sp.write_text(spice(top))
+    return g, sp, top.name

@@ -376,14 +376,8 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
 
 
 def write_column(dec: RowDecoder, out: Path) -> tuple[Path, Path, str]:
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    lib = Library("row_decoder")
-    top = column(dec, lib)
-    g = lib.write(out / f"{top.name}.gds")
-    sp = out / f"{top.name}.spice"
-    sp.write_text(dec.spice(top.name))
-    return g, sp, top.name
+    from umtile.periph._net import write_layout
+    return write_layout(out, "row_decoder", lambda lib: column(dec, lib), lambda top: dec.spice(top.name))
 
 
 # ---------------------------------------------------------------- benches

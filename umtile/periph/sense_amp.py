@@ -442,15 +442,8 @@ def ref_div_cell(sa: "SenseAmp", lib, name: str = "ref_div"):
 
 
 def write_ref_div(sa: "SenseAmp", out: Path):
-    from umtile.layout.gds import Library
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    lib = Library("ref_div")
-    top = ref_div_cell(sa, lib)
-    g = lib.write(out / f"{top.name}.gds")
-    sp = out / f"{top.name}.spice"
-    sp.write_text(sa.spice())
-    return g, sp, top.name
+    from umtile.periph._net import write_layout
+    return write_layout(out, "ref_div", lambda lib: ref_div_cell(sa, lib), lambda top: sa.spice())
 
 
 # ---------------------------------------------------------------- benches

@@ -556,3 +556,63 @@ not show. Measured (`python -m umtile.periph.refresh_timer --form long`):
 ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
 mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
 over two and a half decades (docs/refresh_interval.png).
+
+## 16. Read column layout (issue 6) [read_margin, sa_offset]
+
+**What is drawn.** One read slice (RBL precharge/park + the StrongARM
+amplifier, subckt `read_slice`) per gc3t column, at the column pitch read from
+`GC3T().pitch()` (1.995 um), as a tall strip 1.995 × 82.0 um; 16 slices in a
+row (odd columns mirrored like the array's), the write driver's end cap for
+the six rails (VSS, VDD, SAE, VREF, PREB, PARK), one p-tap ring: 36.3 × 89.1 um
+(`python -m umtile.periph.sense_amp --layout DIR`). RBL leaves each slice on
+the array's RBL wire x and is carried over the ring to its outer edge. The
+divider (Rtop 0.6 um + Rbot 72 um of res_xhigh_po 0.35 in 6 segments, pfet
+2.0/0.25) is one flat cell, 12.5 × 17.4 um. Both: Magic drc(full) 0, KLayout
+sky130A_mr (feol, beol, offgrid) 0, netgen unique match with pins and sizes.
+
+**Why one pitch needs met3.** With vias on both metals the met2 track pitch is
+0.40 um (0.26 via landing + 0.14 spacing), and the mirrored neighbour takes
+half a spacing at each edge: four tracks fit 1.995 um (0.23, 0.655 = RBL,
+1.065, 1.495; the last two 0.41/0.43 apart so a 0.28 via2 pad fits beside a
+track). The slice has 12 per-column nets besides the rails (RBL, IP, IN, X, Y,
+TS, SAD, SAEB, OUTP, OUTN, D, DB); a net holds a track from its first to its
+last pin. A search over device orders (simulated annealing over the drawn
+pin positions of `SlotRow`) found no order with fewer than 5 nets crossing
+some point; OUTP and OUTN (six pins each, the longest spans) therefore run on
+met3 above tracks 1 and 3 (0.34 wide, 0.86 apart, ≥ 0.96 from the mirrored
+neighbour's), with only a via/via2 pad on met2 at each pin. The order used
+keeps the input pair, the latch nfets and the X/Y resets side by side; the
+order with also the isolation pfets and the latch pfets paired needs a fifth
+track.
+
+**Finger width and the offset.** A finger wider than 0.58 um takes a second
+contact row, and its source bar comes within m1.4 of the tile edge (0.6) or its
+gate bar within poly.2/npc.2 of the mirrored neighbour's (≥ 0.7), so every
+device is drawn as fingers ≤ 0.58 um and the netlists carry one line per
+finger. The kit's mismatch is per instance with narrow-width factors (§4:
+A_VT/√(WL) × (1 + 0.064/L)(1 + 0.245/W)(1 + 0.056/WL)): a 0.58/0.7 finger has
+σ_Vth = 3.356/√0.406 × 1.091 × 1.422 × 1.138 = 9.3 mV, seven in parallel
+3.5 mV, the pair 5.0 mV, 3σ = 14.9 mV for the pair alone (the single W 4/L 0.5
+device of the schematic design: 12.4 mV). Measured (offset bench, 8 points,
+tt 85 °C, |mean| + 3σ): 0.5 × 8 / L 0.5: 28.3 mV; 0.6 × 7 / L 0.5: 25.9;
+L 0.6: 23.6; L 0.7: 21.7; 0.5 × 8 / L 1.0: 19.3 (one W 4 device with the
+fingered latch: 20.0, as designed before with one-device latch: 15.6). Drawn:
+0.58 × 7, L 0.7. L 1.0 was rejected: the input gate (≈ 34 fF) hangs on the bit
+line through the isolation pfet until SAE and on the shared reference through
+the other; VREF had not settled (1.763 V) and the '0' line fell below it.
+
+**Extracted view** (`python -m umtile.periph.sense_amp --extracted`: Magic PEX
+of a one-column row and of the divider; gc3t cells extracted; tt and ss,
+85 °C; offset Monte Carlo on the extracted slice, 8 points). The extracted
+slice adds 6.6 fF on IP and 6.1 fF on IN (gate bars, stubs and the IP/IN
+tracks over seven fingers) that the schematic does not have. The bit line is
+precharged through the 1.0/0.25 pfet in 1 ns and shares its charge with IP
+through the isolation pfet (which conducts only once RBL is above its
+threshold); with the extra 6.6 fF RBL is 80 mV short of VDD when PREB rises
+(tt 85 °C, schematic cells: 1.723 V against 1.803 V on the schematic), and the
+'0' line, which on the schematic sits 0.09–0.13 V above VDD at the sense
+instant, sits near or below the 1.775 V reference: read_margin fails on the
+extracted slice (numbers below). A stronger precharge (W 2.0) brings the
+lines up but the larger PREB kick lifts the weak '1' too (ss 27 °C schematic:
+dv1 47 mV, margin 24 mV); fixing it needs the IP/IN nodes precharged directly
+(or the isolation pfets opened with the precharge) — open point.
