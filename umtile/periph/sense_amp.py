@@ -494,7 +494,7 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
         save: bool = True, view: str = "schematic", cell_netlist: Path | None = None,
         off_temps: tuple | None = None, corners_: tuple | None = None, temps: tuple = TEMPS,
         off_corners: tuple = ("tt", "ss", "ff"), includes: list | None = None,
-        params: dict | None = None) -> dict:
+        params: dict | None = None, off_params: dict | None = None) -> dict:
     """Column reads at ``corners_`` x ``temps`` and the offset Monte Carlo at
     ``off_corners`` x ``off_temps``; points saved under ``view`` (with
     ``includes`` replacing the schematic netlists, e.g. the extracted view)."""
@@ -516,7 +516,7 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
     for c in off_corners:
         for t in off_temps:
             if n:
-                st = offset_mc(sa, c, t, n, form, tag, includes=includes)
+                st = offset_mc(sa, c, t, n, form, tag, params=off_params, includes=includes)
                 out["offset"][(c, t)] = st
                 out["failures"] += st.failures
     if save and n:
@@ -598,6 +598,9 @@ def extracted_views(out: Path, sa: SenseAmp | None = None) -> dict:
 
 
 EXTRACTED_CORNERS = ("tt", "ss")      # tt and the slow extreme, at 85 C (short form)
+# the extracted slice's offset lies outside the bench's default +-80 mV search
+# (about -146 mV, hand_analysis.md section 16): search +-300 mV, 12 halvings
+OFF_WIDE = {"VSPAN": "0.3", "NIT": "12"}
 
 
 def run_extracted(out: Path | None = None, form: str = "short", sa: SenseAmp | None = None,
@@ -616,7 +619,7 @@ def run_extracted(out: Path | None = None, form: str = "short", sa: SenseAmp | N
         d = sim.BUILD / "periph"
         inc, par, save = [str(GC3T().write_spice((d / "gc3t_schematic_sa.spice").resolve())), inc[1]], {}, False
     o = run(form, sa, tag=f"extracted_{cells}", mc_n=mc_n, save=save, view="extracted", corners_=corners_,
-            temps=temps, off_corners=corners_, includes=inc, params=par)
+            temps=temps, off_corners=corners_, includes=inc, params=par, off_params=OFF_WIDE)
     o["extracted"] = x
     o["elapsed"] = time.time() - t0
     return o
