@@ -601,18 +601,49 @@ fingered latch: 20.0, as designed before with one-device latch: 15.6). Drawn:
 line through the isolation pfet until SAE and on the shared reference through
 the other; VREF had not settled (1.763 V) and the '0' line fell below it.
 
+**Schematic as drawn** (fingered netlists; `python -m umtile.periph.sense_amp`,
+short form, 8-point Monte Carlo): sa_offset 21.9 / 22.2 / 22.9 mV at ss / tt / ff
+85 °C (limit 25); read_margin 3.5 (ss 27 °C, margin 77 mV, the weak '1':
+dv1 100 mV) to 7.1 × the 3σ offset (limit 3). Both rows met.
+
 **Extracted view** (`python -m umtile.periph.sense_amp --extracted`: Magic PEX
-of a one-column row and of the divider; gc3t cells extracted; tt and ss,
-85 °C; offset Monte Carlo on the extracted slice, 8 points). The extracted
-slice adds 6.6 fF on IP and 6.1 fF on IN (gate bars, stubs and the IP/IN
-tracks over seven fingers) that the schematic does not have. The bit line is
-precharged through the 1.0/0.25 pfet in 1 ns and shares its charge with IP
-through the isolation pfet (which conducts only once RBL is above its
-threshold); with the extra 6.6 fF RBL is 80 mV short of VDD when PREB rises
-(tt 85 °C, schematic cells: 1.723 V against 1.803 V on the schematic), and the
-'0' line, which on the schematic sits 0.09–0.13 V above VDD at the sense
-instant, sits near or below the 1.775 V reference: read_margin fails on the
-extracted slice (numbers below). A stronger precharge (W 2.0) brings the
-lines up but the larger PREB kick lifts the weak '1' too (ss 27 °C schematic:
-dv1 47 mV, margin 24 mV); fixing it needs the IP/IN nodes precharged directly
-(or the isolation pfets opened with the precharge) — open point.
+of a one-column row and of the divider, gc3t cells extracted, CW = 0; tt and
+ss, 85 °C; offset Monte Carlo on the extracted slice, 8 points, searched over
+±300 mV because the default ±80 mV saturates). Both rows **fail**:
+
+| | tt 85 °C | ss 85 °C |
+|---|---|---|
+| offset mean / σ / \|mean\| + 3σ (mV) | −147.0 / 2.3 / 153.8 | −146.3 / 2.4 / 153.5 |
+| '1' line below VDD (mV) | 492 | 468 |
+| '0' line below VDD (mV; schematic: 131 above) | 105 | 209 |
+| VREF (mV) | 1776 | 1775 |
+| margin (mV) / ratio | −80.8 / −0.53 | −183.6 / −1.20 |
+| D for the '0' | 0.007 V (right, by the offset) | 1.79 V (wrong) |
+
+Two causes, separated by running the extracted slice with schematic cells
+(`run_extracted(cells='schematic')`, tt / ss 85 °C: margin +42 / −34 mV, '0'
+line 18 mV above / 60 mV below VDD, both reads right):
+1. *Systematic offset of the slice* (−147 mV, σ 2.3 mV: the mismatch is
+   small beside it). The one-pitch order keeps the pair, the latch nfets and
+   the X/Y resets side by side but not the latch pfets, the isolation pfets or
+   the output inverters, and OUTP/OUTN, X/Y run on different tracks: extracted
+   X 7.1 fF / Y 9.7 fF, OUTP 19.2 / OUTN 17.2 fF, OUTP–X 1.45 fF against
+   OUTN–Y 0.92 fF. A StrongARM needs mirror-symmetric wiring; in one pitch
+   that takes a fifth track (none of the searched orders with the pfets
+   paired as well fits four). Next step: draw the slice over two pitches
+   (two slices stacked, no mux: eight free tracks) and mirror the halves.
+2. *The bit line is not fully precharged*: the extracted slice adds 6.6 fF
+   on IP and 6.1 fF on IN (gate bars, stubs, IP/IN tracks over seven
+   fingers). RBL shares its precharge with IP through the isolation pfet
+   (which conducts only once RBL is above its threshold); at the end of the
+   1 ns precharge RBL is 1.723 V against 1.803 V on the schematic (tt 85 °C),
+   and the '0' line, which on the schematic sits 0.11–0.16 V above VDD at
+   the sense instant, sits near or below the 1.775 V reference; with the
+   extracted cells it falls further (105–209 mV below VDD). A stronger
+   precharge (W 2.0) lifts the lines but the larger PREB kick lifts the weak
+   '1' too (ss 27 °C schematic: dv1 47 mV, margin 24 mV); the reference and
+   the precharge of IP/IN have to be redesigned together with the extracted
+   cell — open point.
+
+The planted fault (m1 drawn 0.42 per finger against the table's 0.58) fails
+LVS with property errors (tests/test_sense_amp_layout.py).
