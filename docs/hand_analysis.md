@@ -561,9 +561,9 @@ over two and a half decades (docs/refresh_interval.png).
 
 **What is drawn.** One read slice (RBL precharge/park + the StrongARM
 amplifier, subckt `read_slice`) per gc3t column, at the column pitch read from
-`GC3T().pitch()` (1.995 um), as a tall strip 1.995 × 82.0 um; 16 slices in a
+`GC3T().pitch()` (1.995 um), as a tall strip 1.995 × 81.0 um; 16 slices in a
 row (odd columns mirrored like the array's), the write driver's end cap for
-the six rails (VSS, VDD, SAE, VREF, PREB, PARK), one p-tap ring: 36.3 × 89.1 um
+the six rails (VSS, VDD, SAE, VREF, PREB, PARK), one p-tap ring: 36.3 × 82.7 um
 (`python -m umtile.periph.sense_amp --layout DIR`). RBL leaves each slice on
 the array's RBL wire x and is carried over the ring to its outer edge. The
 divider (Rtop 0.6 um + Rbot 72 um of res_xhigh_po 0.35 in 6 segments, pfet
