@@ -656,6 +656,97 @@ one abutted group, ring nodes on short li/met1) or a stronger bias for the
 ring; until then hold_level and pump_ripple fail on the extracted view as
 well as on the schematic with the bank load.
 
+## 16. Read column layout (issue 6) [read_margin, sa_offset]
+
+**What is drawn.** One read slice (RBL precharge/park + the StrongARM
+amplifier, subckt `read_slice`) per gc3t column, at the column pitch read from
+`GC3T().pitch()` (1.995 um), as a tall strip 1.995 × 81.0 um; 16 slices in a
+row (odd columns mirrored like the array's), the write driver's end cap for
+the six rails (VSS, VDD, SAE, VREF, PREB, PARK), one p-tap ring: 36.3 × 82.7 um
+(`python -m umtile.periph.sense_amp --layout DIR`). RBL leaves each slice on
+the array's RBL wire x and is carried over the ring to its outer edge. The
+divider (Rtop 0.6 um + Rbot 72 um of res_xhigh_po 0.35 in 6 segments, pfet
+2.0/0.25) is one flat cell, 12.5 × 17.4 um. Both: Magic drc(full) 0, KLayout
+sky130A_mr (feol, beol, offgrid) 0, netgen unique match with pins and sizes.
+
+**Why one pitch needs met3.** With vias on both metals the met2 track pitch is
+0.40 um (0.26 via landing + 0.14 spacing), and the mirrored neighbour takes
+half a spacing at each edge: four tracks fit 1.995 um (0.23, 0.655 = RBL,
+1.065, 1.495; the last two 0.41/0.43 apart so a 0.28 via2 pad fits beside a
+track). The slice has 12 per-column nets besides the rails (RBL, IP, IN, X, Y,
+TS, SAD, SAEB, OUTP, OUTN, D, DB); a net holds a track from its first to its
+last pin. A search over device orders (simulated annealing over the drawn
+pin positions of `SlotRow`) found no order with fewer than 5 nets crossing
+some point; OUTP and OUTN (six pins each, the longest spans) therefore run on
+met3 above tracks 1 and 3 (0.34 wide, 0.86 apart, ≥ 0.96 from the mirrored
+neighbour's), with only a via/via2 pad on met2 at each pin. The order used
+keeps the input pair, the latch nfets and the X/Y resets side by side; the
+order with also the isolation pfets and the latch pfets paired needs a fifth
+track.
+
+**Finger width and the offset.** A finger wider than 0.58 um takes a second
+contact row, and its source bar comes within m1.4 of the tile edge (0.6) or its
+gate bar within poly.2/npc.2 of the mirrored neighbour's (≥ 0.7), so every
+device is drawn as fingers ≤ 0.58 um and the netlists carry one line per
+finger. The kit's mismatch is per instance with narrow-width factors (§4:
+A_VT/√(WL) × (1 + 0.064/L)(1 + 0.245/W)(1 + 0.056/WL)): a 0.58/0.7 finger has
+σ_Vth = 3.356/√0.406 × 1.091 × 1.422 × 1.138 = 9.3 mV, seven in parallel
+3.5 mV, the pair 5.0 mV, 3σ = 14.9 mV for the pair alone (the single W 4/L 0.5
+device of the schematic design: 12.4 mV). Measured (offset bench, 8 points,
+tt 85 °C, |mean| + 3σ): 0.5 × 8 / L 0.5: 28.3 mV; 0.6 × 7 / L 0.5: 25.9;
+L 0.6: 23.6; L 0.7: 21.7; 0.5 × 8 / L 1.0: 19.3 (one W 4 device with the
+fingered latch: 20.0, as designed before with one-device latch: 15.6). Drawn:
+0.58 × 7, L 0.7. L 1.0 was rejected: the input gate (≈ 34 fF) hangs on the bit
+line through the isolation pfet until SAE and on the shared reference through
+the other; VREF had not settled (1.763 V) and the '0' line fell below it.
+
+**Schematic as drawn** (fingered netlists; `python -m umtile.periph.sense_amp`,
+short form, 8-point Monte Carlo): sa_offset 21.9 / 22.2 / 22.9 mV at ss / tt / ff
+85 °C (limit 25); read_margin 3.5 (ss 27 °C, margin 77 mV, the weak '1':
+dv1 100 mV) to 7.1 × the 3σ offset (limit 3). Both rows met.
+
+**Extracted view** (`python -m umtile.periph.sense_amp --extracted`: Magic PEX
+of a one-column row and of the divider, gc3t cells extracted, CW = 0; tt and
+ss, 85 °C; offset Monte Carlo on the extracted slice, 8 points, searched over
+±300 mV because the default ±80 mV saturates). Both rows **fail**:
+
+| | tt 85 °C | ss 85 °C |
+|---|---|---|
+| offset mean / σ / \|mean\| + 3σ (mV) | −147.0 / 2.3 / 153.8 | −146.3 / 2.4 / 153.5 |
+| '1' line below VDD (mV) | 492 | 468 |
+| '0' line below VDD (mV; schematic: 131 above) | 105 | 209 |
+| VREF (mV) | 1776 | 1775 |
+| margin (mV) / ratio | −80.8 / −0.53 | −183.6 / −1.20 |
+| D for the '0' | 0.007 V (right, by the offset) | 1.79 V (wrong) |
+
+Two causes, separated by running the extracted slice with schematic cells
+(`run_extracted(cells='schematic')`, tt / ss 85 °C: margin +42 / −34 mV, '0'
+line 18 mV above / 60 mV below VDD, both reads right):
+1. *Systematic offset of the slice* (−147 mV, σ 2.3 mV: the mismatch is
+   small beside it). The one-pitch order keeps the pair, the latch nfets and
+   the X/Y resets side by side but not the latch pfets, the isolation pfets or
+   the output inverters, and OUTP/OUTN, X/Y run on different tracks: extracted
+   X 7.1 fF / Y 9.7 fF, OUTP 19.2 / OUTN 17.2 fF, OUTP–X 1.45 fF against
+   OUTN–Y 0.92 fF. A StrongARM needs mirror-symmetric wiring; in one pitch
+   that takes a fifth track (none of the searched orders with the pfets
+   paired as well fits four). Next step: draw the slice over two pitches
+   (two slices stacked, no mux: eight free tracks) and mirror the halves.
+2. *The bit line is not fully precharged*: the extracted slice adds 6.6 fF
+   on IP and 6.1 fF on IN (gate bars, stubs, IP/IN tracks over seven
+   fingers). RBL shares its precharge with IP through the isolation pfet
+   (which conducts only once RBL is above its threshold); at the end of the
+   1 ns precharge RBL is 1.723 V against 1.803 V on the schematic (tt 85 °C),
+   and the '0' line, which on the schematic sits 0.11–0.16 V above VDD at
+   the sense instant, sits near or below the 1.775 V reference; with the
+   extracted cells it falls further (105–209 mV below VDD). A stronger
+   precharge (W 2.0) lifts the lines but the larger PREB kick lifts the weak
+   '1' too (ss 27 °C schematic: dv1 47 mV, margin 24 mV); the reference and
+   the precharge of IP/IN have to be redesigned together with the extracted
+   cell — open point.
+
+The planted fault (m1 drawn 0.42 per finger against the table's 0.58) fails
+LVS with property errors (tests/test_sense_amp_layout.py).
+
 ## 17. Bank assembly and floorplan (issue 6) [bank_area]
 
 `umtile/bank` places the blocks that have layouts from one placement list and
@@ -720,86 +811,6 @@ Magic drc(full) 0 in 6.1 s, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 in
 ours compared as a subcircuit; only the kit's devices are black boxes), Magic
 extraction with capacitances 21.4 s (2216 devices, 9975 capacitors). A full-bank
 Magic DRC is fast enough for CI; no split is needed.
-
-## 19. Bank floorplan after the compact row decoder (issue 6) [bank_area]
-
-Update of §17's numbers. The row decoder (`umtile/periph/row_decoder.py`) was
-23.40 × 91.28 µm: 16 row tiles and 12 predecode tiles stacked at the gc3t row
-pitch, the predecode reaching 39 µm below the array and setting the bank's
-height. It is now drawn in two parts from the same gate table (the same 168
-devices; only the spine-driving inverters are larger, see the delay below):
-
-* **Row part**: 16 tiles at the row pitch read from `GC3T().pitch()[1]`
-  (3.26 µm), rows 0..15 from the cell's origin up, 52.16 µm = the array's 16
-  rows and level with them (tile r drives bank row r; the decoder is no longer
-  mirrored). A row tile has two met1 spines (VSS, VDD) instead of 23: the eight
-  predecoded lines PL0..3 / PH0..3 run on met3 over the devices (0.34 µm wide
-  at 0.64 µm pitch, 5.1 µm of the tile), each tile reaching its two lines with
-  a via2 on its bottom and top met2 tracks (the via2's 0.28 µm met2 pad on a
-  0.26 µm track bulges by 0.01 µm towards the tile edge, keeping the 0.14 µm
-  m2.2 to the next track: the landing the WWL column's SEL track lacks, §17).
-  One body tap per run of a device kind (the NAND2 + inverter's three nfets
-  share one p-tap, its three pfets one n-tap; a run is at most 6 devices,
-  under 9 µm, inside any latch-up distance). **11.16 µm** wide, from 23.40.
-* **Predecode block**: 7 tiles of at most 12 devices under row 0 (0.30 µm gap,
-  VSS/VDD spines continued across it, the nwells joined over it): NAND3 +
-  inverter of PL_m with the two inverters of A_m, or two NAND2 + inverter of
-  PH_n, or the A2/A3 buffers. Each tile is the row pitch plus as many track
-  pitches as its nets need (3.26 or 3.66 µm: 9 met2 tracks for the 12-device
-  tiles), 24.42 µm in all, so it ends at y = −24.72 µm, above the write-driver
-  row's bottom (−25.03 µm): it adds no height. Its pfets come first, next to
-  the spines, so the predecode's nwells stay ≥ 4.5 µm (Magic nwell.7) from the
-  WWL column's deep n-well. The top tile (beside the WWL column's DNW ring,
-  which reaches down to y = −3.07 µm) holds 8 devices and is 17.41 µm wide;
-  the others 22.71 µm.
-
-Measured (`python -m umtile.bank --png docs/bank_layout.png`; bounding boxes
-from `Cell.bbox`):
-
-| | §17 | now |
-|---|---|---|
-| row decoder bbox | 23.40 × 91.28 = 2136 µm² | 22.40 × 76.88 = 1722 µm² (L-shaped: rows 11.16 × 52.16 = 582 µm², predecode tiles 503 µm²) |
-| bank width | 120.67 µm | 108.42 µm |
-| bank height | 93.31 µm (set by the decoder) | 79.22 µm (WWL column's ring top to write-driver row's bottom) |
-| **bank bounding box** | **11 259 µm²** | **108.42 × 79.22 = 8 589 µm²** (−24 %) |
-| empty corner under the WWL column (`Bank.corner()`) | 62.2 × 36.1 µm | 51.0 × 22.0 = 1120 µm² |
-
-The bank is still 1.15 × the 7500 µm² limit: the point stays `partial: true`
-(`FAIL (partial)`; the sense-amp row, the hold loop and the SEL routes are
-missing). Its height is now the WWL column (57.26 µm with its ring) over the
-write-driver row (22.88 µm); of its width, 53.5 µm is the WWL column, 34.4 µm
-the array, 11.2 µm the decoder rows and 9.4 µm the RWL column and the gaps
-(2.0 µm for the SEL/SELB stacks, 3.7 µm of nwell.7 before the DNW, 1.0 µm
-before the ring). The hold loop's corner (x from the predecode's right edge
-to the write-driver row, y from the bank's bottom to the WWL column's bottom)
-is 51.0 × 22.0 µm: the 1000 µm² reservoir MIM over its logic fills it nearly
-whole; a sense-amp row under the write-driver row lowers the bank's bottom
-and deepens the corner by its height. Under 7500 µm² now needs the WWL column
-narrower (§17).
-
-Delay. The decoder's predecoded lines are long (from their predecode tile up
-to row 15, up to 77 µm). With them as met1 spines at 0.40 µm pitch (the first
-version of this layout, and §17's column) Magic extraction gave 35–41 fF per
-PL/PH line (up to 45 fF in §17's column), and with the former 0.42/0.42 µm inverters driving them the
-extracted decode at tt 85 °C took 2.51 ns (2.92 ns for §17's column, same
-netlist), 4 × the schematic's 0.62 ns (decode bench with TS = 6 ns on each
-extracted column, worst of the four A → SEL/SELB delays). On met3 at 0.64 µm
-pitch the lines carry 18–25 fF (AB/AT spines 15–19 fF, EN 28 fF), and the
-inverters that drive lines and spines (A buffers, PL/PH) are now 0.84/1.68 µm
-(`wn_pre`, `wp_pre`; pfet L = 0.25 µm), in the same tiles:
-
-| A → SEL / SELB worst (ps) | tt 85 °C | ss 85 °C | worst of 5 corners × 27/85 °C |
-|---|---|---|---|
-| schematic (`python -m umtile.periph.row_decoder [--form long]`) | 453 | 533 | 542 (ss 27 °C) |
-| extracted column (`python -m umtile.periph.row_decoder [--form long] --extracted`) | 974 | 1148 | 1167 (ss 27 °C) |
-
-The extracted walk samples each address at 90 % of a 2.4 ns slot (the
-schematic bench's 1.2 ns slot samples about when the extracted decode
-settles); 16/16 addresses decode on both views at every corner (tt, ss, ff,
-sf, fs as the project names them, 27 and 85 °C). The remaining wire load is
-mostly the 16 rows' gate and crossing capacitance on each line; a faster
-decode would need fewer rows per line (a third predecode level) rather than
-more drive.
 
 ## 18. Pattern test of the whole bank (issue 6) [no spec row; datasheet "Pattern test"]
 
@@ -913,3 +924,83 @@ for a write-all/read-all pattern, 485–575 s for the march; about 5 s per
 operation for ~2080 device instances and about 15 s of loading and parsing per
 run); the short form 97–99 s per corner; tests/test_pattern.py with tests/test_datasheet.py
 256 s (short form 197 s, fault 41 s, parse-mode check 18 s).
+
+## 19. Bank floorplan after the compact row decoder (issue 6) [bank_area]
+
+Update of §17's numbers. The row decoder (`umtile/periph/row_decoder.py`) was
+23.40 × 91.28 µm: 16 row tiles and 12 predecode tiles stacked at the gc3t row
+pitch, the predecode reaching 39 µm below the array and setting the bank's
+height. It is now drawn in two parts from the same gate table (the same 168
+devices; only the spine-driving inverters are larger, see the delay below):
+
+* **Row part**: 16 tiles at the row pitch read from `GC3T().pitch()[1]`
+  (3.26 µm), rows 0..15 from the cell's origin up, 52.16 µm = the array's 16
+  rows and level with them (tile r drives bank row r; the decoder is no longer
+  mirrored). A row tile has two met1 spines (VSS, VDD) instead of 23: the eight
+  predecoded lines PL0..3 / PH0..3 run on met3 over the devices (0.34 µm wide
+  at 0.64 µm pitch, 5.1 µm of the tile), each tile reaching its two lines with
+  a via2 on its bottom and top met2 tracks (the via2's 0.28 µm met2 pad on a
+  0.26 µm track bulges by 0.01 µm towards the tile edge, keeping the 0.14 µm
+  m2.2 to the next track: the landing the WWL column's SEL track lacks, §17).
+  One body tap per run of a device kind (the NAND2 + inverter's three nfets
+  share one p-tap, its three pfets one n-tap; a run is at most 6 devices,
+  under 9 µm, inside any latch-up distance). **11.16 µm** wide, from 23.40.
+* **Predecode block**: 7 tiles of at most 12 devices under row 0 (0.30 µm gap,
+  VSS/VDD spines continued across it, the nwells joined over it): NAND3 +
+  inverter of PL_m with the two inverters of A_m, or two NAND2 + inverter of
+  PH_n, or the A2/A3 buffers. Each tile is the row pitch plus as many track
+  pitches as its nets need (3.26 or 3.66 µm: 9 met2 tracks for the 12-device
+  tiles), 24.42 µm in all, so it ends at y = −24.72 µm, above the write-driver
+  row's bottom (−25.03 µm): it adds no height. Its pfets come first, next to
+  the spines, so the predecode's nwells stay ≥ 4.5 µm (Magic nwell.7) from the
+  WWL column's deep n-well. The top tile (beside the WWL column's DNW ring,
+  which reaches down to y = −3.07 µm) holds 8 devices and is 17.41 µm wide;
+  the others 22.71 µm.
+
+Measured (`python -m umtile.bank --png docs/bank_layout.png`; bounding boxes
+from `Cell.bbox`):
+
+| | §17 | now |
+|---|---|---|
+| row decoder bbox | 23.40 × 91.28 = 2136 µm² | 22.40 × 76.88 = 1722 µm² (L-shaped: rows 11.16 × 52.16 = 582 µm², predecode tiles 503 µm²) |
+| bank width | 120.67 µm | 108.42 µm |
+| bank height | 93.31 µm (set by the decoder) | 79.22 µm (WWL column's ring top to write-driver row's bottom) |
+| **bank bounding box** | **11 259 µm²** | **108.42 × 79.22 = 8 589 µm²** (−24 %) |
+| empty corner under the WWL column (`Bank.corner()`) | 62.2 × 36.1 µm | 51.0 × 22.0 = 1120 µm² |
+
+The bank is still 1.15 × the 7500 µm² limit: the point stays `partial: true`
+(`FAIL (partial)`; the sense-amp row, the hold loop and the SEL routes are
+missing). Its height is now the WWL column (57.26 µm with its ring) over the
+write-driver row (22.88 µm); of its width, 53.5 µm is the WWL column, 34.4 µm
+the array, 11.2 µm the decoder rows and 9.4 µm the RWL column and the gaps
+(2.0 µm for the SEL/SELB stacks, 3.7 µm of nwell.7 before the DNW, 1.0 µm
+before the ring). The hold loop's corner (x from the predecode's right edge
+to the write-driver row, y from the bank's bottom to the WWL column's bottom)
+is 51.0 × 22.0 µm: the 1000 µm² reservoir MIM over its logic fills it nearly
+whole; a sense-amp row under the write-driver row lowers the bank's bottom
+and deepens the corner by its height. Under 7500 µm² now needs the WWL column
+narrower (§17).
+
+Delay. The decoder's predecoded lines are long (from their predecode tile up
+to row 15, up to 77 µm). With them as met1 spines at 0.40 µm pitch (the first
+version of this layout, and §17's column) Magic extraction gave 35–41 fF per
+PL/PH line (up to 45 fF in §17's column), and with the former 0.42/0.42 µm inverters driving them the
+extracted decode at tt 85 °C took 2.51 ns (2.92 ns for §17's column, same
+netlist), 4 × the schematic's 0.62 ns (decode bench with TS = 6 ns on each
+extracted column, worst of the four A → SEL/SELB delays). On met3 at 0.64 µm
+pitch the lines carry 18–25 fF (AB/AT spines 15–19 fF, EN 28 fF), and the
+inverters that drive lines and spines (A buffers, PL/PH) are now 0.84/1.68 µm
+(`wn_pre`, `wp_pre`; pfet L = 0.25 µm), in the same tiles:
+
+| A → SEL / SELB worst (ps) | tt 85 °C | ss 85 °C | worst of 5 corners × 27/85 °C |
+|---|---|---|---|
+| schematic (`python -m umtile.periph.row_decoder [--form long]`) | 453 | 533 | 542 (ss 27 °C) |
+| extracted column (`python -m umtile.periph.row_decoder [--form long] --extracted`) | 974 | 1148 | 1167 (ss 27 °C) |
+
+The extracted walk samples each address at 90 % of a 2.4 ns slot (the
+schematic bench's 1.2 ns slot samples about when the extracted decode
+settles); 16/16 addresses decode on both views at every corner (tt, ss, ff,
+sf, fs as the project names them, 27 and 85 °C). The remaining wire load is
+mostly the 16 rows' gate and crossing capacitance on each line; a faster
+decode would need fewer rows per line (a third predecode level) rather than
+more drive.
