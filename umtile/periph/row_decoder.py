@@ -269,6 +269,10 @@ class SlotRow:
         self.gx_prev = gx
         self.x = snap(gx + STUB_W / 2 + 0.14 + 0.805 + 0.06)
 
+    def nwells(self) -> list[list[float]]:
+        """x spans of the tile's nwells, left to right (closed ones and the open one)."""
+        return self.nws + ([self.nw] if self.nw else [])
+
     def finish(self, fixed: dict | None = None, right: tuple = (), feed: tuple = (),
                left: tuple = (), upper: dict | None = None, reach: dict | None = None) -> Cell:
         """Assign tracks, draw stubs, tracks, spines, nwell and boundary.
@@ -358,7 +362,7 @@ class SlotRow:
         for n, px, py in self.pin_spines:
             c.rect("met1", snap(px - STUB_W / 2), 0, snap(px + STUB_W / 2), H)
             c.rect("mcon", snap(px - CT / 2), snap(py - CT / 2), snap(px + CT / 2), snap(py + CT / 2))
-        for nw in self.nws + ([self.nw] if self.nw else []):
+        for nw in self.nwells():
             c.rect("nwell", nw[0], 0, nw[1], H)
         c.rect("prBoundary", 0, 0, W, H, purpose="boundary")
         self.W = W
@@ -504,7 +508,8 @@ def column(dec: RowDecoder, lib: Library, H: float | None = None) -> Cell:
         top.rect("met1", snap(sx - STUB_W / 2), snap(-PRE_GAP - 0.01), snap(sx + STUB_W / 2), 0.01)
     for n in PRE_SPINES[3:]:                            # internal spines named (extracted netlist)
         top.label(n, "met1", ps.spines[n], snap(-PRE_GAP - 0.2))
-    nx0, nx1 = max(rs.nw[0], ps.nw[0]), min(rs.nw[1], ps.nw[1])
+    rn, pn = rs.nwells()[0], ps.nwells()[0]
+    nx0, nx1 = max(rn[0], pn[0]), min(rn[1], pn[1])
     if nx1 - nx0 < 0.84:                                # nwell.1
         raise ValueError(f"row 0's nwell {rs.nw} and the predecode's {ps.nw} do not overlap in x")
     top.rect("nwell", nx0, snap(-PRE_GAP - 0.01), nx1, 0.01)
