@@ -2,7 +2,8 @@
 timing on a 16-cell row with 50 ps input edges (the bench default), hold
 current per row, device stress (also at 20 ps edges), and planted faults: the
 level-limiting pass device of N4's gate removed (the stress check must catch
-it) and the nfet cascode removed (WWL no longer reaches VDD)."""
+it), the nfet cascode removed (WWL no longer reaches VDD), and the level shift
+of N5's gate removed (the earlier driver: hold current from VNEG x 10 and more)."""
 import pytest
 
 from umtile import sim, tech
@@ -35,10 +36,26 @@ def test_two_step_pull_down_reaches_hold(bench):
 
 
 def test_hold_current_per_row(bench):
-    # 500 nA bank budget, 16 rows, most of it for the pump and cells: < 5 nA per row
+    # from VDD: 500 nA bank budget, < 5 nA per row; from VNEG: the pump is sized
+    # for about 1 nA for the bank (16 rows), so < 0.1 nA per row: N5's gate sits
+    # at VNEG in hold (WDX), no nfet with its gate above VNEG joins 0 V to VNEG
     for key, m in bench["points"].items():
-        assert 0 <= m["ivdd_na"] < 5 and 0 <= m["ivneg_na"] < 5, (key, m)
+        assert 0 <= m["ivdd_na"] < 5 and 0 <= m["ivneg_na"] < 0.1, (key, m)
         assert abs(m["wwl_hold"] - w.HOLD_V) < 0.005
+        assert abs(m["wdx_v"] - w.HOLD_V) < 0.005, (key, m)
+        # release held long: WDX's DC level against VNEG (N_a drain-source, N5 gate-body)
+        assert 1.0 < m["stress_rel"] <= tech.V_RATING_1V8, (key, m)
+
+
+def test_missing_level_shift_is_caught(bench):
+    """Planted fault: the earlier driver (N5's gate from WD through the pass
+    device only, 0 V in hold): N5 at V_GS = +0.3 V leaks VSS -> VNEG, the hold
+    current from VNEG rises more than tenfold (ff, 85 C)."""
+    r = sim.run(w.static_job(w.WWLDriver(no_shift=True), "ff", 85.0, "short", "fault_noshift"))
+    assert r.ok, r.error
+    good = bench["points"][("ff", 85.0)]["ivneg_na"]
+    assert r.measures["ivneg_na"] > 10 * good, (r.measures, good)
+    assert abs(r.measures["wdx_v"]) < 0.01, r.measures
 
 
 def test_stress_within_rating(bench):
@@ -60,13 +77,13 @@ def test_stress_margin_holds_at_20ps_edges():
 
 
 def test_missing_level_limit_is_caught():
-    """Planted fault: HOLD (0/VDD) drives N4's gate directly -> N4 sees
-    VDD - VNEG = 2.1 V gate to source in hold: stress above 1.98 V on mn4."""
+    """Planted fault: HOLD (0/VDD) drives N4's gate directly (and N_a's, P_w's)
+    -> VDD - VNEG = 2.1 V gate to source in hold: stress above 1.98 V on one of them."""
     d = w.WWLDriver(no_limit=True)
     r = sim.run(w.tran_job(d, "tt", 27.0, "short", "fault_nolimit"))
     assert "stress_v" in r.measures, r.error
     assert r.measures["stress_v"] > tech.V_RATING_1V8
-    assert w.device_of(w.device_names(d)[int(r.measures["stress_idx"]) - 1]) == "mn4"
+    assert w.device_of(w.device_names(d)[int(r.measures["stress_idx"]) - 1]) in ("mn4", "mna", "mpw")
 
 
 def test_missing_cascode_is_caught():

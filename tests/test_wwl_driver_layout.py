@@ -1,5 +1,6 @@
 """Layout of the write word-line driver (umtile.periph.wwl_driver, issue 5):
 row tiles at the gc3t row pitch, a 16-row column in ONE deep n-well region
+(no wider than the column before the level shift of issue 5: 53.5 um)
 with one ring, DRC 0 on Magic drc(full) and KLayout sky130A_mr.drc
 (feol, beol, offgrid), netgen LVS unique match with pins; the isolated p-well
 bodies (PWISO, and one M well per row for the cascode) are their own nets;
@@ -87,8 +88,12 @@ def test_column_lvs_and_isolated_bodies(col):
     nf = [t for t in devs if t[5] == tech.NFET]
     drv = w.WWLDriver()
     per_row = {p[0]: p[8] for p in drv.parts()}
-    # N4 and N5 (all fingers, all rows) have the one isolated p-well PWISO as body
-    assert sum(1 for t in nf if t[4] == "PWISO") == ROWS * (per_row["mn4"] + per_row["mn5"])
+    # N4, N5 and N_a (all fingers, all rows) have the one isolated p-well PWISO as body
+    assert sum(1 for t in nf if t[4] == "PWISO") == ROWS * (per_row["mn4"] + per_row["mn5"] + per_row["mna"])
+    # P2 (body U) and P_w (body WDX1) each sit in their own nwell per row: 2 x ROWS
+    # distinct pfet bodies besides VDD
+    pf = [t for t in devs if t[5] == tech.PFET]
+    assert len({t[4] for t in pf if t[4] != "VDD"}) == 2 * ROWS
     # the cascode N3 sits in its own p-well per row: 16 distinct body nets, each
     # also the source (M) of that row, none of them PWISO or VSS
     n3_bodies = {t[4] for t in nf if t[4] not in ("PWISO", "VSS")}
@@ -100,6 +105,8 @@ def test_column_lvs_and_isolated_bodies(col):
     ly.read(str(g))
     li = ly.find_layer(*gds("dnwell"))
     top = ly.cell(cell)
+    # not wider than the column before the level shift (53.5 um with its ring)
+    assert top.dbbox().width() <= 53.5 + 1e-6, top.dbbox()
     n = sum(1 for _ in top.begin_shapes_rec(li))
     assert n == 1, n
 

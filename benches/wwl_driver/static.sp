@@ -1,7 +1,7 @@
 * wwl_driver static current per row in hold: from VDD and from VNEG, separately
 * BENCH: operating point with SEL = WD = 0 (hold): WWL at VNEG; currents drawn from the VDD and VNEG supplies (the 16 cells' bit lines at 0 V, their leakage is the cells' own)
 * PARAMS: VDDV=1.8 VNEGV=-0.3
-* MEASURES: ivdd_na ivneg_na wwl_hold holdx_v
+* MEASURES: ivdd_na ivneg_na wwl_hold holdx_v wdx_v wdx_rel stress_rel
 .option gmin=1e-15 reltol=1e-6 abstol=1e-16
 vdd vdd 0 {VDDV}
 vneg vneg 0 {VNEGV}
@@ -34,6 +34,14 @@ let ivdd_na = -i(vdd)*1e9
 let ivneg_na = i(vneg)*1e9 + i(vpw)*1e9
 let wwl_hold = v(wwl)
 let holdx_v = v(xdrv.holdx)
-print ivdd_na ivneg_na wwl_hold holdx_v
+let wdx_v = v(xdrv.wdx)
+print ivdd_na ivneg_na wwl_hold holdx_v wdx_v
+* release held (WD = 1, SEL = 0) for long: the DC level WDX creeps to through
+* the pass device, and the largest pair it makes against VNEG (N_a drain-source, N5 gate-body)
+alter vwd dc = {VDDV}
+op
+let wdx_rel = v(xdrv.wdx)
+let stress_rel = v(xdrv.wdx) - v(vneg)
+print wdx_rel stress_rel
 .endc
 .end

@@ -3,35 +3,53 @@
 Netlist (``WWLDriver.spice``) and layout (``column``: a column of row drivers
 at the gc3t row pitch) come from the same device table ``WWLDriver.parts()``.
 
-Topology (docs/hand_analysis.md section 1 and "WWL driver" at its end)::
+Topology (docs/hand_analysis.md sections 1, 11 and 14)::
 
-    SEL -[inv mns/mps]- SELB   (+ MOS cap mcs)        WD -[inv mnh/mph]- HOLD (+ MOS cap mch)
-    SELB / HOLD / WD -[nfet, gate VDD: mxs / mxh / mxw]- SELBX / HOLDX / WDX  (high level VDD - Vth)
+    SEL -[inv mns/mps]- SELB  (+ MOS cap mcs)      WD -[inv mnh/mph]- HOLD (+ MOS cap mch)
+    HOLD -[inv mnr/mpr]- WDR  (WD delayed by one gate)
+    SELB / HOLD / WDR -[nfet, gate VDD: mxs / mxh / mxw]- SELBX / HOLDX / WDX1   (high level VDD - Vth)
+    WDX1 -P_w (mpw: gate HOLDX, body WDX1: own nwell)- WDX                 level shift of N5's gate:
+    WDX -N_a (mna: gate HOLDX, body PWISO)- VNEG                            WDX at VNEG in hold
     VDD -P1(gate SELB)- U -P2(gate VSS, body U: own nwell)- WWL          pull-up, cascoded
     WWL -N3(gate SELBX, body M: own isolated p-well)- M                  pull-down cascode
     M -N5(gate WDX, body PWISO)- VSS                                     step 1: WWL to VSS
     M -N4(gate HOLDX, body PWISO)- VNEG                                  step 2: WWL to VNEG
 
 States (the bank raises WD before SEL and drops it a step-1 time after SEL falls):
-hold (WD=0): N3, N4 on, WWL = VNEG; release (WD=1, SEL=0): N5 clamps M to VSS
-(M is at 0 V before WWL rises, whatever the input edge), WWL at ~0 V; write
-(SEL=1): P1/P2 pull WWL to VDD, N3 off (gate 0 V, source M held at 0 V by N5):
-N3 sees exactly WWL - 0 V; step 1 (SEL falls): N3 (gate SELBX) and N5 pull WWL
-to VSS; step 2 (WD falls): N5 off, N4 on, WWL to VNEG through N3.  The
-earlier schematic's step-1 pfet (stopped near 0.8 V) and its unused VSS-to-VNEG
-level shifter are gone.  SEL must lie inside WD (SEL without WD would fight
-the hold pull-down).
+hold (WD=0): HOLDX high, N3, N4 on, WWL = VNEG; N_a on pulls WDX to VNEG and
+P_w is off (gate HOLDX 1.2-1.6 V over its source WDX1 = 0 V), so N5 sits at
+V_GS = 0 with its source M at VNEG: no nfet whose gate is above VNEG joins a
+0 V node to VNEG (issue 5: the earlier driver had N5's gate at 0 V, V_GS =
++0.3 V, 0.2-2.2 nA per row at 85 C; now 0.013-0.037 nA).  Release (WD=1,
+SEL=0): HOLDX falls (N4, N_a off), then WDR and WDX1 rise and P_w (gate 0 V)
+passes WDX1 to WDX: N5 clamps M to VSS before WWL rises (WD must lead SEL by
+about 0.5 ns at ss 27 C, the bench gives 1 ns), WWL at ~0 V; write (SEL=1):
+P1/P2 pull WWL to VDD, N3 off (gate 0 V, source M held at 0 V by N5): N3 sees
+exactly WWL - 0 V; step 1 (SEL falls): N3 (gate SELBX) and N5 pull WWL to
+VSS; step 2 (WD falls): WDX1 falls, P_w takes WDX down to about |Vtp|, HOLDX
+rises, N_a takes WDX to VNEG (N5 off), N4 on, WWL to VNEG through N3.  SEL
+must lie inside WD (SEL without WD would fight the hold pull-down).
+
+Why WDR and a slow HOLDX: P_w's gate-body capacitance (accumulation, gate
+above its nwell) couples HOLDX and WDX1.  With WDX1 rising straight from WD,
+the still-floating HOLDX (at its creep level, mxh cut off) was kicked to
+2.07 V over VNEG (ff 85 C); with HOLDX falling fast while WDX1 is held at 0,
+WDX1 was kicked to -0.18 V (mxw gate-source 1.98 V).  So WDX1 rises one gate
+after HOLD falls (WDR) and HOLDX falls through a long pass device (mxh L 0.5).
 
 Stress: every pair of terminals (gate, drain, source, body) within 1.98 V, in
 every state and with fast input edges (bench default 50 ps; also checked at
 20 ps): the MOS caps load SELB/HOLD against the Miller kick of a fast input
-edge; SELBX/HOLDX/WDX stay below VDD - Vth so N3/N4/N5 see at most
-~1.95 V from gate to their VNEG source (the DC level those nodes creep to is
-in the op point the transient starts from, ``holdx_v`` of the static bench).
-Planted faults (schematic): ``no_limit`` (HOLD drives N4 directly: 2.1 V,
-caught by the stress check), ``no_cascode`` (N3 removed: WWL never reaches
-VDD).  The DNW/p-well junction (NWISO-PWISO, 2.1 V) is not a 1.8 V device
-terminal pair.
+edge; SELBX/HOLDX/WDX1 stay below VDD - Vth so N3/N4/N5/N_a and P_w see at
+most ~1.95 V from gate to a VNEG terminal (the DC level those nodes creep to
+is in the op point the transient starts from: ``holdx_v`` of the static
+bench, 1.52-1.61 V; WDX's DC level in a long release, ``wdx_rel``, is 1.29-1.30 V
+because WDX1's nwell leaks, so N_a's drain-source is 1.60 V at most).
+Planted faults (schematic): ``no_limit`` (HOLD drives N4, N_a, P_w directly:
+2.1 V, caught by the stress check), ``no_cascode`` (N3 removed: WWL never
+reaches VDD), ``no_shift`` (the earlier driver, N5's gate 0 V in hold: the
+hold current from VNEG rises more than tenfold).  The DNW/p-well junction
+(NWISO-PWISO, 2.1 V) is not a 1.8 V device terminal pair.
 
 Layout (``iso_tile`` / ``logic_tile`` / ``column``): row tiles of height =
 ``GC3T().pitch()[1]`` (read, not hard-coded), odd rows mirrored, drawn flat in
@@ -39,17 +57,20 @@ the column cell:
 
 * inside ONE deep n-well region for the whole column (``umtile.prim.dnw``'s
   ``_enclose``: one DNW, one nwell/n-tap ring, pin NWISO; substrate tap = VSS):
-  N4, N5 in the isolated p-well PWISO (one region for the column), an nwell
+  N4, N_a, N5 in the isolated p-well PWISO (one region for the column), an nwell
   strip, and N3 in its own p-well island per row (body M; nwell strips on the
   row edges close the islands);
 * outside, at Magic's nwell.7 distance (4.5 um) from the DNW: pass devices,
-  inverter nfets and MOS caps (substrate), the VDD pfets in one nwell running
-  through the rows, P2 in its own nwell (net U) per row;
+  inverter nfets and MOS caps (substrate), P_w in its own nwell (net WDX1) per
+  row right of mxw (their sources joined on li1, label WDX1_r<k>), the VDD
+  pfets in one nwell running through the rows, P2 in its own nwell (net U) per
+  row;
 * every device a ``Mos`` (body tap on its left, li strap to the source where
   body = source); wiring: one met1 stub per pin down/up to its net's met2
-  track (0.40 um pitch), VDD and VNEG on met1 spines through the rows, the
-  crossing nets on met2 over the ring; WWL leaves on met1 at the right edge at
-  the height of the gc3t array's WWL row wire (abutment).
+  track (8 tracks per row, 0.40 um pitch from 0.23 um), VDD and VNEG on met1
+  spines through the rows, the crossing nets on met2 over the ring; WWL
+  jogs on met1 from its track to the height of the gc3t array's WWL row wire
+  and leaves at the right edge (abutment).
 
 Pins of the column: SEL_r<k>, WD_r<k>, WWL_r<k>, VDD, VSS, VNEG, PWISO, NWISO;
 internal nets are labelled <net>_r<k> (names in the extracted netlist).
@@ -89,70 +110,102 @@ class WWLDriver:
     """Sizes are per finger (``*_w``) with a finger count (``*_nf``): the
     layout draws each device as one ``umtile.prim.nmos.Mos`` of that many
     fingers, the netlist has one line per finger."""
-    # input inverters (SEL -> SELB, WD -> HOLD)
-    wn_logic: float = 0.42
+    # input inverters (SEL -> SELB, WD -> HOLD); one finger each
+    wn_logic: float = 0.84
     ln_logic: float = 0.15
-    wp_logic: float = 0.42
+    wp_logic: float = 0.84
     lp_logic: float = 0.25     # standby-powered pfets: L >= 0.25 (leakage)
-    nf_logic: int = 2
-    # level-limiting pass devices (gate VDD): SELB -> SELBX, HOLD -> HOLDX, WD -> WDX
-    w_pass: float = 0.42
+    nf_logic: int = 1
+    wn_hold: float = 0.84      # WD -> HOLD inverter (mnh / mph)
+    wp_hold: float = 0.84
+    # level-limiting pass devices (gate VDD): SELB -> SELBX, WDR -> WDX1
+    w_pass: float = 0.84
     l_pass: float = 0.15
-    nf_pass: int = 2
+    nf_pass: int = 1
+    # HOLD -> HOLDX pass device: long, so that HOLDX falls slowly (P_w's
+    # gate-body capacitance would kick WDX1 below VSS, mxw's gate-source over
+    # the rating)
+    w_mxh: float = 0.42
+    l_mxh: float = 0.5
     # output stage
-    w_p1: float = 0.75         # pull-up, VDD side (gate SELB); L 0.25: its leakage feeds VNEG in hold
+    w_p1: float = 1.5          # pull-up, VDD side (gate SELB); L 0.25: its leakage feeds VNEG in hold
     l_p1: float = 0.25
-    nf_p1: int = 6
-    w_p2: float = 0.75         # pull-up cascode, gate VSS, body U (own nwell)
+    nf_p1: int = 3
+    w_p2: float = 1.5          # pull-up cascode, gate VSS, body U (own nwell)
     l_p2: float = 0.25
-    nf_p2: int = 6
-    w_n3: float = 1.0          # pull-down cascode, gate SELBX, body M (own isolated p-well)
+    nf_p2: int = 3
+    w_n3: float = 1.34         # pull-down cascode, gate SELBX, body M (own isolated p-well)
     l_n3: float = 0.15
-    nf_n3: int = 4
-    w_n4: float = 0.5          # step 2, M -> VNEG, gate HOLDX, body PWISO
+    nf_n3: int = 3
+    w_n4: float = 1.0          # step 2, M -> VNEG, gate HOLDX, body PWISO
     l_n4: float = 0.15
-    nf_n4: int = 2
-    w_n5: float = 0.5          # step 1, M -> VSS, gate WDX, body PWISO
+    nf_n4: int = 1
+    w_n5: float = 1.0          # step 1, M -> VSS, gate WDX, body PWISO
     l_n5: float = 0.15
-    nf_n5: int = 2
+    nf_n5: int = 1
+    # VSS-to-VNEG level shift of N5's gate WDX (issue 5): WD -inv- HOLD -inv- WDR
+    # -mxw- WDX1 (0 .. VDD - Vth) -P_w- WDX; N_a pulls WDX to VNEG in hold
+    w_pw: float = 1.5          # P_w: pfet WDX1 -> WDX, gate HOLDX, body WDX1 (own nwell)
+    l_pw: float = 0.15
+    w_na: float = 0.42         # N_a: nfet WDX -> VNEG, gate HOLDX, body PWISO
+    l_na: float = 0.15
+    w_nr: float = 0.42         # inverter HOLD -> WDR (WD delayed by one gate)
+    w_pr: float = 0.42
     # MOS capacitors (nfet, gate HOLD / SELB, source/drain/body VSS): load the
     # inverter outputs so that the Miller kick of a fast input edge (50 ps)
     # keeps them within the rating
-    w_cap: float = 0.5
-    l_cap: float = 1.0
-    nf_cap: int = 2
+    w_cap: float = 1.4
+    l_cap: float = 0.72
+    nf_cap: int = 1
     no_cascode: bool = False   # planted fault: N3 removed (M is WWL)
     no_limit: bool = False     # planted fault: HOLD drives N4's gate directly (no pass device)
+    no_shift: bool = False     # planted fault: the earlier driver, no level shift (WDX from WD
+                               # through mxw: N5's gate at 0 V, its source M at VNEG in hold)
 
     def parts(self) -> list[tuple]:
         """(name, kind, d, g, s, b, w, l, nf, region) of every device; region
-        'iso' = in the deep n-well (isolated p-wells), 'logic' = outside."""
+        'iso' = in the deep n-well (isolated p-wells), 'logic' = outside in
+        the substrate, 'w' / 'vdd' / 'u' = pfets in the nwell of WDX1 / VDD / U
+        (the layout draws the regions in this order)."""
         wl, ll, wpl, lpl, nl = self.wn_logic, self.ln_logic, self.wp_logic, self.lp_logic, self.nf_logic
         wx, lx, nx = self.w_pass, self.l_pass, self.nf_pass
         m = "WWL" if self.no_cascode else "M"
-        d = [
-            ("mn4", "n", m, "HOLDX", "VNEG", "PWISO", self.w_n4, self.l_n4, self.nf_n4, "iso"),
-            ("mn5", "n", m, "WDX", "VSS", "PWISO", self.w_n5, self.l_n5, self.nf_n5, "iso"),
-        ]
+        sh = not self.no_shift
+        d = [("mn4", "n", m, "HOLDX", "VNEG", "PWISO", self.w_n4, self.l_n4, self.nf_n4, "iso")]
+        if sh:
+            d.append(("mna", "n", "WDX", "HOLDX", "VNEG", "PWISO", self.w_na, self.l_na, 1, "iso"))
+        d.append(("mn5", "n", m, "WDX", "VSS", "PWISO", self.w_n5, self.l_n5, self.nf_n5, "iso"))
         if not self.no_cascode:
             d.append(("mn3", "n", "WWL", "SELBX", "M", "M", self.w_n3, self.l_n3, self.nf_n3, "iso"))
+        d.append(("mxs", "n", "SELB", "VDD", "SELBX", "VSS", wx, lx, nx, "logic"))
+        d.append(("mxh", "n", "HOLD", "VDD", "HOLDX", "VSS", self.w_mxh, self.l_mxh, 1, "logic"))
+        if sh:
+            # WDR = not HOLD: WDX1 rises after HOLDX has fallen (P_w's gate-body
+            # capacitance would kick a floating HOLDX up, over N4's rating).
+            # mpw and mxw side by side: WDX1 joins their sources on li1
+            d += [("mpw", "p", "WDX", "HOLDX", "WDX1", "WDX1", self.w_pw, self.l_pw, 1, "w"),
+                  ("mxw", "n", "WDR", "VDD", "WDX1", "VSS", wx, lx, nx, "logic"),
+                  ("mnr", "n", "WDR", "HOLD", "VSS", "VSS", self.w_nr, ll, 1, "logic")]
+        else:
+            d.append(("mxw", "n", "WD", "VDD", "WDX", "VSS", wx, lx, nx, "logic"))
         d += [
-            ("mxw", "n", "WD", "VDD", "WDX", "VSS", wx, lx, nx, "logic"),
-            ("mxh", "n", "HOLD", "VDD", "HOLDX", "VSS", wx, lx, nx, "logic"),
-        ]
-        if self.no_limit:                 # HOLDX is HOLD (schematic fault for the stress check)
-            d = [tuple("HOLD" if v == "HOLDX" else v for v in p) for p in d if p[0] != "mxh"]
-        d += [
-            ("mxs", "n", "SELB", "VDD", "SELBX", "VSS", wx, lx, nx, "logic"),
-            ("mnh", "n", "HOLD", "WD", "VSS", "VSS", wl, ll, nl, "logic"),
+            ("mnh", "n", "HOLD", "WD", "VSS", "VSS", self.wn_hold, ll, nl, "logic"),
             ("mch", "n", "VSS", "HOLD", "VSS", "VSS", self.w_cap, self.l_cap, self.nf_cap, "logic"),
             ("mns", "n", "SELB", "SEL", "VSS", "VSS", wl, ll, nl, "logic"),
             ("mcs", "n", "VSS", "SELB", "VSS", "VSS", self.w_cap, self.l_cap, self.nf_cap, "logic"),
-            ("mph", "p", "HOLD", "WD", "VDD", "VDD", wpl, lpl, nl, "vdd"),
+        ]
+        d += [
+            ("mph", "p", "HOLD", "WD", "VDD", "VDD", self.wp_hold, lpl, nl, "vdd"),
             ("mps", "p", "SELB", "SEL", "VDD", "VDD", wpl, lpl, nl, "vdd"),
+        ]
+        if sh:
+            d.append(("mpr", "p", "WDR", "HOLD", "VDD", "VDD", self.w_pr, lpl, 1, "vdd"))
+        d += [
             ("mp1", "p", "U", "SELB", "VDD", "VDD", self.w_p1, self.l_p1, self.nf_p1, "vdd"),
             ("mp2", "p", "WWL", "VSS", "U", "U", self.w_p2, self.l_p2, self.nf_p2, "u"),
         ]
+        if self.no_limit:                 # HOLDX is HOLD (schematic fault for the stress check)
+            d = [tuple("HOLD" if v == "HOLDX" else v for v in p) for p in d if p[0] != "mxh"]
         return d
 
     def devices(self) -> list[tuple[str, str, str, str, str, str, float, float]]:
@@ -271,7 +324,7 @@ class _RowTile:
         sx = snap(col0 + lic / 2)
         dx = snap(db[0] + lic / 2)
         right = max(sb[2], db[2], gb[2])
-        gx = snap(right + _LI_SP + lic / 2)          # gate li bar extended to the right
+        gx = snap(max(right + _LI_SP + lic / 2, dx + _STUB_P, sx + _STUB_P))   # gate li bar to the right
         self.c.rect("li1", gb[0], gb[1], snap(gx + lic / 2 + 0.0), gb[3])
         if strap:
             bb = P["B"]
@@ -322,6 +375,9 @@ def _assign(stubs: dict, fixed: dict, ntr: int, edges: dict) -> dict:
     out = dict(fixed)
     busy = {k: [] for k in range(ntr)}
     for n, k in fixed.items():
+        a, b = span[n]
+        if not all(b + 0.14 <= s0 or a >= s1 + 0.14 for s0, s1 in busy[k]):
+            raise ValueError(f"fixed track {k} of {n} overlaps another net")
         busy[k].append(span[n])
     for n in sorted((n for n in span if n not in fixed), key=lambda n: span[n][0]):
         a, b = span[n]
@@ -336,22 +392,23 @@ def _assign(stubs: dict, fixed: dict, ntr: int, edges: dict) -> dict:
 
 
 def _tracks(H: float, wwl_y: float) -> list[float]:
-    """Track centres on the 0.40 pitch through the array's WWL centre, keeping
-    half the met1/met2 spacing (and the stub ends) from the row edges."""
-    lo = _TRK_W / 2 + 0.07 + 0.03
-    k0 = -int((wwl_y - lo) // _TRK_P)
+    """Track centres on the 0.40 pitch from the lowest one that keeps half the
+    met1/met2 spacing (and the stub ends) from the row edge: 8 tracks in the
+    gc3t pitch.  The WWL track is the one nearest the array's WWL row wire
+    (the logic tile's met1 jogs from it to the wire's height)."""
+    lo = snap(_STUB_END + 0.07)
     out = []
-    y = snap(wwl_y + k0 * _TRK_P)
+    y = lo
     while y + _STUB_END + 0.07 <= H + 1e-9:
-        if y - _STUB_END - 0.07 >= -1e-9:
-            out.append(y)
+        out.append(y)
         y = snap(y + _TRK_P)
     return out
 
 
 def _cross_tracks(tr: list, wwl_y: float) -> dict:
     """Tracks of the nets that cross from the iso tile to the logic tile (same in both)."""
-    return {"WWL": tr.index(wwl_y), "HOLDX": 0, "SELBX": 1, "VSS": 2, "WDX": 3}
+    k = min(range(len(tr)), key=lambda i: abs(tr[i] - wwl_y))
+    return {"WWL": k, "HOLDX": 0, "WDX": 1, "VSS": 2, "SELBX": 3}
 
 
 def _mos(part):
@@ -377,7 +434,7 @@ def iso_tile(drv: WWLDriver, H: float, wwl_y: float) -> Cell:
     x_sp = 0.30                                      # VNEG spine
     x = snap(x_sp + _STUB_P + 0.56 + 0.06 - 0.145 + 0.2)    # N4 origin: its tap clear of the spine
     gxs = {}
-    for nm in ("mn4", "mn5"):
+    for nm in [n for n in ("mn4", "mna", "mn5") if n in parts]:
         P, gx = t.device(_mos(parts[nm]), x, DEV_Y, _row_pins(parts[nm]), strap=False)
         gxs[nm] = gx
         if nm == "mn4":
@@ -420,25 +477,43 @@ def logic_tile(drv: WWLDriver, H: float, wwl_y: float) -> Cell:
     x = snap(x_sp + _STUB_P + 0.805 + 0.2)
     region = None
     nw = {}
+    src = {}
     for p in parts:
         r = p[9]
-        if region == "logic" and r == "vdd":
-            x = snap(x + 0.6)                        # nfet taps / n-diff to the VDD nwell
-        if region == "vdd" and r == "u":
-            x = snap(x + _NW_SP)
+        if region == "logic" and r != "logic":
+            x = snap(x + 0.6)                        # nfet taps / n-diff to the nwell
+        elif region == "w" and r == "logic":
+            x = snap(x + 0.6)                        # the WDX1 nwell to the nfet taps / n-diff
+        elif region not in (None, "logic") and r != region:
+            x = snap(x + _NW_SP)                     # nwell to nwell of another net
         m = _mos(p)
-        P, gx = t.device(m, x, DEV_Y, _row_pins(p), strap=(p[5] == p[4]))
+        pins = {k: v for k, v in _row_pins(p).items() if v != "WDX1"}     # WDX1: li1, below
+        P, gx = t.device(m, x, DEV_Y, pins, strap=(p[5] == p[4]))
+        src[p[0]] = P["S"]
         if p[1] == "p":
             b = nw.setdefault(r, [x - 0.56 - 0.18 - 0.1, gx])
             b[1] = gx
         region = r
         x = snap(gx + _STUB_W / 2 + 0.14 + 0.805 + 0.06)
+    wdx1 = None
+    if "mpw" in src:
+        # WDX1: mpw's source bar (below its diffusion, joined to its tap by the
+        # strap) carried on li1 under its drain column (li.3 by construction)
+        # and under mxw's tap (li.3 checked by DRC) to mxw's source bar
+        a_, b_ = src["mpw"], src["mxw"]
+        wdx1 = c.rect("li1", a_[0], a_[1], b_[2], a_[3])
     vx = snap(gx + _STUB_W / 2 + 0.14 + _STUB_END)       # WWL via to the met1 row wire
     W = snap_up(vx + _STUB_END + 0.10)
     # one nwell over the VDD pfets, to the row edges (joins the mirrored rows)
     x0, x1 = nw["vdd"]
     c.rect("nwell", snap(x0), 0, snap(x1), H)
     fixed = _cross_tracks(tr, wwl_y)
+    if "WDR" in t.stubs:
+        # neighbours chosen against coupling between the long tracks (extracted
+        # view): HOLD between VSS and VDD; WDR (weakly held, mxw's gate-drain
+        # limit) beside WD, which switches the same way as WDR (kicks point
+        # where WDR is going); SELB between WWL and SEL, as before
+        fixed.update({"WDR": 0, "WD": 1, "HOLD": 3, "VDD": 4, "SELB": 6, "SEL": 7})
     edges = {n: (0.0,) for n in ("WWL", "VSS", "WDX", "HOLDX", "SELBX")}
     edges["VDD"] = (x_sp,)
     edges["WWL"] = (0.0, W)
@@ -448,14 +523,16 @@ def logic_tile(drv: WWLDriver, H: float, wwl_y: float) -> Cell:
     ext["VDD"] = (x_sp - _STUB_END, x_sp)
     t.wire(a, ext)
     t.spine("VDD", x_sp, tr[a["VDD"]])
-    # WWL: via down to met1 at the array's WWL height, met1 to the right edge
-    wy = tr[a["WWL"]]
-    c.rect("via", snap(vx - _VIA / 2), snap(wy - _VIA / 2), snap(vx + _VIA / 2), snap(wy + _VIA / 2))
-    c.rect("met1", snap(vx - _STUB_END), snap(wy - _STUB_W / 2), snap(vx + _STUB_END), snap(wy + _STUB_W / 2))
+    # WWL: via down to met1 on its track, met1 to the array's WWL height, met1 to the right edge
+    ty = tr[a["WWL"]]
+    wy = wwl_y
+    c.rect("via", snap(vx - _VIA / 2), snap(ty - _VIA / 2), snap(vx + _VIA / 2), snap(ty + _VIA / 2))
+    c.rect("met1", snap(vx - _STUB_END), snap(min(ty, wy) - _STUB_W / 2), snap(vx + _STUB_END),
+           snap(max(ty, wy) + _STUB_W / 2))
     wwl_m1 = c.rect("met1", snap(vx - _STUB_END), snap(wy - 0.115), W, snap(wy + 0.115))
     c.rect("prBoundary", 0, 0, W, H, purpose="boundary")
     c.params = {"W": W, "H": H, "tracks": {n: tr[k] for n, k in a.items()}, "spines": {"VDD": x_sp},
-                "wwl_m1": wwl_m1, "nw": nw, "spans": t.spans}
+                "wwl_m1": wwl_m1, "nw": nw, "spans": t.spans, "wdx1": wdx1}
     return c
 
 
@@ -522,11 +599,14 @@ def column(drv: WWLDriver, lib: Library, rows: int = 16, dnw: bool = True, gc=No
         top.pin(f"WWL_r{r}", "met1", (snap(xl + b[2] - 0.3), snap(r * H + y0), snap(xl + b[2]), snap(r * H + y1)),
                 draw=False)
         # internal nets named per row (net names in the extracted netlist; not ports)
-        for tile, x0, names in ((iso, 0.0, ("M",)), (log, xl, ("SELB", "HOLD", "SELBX", "HOLDX", "WDX", "U"))):
+        for tile, x0, names in ((iso, 0.0, ("M",)), (log, xl, ("SELB", "HOLD", "SELBX", "HOLDX", "WDX", "U", "WDR", "WDX1"))):
             for n in names:
                 if n in tile.params["spans"]:
                     b = tile.params["spans"][n]
                     top.label(f"{n}_r{r}", "met2", snap(x0 + b[0] + 0.1), yrow(r, tile.params["tracks"][n]))
+        b = log.params.get("wdx1")
+        if b:
+            top.label(f"WDX1_r{r}", "li1", snap(xl + (b[0] + b[2]) / 2), yrow(r, snap((b[1] + b[3]) / 2)))
     sx = iso.params["spines"]["VNEG"]
     top.pin("VNEG", "met1", (snap(sx - _STUB_W / 2), 0.0, snap(sx + _STUB_W / 2), H), draw=False)
     sx = log.params["spines"]["VDD"]
