@@ -2,7 +2,9 @@
 * BENCH: operating point with SEL = WD = 0 (hold): WWL at VNEG; currents drawn from the VDD and VNEG supplies (the 16 cells' bit lines at 0 V, their leakage is the cells' own)
 * PARAMS: VDDV=1.8 VNEGV=-0.3
 * MEASURES: ivdd_na ivneg_na wwl_hold holdx_v wdx_v wdx_rel stress_rel
-.option gmin=1e-15 reltol=1e-6 abstol=1e-16
+.option gmin=1e-15 reltol=1e-4 abstol=1e-16
+* (reltol 1e-6 leaves ngspice's operating point unconverged at 27 C, where the
+* creep levels hang on fA currents; abstol 1e-16 A still resolves them)
 vdd vdd 0 {VDDV}
 vneg vneg 0 {VNEGV}
 vpw pwiso vneg 0
@@ -29,6 +31,7 @@ xc13 wwl 0 rwl rbl 0 gc3t
 xc14 wwl 0 rwl rbl 0 gc3t
 xc15 wwl 0 rwl rbl 0 gc3t
 .control
+* hold (SEL = WD = 0)
 op
 let ivdd_na = -i(vdd)*1e9
 let ivneg_na = i(vneg)*1e9 + i(vpw)*1e9
@@ -37,8 +40,9 @@ let holdx_v = v(xdrv.holdx)
 let wdx_v = v(xdrv.wdx)
 print ivdd_na ivneg_na wwl_hold holdx_v wdx_v
 * release held (WD = 1, SEL = 0) for long: the DC level WDX creeps to through
-* the pass device, and the largest pair it makes against VNEG (N_a drain-source, N5 gate-body)
-alter vwd dc = {VDDV}
+* the pass device, and the largest pair it makes against VNEG (N_a
+* drain-source, N5 gate-body)
+alter vwd dc = $&VDDV
 op
 let wdx_rel = v(xdrv.wdx)
 let stress_rel = v(xdrv.wdx) - v(vneg)
