@@ -116,18 +116,19 @@ def loop_bank():
 
 
 def test_bank_load_is_the_drivers(loop_bank):
-    # read from the driver's bench, not a constant: positive, and leakiest at ff
+    # read from the driver's bench, not a constant: positive, and leakiest at ff;
+    # with N5's gate level-shifted to VNEG in hold (hand_analysis section 14)
+    # under the 1 nA the pump was sized for (before: 3.3-35 nA)
     ld = loop_bank["load"]
     assert all(v > 0 for v in ld.values()), ld
     assert ld["ff"] > ld["tt"] > ld["ss"], ld
+    assert all(v < 1.0 for v in ld.values()), ld
 
 
-@pytest.mark.xfail(reason="issue 5 open: with the WWL driver's hold current (13.4 / 3.3 / 34.8 nA,"
-                   " tt/ss/ff 85 C) the pump (about 2-3 nA) saturates: hold -0.191 / -0.276 / +0.012 V"
-                   " measured; a larger pump alone gives 30-150 mV bang-bang ripple (one sample per"
-                   " 5-8 us oscillator period), see docs/hand_analysis.md section 12",
-                   strict=False)
 def test_loop_regulates_with_bank_load(loop_bank):
+    """hold_level and pump_ripple rows met, not deeper than -0.33 V, with the
+    bank's measured load (0.07-0.24 nA at 85 C; with the earlier driver's
+    3.3-35 nA this failed: hold -0.191 / -0.276 / +0.012 V)."""
     row = _row("hold_level")
     for c in CORNERS:
         assert spec.judge(row, c, loop_bank["hold"][c]) == "pass", (c, loop_bank)

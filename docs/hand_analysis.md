@@ -556,3 +556,103 @@ not show. Measured (`python -m umtile.periph.refresh_timer --form long`):
 ratio 0.31–0.53 over tt/ss/ff and 27–105 °C, 0.53 at the Monte Carlo's
 mean − 3σ trip level (σ 9.4 mV, N = 40); the request follows the retention
 over two and a half decades (docs/refresh_interval.png).
+
+## 14. WWL driver: N5's gate level-shifted to VNEG in hold (issue 5) [device_stress, hold_level, pump_ripple]
+
+**Why.** In §11's driver the step-1 nfet N5 (M → VSS, body PWISO) had its
+gate WDX at 0 V in hold while its source M sat at VNEG: V_GS = +0.3 V, a
+VSS → VNEG leak of 0.2-2.2 nA per row at 85 °C, 10× what the pump delivers
+(§12). The fix keeps N5 and moves its gate: WDX goes to VNEG in hold, so N5
+sits at V_GS = 0 and no nfet whose gate is above VNEG joins a 0 V node to VNEG.
+
+**Level shift.** `umtile/periph/wwl_driver.py`:
+
+    HOLD -[inv mnr/mpr]- WDR -[mxw, gate VDD]- WDX1 -[P_w: pfet, gate HOLDX, body WDX1]- WDX
+    WDX -[N_a: nfet, gate HOLDX, body PWISO]- VNEG
+
+* Hold: HOLDX high (creep level 1.52-1.61 V, see below), WDX1 = 0 V through
+  mxw. N_a is on and takes WDX to VNEG; P_w is off with V_GS = HOLDX − WDX1
+  ≥ +1.5 V (a pfet with its gate well above its source: off whatever its
+  drain does), so the only paths from 0 V into VNEG are P_w's off channel and
+  junctions, and N5's channel at V_GS = 0.
+* Release/write: HOLDX = 0 (N_a off, V_GS = +0.3 V from its VNEG source, a
+  transient load like N4's), WDX1 = VDD − Vth(body) and P_w (gate 0 V) passes
+  it to WDX. P_w is L = 0.15 (|Vtp| 0.4-0.6 V, device report): at ss 27 °C
+  WDX1 reaches only ≈ 0.9 V in the first nanosecond, so an L = 0.25 pfet
+  (|Vtp| 0.8 V) would barely conduct; W = 1.5 um.
+* Sequencing. P_w's gate over its nwell is in accumulation in hold: about
+  2 fF of gate-body capacitance between HOLDX and WDX1. Two first tries
+  failed the stress check on it: with WDX1 rising straight from WD while
+  HOLDX still floated at its creep level (mxh cut off), HOLDX was kicked to
+  2.07 V over VNEG (N4's gate-source, ff 85 °C); with HOLDX falling fast
+  while WDX1 sat at 0 V, WDX1 was kicked to −0.18 V (mxw's gate-source
+  1.98 V). Hence WDR = NOT HOLD (WDX1 rises one gate after HOLD falls, when
+  mxh already drives HOLDX down) and mxh at L = 0.5 (HOLDX falls in a few
+  hundred ps, WDX1 stays above −0.07 V).
+* Step 2 (WD falls): WDR and WDX1 fall, P_w takes WDX down to about |Vtp|,
+  HOLDX rises, N_a takes WDX to VNEG while N4 pulls M to VNEG. N5 is still
+  partly on while N4 turns on: the charge from VNEG per access (release to
+  settled hold, `qneg_fc` of benches/wwl_driver/tran.sp) is 8.9-10.2 fC on the
+  schematic (16 cells) and 28-33 fC on the extracted driver and cells, against
+  8.6-10.4 / 18.5-46.7 fC for §11's driver: the level shift does not add to it.
+  The loop bench models a refresh as 4.2 fC (§6's WWL charge only), so its
+  refresh step is 2-7× optimistic; at one row per (interval / 16) this is a
+  ripple term (30 fC / 3 pF = 10 mV per event), not a mean-load term.
+
+**Stress** (worst pair of every device; all in 1.98 V):
+
+| state | pair | level |
+|---|---|---|
+| hold, DC | N4, N_a gate-source; P_w gate-drain (HOLDX − VNEG) | 1.52-1.61 + 0.30 = 1.82-1.91 V |
+| hold, DC | P_w gate-body (HOLDX − WDX1) | ≤ 1.61 V |
+| release held, DC | N_a drain-source, N5 gate-body (WDX − VNEG) | 1.61-1.66 V (`stress_rel`) |
+| transients, 50 ps edges, schematic | worst device | 1.869-1.892 V |
+| transients, 20 ps edges, ss/ff | worst device (mxh) | 1.906-1.922 V |
+| transients, extracted (tt/ss/ff 27 °C) | worst device | 1.892 / 1.932 / 1.901 V |
+
+WDX's DC level in a long release (1.31-1.36 V) is lower than HOLDX's creep
+level because WDX1's nwell junction leaks against mxw's subthreshold
+current; with §11's driver the same node crept to 1.52-1.68 V, N5 gate-body
+up to 1.98 V at ff 27 °C (the `no_shift` variant's static bench).
+
+Commands: `python -m umtile.periph.wwl_driver` (schematic, tt/ss/ff,
+27/85 °C: timing, hold current, stress); stress with 20 ps edges and the
+planted faults in tests/test_wwl_driver.py; extracted:
+`python -m umtile.periph.wwl_driver --extracted`.
+
+**Timing.** Delay SEL → WWL 166-213 ps, rise 117-157 ps, step-1 fall
+273-651 ps (schematic, tt/ss/ff 27/85 °C; §11's driver: delay 167-236 ps,
+fall 281-967 ps).
+New constraint: N5 must clamp M before WWL rises. At ss 27 °C WDX reaches
+0.6 V 0.55 ns and M is within 50 mV of 0 V 0.72 ns after WD's edge, WWL
+starts 0.16 ns after SEL's: WD must lead SEL by ≥ 0.6 ns (the bench gives
+1 ns).
+
+**Hold current per row from VNEG** (static bench, operating point, 16
+cells on the row, `hold_loop.bank_load` reads it):
+
+| corner | 27 °C | 85 °C | §11's driver (`no_shift`), 27 / 85 °C |
+|---|---|---|---|
+| tt | 0.0001 nA | 0.0065 nA | 0.098 / 0.95 nA |
+| ss | < 0.0001 nA | 0.0044 nA | 0.024 / 0.32 nA |
+| ff | 0.0004 nA | 0.0148 nA | 0.39 / 2.70 nA |
+
+Bank (16 rows) at 85 °C: 0.10 / 0.07 / 0.24 nA at tt/ss/ff, 70-180× less
+than before, now under §6's 1 nA design load. (§12's probe with N5's gate
+simply tied to VNEG gave 0.02-0.04 nA per row with the earlier 2 × 0.5 um
+N4/N5; the single 1.0 um fingers leak less.) The static bench now runs at
+reltol 1e-4: at 1e-6 ngspice's operating point did not converge at 27 °C
+with the new sizes (the creep levels hang on fA currents; abstol stays
+1e-16 A, gmin 1e-15).
+
+**Layout.** Same row tiles, same single DNW region: N_a joins N4 and N5 in
+PWISO (iso tile 10.1 → 11.0 um); P_w sits in its own nwell (net WDX1) in
+the logic tile beside mxw, their sources joined on li1; every device of the
+logic tile and N4/N5 became one finger of the same total width (N3 3 ×
+1.34 um, P1/P2 3 × 1.5 um, the MOS caps 1.4 × 0.72 um), and the row now
+holds 8 met2 tracks (0.40 um pitch from 0.23 um; WWL jogs on met1 to the
+array's WWL height). Track neighbours are chosen against coupling seen on
+the extracted view: with HOLD next to WD, WD's fall kicked HOLD to
+−0.17 V (mph 1.97 V at ss); with WDR next to HOLD, HOLD's fall kicked WDR
+(mxw 2.1 V). Column: 53.47 × 57.26 um for 16 rows with its ring (was
+53.52 × 57.26 um).
