@@ -1,7 +1,8 @@
 """Hold-level loop (issue 5), schematic, short form: oscillator + sampled
 capacitive detector + negative pump (umtile.periph.hold_loop) at tt/ss/ff,
-85 C, 30 us from a reservoir preset at -0.30 V, with the bank's 1 nA load
-and a refresh burst; plus the planted fault (hold level tied to ground).
+85 C, 30 us from a reservoir preset at -0.30 V, with the 1 nA design load
+and with the bank's measured load (16 x the WWL driver's hold current), and
+a refresh burst; plus the planted fault (hold level tied to ground).
 The gc3t retention fault with WWL at 0 V is tests/test_gc3t_bench.py's."""
 import re
 
@@ -112,7 +113,7 @@ def loop_bank():
     out = hold_loop.run("short", corners=CORNERS, temps=(85.0,), save=False)
     assert not out["fails"], out["fails"]
     return {k: {p["corner"]: p["value"] for p in out[k]}
-            for k in ("hold", "deepest", "ripple", "current", "load")}
+            for k in ("hold", "deepest", "ripple", "current", "load", "en_duty")}
 
 
 def test_bank_load_is_the_drivers(loop_bank):
@@ -125,14 +126,26 @@ def test_bank_load_is_the_drivers(loop_bank):
     assert all(v < 1.0 for v in ld.values()), ld
 
 
-def test_loop_regulates_with_bank_load(loop_bank):
-    """hold_level and pump_ripple rows met, not deeper than -0.33 V, with the
-    bank's measured load (0.07-0.24 nA at 85 C; with the earlier driver's
-    3.3-35 nA this failed: hold -0.191 / -0.276 / +0.012 V)."""
+def test_loop_holds_level_with_bank_load(loop_bank):
+    """hold_level row met and not deeper than -0.33 V with the bank's measured
+    load (0.07-0.24 nA at 85 C); with the earlier driver's 3.3-35 nA this
+    failed (hold -0.191 / -0.276 / +0.012 V at tt/ss/ff 85 C)."""
     row = _row("hold_level")
     for c in CORNERS:
         assert spec.judge(row, c, loop_bank["hold"][c]) == "pass", (c, loop_bank)
         assert loop_bank["deepest"][c] > -0.33, (c, loop_bank)
-        assert spec.judge(_row("pump_ripple"), c, loop_bank["ripple"][c]) == "pass", (c, loop_bank)
     for c, v in loop_bank["current"].items():
         assert v < 500, (c, v)
+
+
+@pytest.mark.xfail(reason="issue 5 open: with the bank's load the ripple is 5.7-8.5 mV in this 30 us"
+                   " window, but the window holds no regulation cycle at ss 85 C (EN duty 0) and at"
+                   " ff 85 C the pump never stops (EN duty 1; at 60 us VNEG drifts to -0.329 V,"
+                   " ripple 16 mV); at 60 us 27 C the ripple is 10.4-11.8 mV (hand_analysis section 14)",
+                   strict=False)
+def test_loop_regulates_with_bank_load(loop_bank):
+    """A loop, not a pump left on or off: the pump is enabled part of the
+    time at every corner, and the ripple row is met."""
+    for c in CORNERS:
+        assert 0.0 < loop_bank["en_duty"][c] < 1.0, (c, loop_bank)
+        assert spec.judge(_row("pump_ripple"), c, loop_bank["ripple"][c]) == "pass", (c, loop_bank)

@@ -19,11 +19,15 @@ trip and VNEG stays about the -0.30 V target (docs/hand_analysis.md, section
 the refresh step) and hold_level 1-2 mV inside its limit at tt/ss; the 27 C
 points and the long (power-up) form were not all run in this session.
 The VNEG load is 16 x the WWL driver's measured hold current per corner
-(bank_load; 13.4 / 3.3 / 34.8 nA at tt/ss/ff 85 C): with it the pump (2-3 nA)
-saturates and hold_level fails at 85 C (tests/test_pump.py,
-test_loop_regulates_with_bank_load, xfail); the bang-bang ripple floor
-I_load x T_sample / C_res (about 70 mV at ff 85 C) rules out fixing this by
-pump size alone (docs/hand_analysis.md section 12). Layout not done.
+(bank_load). With N5's gate level-shifted to VNEG in hold (the driver's
+hand_analysis section 14) that is 0.10 / 0.07 / 0.24 nA at tt/ss/ff 85 C
+(was 13.4 / 3.3 / 34.8 nA): hold_level is met at every corner, 27 and
+85 C, 30 and 60 us (tests/test_pump.py, test_loop_holds_level_with_bank_load).
+Still open: the ripple at 60 us is 10.4-11.8 mV at 27 C, and at ff 85 C the
+detector never stops the pump (EN duty 1, VNEG drifting to -0.329 V at
+60 us, ripple 16 mV); test_loop_regulates_with_bank_load is an xfail with
+these values. The long form (300 us) exceeds the harness's 900 s per job
+and did not complete. Layout not done.
 """
 from __future__ import annotations
 
@@ -108,7 +112,7 @@ def run(form: str = "short", corners=CORNERS, temps=TEMPS, save: bool = True, **
         out["stress"].append(dict(base, value=m["vstress_max"], device="hold pump/detector"))
         out["en_duty"].append(dict(base, value=m["en_duty"]))
         out["load"].append(dict(base, value=1e9 * _si(r.job.params.get("ILOAD", "1n"))))
-    if save:
+    if save and out["hold"]:            # a run with every job failed keeps the saved points
         ex = {"form": form, "source": SOURCE}
         sim.merge_points("periph/hold_level", "schematic", out["hold"], dict(ex, unit="V"))
         sim.merge_points("periph/pump_ripple", "schematic", out["ripple"], dict(ex, unit="mV"))

@@ -17,13 +17,13 @@ Topology (docs/hand_analysis.md sections 1, 11 and 14)::
 
 States (the bank raises WD before SEL and drops it a step-1 time after SEL falls):
 hold (WD=0): HOLDX high, N3, N4 on, WWL = VNEG; N_a on pulls WDX to VNEG and
-P_w is off (gate HOLDX 1.2-1.6 V over its source WDX1 = 0 V), so N5 sits at
+P_w is off (gate HOLDX 1.5-1.6 V over its source WDX1 = 0 V), so N5 sits at
 V_GS = 0 with its source M at VNEG: no nfet whose gate is above VNEG joins a
 0 V node to VNEG (issue 5: the earlier driver had N5's gate at 0 V, V_GS =
-+0.3 V, 0.2-2.2 nA per row at 85 C; now 0.013-0.037 nA).  Release (WD=1,
++0.3 V, 0.2-2.2 nA per row at 85 C; now 0.004-0.015 nA).  Release (WD=1,
 SEL=0): HOLDX falls (N4, N_a off), then WDR and WDX1 rise and P_w (gate 0 V)
 passes WDX1 to WDX: N5 clamps M to VSS before WWL rises (WD must lead SEL by
-about 0.5 ns at ss 27 C, the bench gives 1 ns), WWL at ~0 V; write (SEL=1):
+about 0.6 ns at ss 27 C, the bench gives 1 ns), WWL at ~0 V; write (SEL=1):
 P1/P2 pull WWL to VDD, N3 off (gate 0 V, source M held at 0 V by N5): N3 sees
 exactly WWL - 0 V; step 1 (SEL falls): N3 (gate SELBX) and N5 pull WWL to
 VSS; step 2 (WD falls): WDX1 falls, P_w takes WDX down to about |Vtp|, HOLDX
@@ -79,13 +79,16 @@ transient bench on it (gc3t cells extracted as the load), view 'extracted'.
 
 Known limits: the pass-device levels (SELBX, HOLDX) creep in a long hold to
 the DC level where the pass device's subthreshold current meets the node's
-junction leakage (1.44-1.65 V over tt/ss/ff, 27/85 C): N3/N4 gate-source then
-1.75-1.95 V, the smallest margin of the driver (DC, not edge-dependent).  N5
-leaks VSS -> VNEG in hold (gate 0 V, source at -0.3 V): the main part of the
-hold current from VNEG.  Step 1 is slow on the extracted view at ss (the
-fall reaches mid-swing after ~2 ns, i.e. around the WD fall).  The column is
-wide: 53.5 x 57.3 um (3060 um2) for 16 rows with its ring, of
-which 12.6 um is the DNW region and its ring and 4.5 um the nwell.7 gap.
+junction leakage (HOLDX 1.52-1.61 V over tt/ss/ff, 27/85 C): N3/N4/N_a
+gate-source and P_w gate-drain then up to 1.91 V, the smallest DC margin of
+the driver.  WD must lead SEL by about 0.6 ns (ss 27 C: N5 clamps M to VSS
+0.72 ns after WD's edge).  The charge drawn from VNEG per access (release to
+settled hold: WWL, M, WDX and the step-2 overlap of N5 and N4) is 9-10 fC on
+the schematic and 28-33 fC on the extracted view (``qneg_fc``), more than
+the 4.2 fC the loop bench (benches/pump/loop.sp) models per refresh.  Step 1
+is slow on the extracted view at ss (1.5 ns, 10-90 %).  The column is wide:
+53.5 x 57.3 um (3061 um2) for 16 rows with its ring, of which 13.1 um is
+the DNW region and its ring and 4.5 um the nwell.7 gap.
 
     python -m umtile.periph.wwl_driver [--form short|long] [--layout DIR] [--extracted]
 """

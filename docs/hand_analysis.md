@@ -656,3 +656,45 @@ the extracted view: with HOLD next to WD, WD's fall kicked HOLD to
 −0.17 V (mph 1.97 V at ss); with WDR next to HOLD, HOLD's fall kicked WDR
 (mxw 2.1 V). Column: 53.47 × 57.26 um for 16 rows with its ring (was
 53.52 × 57.26 um).
+
+**The loop with the bank's real load** (`python -m umtile.periph.hold_loop`,
+short form: 30 us from −0.30 V, load = 16 × the per-row current above):
+
+| corner | T | load (nA) | hold (V) | deepest (V) | ripple (mV) | EN duty | loop I (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 0.001 | −0.2898 | −0.2952 | 5.5 | 0.09 | 57 |
+| tt | 85 | 0.10 | −0.2945 | −0.3009 | 6.4 | 0.16 | 84 |
+| ss | 27 | 0.000 | −0.3019 | −0.3074 | 5.5 | 0.00 | 42 |
+| ss | 85 | 0.07 | −0.2953 | −0.3009 | 5.7 | 0.00 | 57 |
+| ff | 27 | 0.006 | −0.2955 | −0.3010 | 5.4 | 0.00 | 62 |
+| ff | 85 | 0.24 | −0.3056 | −0.3141 | 8.5 | 1.00 | 124 |
+
+hold_level (≤ −0.285 V) is met everywhere, where §12 had −0.191 / −0.276 /
++0.012 V at 85 °C. But an EN duty of 0 or 1 means the window holds no
+regulation cycle, so the same runs at 60 us (`hold_loop.run("short",
+TSTOP="60u")`):
+
+| corner | T | hold (V) | deepest (V) | ripple (mV) | EN duty | loop I (nA) |
+|---|---|---|---|---|---|---|
+| tt | 27 | −0.2875 | −0.2980 | 10.4 | 0.42 | 58 |
+| tt | 85 | −0.2923 | −0.2994 | 7.0 | 0.30 | 84 |
+| ss | 27 | −0.2913 | −0.3020 | 10.7 | 0.00 | 42 |
+| ss | 85 | −0.2893 | −0.2958 | 6.5 | 0.30 | 67 |
+| ff | 27 | −0.2879 | −0.2997 | 11.8 | 0.40 | 74 |
+| ff | 85 | −0.3130 | −0.3290 | 16.0 | 1.00 | 124 |
+
+With the load now below the 1 nA the pump was sized for, hold_level holds,
+but pump_ripple fails at tt/ff 27 °C (two pump transfers per sample on
+3 pF plus the refresh step, §12's figures at 1 nA) and at ss 27 °C (the
+drift from the −0.30 V preset, no cycle yet). At ff 85 °C the pump is never
+turned off: VNEG goes past the detector's trip (−0.287 … −0.291 V measured
+in §12) and keeps drifting (−0.329 V at 60 us, on the −0.33 V bound of
+test_pump), so the detector/latch in the loop does not see the level it
+saw on its own bench; that is a detector question, not a load one, and was
+not resolved here. The ripple options of §12 (faster sample, a second pump
+phase, smaller charge per edge with more edges) were not tried in this
+session, and the per-access charge measured above (9-33 fC against the
+bench's 4.2 fC refresh) makes the refresh step larger than modelled. The
+long form (300 us from 0 V) runs longer than the harness's 900 s per job
+and did not complete (`python -m umtile.periph.hold_loop --form long`:
+six timeouts).
