@@ -691,7 +691,12 @@ turned off: VNEG goes past the detector's trip (−0.287 … −0.291 V measured
 in §12) and keeps drifting (−0.329 V at 60 us, on the −0.33 V bound of
 test_pump), so the detector/latch in the loop does not see the level it
 saw on its own bench; that is a detector question, not a load one, and was
-not resolved here. The ripple options of §12 (faster sample, a second pump
+not resolved here. What the ff 85 °C run shows (v(INL), v(INR) at each
+sample, benches/pump/loop.sp with wrdata): the sampled inputs' common mode
+climbs from about 0.25 V (5 us) to 0.45-0.49 V (29 us), and from the 14 us
+sample on INR sits 35-43 mV above INL, so the latch keeps EN = 1 although
+VNEG is at −0.31 V; the sampling nodes appear to charge up between samples
+(5 us apart) at ff 85 °C (not verified further). The ripple options of §12 (faster sample, a second pump
 phase, smaller charge per edge with more edges) were not tried in this
 session, and the per-access charge measured above (9-33 fC against the
 bench's 4.2 fC refresh) makes the refresh step larger than modelled. The
