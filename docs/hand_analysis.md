@@ -620,7 +620,7 @@ Commands: `python -m umtile.periph.wwl_driver` (schematic, tt/ss/ff,
 planted faults in tests/test_wwl_driver.py; extracted:
 `python -m umtile.periph.wwl_driver --extracted`.
 
-**Timing.** Delay SEL → WWL 166-213 ps, rise 117-157 ps, step-1 fall
+**Timing.** Delay SEL → WWL 166-213 ps, rise 115-147 ps, step-1 fall
 273-651 ps (schematic, tt/ss/ff 27/85 °C; §11's driver: delay 167-236 ps,
 fall 281-967 ps).
 New constraint: N5 must clamp M before WWL rises. At ss 27 °C WDX reaches
@@ -633,8 +633,8 @@ cells on the row, `hold_loop.bank_load` reads it):
 
 | corner | 27 °C | 85 °C | §11's driver (`no_shift`), 27 / 85 °C |
 |---|---|---|---|
-| tt | 0.0001 nA | 0.0065 nA | 0.098 / 0.95 nA |
-| ss | < 0.0001 nA | 0.0044 nA | 0.024 / 0.32 nA |
+| tt | 0.00008 nA | 0.0065 nA | 0.098 / 0.95 nA |
+| ss | 0.00003 nA | 0.0044 nA | 0.024 / 0.32 nA |
 | ff | 0.0004 nA | 0.0148 nA | 0.39 / 2.70 nA |
 
 Bank (16 rows) at 85 °C: 0.10 / 0.07 / 0.24 nA at tt/ss/ff, 70-180× less
