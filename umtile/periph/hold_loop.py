@@ -52,8 +52,11 @@ def schematic_netlist() -> Path:
 
 
 def loop_job(corner="tt", temp=27.0, form="short", **params) -> sim.Job:
+    # the long form runs 300 us from VNEG = 0 V: 10x the short form's window,
+    # beyond the harness's 900 s default on a loaded machine
     return sim.Job("pump/loop.sp", corner, temp, form, params=params,
-                   includes=[str(schematic_netlist())], tag="schematic")
+                   includes=[str(schematic_netlist())], tag="schematic",
+                   timeout=4 * 3600.0 if form == "long" else None)
 
 
 def merge_stress(pts: list) -> Path:

@@ -68,6 +68,7 @@ class Job:
     params: dict = field(default_factory=dict)
     tag: str = ""                   # free text to tell runs apart
     includes: list = field(default_factory=list)  # netlists (e.g. a cell, schematic or extracted)
+    timeout: float | None = None    # s of wall time before the deck is a failure (None: run()'s default)
 
     def name(self) -> str:
         stem = Path(self.bench).with_suffix("").as_posix().replace("/", "__")
@@ -251,7 +252,7 @@ def run_batch(jobs: list[Job], timeout: float = 900.0) -> list[Result]:
         deck, wanted, optional = write_deck(jobs[0], points=jobs)
     except SimError:
         return [run(j, timeout) for j in jobs]
-    got = _ngspice(deck, timeout * len(jobs))
+    got = _ngspice(deck, (jobs[0].timeout or timeout) * len(jobs))
     if isinstance(got, str):
         return [run(j, timeout) for j in jobs]
     out, err, rc = got
@@ -277,6 +278,7 @@ def is_batch(bench: str) -> bool:
 
 def run(job: Job, timeout: float = 900.0) -> Result:
     t0 = time.time()
+    timeout = job.timeout or timeout
     try:
         deck, wanted, optional = write_deck(job)
     except SimError as e:
@@ -304,7 +306,7 @@ def workers() -> int:
 
 
 def _batch_key(job: Job):
-    return (job.bench, job.corner, job.temp, job.form, job.seed, tuple(job.includes))
+    return (job.bench, job.corner, job.temp, job.form, job.seed, tuple(job.includes), job.timeout)
 
 
 def run_many(jobs: list[Job], nworkers: int | None = None) -> list[Result]:
