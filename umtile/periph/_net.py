@@ -88,3 +88,16 @@ def write_layout(out, lib_name: str, build, spice) -> tuple:
     sp = out / f"{top.name}.spice"
     sp.write_text(spice(top))
     return g, sp, top.name
+
+
+def subckt_header(text: str, cell: str) -> tuple[int, int, list]:
+    """Where ``.subckt cell`` starts and ends (its first line, the line after
+    its '+' continuations) in a netlist's lines, and its port list."""
+    import re
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(cell) + r"(\s|$)", ln))
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    return i, j, ports

@@ -52,7 +52,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from umtile.layout.gds import Cell, Library, copy_shapes, snap, snap_up, to_dbu
-from umtile.periph._net import MIM
+from umtile.periph._net import MIM, subckt_header
 from umtile.periph.row_decoder import CT, PITCH, STUB_END, STUB_W, TRK_W, VIA, SlotRow, tracks
 from umtile.tech.layers import gds
 
@@ -738,7 +738,7 @@ def osc_period(out: Path | None = None, corner: str = "tt", temp: float = 27.0) 
     g, sp, cell = write_block("osc", out)
     r = pex(g, cell, out, sub_port=None)
     text = r.netlist.read_text()
-    i, j, _ports = _header(text, cell)
+    i, j, _ports = subckt_header(text, cell)
     lines = text.splitlines()
     lines[i:j] = [f".subckt {cell} {' '.join(parse(sp.read_text()).ports)}"]
     xf = out / "hold_osc_extracted.spice"
@@ -846,14 +846,6 @@ def loop_block(lib: Library, name: str = "hold_loop_blk") -> Cell:
 
 # ---------------------------------------------------------------- extracted view
 
-def _header(text: str, cell: str) -> tuple[int, int, list]:
-    lines = text.splitlines()
-    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(cell) + r"(\s|$)", ln))
-    j = i + 1
-    while j < len(lines) and lines[j].startswith("+"):
-        j += 1
-    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
-    return i, j, ports
 
 
 def extracted_netlists(out: Path) -> dict:
@@ -870,7 +862,7 @@ def extracted_netlists(out: Path) -> dict:
         sch_ports = parse(sp.read_text()).ports
         r = pex(g, cell, out / which, sub_port=None)
         text = r.netlist.read_text()
-        i, j, ports = _header(text, cell)
+        i, j, ports = subckt_header(text, cell)
         if set(ports) != set(sch_ports):
             raise ValueError(f"extracted {cell}: ports {ports} != schematic {sch_ports}")
         lines = text.splitlines()
@@ -963,7 +955,7 @@ def drc_errors(r: dict) -> list[str]:
 
 
 def subckt_pins(text: str, cell: str) -> list[str]:
-    return _header(text, cell)[2]
+    return subckt_header(text, cell)[2]
 
 
 def mim_over_logic(gds_path: Path, cell: str, grow: float = 0.5) -> list[tuple]:

@@ -102,7 +102,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim, tech
-from umtile.periph._net import cli_tail, fingers, subckt, write_text
+from umtile.periph._net import cli_tail, fingers, subckt, subckt_header, write_text
 
 PORTS = ("SEL", "WD", "WWL", "VDD", "VSS", "VNEG", "PWISO", "NWISO")
 HOLD_V = -0.30
@@ -712,11 +712,7 @@ def extracted_driver(out: Path, drv: WWLDriver | None = None, cells: bool = True
     r = pex(g, cell, out, sub_port=None)
     text = r.netlist.read_text()
     lines = text.splitlines()
-    i = next(k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(cell) + r"(\s|$)", ln))
-    j = i + 1
-    while j < len(lines) and lines[j].startswith("+"):
-        j += 1
-    ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
+    i, j, ports = subckt_header(text, cell)
     missing = set(_BENCH_NODE) - set(ports)
     if missing:
         raise ValueError(f"extracted {cell}: ports {ports}, missing {sorted(missing)}")
