@@ -52,8 +52,14 @@ def test_placement_from_the_blocks_pins(bank):
     assert len(re.findall(r"^X(array|wwl|rwl|write_driver|decoder) ", text, re.M)) == 5
     for n in ("VDD", "VSS", "VNEG", "PWISO", "NWISO", "WEB", "VWBL", "EN", "A0", "RBL_c15", "DIN_c0", "WD_r0"):
         assert n in b.ports, n
-    for n in ("WWL_r0", "RWL_r0", "WBL_c0", "SELB_r0"):       # joined inside the bank
+    for n in ("WWL_r0", "RWL_r0", "WBL_c0", "SELB_r0", "SEL_r0", "SEL_r15"):   # joined inside the bank
         assert n not in b.ports, n
+    assert not [p for p in b.ports if p.startswith("WSEL_")]
+    # every SEL route: a via2 on the WWL driver's SEL track (inside its met2 track's x span)
+    for r in range(bk.ROWS):
+        v = [s.box for s in b.straps if s.key == ("SEL", r) and s.layer == "via2"]
+        _l, pb = wwl.pin(f"SEL_r{r}")
+        assert any(abs((x[1] + x[3]) / 2 - (pb[1] + pb[3]) / 2) <= 0.021 for x in v), (r, v, pb)
     assert any("sense-amp" in m for m in b.missing) and any("hold loop" in m for m in b.missing)
 
 

@@ -39,11 +39,13 @@ never hard-coded; levels and x positions are asserted):
   row r; its predecode block hangs under row 0, below the RWL column and
   beside the write-driver row's height (``umtile.periph.row_decoder.column``);
 * SEL_r<k>: decoder output -> met4 over the RWL column and the DNW region ->
-  via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room.
-  With the WWL column as drawn it finds none (the SEL track has tracks 0.40 um
-  above and below over its whole length): the decoder's SEL_r<k> and the
-  driver's input (WSEL_r<k>) are then separate bank ports, listed in
-  ``Bank.missing``; the route is drawn as soon as the column leaves room;
+  via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room:
+  the SEL track (top track of the row tile) has SELB 0.40 um below and the
+  mirrored neighbour row's SEL track 0.46 um above, so the 0.28 um via2 pad
+  pushed 0.02 um towards the row edge keeps m2.2 on both sides; a mirrored
+  row pair's landings are staggered 1.5 um in x (met3/met4 pads).  Rows where
+  no room is found would leave the decoder's SEL_r<k> and the driver's input
+  (WSEL_r<k>) as separate bank ports, listed in ``Bank.missing``;
 * VDD: a met3 bus under the array ring (the WWL column's VDD spine and the
   write-driver row's VDD strap) and one above the rows (decoder, RWL column,
   WWL column);
@@ -51,7 +53,7 @@ never hard-coded; levels and x positions are asserted):
   column's substrate tap, the drivers' and the decoder's body taps).
 
 Bank ports: the inputs still driven from outside (WD_r<k>, DIN_c<k>, WEB, A0..A3,
-EN, and the SEL pair above), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
+EN), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
 and the read bit lines RBL_c<k>.  Not in the bank yet, with a marked place
 each (``sense_amp_row``, ``hold_loop_block``): the sense-amp row and the hold
 loop (pump, oscillator, level detector, reservoir MIM).
@@ -286,12 +288,14 @@ def _clear(box: Box, others: list[Box], d: float) -> bool:
                for o in others)
 
 
-def via2_on_track(block: Block, pin: str) -> tuple[float, float, Box]:
+def via2_on_track(block: Block, pin: str, shift: float = 0.0) -> tuple[float, float, Box]:
     """A place for a via2 on a pin's met2 track inside ``block``: (cx, cy, pad)
     with a met2 pad 0.37 x 0.28 (via2 0.20, 0.085 / 0.04 enclosure) keeping
     m2.2 (0.14) from every other met2 shape of the block.  The track is the
     block's met2 shape holding the pin; positions along it are tried from the
-    pin outwards, the pad centred on the track or 0.01 to either side."""
+    pin (moved by ``shift`` in x) outwards, the pad centred on the track or
+    0.01 / 0.02 to either side (0.02 away from a track 0.40 off: the pad's
+    0.28 um then keeps 0.14 from it, and the bulge faces the wider gap)."""
     _l, pb = block.pin(pin)
     m2 = block.shapes("met2")
     track = next(s for s in m2 if s[0] <= pb[0] + 1e-9 and s[2] >= pb[2] - 1e-9
@@ -305,9 +309,9 @@ def via2_on_track(block: Block, pin: str) -> tuple[float, float, Box]:
     while x + px / 2 <= track[2] + 1e-9:
         cands.append(x)
         x = snap(x + 0.05)
-    pcx = mid(pb)[0]
+    pcx = snap(mid(pb)[0] + shift)
     for x in sorted(cands, key=lambda v: abs(v - pcx)):
-        for dy in (0.0, 0.01, -0.01):
+        for dy in (0.0, 0.01, -0.01, 0.02, -0.02):
             pad = _b(x, ty + dy, px, py)
             if _clear(pad, others, 0.14):
                 return x, snap(ty + dy), pad
@@ -459,7 +463,9 @@ def _route_sel(dec: Block, rwl: Block, wwl: Block, straps: list, H: float) -> li
         s = 1 if ys > yb else -1                       # pads pushed away from the other track
         # SEL (only where the WWL column's SEL track has room for a via2)
         try:
-            cx, cy, pad = via2_on_track(wwl, f"SEL_r{r}")
+            # odd rows 1.5 um further in: the landings of a mirrored row pair
+            # face each other across the row edge (met3/met4 pads 0.42 apart)
+            cx, cy, pad = via2_on_track(wwl, f"SEL_r{r}", shift=1.5 if r % 2 else 0.0)
         except ValueError:
             unrouted.append(r)
         else:
