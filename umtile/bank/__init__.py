@@ -209,17 +209,43 @@ def decoder_block(lib: Library, x_right: float, H: float) -> Block:
 
 # ---- places for the blocks still without layouts (issue 6, drawn by other helpers)
 
-def sense_amp_row(lib: Library, bank: "Bank") -> Block | None:
-    """PLACE FOR THE SENSE-AMP ROW (umtile.periph.sense_amp, not drawn yet).
+GAP_SA = 1.0        # the sense-amp row's ring top to the write-driver row's bottom
 
-    When its layout lands it is to return a ``Block``: a row of COLS sense
-    amplifiers at the gc3t column pitch, placed under the write-driver row
-    (``bank.block('write_driver').bbox()[1]`` minus a gap), its RBL_c<k> pins
-    on its top edge at the x of the write-driver row's RBL_c<k> feed-through
-    pins (read them: ``bank.block('write_driver').pin(f'RBL_c{k}')``) and met2
-    straps between them appended to ``bank.straps`` (as ``_bit_line_straps``
-    does).  Its outputs become bank ports.  Returns None until then."""
-    return None
+
+def sense_amp_row(lib: Library, bank: "Bank") -> Block | None:
+    """The read row (``umtile.periph.sense_amp``: 16 read slices at the gc3t
+    column pitch with their p-tap ring, as ``write_row`` builds it) under the
+    write-driver row, GAP_SA below it.  The array's read bit lines end at its
+    bottom edge and run on through the write-driver row to its bottom edge
+    (met2 feed-throughs at the array's RBL x), so the row's RBL_c<k> pins (its
+    top edge) take met2 straps straight up to those feed-throughs.  VDD: a
+    met2 strap from the row's VDD rail up to the write-driver row's VDD rail
+    (both end caps carry it at the same x).  VSS: the ring and every p-tap in
+    the substrate.  Outputs, control nets and VREF are bank ports."""
+    from umtile.periph import sense_amp as sa_
+    from umtile.prim.ring import ring_around
+    sa = sa_.SenseAmp()
+    core = sa_.row(sa, lib, COLS, name=f"read_row{COLS}_core")
+    top = ring_around(lib, core, "p", net="VSS", name=f"read_row{COLS}")
+    wdr = bank.block("write_driver")
+    y = snap(wdr.bbox()[1] - GAP_SA - top.bbox()[3])
+    spice = sa_.row_spice(sa, COLS, core.name) + top.params["spice"]
+    blk = Block("sense_amp", top, 0.0, y, spice, top.name)
+    for c in range(COLS):
+        sb = blk.box(core.pins[f"RBL_c{c}"].box)
+        _l2, wb = wdr.pin(f"RBL_c{c}")
+        track = [t for t in wdr.shapes("met2") if t[0] <= wb[0] + 1e-9 and t[2] >= wb[2] - 1e-9
+                 and t[1] <= wb[1] + 1e-9 and t[3] >= wb[3] - 1e-9]
+        if abs(sb[0] - wb[0]) > 1e-9 or abs(sb[2] - wb[2]) > 1e-9 or not track:
+            raise ValueError(f"RBL_c{c}: sense-amp pin {sb} not under the write-driver row's {wb}")
+        t = min(track, key=lambda t: t[1])
+        bank.straps.append(Strap(("RBL", c), "met2", (sb[0], sb[1], sb[2], snap(t[1] + 0.30))))
+    vs = blk.box(core.pins["VDD"].box)
+    _l, vw = wdr.pin("VDD")
+    if abs(vs[0] - vw[0]) > 1e-9 or abs(vs[2] - vw[2]) > 1e-9:
+        raise ValueError(f"VDD rails not aligned: {vs} {vw}")
+    bank.straps.append(Strap(("VDD",), "met2", (vs[0], snap(vs[3] - 0.30), vs[2], snap(vw[1] + 0.30))))
+    return blk
 
 
 def hold_loop_block(lib: Library, bank: "Bank") -> Block | None:
