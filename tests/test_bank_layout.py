@@ -35,7 +35,7 @@ def bank():
 def test_placement_from_the_blocks_pins(bank):
     _d, _g, sp, b = bank
     names = [x.name for x in b.blocks]
-    assert names[:5] == ["array", "wwl", "rwl", "write_driver", "decoder"]
+    assert names == ["array", "wwl", "rwl", "write_driver", "decoder", "sense_amp", "ref_div"]
     arr, wwl = b.block("array"), b.block("wwl")
     H = GC3T().pitch()[1]
     # every word line strap starts on the driver's output pin and ends on the array's row wire
@@ -49,10 +49,12 @@ def test_placement_from_the_blocks_pins(bank):
     text = sp.read_text()
     top = re.search(rf"^\.subckt {b.name} (.*)$", text, re.M).group(1).split()
     assert top == b.ports
-    assert len(re.findall(r"^X(array|wwl|rwl|write_driver|decoder) ", text, re.M)) == 5
-    for n in ("VDD", "VSS", "VNEG", "PWISO", "NWISO", "WEB", "VWBL", "EN", "A0", "RBL_c15", "DIN_c0", "WD_r0"):
+    assert len(re.findall(r"^X(array|wwl|rwl|write_driver|decoder|sense_amp|ref_div) ", text, re.M)) == 7
+    for n in ("VDD", "VSS", "VNEG", "PWISO", "NWISO", "WEB", "VWBL", "EN", "A0", "DIN_c0", "WD_r0",
+              "SAE", "PREB", "PARK", "ENB", "OUTP_c15", "OUTN_c0", "D_c3", "DB_c7"):
         assert n in b.ports, n
-    for n in ("WWL_r0", "RWL_r0", "WBL_c0", "SELB_r0", "SEL_r0", "SEL_r15"):   # joined inside the bank
+    for n in ("WWL_r0", "RWL_r0", "WBL_c0", "RBL_c0", "RBL_c15", "VREF",
+              "SELB_r0", "SEL_r0", "SEL_r15"):   # joined inside the bank
         assert n not in b.ports, n
     assert not [p for p in b.ports if p.startswith("WSEL_")]
     # every SEL route: a via2 on the WWL driver's SEL track (inside its met2 track's x span)
@@ -60,7 +62,14 @@ def test_placement_from_the_blocks_pins(bank):
         v = [s.box for s in b.straps if s.key == ("SEL", r) and s.layer == "via2"]
         _l, pb = wwl.pin(f"SEL_r{r}")
         assert any(abs((x[1] + x[3]) / 2 - (pb[1] + pb[3]) / 2) <= 0.021 for x in v), (r, v, pb)
-    assert any("sense-amp" in m for m in b.missing) and any("hold loop" in m for m in b.missing)
+    assert b.missing and all("hold loop" in m for m in b.missing)
+    # the read row under the write-driver row: its RBL pins (top edge) at the array's RBL x, strapped
+    sa, wdr = b.block("sense_amp"), b.block("write_driver")
+    assert sa.bbox()[3] < wdr.bbox()[1]
+    for c in range(bk.COLS):
+        _l, ab = arr.pin(f"RBL_c{c}")
+        s = [s.box for s in b.straps if s.key == ("RBL", c)]
+        assert any(x[0] == ab[0] and x[2] == ab[2] and x[1] <= sa.bbox()[3] - 0.3 for x in s), (c, s)
 
 
 def test_decoder_adds_no_height_and_leaves_the_corner(bank):
@@ -118,7 +127,8 @@ def test_bank_lvs(bank):
     # only the kit's devices are black boxes: every cell of ours is compared
     boxes = re.findall(r"cell (\S+) and Circuit 2 cell \S+ are black boxes", rep)
     assert boxes and all(c.startswith("sky130_fd_pr__") for c in boxes), boxes
-    for c in ("gc3t_a16x16", "wwl_col16", "rwl_col16", "write_driver_row16", "row_decoder"):
+    for c in ("gc3t_a16x16", "wwl_col16", "rwl_col16", "write_driver_row16", "row_decoder", "read_row16",
+              "ref_div"):
         assert re.search(rf"^{c} \(1\)", rep, re.M), c                 # instanced in the bank, matched
     # the array's 256 cells matched instance by instance (netgen's summary of the array cell)
     assert re.search(rf"^Number of devices: {bk.ROWS * bk.COLS}\s", rep, re.M)

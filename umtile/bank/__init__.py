@@ -12,8 +12,9 @@ Floorplan (x to the right, y up; origin = the array's lower-left cell corner)::
     row tiles   | col.  | (nw.7)| DNW region | logic         |    |      |                  |
     rows 0..15  |       |       |                            |    |      +------------------+
     ------------+-------+       |                                        | write-driver row |
-    predecode block     |     (empty: the hold loop's place)             |(sense-amp row    |
-    (under row 0)       |                                                |  below, later)   |
+    predecode block     |     (empty: the hold loop's place)             +------------------+
+    (under row 0)       |                               | ref. divider | | sense-amp row    |
+                                                                         | (read row, ring) |
 
 Each block is a ``Block`` of the placement list (``place``): a cell placed at
 (x, y) (a hierarchical GDS instance, optionally mirrored about x), its
@@ -33,7 +34,8 @@ never hard-coded; levels and x positions are asserted):
   array's RWL row wire;
 * WBL_c<k>, RBL_c<k>: met2 from the write-driver row's top-edge pins across
   the ring onto the array's bit lines; RBL_c<k> runs on through the row to its
-  bottom edge (the sense-amp row's side) and is a bank port until then;
+  bottom edge, where met2 straps take it to the sense-amp row's top-edge pins
+  (``sense_amp_row``, with the reference divider beside it: ``ref_div_block``);
 * SELB_r<k>: decoder output track -> via stack -> met3 -> stack down onto the
   RWL driver's li input pad.  The decoder's row tile r is level with array
   row r; its predecode block hangs under row 0, below the RWL column and
@@ -53,9 +55,9 @@ never hard-coded; levels and x positions are asserted):
   column's substrate tap, the drivers' and the decoder's body taps).
 
 Bank ports: the inputs still driven from outside (WD_r<k>, DIN_c<k>, WEB, A0..A3,
-EN), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
-and the read bit lines RBL_c<k>.  Not in the bank yet, with a marked place
-each (``sense_amp_row``, ``hold_loop_block``): the sense-amp row and the hold
+EN, the read row's PREB, PARK, SAE and the divider's ENB), its outputs
+(OUTP_c<k>, OUTN_c<k>, D_c<k>, DB_c<k>), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
+.  Not in the bank yet, with a marked place (``hold_loop_block``): the hold
 loop (pump, oscillator, level detector, reservoir MIM).
 
     python -m umtile.bank [--out DIR] [--png docs/bank_layout.png] [--no-pex]
@@ -245,6 +247,39 @@ def sense_amp_row(lib: Library, bank: "Bank") -> Block | None:
     if abs(vs[0] - vw[0]) > 1e-9 or abs(vs[2] - vw[2]) > 1e-9:
         raise ValueError(f"VDD rails not aligned: {vs} {vw}")
     bank.straps.append(Strap(("VDD",), "met2", (vs[0], snap(vs[3] - 0.30), vs[2], snap(vw[1] + 0.30))))
+    return [blk, ref_div_block(lib, bank, sa, blk, core)]
+
+
+GAP_DIV = 2.0       # the reference divider's right edge to the read row's ring
+
+
+def ref_div_block(lib: Library, bank: "Bank", sa, row: Block, core: Cell) -> Block:
+    """The reference divider (``sense_amp.ref_div_cell``, one per bank) left of
+    the read row's ring, its VDD pin level with the row's core y = 5 um (below
+    the row's SAE and VSS rails: a met2 wire from the left reaches the VDD
+    rail crossing no other rail).  VDD: li pin -> mcon -> met1 -> via ->
+    met2 to the row's VDD rail.  VREF: met1 pin -> via -> met2 up to the
+    row's VREF pin height -> met2 to it (the rails left of it, PARK and PREB,
+    are short pins far above).  VSS: its substrate taps.  ENB: a bank port."""
+    from umtile.periph import sense_amp as sa_
+    c = sa_.ref_div_cell(sa, lib, name="ref_div")
+    x = snap(row.bbox()[0] - GAP_DIV - c.bbox()[2])
+    vdd = c.pins["VDD"].box
+    y = snap(row.y + 5.0 - mid(vdd)[1])
+    blk = Block("ref_div", c, x, y, row.spice, c.name)
+    key = ("VREFDIV",)
+    vx, vy = mid(blk.box(vdd))
+    rail = row.box(core.pins["VDD"].box)
+    straps = bank.straps
+    straps.append(Strap(key, "mcon", _b(vx, vy, 0.17, 0.17)))
+    stack(straps, key, vx, vy, "met1", "met2")
+    hwire(straps, key, "met2", vx, mid(rail)[0], vy)
+    px, py = mid(blk.box(c.pins["VREF"].box))
+    tb = row.box(core.pins["VREF"].box)
+    ty = mid(tb)[1]
+    stack(straps, key, px, py, "met1", "met2")
+    vwire(straps, key, "met2", px, py, ty)
+    hwire(straps, key, "met2", px, mid(tb)[0], ty)
     return blk
 
 
@@ -389,11 +424,13 @@ class Bank:
     def corner(self) -> Box:
         """The empty corner under the WWL column (the hold loop's place): x
         from the decoder's right edge (its predecode block, the widest part)
-        to the write-driver row's left edge, y from the lowest block's bottom
+        to the left edge of the blocks under the array (write-driver row,
+        sense-amp row, reference divider), y from the lowest block's bottom
         to the WWL column's bottom."""
-        dec, wdr, wwl = self.block("decoder"), self.block("write_driver"), self.block("wwl")
+        dec, wwl = self.block("decoder"), self.block("wwl")
+        under = [b for b in self.blocks if b.name in ("write_driver", "sense_amp", "ref_div")]
         y0 = min(b.bbox()[1] for b in self.blocks)
-        return dec.bbox()[2], y0, wdr.bbox()[0], wwl.bbox()[1]
+        return dec.bbox()[2], y0, min(b.bbox()[0] for b in under), wwl.bbox()[1]
 
     def area(self) -> tuple[float, float, float]:
         x0, y0, x1, y1 = self.top.bbox()
@@ -578,7 +615,7 @@ def build(lib: Library, name: str = "bank16x16", fault: str | None = None) -> Ba
         if b is None:
             missing.append(what)
         else:
-            blocks.append(b)
+            blocks.extend(b if isinstance(b, list) else [b])
 
     ay0 = arr.bbox()[1]
     if fault == "open_wwl":
@@ -607,7 +644,7 @@ def build(lib: Library, name: str = "bank16x16", fault: str | None = None) -> Ba
         for p in b.ports():
             count[b.net(p)] = count.get(b.net(p), 0) + 1
     shared = {"VDD", "VSS"}
-    internal = {n for n, k in count.items() if k > 1 and n not in shared and not n.startswith("RBL_c")}
+    internal = {n for n, k in count.items() if k > 1 and n not in shared}
     ports, where, lines = [], {}, []
     for b in blocks:
         nets = [b.net(p) for p in b.ports()]
