@@ -959,6 +959,65 @@ ours compared as a subcircuit; only the kit's devices are black boxes), Magic
 extraction with capacitances 21.4 s (2216 devices, 9975 capacitors). A full-bank
 Magic DRC is fast enough for CI; no split is needed.
 
+### 17.1 SEL routes, the read row and the reference divider in the bank (issue 6)
+
+**SEL.** The WWL column's SEL track is its row tile's top track (y = 3.03 µm
+in the tile, 0.26 µm wide). Below it is SELB at 0.40 µm pitch (0.14 µm of
+edge space, exactly m2.2); above it, across the row edge, is the *mirrored*
+neighbour row's SEL track at 2 × (3.26 − 3.03) = 0.46 µm pitch (0.20 µm of
+space). §17's search tried the 0.28 µm via2 pad centred and ±0.01 µm off the
+track; centred or 0.01 µm towards SELB leaves 0.13 µm to SELB, and 0.01 µm the
+other way still leaves 0.13 µm (pad bottom = track centre − 0.13). At
+0.02 µm towards the row edge the pad spans track centre −0.12…+0.16: 0.14 µm to
+SELB, 0.18 µm to the neighbour's SEL; the via2 (0.20 µm) keeps its 0.04 µm
+met2 enclosure. So the column already has a landing and is not changed
+(`umtile/periph/wwl_driver.py` untouched: its DRC/LVS/fault/stress sign-off
+stands as it was; the extra 0.37 × 0.28 µm of met2 per row hangs off SEL
+outside the column's netlist and couples only to SELB and to the neighbour's
+SEL, the pairs §14 already has side by side). `via2_on_track` now also tries
+±0.02 µm. The two landings of a mirrored row pair face each other across the
+row edge (0.42 µm apart): their met3/met4 pads (0.72 µm wide) are staggered
+1.5 µm in x (odd rows further in; at 0.95 µm they left 0.23 µm, under
+m3.2/m4.2 0.30). The decoder's SEL_r⟨k⟩ now drives the WWL drivers' SEL; the
+bank ports WSEL_r⟨k⟩ and SEL_r⟨k⟩ are gone.
+
+**Read row.** The array's read bit lines end at its bottom edge and the
+write-driver row carries them on met2 feed-throughs to its own bottom edge, so
+the read row (`sense_amp.row` + its p-tap ring, as `write_row` builds it: 16
+slices at the column pitch, RBL_c⟨k⟩ pins on its top edge at the array's RBL
+x) goes under the write-driver row, 1.0 µm below it, with met2 straps straight
+up; both rows' end caps carry VDD on met2 at the same x, joined by one met2
+strap; VSS is the ring in the substrate. The read row is 36.34 × 84.52 µm with
+its ring (the slices are long: 82.76 µm of core). The reference divider
+(`ref_div_cell`) sits 2.0 µm left of the ring, its VDD pin level with core
+y = 5 µm, below where the row's SAE and VSS rails start, so one met2 wire
+from the left reaches the VDD rail crossing no other rail; VREF goes up on
+met2 to the row's VREF pin height and across (PARK and PREB are short pins far
+above). RBL_c⟨k⟩ and VREF are now internal; OUTP/OUTN/D/DB_c⟨k⟩, SAE, PREB,
+PARK and ENB are bank ports.
+
+Measured (`python -m umtile.bank --png docs/bank_layout.png --out build/bank`,
+one core): Magic drc(full) 0 (11.5 s), KLayout feol/beol/offgrid 0 (10.7 s),
+netgen LVS unique match, pins and properties (37.9 s), extraction 2928
+devices, 13 475 capacitors (36.4 s).
+
+| | §19 | now |
+|---|---|---|
+| bank bbox | 108.42 × 79.22 = 8 589 µm² | **108.37 × 164.74 = 17 853 µm²** |
+| read row with ring | – | 36.34 × 84.52 = 3 072 µm² |
+| reference divider | – | 12.52 × 17.43 = 218 µm² |
+| empty corner (`Bank.corner()`) | 51.0 × 22.0 µm | 34.4 × 107.5 µm (left of the divider and the read row) |
+
+The read row more than doubles the bank's height: 2.4 × the 7500 µm²
+`bank_area` limit, and the point stays `partial` (the hold loop is still not
+placed). §17's guess of a sense-amp row "up to 14 µm tall" under the
+write-driver row does not hold for this read row: its slices are laid out
+along the bit line (transposed slot rows), 82.8 µm long. Folding it (two
+slices per column pitch side by side over half the length is not possible at
+2.68 µm pitch; two rows of 8 slices at two column pitches each would be ~42 µm
+tall) or placing it beside the array are the options; the hold loop now has a
+34 × 107 µm corner, larger than it needs.
+
 ## 18. Pattern test of the whole bank (issue 6) [no spec row; datasheet "Pattern test"]
 
 `umtile/bank/pattern.py` with `benches/bank/pattern.sp`: the 16x16 bank as one
