@@ -1012,11 +1012,9 @@ The read row more than doubles the bank's height: 2.4 × the 7500 µm²
 `bank_area` limit, and the point stays `partial` (the hold loop is still not
 placed). §17's guess of a sense-amp row "up to 14 µm tall" under the
 write-driver row does not hold for this read row: its slices are laid out
-along the bit line (transposed slot rows), 82.8 µm long. Folding it (two
-slices per column pitch side by side over half the length is not possible at
-2.68 µm pitch; two rows of 8 slices at two column pitches each would be ~42 µm
-tall) or placing it beside the array are the options; the hold loop now has a
-34 × 107 µm corner, larger than it needs.
+along the bit line (transposed slot rows), 82.8 µm long. Bringing the bank
+back down needs the read row folded or placed beside the array (not tried);
+the hold loop now has a 34 × 107 µm corner, larger than it needs.
 
 ## 18. Pattern test of the whole bank (issue 6) [no spec row; datasheet "Pattern test"]
 
