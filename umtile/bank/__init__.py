@@ -12,8 +12,9 @@ Floorplan (x to the right, y up; origin = the array's lower-left cell corner)::
     row tiles   | col.  | (nw.7)| DNW region | logic         |    |      |                  |
     rows 0..15  |       |       |                            |    |      +------------------+
     ------------+-------+       |                                        | write-driver row |
-    predecode block     |     (empty: the hold loop's place)             |(sense-amp row    |
-    (under row 0)       |                                                |  below, later)   |
+    predecode block     |     (empty: the hold loop's place)             +------------------+
+    (under row 0)       |                               | ref. divider | | sense-amp row    |
+                                                                         | (read row, ring) |
 
 Each block is a ``Block`` of the placement list (``place``): a cell placed at
 (x, y) (a hierarchical GDS instance, optionally mirrored about x), its
@@ -33,17 +34,20 @@ never hard-coded; levels and x positions are asserted):
   array's RWL row wire;
 * WBL_c<k>, RBL_c<k>: met2 from the write-driver row's top-edge pins across
   the ring onto the array's bit lines; RBL_c<k> runs on through the row to its
-  bottom edge (the sense-amp row's side) and is a bank port until then;
+  bottom edge, where met2 straps take it to the sense-amp row's top-edge pins
+  (``sense_amp_row``, with the reference divider beside it: ``ref_div_block``);
 * SELB_r<k>: decoder output track -> via stack -> met3 -> stack down onto the
   RWL driver's li input pad.  The decoder's row tile r is level with array
   row r; its predecode block hangs under row 0, below the RWL column and
   beside the write-driver row's height (``umtile.periph.row_decoder.column``);
 * SEL_r<k>: decoder output -> met4 over the RWL column and the DNW region ->
-  via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room.
-  With the WWL column as drawn it finds none (the SEL track has tracks 0.40 um
-  above and below over its whole length): the decoder's SEL_r<k> and the
-  driver's input (WSEL_r<k>) are then separate bank ports, listed in
-  ``Bank.missing``; the route is drawn as soon as the column leaves room;
+  via2 onto the WWL driver's SEL track, where ``via2_on_track`` finds room:
+  the SEL track (top track of the row tile) has SELB 0.40 um below and the
+  mirrored neighbour row's SEL track 0.46 um above, so the 0.28 um via2 pad
+  pushed 0.02 um towards the row edge keeps m2.2 on both sides; a mirrored
+  row pair's landings are staggered 1.5 um in x (met3/met4 pads).  Rows where
+  no room is found would leave the decoder's SEL_r<k> and the driver's input
+  (WSEL_r<k>) as separate bank ports, listed in ``Bank.missing``;
 * VDD: a met3 bus under the array ring (the WWL column's VDD spine and the
   write-driver row's VDD strap) and one above the rows (decoder, RWL column,
   WWL column);
@@ -51,9 +55,9 @@ never hard-coded; levels and x positions are asserted):
   column's substrate tap, the drivers' and the decoder's body taps).
 
 Bank ports: the inputs still driven from outside (WD_r<k>, DIN_c<k>, WEB, A0..A3,
-EN, and the SEL pair above), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
-and the read bit lines RBL_c<k>.  Not in the bank yet, with a marked place
-each (``sense_amp_row``, ``hold_loop_block``): the sense-amp row and the hold
+EN, the read row's PREB, PARK, SAE and the divider's ENB), its outputs
+(OUTP_c<k>, OUTN_c<k>, D_c<k>, DB_c<k>), the supplies (VDD, VSS, VWBL, VNEG, PWISO, NWISO)
+.  Not in the bank yet, with a marked place (``hold_loop_block``): the hold
 loop (pump, oscillator, level detector, reservoir MIM).
 
     python -m umtile.bank [--out DIR] [--png docs/bank_layout.png] [--no-pex]
@@ -207,17 +211,76 @@ def decoder_block(lib: Library, x_right: float, H: float) -> Block:
 
 # ---- places for the blocks still without layouts (issue 6, drawn by other helpers)
 
-def sense_amp_row(lib: Library, bank: "Bank") -> Block | None:
-    """PLACE FOR THE SENSE-AMP ROW (umtile.periph.sense_amp, not drawn yet).
+GAP_SA = 1.0        # the sense-amp row's ring top to the write-driver row's bottom
 
-    When its layout lands it is to return a ``Block``: a row of COLS sense
-    amplifiers at the gc3t column pitch, placed under the write-driver row
-    (``bank.block('write_driver').bbox()[1]`` minus a gap), its RBL_c<k> pins
-    on its top edge at the x of the write-driver row's RBL_c<k> feed-through
-    pins (read them: ``bank.block('write_driver').pin(f'RBL_c{k}')``) and met2
-    straps between them appended to ``bank.straps`` (as ``_bit_line_straps``
-    does).  Its outputs become bank ports.  Returns None until then."""
-    return None
+
+def sense_amp_row(lib: Library, bank: "Bank") -> Block | None:
+    """The read row (``umtile.periph.sense_amp``: 16 read slices at the gc3t
+    column pitch with their p-tap ring, as ``write_row`` builds it) under the
+    write-driver row, GAP_SA below it.  The array's read bit lines end at its
+    bottom edge and run on through the write-driver row to its bottom edge
+    (met2 feed-throughs at the array's RBL x), so the row's RBL_c<k> pins (its
+    top edge) take met2 straps straight up to those feed-throughs.  VDD: a
+    met2 strap from the row's VDD rail up to the write-driver row's VDD rail
+    (both end caps carry it at the same x).  VSS: the ring and every p-tap in
+    the substrate.  Outputs, control nets and VREF are bank ports."""
+    from umtile.periph import sense_amp as sa_
+    from umtile.prim.ring import ring_around
+    sa = sa_.SenseAmp()
+    core = sa_.row(sa, lib, COLS, name=f"read_row{COLS}_core")
+    top = ring_around(lib, core, "p", net="VSS", name=f"read_row{COLS}")
+    wdr = bank.block("write_driver")
+    y = snap(wdr.bbox()[1] - GAP_SA - top.bbox()[3])
+    spice = sa_.row_spice(sa, COLS, core.name) + top.params["spice"]
+    blk = Block("sense_amp", top, 0.0, y, spice, top.name)
+    for c in range(COLS):
+        sb = blk.box(core.pins[f"RBL_c{c}"].box)
+        _l2, wb = wdr.pin(f"RBL_c{c}")
+        track = [t for t in wdr.shapes("met2") if t[0] <= wb[0] + 1e-9 and t[2] >= wb[2] - 1e-9
+                 and t[1] <= wb[1] + 1e-9 and t[3] >= wb[3] - 1e-9]
+        if abs(sb[0] - wb[0]) > 1e-9 or abs(sb[2] - wb[2]) > 1e-9 or not track:
+            raise ValueError(f"RBL_c{c}: sense-amp pin {sb} not under the write-driver row's {wb}")
+        t = min(track, key=lambda t: t[1])
+        bank.straps.append(Strap(("RBL", c), "met2", (sb[0], sb[1], sb[2], snap(t[1] + 0.30))))
+    vs = blk.box(core.pins["VDD"].box)
+    _l, vw = wdr.pin("VDD")
+    if abs(vs[0] - vw[0]) > 1e-9 or abs(vs[2] - vw[2]) > 1e-9:
+        raise ValueError(f"VDD rails not aligned: {vs} {vw}")
+    bank.straps.append(Strap(("VDD",), "met2", (vs[0], snap(vs[3] - 0.30), vs[2], snap(vw[1] + 0.30))))
+    return [blk, ref_div_block(lib, bank, sa, blk, core)]
+
+
+GAP_DIV = 2.0       # the reference divider's right edge to the read row's ring
+
+
+def ref_div_block(lib: Library, bank: "Bank", sa, row: Block, core: Cell) -> Block:
+    """The reference divider (``sense_amp.ref_div_cell``, one per bank) left of
+    the read row's ring, its VDD pin level with the row's core y = 5 um (below
+    the row's SAE and VSS rails: a met2 wire from the left reaches the VDD
+    rail crossing no other rail).  VDD: li pin -> mcon -> met1 -> via ->
+    met2 to the row's VDD rail.  VREF: met1 pin -> via -> met2 up to the
+    row's VREF pin height -> met2 to it (the rails left of it, PARK and PREB,
+    are short pins far above).  VSS: its substrate taps.  ENB: a bank port."""
+    from umtile.periph import sense_amp as sa_
+    c = sa_.ref_div_cell(sa, lib, name="ref_div")
+    x = snap(row.bbox()[0] - GAP_DIV - c.bbox()[2])
+    vdd = c.pins["VDD"].box
+    y = snap(row.y + 5.0 - mid(vdd)[1])
+    blk = Block("ref_div", c, x, y, row.spice, c.name)
+    key = ("VREFDIV",)
+    vx, vy = mid(blk.box(vdd))
+    rail = row.box(core.pins["VDD"].box)
+    straps = bank.straps
+    straps.append(Strap(key, "mcon", _b(vx, vy, 0.17, 0.17)))
+    stack(straps, key, vx, vy, "met1", "met2")
+    hwire(straps, key, "met2", vx, mid(rail)[0], vy)
+    px, py = mid(blk.box(c.pins["VREF"].box))
+    tb = row.box(core.pins["VREF"].box)
+    ty = mid(tb)[1]
+    stack(straps, key, px, py, "met1", "met2")
+    vwire(straps, key, "met2", px, py, ty)
+    hwire(straps, key, "met2", px, mid(tb)[0], ty)
+    return blk
 
 
 def hold_loop_block(lib: Library, bank: "Bank") -> Block | None:
@@ -286,12 +349,14 @@ def _clear(box: Box, others: list[Box], d: float) -> bool:
                for o in others)
 
 
-def via2_on_track(block: Block, pin: str) -> tuple[float, float, Box]:
+def via2_on_track(block: Block, pin: str, shift: float = 0.0) -> tuple[float, float, Box]:
     """A place for a via2 on a pin's met2 track inside ``block``: (cx, cy, pad)
     with a met2 pad 0.37 x 0.28 (via2 0.20, 0.085 / 0.04 enclosure) keeping
     m2.2 (0.14) from every other met2 shape of the block.  The track is the
     block's met2 shape holding the pin; positions along it are tried from the
-    pin outwards, the pad centred on the track or 0.01 to either side."""
+    pin (moved by ``shift`` in x) outwards, the pad centred on the track or
+    0.01 / 0.02 to either side (0.02 away from a track 0.40 off: the pad's
+    0.28 um then keeps 0.14 from it, and the bulge faces the wider gap)."""
     _l, pb = block.pin(pin)
     m2 = block.shapes("met2")
     track = next(s for s in m2 if s[0] <= pb[0] + 1e-9 and s[2] >= pb[2] - 1e-9
@@ -305,9 +370,9 @@ def via2_on_track(block: Block, pin: str) -> tuple[float, float, Box]:
     while x + px / 2 <= track[2] + 1e-9:
         cands.append(x)
         x = snap(x + 0.05)
-    pcx = mid(pb)[0]
+    pcx = snap(mid(pb)[0] + shift)
     for x in sorted(cands, key=lambda v: abs(v - pcx)):
-        for dy in (0.0, 0.01, -0.01):
+        for dy in (0.0, 0.01, -0.01, 0.02, -0.02):
             pad = _b(x, ty + dy, px, py)
             if _clear(pad, others, 0.14):
                 return x, snap(ty + dy), pad
@@ -359,11 +424,13 @@ class Bank:
     def corner(self) -> Box:
         """The empty corner under the WWL column (the hold loop's place): x
         from the decoder's right edge (its predecode block, the widest part)
-        to the write-driver row's left edge, y from the lowest block's bottom
+        to the left edge of the blocks under the array (write-driver row,
+        sense-amp row, reference divider), y from the lowest block's bottom
         to the WWL column's bottom."""
-        dec, wdr, wwl = self.block("decoder"), self.block("write_driver"), self.block("wwl")
+        dec, wwl = self.block("decoder"), self.block("wwl")
+        under = [b for b in self.blocks if b.name in ("write_driver", "sense_amp", "ref_div")]
         y0 = min(b.bbox()[1] for b in self.blocks)
-        return dec.bbox()[2], y0, wdr.bbox()[0], wwl.bbox()[1]
+        return dec.bbox()[2], y0, min(b.bbox()[0] for b in under), wwl.bbox()[1]
 
     def area(self) -> tuple[float, float, float]:
         x0, y0, x1, y1 = self.top.bbox()
@@ -459,7 +526,9 @@ def _route_sel(dec: Block, rwl: Block, wwl: Block, straps: list, H: float) -> li
         s = 1 if ys > yb else -1                       # pads pushed away from the other track
         # SEL (only where the WWL column's SEL track has room for a via2)
         try:
-            cx, cy, pad = via2_on_track(wwl, f"SEL_r{r}")
+            # odd rows 1.5 um further in: the landings of a mirrored row pair
+            # face each other across the row edge (met3/met4 pads 0.42 apart)
+            cx, cy, pad = via2_on_track(wwl, f"SEL_r{r}", shift=1.5 if r % 2 else 0.0)
         except ValueError:
             unrouted.append(r)
         else:
@@ -546,7 +615,7 @@ def build(lib: Library, name: str = "bank16x16", fault: str | None = None) -> Ba
         if b is None:
             missing.append(what)
         else:
-            blocks.append(b)
+            blocks.extend(b if isinstance(b, list) else [b])
 
     ay0 = arr.bbox()[1]
     if fault == "open_wwl":
@@ -575,7 +644,7 @@ def build(lib: Library, name: str = "bank16x16", fault: str | None = None) -> Ba
         for p in b.ports():
             count[b.net(p)] = count.get(b.net(p), 0) + 1
     shared = {"VDD", "VSS"}
-    internal = {n for n, k in count.items() if k > 1 and n not in shared and not n.startswith("RBL_c")}
+    internal = {n for n, k in count.items() if k > 1 and n not in shared}
     ports, where, lines = [], {}, []
     for b in blocks:
         nets = [b.net(p) for p in b.ports()]
