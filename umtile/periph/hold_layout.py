@@ -727,10 +727,12 @@ def area(c: Cell) -> tuple[float, float, float]:
 
 # ---------------------------------------------------------------- writers
 
-def osc_period(out: Path | None = None, corner: str = "tt", temp: float = 27.0) -> dict:
+def osc_period(out: Path | None = None, corner: str = "tt", temp: float = 27.0,
+               tstop: str | None = None) -> dict:
     """benches/osc/osc_start.sp (power-up start) on the schematic and on the
     Magic-extracted oscillator: {'schematic': measures, 'extracted': measures,
-    'ring_fF': {node: total extracted cap}}."""
+    'ring_fF': {node: total extracted cap}}; ``tstop``: the bench's TSTOP
+    (default 300u; a fast ring fits its periods in less)."""
     from umtile import sim
     from umtile.periph import osc
     from umtile.signoff.pex import _cap_fF, pex
@@ -752,7 +754,8 @@ def osc_period(out: Path | None = None, corner: str = "tt", temp: float = 27.0) 
             for nn in t[1:3]:
                 if nn in ring:
                     ring[nn] += _cap_fF(t[3])
-    res = sim.run_many([sim.Job("osc/osc_start.sp", corner, temp, "short", includes=[str(f)], tag=v)
+    res = sim.run_many([sim.Job("osc/osc_start.sp", corner, temp, "short", includes=[str(f)], tag=v,
+                                params={"TSTOP": tstop} if tstop else {})
                         for v, f in (("schematic", sf), ("extracted", xf))])
     o = {r_.job.tag: (r_.measures if r_.ok else r_.error) for r_ in res}
     o["ring_fF"] = {k: round(v, 1) for k, v in ring.items()}
@@ -988,14 +991,17 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default="build/periph/hold_layout")
     ap.add_argument("--block", default="all", choices=("pump", "osc", "det", "loop", "all"))
     ap.add_argument("--osc-period", action="store_true",
-                    help="the oscillator's period from power-up, schematic and extracted (tt 27 C)")
+                    help="the oscillator's period from power-up, schematic and extracted (--corner, --temp; tt 27 C)")
+    ap.add_argument("--tstop", default=None, help="with --osc-period: the bench's TSTOP (default 300u)")
+    ap.add_argument("--corner", default="tt", help="with --osc-period: corner (tt, ss, ff, ...)")
+    ap.add_argument("--temp", type=float, default=27.0, help="with --osc-period: temperature (C)")
     ap.add_argument("--only", action="store_true",
                     help="with --extracted: also one block extracted at a time (tt 27 C only, not saved)")
     ap.add_argument("--extracted", action="store_true",
                     help="the loop bench on the extracted blocks at tt 27 C and ff 85 C (saved, view 'extracted')")
     a = ap.parse_args(argv)
     if a.osc_period:
-        o = osc_period()
+        o = osc_period(corner=a.corner, temp=a.temp, tstop=a.tstop)
         for k in ("schematic", "extracted"):
             print(k, o[k])
         print("extracted ring-node capacitance (fF):", o["ring_fF"])
