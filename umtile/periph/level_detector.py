@@ -33,6 +33,13 @@ VNEG, SCP on with Vsg ~ 1 V from VSS (B is pulled all the way to VSS), both
 off with about 0.5 V of reverse drive; no pair of any of these devices
 exceeds ~1.3 V and no 1.8 V logic level reaches a device whose other end is
 below ground.
+GC's clamp is KC_STACK diodes in series and the SC -> SCB inverter has M_SCI
+copies of I_ref. Both are 1 (the drawn, signed-off detector). With one diode
+GC sits at +0.19 V at ff 85 C and SCP's leakage pulls B off VNEG between SB's
+turn-off and INL's release, so the loop keeps the pump on there;
+KC_STACK = 2 with M_SCI = 6 makes the loop regulate at every corner but
+widens the trip's Monte Carlo spread (sigma about 16 mV, one seed at
+-0.276 V): measured, not adopted (docs/hand_analysis.md 14.1).
 Charge taken from VNEG per sample: CS |VNEG| plus B's parasitic, a few fC.
 Ports: VDD VSS VNEG DEB SC CKB EN INL INR VBP VBN.
 Status (issue 5): schematic, benched by benches/level_detector (trip,
@@ -48,9 +55,12 @@ PFL = "sky130_fd_pr__pfet_01v8_lvt"
 TRIP = -0.30            # V = -VDD / N_S
 N_S = 6                 # sampling plate units (reference plate is 1 unit)
 UNIT = 1.0              # um, side of one unit MIM (capm.1 minimum)
-CG_SIDE = 2.0           # um, gate coupling MIMs
+CG_SIDE = 2.0           # um, gate coupling MIM of SB (GB)
+CGC_SIDE = 2.0          # um, gate coupling MIM of SCP (GC)
+M_SCI = 1               # SC -> SCB inverter: copies of I_ref (6: GC falls well before CKB, section 14.1)
 WI, LI = 2.0, 0.5       # input pfets
 M_TAIL = 12             # StrongARM tail: copies of the reference current
+KC_STACK = 1            # GC clamp: diode-connected nfets in series (2: SCP further off in reset, section 14.1)
 
 
 def _mim(name, a, b, side):
@@ -63,6 +73,13 @@ def _nlvt(name, d, g, s, b, w, l):
 
 def _plvt(name, d, g, s, b, w, l):
     return f"x{name} {d} {g} {s} {b} {PFL} w={w:g} l={l:g}"
+
+
+def _clamp(name, g, n):
+    """n diode-connected nfets in series from gate node g to VSS (p-substrate)."""
+    nodes = [g] + [f"{name}_{k}" for k in range(1, n)] + ["VSS"]
+    return [nfet(name if k == 0 else f"{name}{k}", nodes[k], nodes[k], nodes[k + 1], "VSS", 0.42, 0.5)
+            for k in range(n)]
 
 
 def netlist(n_s: int = N_S) -> str:
@@ -78,10 +95,10 @@ def netlist(n_s: int = N_S) -> str:
     L += [_nlvt("sb", "B", "GB", "VNEG", "VNEG", 0.42, 0.35),
           _plvt("scp", "B", "GC", "VSS", "VSS", 1.0, 0.35),
           _mim("cgb", "DEB", "GB", CG_SIDE),
-          _mim("cgc", "SCB", "GC", CG_SIDE),
+          _mim("cgc", "SCB", "GC", CGC_SIDE),
           nfet("kb", "GB", "GB", "VSS", "VSS", 0.42, 0.5),
-          nfet("kc", "GC", "GC", "VSS", "VSS", 0.42, 0.5)]
-    L += inv("sci", "SC", "SCB")
+          ] + _clamp("kc", "GC", KC_STACK)
+    L += inv("sci", "SC", "SCB", M_SCI)
     # StrongARM, pfet input (INR on m1, INL on m2), tail starved by a VBP mirror
     L += [pfet("ms", "ts", "VBP", "VDD", "VDD", 0.42, 1.0) + f" m={M_TAIL}",
           pfet("mt", "tl", "CKB", "ts", "VDD", 1.0, 0.25),

@@ -704,6 +704,64 @@ long form (300 us from 0 V) runs longer than the harness's 900 s per job
 and did not complete (`python -m umtile.periph.hold_loop --form long`:
 six timeouts).
 
+### 14.1 Why the detector did not release EN at ff 85 °C, and the fix (issue 5)
+
+**Cause** (ff 85 °C, 60 us, v(B), v(GB), v(GC), v(INL), v(INR) written from
+benches/pump/loop.sp). Not the load and not the latch's common mode (the
+0.45-0.49 V common mode seen before is the StrongARM's kickback after the
+decision). The sample itself was short: in reset GB sits at only +0.2…+0.4 V
+and GC, SCP's gate, decays through its one-diode clamp to +0.19 V above VSS,
+so the lvt pfet SCP (B → VSS) is not off by much at ff 85 °C. While SB is on
+it wins (B within 0.1 mV of VNEG); when DEB falls GB drops at once (SB off)
+but SA still holds INL at 0 V until DEB is below ≈ 0.4 V (DEB's edge is
+≈ 0.4 us, starved): in that interval SCP's leakage pulls B from −0.326 V to
+≈ −0.23 V, so INL samples ≈ 0.23 V where 0.27 V was due, INL < INR, EN stays
+1 and VNEG drifts on (−0.329 V at 60 us).
+
+**Fix tried** (`umtile/periph/level_detector.py`, constants `KC_STACK`, `M_SCI`; **not adopted**: both stay at 1 on main, see the Monte Carlo below):
+* GC's clamp is two diode-connected nfets in series (`KC_STACK = 2`): SCP's
+  off level in reset rises to 0.8 V at tt 27 °C (several hundred mV more of
+  off drive at ff 85 °C). GB's clamp is unchanged.
+* With that higher off level GC must travel further to turn SCP on, and the
+  SC → SCB inverter (one copy of I_ref into the 2 um coupling MIM, ≈ 2 us
+  for the full swing) was too slow: at tt 27 °C B was still at −0.17 V when
+  CKB fell, and EN stuck at 1 the other way. The inverter now has
+  `M_SCI = 6` copies of I_ref.
+* Worst device pair on the loop bench rises from 0.86 V to 1.46-1.60 V
+  (GC's higher swing against B / VNEG), inside 1.98 V.
+
+**Loop, bank load, 60 us** (`hold_loop.run("short", TSTOP="60u")` per
+corner, load from `bank_load` at 85 °C, 0.001-0.006 nA at 27 °C):
+
+| corner | T | hold (V) | deepest (V) | ripple (mV) | EN duty | loop I (nA) | stress (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | −0.2884 | −0.2989 | 10.4 | 0.47 | 61 | 1.57 |
+| tt | 85 | −0.2887 | −0.2955 | 6.8 | 0.19 | 82 | 1.52 |
+| ss | 27 | −0.2879 | −0.2970 | 9.1 | 0.46 | 47 | 1.60 |
+| ss | 85 | −0.2892 | −0.2956 | 6.4 | 0.28 | 68 | 1.57 |
+| ff | 27 | −0.2898 | −0.2972 | 7.5 | 0.20 | 72 | 1.52 |
+| ff | 85 | −0.2885 | −0.3002 | 11.7 | 0.33 | 112 | 1.47 |
+
+The loop regulates at all six points (EN duty 0.19-0.47); hold_level is met
+by 3-5 mV. pump_ripple still fails at tt 27 °C (10.4 mV) and ff 85 °C
+(11.7 mV). Detector bench after the change (`tests/test_level_detector.py`,
+tt/ss/ff 85 °C): trip_up −0.287 V, trip_dn −0.291 V at ss, as before.
+Not done in this session: the ripple options of §12 (smaller charge per edge
+with more pump edges, faster sample — both need osc.py), the layout of the
+changed detector (hold_layout.py reads the netlist text: two more nfets and
+the inverter's extra copies; its sign-off was not re-run here).
+
+**Why it is not adopted.** The detector's fixed-seed Monte Carlo with the fix
+(tt_mm, 85 °C, seeds 1-4, `tests/test_level_detector.py`) gave trip_up
+−0.312 / −0.308 / −0.296 / −0.276 V (σ ≈ 16 mV, against −0.284 / −0.272 /
+−0.280 / −0.284 V without it): one seed is shallower than the −0.285 V
+hold_level limit, and `test_monte_carlo_trip_spread` (σ < 6 mV) fails. Why the
+mismatch moves the trip this much with the higher GC swing was not found. The
+loop bench with the fix also needs a 60 us window (twice the short form's)
+to see regulation cycles. On main the detector is as drawn and signed off
+(KC_STACK = M_SCI = 1, netlist unchanged), so the ff 85 °C point still keeps
+the pump on; the figures above are the lead for the next change.
+
 ## 15. Layouts of the pump, oscillator and level detector (issue 5) [hold_level, pump_ripple]
 
 Built by `umtile/periph/hold_layout.py` from the three netlists' own text
