@@ -23,21 +23,30 @@ specification table with every row not yet measured marked `not measured`.
 | primitives (MOS rows, taps, ring, frames, DNW, MIM, res_xhigh_po) | yes | 0 / match, alone and 4x4 | — | — |
 | gc3t cell and 16x16 array | yes | 0 / match | retention, write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
 | logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
-| write word-line driver (16-row column, one DNW) | yes | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current, stress; schematic and extracted | device_stress |
-| pump, capacitive level detector, oscillator | no | — | loop regulates on the schematic at a 1 nA load; with the WWL drivers' measured hold current (13–35 nA at 85 °C) it does not (hand_analysis.md section 12) | hold_level met at 1 nA only; pump_ripple fails at 3 of 6 points; detector Monte Carlo mean 20 mV shallow |
-| sense amplifier, RBL precharge, reference | SA no; RWL driver yes | RWL driver 0 / match | column read at V_min, offset Monte Carlo | read_margin, sa_offset met (schematic) |
-| write-bit-line drivers, row decoder | yes | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses | write_time |
+| write word-line driver (16-row column, one DNW; N5's gate level-shifted to VNEG in hold) | yes | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current (0.004–0.015 nA per row at 85 °C), stress; schematic and extracted | device_stress (section 14) |
+| pump, capacitive level detector, oscillator (`umtile.periph.hold_layout`) | yes, each and as one loop block (72 × 169 µm) | 0 / match; DNW-removed faults caught | loop with the drivers' real load holds −0.290…−0.306 V on the schematic (30 µs) but keeps the pump on at ff 85 °C; extracted loop (tt 27 °C) −0.268 V: the extracted oscillator runs 9× slow | hold_level met on the schematic, fails extracted; pump_ripple fails (sections 12, 14, 14.1, 15) |
+| sense amplifier row, RBL precharge, reference divider, RWL driver | yes (read row at the column pitch, 36.3 × 82.7 µm) | 0 / match; mis-sized input device caught | column read at V_min, offset Monte Carlo; schematic and extracted | read_margin, sa_offset met on the schematic, fail extracted (−147 mV systematic offset, section 16) |
+| write-bit-line drivers, row decoder | yes (decoder rows at the row pitch, predecode under row 0) | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses (schematic, extracted) | write_time |
 | refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C, trip Monte Carlo | refresh_interval met (schematic) |
-| bank assembly, pattern test, datasheet | no | — | — | — |
+| bank assembly (`python -m umtile.bank`) | array, WWL/RWL columns, decoder (SEL and SELB routed), write-driver row, read row, reference divider; hold loop not placed | 0 / unique match with pins on the whole bank; bit-line short, word-line open and spacing faults caught | Magic extraction of the bank | bank_area 108.4 × 164.7 µm = 17 853 µm², partial, fails (sections 17, 19) |
+| pattern test (`python -m umtile.bank.pattern`) | — | — | transistor-level write / 10 ms hold at 85 °C / read of all patterns on every address (long form, tt/ss/ff): 0 of 5376 bits wrong; VNEG at 0 V fault caught; schematic only | — (section 18) |
+| datasheet (`python -m umtile.bank.datasheet`) | — | — | docs/datasheet.md from the spec table and the results | every row |
 
 The bias-level detector of the brief names a res_xhigh_po divider; the one
 built is capacitive (a divider into VNEG loads the pump with its own current,
 hand_analysis.md section 12). The read reference uses a switched
 res_xhigh_po divider. Both are open points of issue 5.
 
-`make bank` prints every row of `spec/bank16x16.yaml`; rows with no
-measurement say `not measured`, and the command exits non-zero while a
-measured row fails.
+`make bank` writes docs/datasheet.md and prints every row of
+`spec/bank16x16.yaml`; rows with no measurement say `not measured`, and the
+command exits non-zero while a measured row fails. `scripts/bench_bank.py`
+prints the time to generate each layout and of each check.
+
+Benches whose parameters only set sources or initial conditions can declare
+`* BATCH: yes`: the harness then runs their points of one corner in one
+ngspice process (the model library is read once, about 4 s a deck). The
+pattern test's deck runs in ngspice's `ngbehavior=hs` mode, which parses the
+2000-device bank in seconds instead of minutes (section 18).
 
 ## Tools
 
