@@ -1,7 +1,8 @@
 """Read column (umtile.periph.sense_amp), short form, schematic: a 16-cell
 column read '1' (storage node at V_min after the worst retention) and '0'
 through precharge + sense amplifier against the divider reference at
-tt/ss/ff, 27 and 85 C; the sense amplifier's offset by fixed-seed Monte Carlo
+tt 85 C, ss 27 C (the weakest '1': slow nfet, cold) and ff 85 C (the leakiest
+'0'); the long form (make bank) reads every corner at 27 and 85 C; the sense amplifier's offset by fixed-seed Monte Carlo
 (8 points per corner at 85 C); the spec rows read_margin and sa_offset judged
 on the points written; and a planted fault (the reference divider mis-sized)
 that the read check must catch."""
@@ -13,6 +14,9 @@ from umtile import sim, spec, tech
 from umtile.periph import sense_amp as s
 
 
+POINTS = (("tt", 85.0), ("ss", 27.0), ("ff", 85.0))
+
+
 def _status(row_id):
     ev = dict((r["id"], pts) for r, pts in spec.evaluate(spec.load_table(), sim.RESULTS))
     return {(p.corner, p.temp): (p.status, p.value) for p in ev[row_id] if p.view == "schematic"}
@@ -20,7 +24,7 @@ def _status(row_id):
 
 @pytest.fixture(scope="module")
 def bench():
-    out = s.run("short")
+    out = s.run("short", points=POINTS)
     assert not out["failures"], out["failures"]
     return out
 
@@ -40,7 +44,7 @@ def test_netlist_has_kit_devices_only():
 
 
 def test_every_corner_reads_correctly(bench):
-    assert set(bench["points"]) == {(c, t) for c in ("tt", "ss", "ff") for t in (27.0, 85.0)}
+    assert set(bench["points"]) == set(POINTS)
     v = tech.VDD
     for key, m in bench["points"].items():
         assert m["d1"] > 0.9 * v and m["outp1"] < 0.1 * v, (key, m)     # '1' read as 1
@@ -60,7 +64,7 @@ def test_spec_rows_met(bench):
     off = _status("sa_offset")
     assert off and all(st == "pass" for st, _ in off.values()), off
     rm = _status("read_margin")
-    assert set(rm) == {(c, t) for c in ("tt", "ss", "ff") for t in (27.0, 85.0)}
+    assert set(POINTS) <= set(rm)
     assert all(st == "pass" for st, _ in rm.values()), rm
 
 

@@ -121,23 +121,28 @@ def _status(row_id, view):
     return {(p.corner, p.temp): (p.status, p.value) for p in ev[row_id] if p.view == view}
 
 
+CI_CORNERS = ("tt",)
+
+
 @pytest.fixture(scope="module")
 def extracted():
-    out = s.run_extracted(fresh_dir(OUT / "pex"))
+    # CI: tt 85 C with 4 Monte Carlo points (both rows fail there, see KNOWN);
+    # the long form (make bank) runs s.EXTRACTED_CORNERS with 8 and more
+    out = s.run_extracted(fresh_dir(OUT / "pex"), corners_=CI_CORNERS, mc_n=4)
     assert not out["failures"], out["failures"]
     return out
 
 
 def test_extracted_view_measured(extracted):
-    """The extracted benches ran and wrote their points: reads at tt / ss
-    85 C, a real offset distribution (inside the widened search span)."""
+    """The extracted benches ran and wrote their points: a read at tt 85 C,
+    a real offset distribution (inside the widened search span)."""
     pts = extracted["points"]
-    assert set(pts) == {(c, 85.0) for c in s.EXTRACTED_CORNERS}
+    assert set(pts) == {(c, 85.0) for c in CI_CORNERS}
     sa = s.SenseAmp()
     assert extracted["extracted"]["devices"] == len(sa.sa_devices()) + len(sa.pre_devices())
     span = 1000 * float(s.OFF_WIDE["VSPAN"])
     for key, st in extracted["offset"].items():
-        assert st.n == 8 and not st.failures and st.sigma > 0.5, (key, st)
+        assert st.n == 4 and not st.failures and st.sigma > 0.5, (key, st)
         assert max(abs(v) for v in st.values) < span - 1, (key, st.values)
     for row in ("read_margin", "sa_offset"):
         doc = sim.load(f"bank/{row}")

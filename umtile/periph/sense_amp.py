@@ -494,16 +494,19 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
         save: bool = True, view: str = "schematic", cell_netlist: Path | None = None,
         off_temps: tuple | None = None, corners_: tuple | None = None, temps: tuple = TEMPS,
         off_corners: tuple = ("tt", "ss", "ff"), includes: list | None = None,
-        params: dict | None = None, off_params: dict | None = None) -> dict:
-    """Column reads at ``corners_`` x ``temps`` and the offset Monte Carlo at
-    ``off_corners`` x ``off_temps``; points saved under ``view`` (with
-    ``includes`` replacing the schematic netlists, e.g. the extracted view)."""
+        params: dict | None = None, off_params: dict | None = None,
+        points: tuple | None = None) -> dict:
+    """Column reads at ``corners_`` x ``temps`` (or at the (corner, temp)
+    ``points`` given) and the offset Monte Carlo at ``off_corners`` x
+    ``off_temps``; points saved under ``view`` (with ``includes`` replacing
+    the schematic netlists, e.g. the extracted view)."""
     sa = sa or SenseAmp()
     t0 = time.time()
     n = mc_n if mc_n is not None else (50 if form == "long" else 8)
     cs = corners_ or corners(form)
+    keys = list(points) if points else [(c, t) for c in cs for t in temps]
     jobs = [column_job(sa, c, t, form, tag, cell_netlist=cell_netlist, includes=includes, params=params)
-            for c in cs for t in temps]
+            for c, t in keys]
     res = sim.run_many(jobs)
     out = {"failures": [r.error for r in res if not r.ok], "points": {}, "offset": {}}
     for r in res:
