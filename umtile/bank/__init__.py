@@ -71,6 +71,7 @@ from pathlib import Path
 from umtile.layout.gds import Box, Cell, Library, snap
 from umtile.prim.tiling import expose, placement, xform
 from umtile.prim.tile import subckt, tile_info
+from umtile.periph._net import subckt_ports
 
 ROWS = COLS = 16
 GAP = 1.00          # the write-driver row's top edge to the array ring's outer edge
@@ -129,12 +130,6 @@ class Strap:
     box: Box
 
 
-def subckt_ports(spice: str, name: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", spice)
-    m = re.search(r"^\.subckt\s+" + re.escape(name) + r"\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {name}")
-    return m.group(1).split()
 
 
 # ---------------------------------------------------------------- blocks

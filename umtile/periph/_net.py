@@ -101,3 +101,13 @@ def subckt_header(text: str, cell: str) -> tuple[int, int, list]:
         j += 1
     ports = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()[2:]
     return i, j, ports
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    """The port list of ``.subckt cell`` in a netlist (continuation lines joined)."""
+    import re
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell}")
+    return m.group(1).split()

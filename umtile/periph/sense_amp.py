@@ -53,7 +53,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umtile import sim, tech
-from umtile.periph._net import cli_tail, fingers
+from umtile.periph._net import cli_tail, subckt_ports, fingers
 from umtile.cells.gc3t import GC3T
 
 VMIN = 0.60            # worst '1' after retention (umtile.cells.gc3t_bench.VMIN)
@@ -552,13 +552,6 @@ def run(form: str = "short", sa: SenseAmp | None = None, tag: str = "design", mc
 
 # ---------------------------------------------------------------- extracted view
 
-def _subckt_ports(text: str, cell: str) -> list[str]:
-    import re
-    joined = re.sub(r"\n\+", " ", text)
-    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", joined, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {cell}")
-    return m.group(1).split()
 
 
 def extracted_views(out: Path, sa: SenseAmp | None = None) -> dict:
@@ -577,7 +570,7 @@ def extracted_views(out: Path, sa: SenseAmp | None = None) -> dict:
     gd, _spd, celld = write_ref_div(sa, out / "div")
     rd_ = pex(gd, celld, out / "div")
     ts, td = rs.netlist.read_text(), rd_.netlist.read_text()
-    ps, pd = _subckt_ports(ts, cell), _subckt_ports(td, celld)
+    ps, pd = subckt_ports(ts, cell), subckt_ports(td, celld)
     want = {f"{n}_c0" for n in COL_PINS} | set(RAILS) | {"VSS"}
     if not want <= set(ps) or not set(DIV_PORTS) <= set(pd):
         raise ValueError(f"extracted ports {ps} / {pd}")
