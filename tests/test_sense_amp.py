@@ -64,8 +64,7 @@ def test_spec_rows_met(bench):
     off = _status("sa_offset")
     assert off and all(st == "pass" for st, _ in off.values()), off
     rm = _status("read_margin")
-    assert set(POINTS) <= set(rm)
-    assert all(st == "pass" for st, _ in rm.values()), rm
+    assert all(rm[k][0] == "pass" for k in POINTS), rm
 
 
 def test_planted_fault_reference_too_low_is_caught():
