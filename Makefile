@@ -38,32 +38,46 @@ test: tools setup
 devices: tools setup
 	$(PY) -m umtile.devices --form long --report docs/device_report.md
 
-bank: tools setup devices
-	$(PY) -m umtile.cells.gc3t_bench --form long --plot docs/gc3t_retention.png
-	$(PY) -m umtile.cells.gc3t_bench --form long --view extracted
-	$(PY) -m umtile.cells.sram6t_bench --form long --plot docs/sram6t_butterfly.png
-	$(PY) -m umtile.cells.areas
-	$(PY) -m umtile.periph.wwl_driver --form long
-	$(PY) -m umtile.periph.wwl_driver --form long --extracted
-	$(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
-	$(PY) -m umtile.periph.hold_loop --form long
-	$(PY) -m umtile.periph.hold_layout --extracted
-	$(PY) -m umtile.periph.sense_amp --form long
-	$(PY) -m umtile.periph.sense_amp --form long --extracted
-	$(PY) -m umtile.periph.rwl_driver
-	$(PY) -m umtile.periph.write_driver
-	$(PY) -m umtile.periph.write_driver --extracted
-	$(PY) -m umtile.periph.row_decoder
-	$(PY) -m umtile.periph.row_decoder --form long --extracted
-	$(PY) -m umtile.periph.timing --form long
-	$(PY) -m umtile.periph.timing --extracted
-	$(PY) -m umtile.bank --out build/bank --png docs/bank_layout.png
-	$(PY) -m umtile.bank.pattern --form long
-	-$(PY) -m umtile.bank.pattern --form long --view extracted --corners tt
-	-$(PY) -m umtile.bank.pattern --form short --view extracted --corners ss,ff --rows 0,5,10,15
-	$(PY) -m umtile.bank.standby --run-loop
-	$(PY) -m umtile.bank.datasheet
-	$(PY) -m umtile.spec check
+# make bank runs every step whatever an earlier one gave (scripts/step records
+# each step's exit code and log under $(FLOW)), then writes the datasheet, prints
+# the specification table and, last, every step with why a failed one failed:
+# exit status non-zero when a step failed (a check, a bench, or a measured spec
+# row through `umtile.spec check`).  Results are cleared first, so the table
+# shows only what this run measured.
+BUILD     := $(or $(UMTILE_BUILD),build)
+FLOW      ?= $(BUILD)/flow/bank
+DATASHEET ?= docs/datasheet.md
+STEP       = scripts/step $(FLOW)
+
+bank: tools setup
+	rm -rf $(BUILD)/results $(FLOW)
+	@$(STEP) $(PY) -m umtile.devices --form long --report docs/device_report.md
+	@$(STEP) $(PY) -m umtile.cells.gc3t_bench --form long --plot docs/gc3t_retention.png
+	@$(STEP) $(PY) -m umtile.cells.gc3t_bench --form long --view extracted
+	@$(STEP) $(PY) -m umtile.cells.sram6t_bench --form long --plot docs/sram6t_butterfly.png
+	@$(STEP) $(PY) -m umtile.cells.areas
+	@$(STEP) $(PY) -m umtile.periph.wwl_driver --form long
+	@$(STEP) $(PY) -m umtile.periph.wwl_driver --form long --extracted
+	@$(STEP) $(PY) -m umtile.periph.refresh_timer --form long --plot docs/refresh_interval.png
+	@$(STEP) $(PY) -m umtile.periph.hold_loop --form long
+	@$(STEP) $(PY) -m umtile.periph.hold_layout --extracted
+	@$(STEP) $(PY) -m umtile.periph.sense_amp --form long
+	@$(STEP) $(PY) -m umtile.periph.sense_amp --form long --extracted
+	@$(STEP) $(PY) -m umtile.periph.rwl_driver
+	@$(STEP) $(PY) -m umtile.periph.write_driver
+	@$(STEP) $(PY) -m umtile.periph.write_driver --extracted
+	@$(STEP) $(PY) -m umtile.periph.row_decoder
+	@$(STEP) $(PY) -m umtile.periph.row_decoder --form long --extracted
+	@$(STEP) $(PY) -m umtile.periph.timing --form long
+	@$(STEP) $(PY) -m umtile.periph.timing --extracted
+	@$(STEP) $(PY) -m umtile.bank --out $(BUILD)/bank --png docs/bank_layout.png
+	@$(STEP) $(PY) -m umtile.bank.pattern --form long
+	@$(STEP) $(PY) -m umtile.bank.pattern --form long --view extracted --corners tt
+	@$(STEP) $(PY) -m umtile.bank.pattern --form short --view extracted --corners ss,ff --rows 0,5,10,15
+	@$(STEP) $(PY) -m umtile.bank.standby --run-loop
+	@$(STEP) $(PY) -m umtile.spec check
+	@$(STEP) $(PY) -m umtile.bank.datasheet --out $(DATASHEET) --flow $(FLOW)
+	@$(PY) -m umtile.flow summary $(FLOW)
 
 # Sign-off of any layout: make drc GDS=f.gds CELL=top; make lvs GDS=f.gds CELL=top NETLIST=f.spice; make pex GDS=f.gds CELL=top
 drc: tools setup

@@ -2,7 +2,7 @@
 measured results.
 
     python -m umtile.bank.datasheet [--table spec/bank16x16.yaml] [--results build/results]
-                                    [--out docs/datasheet.md]
+                                    [--out docs/datasheet.md] [--flow build/flow/bank]
 
 Every row of spec/bank16x16.yaml is listed with the brief's wording, its limit,
 the hand-analysis value and the measured value at each corner and temperature
@@ -14,6 +14,11 @@ The values and the verdicts come from ``umtile.spec`` (``load_table``,
 '—'.  The pattern test (umtile.bank.pattern, build/results/bank/pattern_test)
 the parts of the standby current (umtile.bank.standby,
 build/results/bank/standby_current) and links to the figures in docs/ follow.
+With --flow (``make bank`` passes its flow folder), the datasheet opens with
+the steps of the run that measured it (``umtile.flow``): a step that failed
+is named with the lines that say why, since a check that is not a row of the
+table (the control timer's read margin at SAE, a layout's DRC) shows there
+and nowhere else.
 """
 from __future__ import annotations
 
@@ -21,6 +26,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from umtile import flow as flow_mod
 from umtile import spec
 from umtile.spec import VIEWS
 
@@ -118,10 +124,9 @@ def _points(results: Path, name: str) -> tuple[list, list[str]]:
 def pattern_section(results: Path) -> list[str]:
     L = ["## Pattern test", "",
          "Write / hold / read of every bit of the 16x16 bank at 85 °C (`python -m umtile.bank.pattern`, "
-         "docs/hand_analysis.md sections 18 and 22) on the layout bank's own netlists: the LVS reference "
-         "netlist (schematic) and its Magic extraction (extracted), with the write rows selected by a "
-         "bench-side decoder (the bank has no read/write gating of its decoder's SEL): bits read back "
-         "wrong per run.", ""]
+         "docs/hand_analysis.md sections 18, 22 and 25) on the layout bank's own netlists: the LVS "
+         "reference netlist (schematic) and its Magic extraction (extracted), driving the bank's own "
+         "decoder with its write enable: bits read back wrong per run.", ""]
     pts, missing = _points(results, PATTERN_RESULT)
     if missing:
         return L + missing
@@ -170,7 +175,32 @@ def figures_section(docs: Path) -> list[str]:
     return L + [""]
 
 
-def render(table_path: Path = spec.TABLE, results: Path | None = None, docs: Path | None = None) -> str:
+def flow_section(flow: Path) -> list[str]:
+    """The steps of the run (``make bank``) that measured the results."""
+    L = ["## The run that measured it", ""]
+    try:
+        steps = flow_mod.read_steps(flow)
+    except flow_mod.FlowError as e:
+        return L + [f"No step recorded: {_cell(e)}.", ""]
+    bad = [s for s in steps if not s.ok]
+    L += [f"`make bank`: {len(steps)} steps before this datasheet, {len(steps) - len(bad)} ok, "
+          f"{len(bad)} failed ({sum(s.seconds for s in steps) / 60:.1f} min). A failed step is a check "
+          "that failed or a bench that did not finish; the rows it measures may read 'not measured'.", "",
+          "| step | command | exit | time (s) | verdict |", "|---|---|---|---|---|"]
+    for s in steps:
+        L.append(f"| {s.n} | `{_cell(flow_mod.short(s.command))}` | {s.rc} | {s.seconds} | "
+                 f"{'ok' if s.ok else 'fail'} |")
+    L.append("")
+    fence = "`" * 3
+    for s in bad:
+        L += [f"Step {s.n} failed, `{_cell(flow_mod.short(s.command))}`:", "", fence]
+        L += [w.replace(fence, "'" * 3) for w in s.why()]
+        L += [fence, ""]
+    return L
+
+
+def render(table_path: Path = spec.TABLE, results: Path | None = None, docs: Path | None = None,
+           flow: Path | None = None) -> str:
     from umtile.sim import RESULTS
     results = Path(results or RESULTS)
     table = spec.load_table(table_path)
@@ -182,6 +212,8 @@ def render(table_path: Path = spec.TABLE, results: Path | None = None, docs: Pat
          "under `build/results` (the same values and verdicts as `python -m umtile.spec check`). "
          "Do not edit by hand.", "",
          f"Points: {n['pass']} pass, {n['FAIL']} fail, {n['not measured']} not measured.", ""]
+    if flow is not None:
+        L += flow_section(Path(flow))
     L += spec_section(ev)
     L += pattern_section(results)
     L += standby_section(results)
@@ -190,10 +222,10 @@ def render(table_path: Path = spec.TABLE, results: Path | None = None, docs: Pat
 
 
 def write(out: Path = OUT, table_path: Path = spec.TABLE, results: Path | None = None,
-          docs: Path | None = None) -> Path:
+          docs: Path | None = None, flow: Path | None = None) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(table_path, results, docs if docs else out.parent))
+    out.write_text(render(table_path, results, docs if docs else out.parent, flow))
     return out
 
 
@@ -202,9 +234,11 @@ def main(argv=None) -> int:
     ap.add_argument("--table", type=Path, default=spec.TABLE)
     ap.add_argument("--results", type=Path, default=None)
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--flow", type=Path, default=None,
+                    help="the flow folder of the run (make bank: build/flow/bank): list its steps")
     a = ap.parse_args(argv)
     try:
-        p = write(a.out, a.table, a.results)
+        p = write(a.out, a.table, a.results, flow=a.flow)
     except spec.SpecError as e:
         print(f"spec error: {e}", file=sys.stderr)
         return 2
