@@ -10,7 +10,7 @@ TOOLS   := ngspice magic netgen klayout
 .PHONY: setup tools test bank devices spec drc lvs pex clean help
 
 help:
-	@echo "make bank   - build what the bank flow has, run its checks and benches (long form), print the datasheet table"
+	@echo "make bank   - build the bank, run every check and bench (long form) whatever one gives, write docs/datasheet.md, print the table; non-zero if a step failed"
 	@echo "make test   - the test suite (short forms), as CI runs it"
 	@echo "make setup  - venv with the pinned Python packages"
 	@echo "make drc|lvs|pex GDS=f.gds CELL=top [NETLIST=f.spice] - sign-off of one layout"

@@ -7,14 +7,12 @@ negative write-word-line hold.
 ## Two commands on a fresh machine
 
 ```sh
-make bank    # the main job: builds what the bank flow has so far, runs its checks and benches (long form), prints the datasheet table
+make bank    # the main job: builds the bank, runs its checks and benches (long form), writes docs/datasheet.md, prints the datasheet table
 make test    # the tests (short forms of every bench), as CI runs them: ends with "N passed, N failed"
 ```
 
 Both create `build/venv` with the pinned Python packages (`make setup`) and
-check the tools first. Until the bank exists, `make bank` runs the long-form
-device benches, rewrites `docs/device_report.md`, and prints the
-specification table with every row not yet measured marked `not measured`.
+check the tools first (a missing tool stops them there).
 
 ## Where the project stands
 
@@ -39,9 +37,17 @@ gate-received form (VNEG reaches only a pfet gate; the dividers are on for
 about 0.3 µs per oscillator period; section 20). The read reference uses a
 switched res_xhigh_po divider.
 
-`make bank` writes docs/datasheet.md and prints every row of
-`spec/bank16x16.yaml`; rows with no measurement say `not measured`, and the
-command exits non-zero while a measured row fails. `scripts/bench_bank.py`
+`make bank` clears `build/results`, then runs every step of its recipe
+whatever an earlier step gave: a step whose check fails or which crashes is
+recorded (`scripts/step`: exit code, time and log under `build/flow/bank`) and
+the flow goes on. It then prints every row of `spec/bank16x16.yaml` (rows with
+no measurement say `not measured`), writes docs/datasheet.md with the same
+rows and a list of the run's steps, quoting why each failed step failed (a
+check that is not a row of the table, such as the extracted control timer's
+read margin at SAE, shows there), and last prints the steps again
+(`python -m umtile.flow summary build/flow/bank`). The command exits non-zero
+when any step failed, a measured row failing among them (`umtile.spec check`
+exits 1 then); a row that a failed step did not measure reads `not measured`. `scripts/bench_bank.py`
 prints the time to generate each layout and of each check.
 
 Benches whose parameters only set sources or initial conditions can declare
@@ -77,6 +83,7 @@ written by `umtile/layout/gds.py` on klayout.db).
 | `umtile/layout`, `umtile/prim` | GDS writer and layout primitives, each emitting its netlist from the same parameters |
 | `umtile/signoff` | Magic `drc(full)`, KLayout `sky130A_mr.drc`, netgen LVS, Magic PEX (`python -m umtile.signoff.drc GDS CELL`, `.lvs`, `.pex`) |
 | `umtile/spec` | `python -m umtile.spec check`: every row of `spec/bank16x16.yaml` beside its limit and the brief's wording |
+| `umtile/flow.py`, `scripts/step` | the steps of `make bank`: each step's exit code, time and log, and the summary that ends the flow |
 | `benches/` | ngspice decks, one per figure; header lines `* PARAMS:` and `* MEASURES:` |
 | `spec/bank16x16.yaml` | the single source of limits |
 | `docs/hand_analysis.md` | the hand analysis the limits come from; `docs/device_report.md` the measured device numbers it uses |
