@@ -131,7 +131,11 @@ def test_failing_spec_row_fails_make_bank_after_the_table():
     p, calls, ds = _make_bank(d, area="umtile.cells.areas")
     assert p.returncode != 0
     assert re.search(r"schematic\s+tt\s+27 C\s+6\.504 um2\s+FAIL", p.stdout), p.stdout
-    assert f"step {_n(calls, '-m umtile.spec check')} failed: -m umtile.spec check" in p.stdout
+    k = _n(calls, "-m umtile.spec check")
+    tail = p.stdout[p.stdout.index(f"step {k} failed: -m umtile.spec check"):]
+    # why: the failing point under the row it belongs to, and the checker's count
+    assert re.search(r"\[cell_area_gc3t\].*\n\s+schematic\s+tt\s+27 C\s+6\.504 um2\s+FAIL", tail), tail
+    assert re.search(r"spec: 0 points pass, 1 fail, \d+ not measured", tail), tail
     assert "6.504 um2: fail" in ds.read_text()
 
 

@@ -11,8 +11,9 @@ whose DRC is not clean, a crash) does not keep the later steps from running.
     python -m umtile.flow summary FLOW
 
 prints every step with its exit code and time and, for each failed step, the
-lines of its log that say why (lines with FAIL or ERROR in them, and the last
-line, which is the exception for a crash); exit status 1 when any step
+lines of its log that say why (lines with FAIL or ERROR in them, each indented
+one after the line it stands under, such as the spec row of a failing point,
+and the last line, which is the exception for a crash); exit status 1 when any step
 failed, 2 when FLOW holds no step at all (the flow did not run), else 0.
 The datasheet (``umtile.bank.datasheet --flow FLOW``) lists the same.
 """
@@ -26,7 +27,7 @@ from pathlib import Path
 
 STEPS = "steps.tsv"
 WHY = re.compile(r"FAIL|ERROR|Error:|error:")
-MAX_WHY = 12            # lines of a failed step's log that are quoted
+MAX_WHY = 40            # lines of a failed step's log that are quoted, besides its last
 
 
 @dataclass
@@ -50,14 +51,19 @@ class Step:
         except OSError:
             return [f"(no log at {self.log})"]
         lines = [ln for ln in lines if ln.strip()]
-        out = [ln.strip() for ln in lines if WHY.search(ln)]
-        if lines and lines[-1].strip() not in out:
-            out.append(lines[-1].strip())
-        if not out:
-            out = [f"exit code {self.rc}, nothing printed"]
+        if not lines:
+            return [f"exit code {self.rc}, nothing printed"]
+        out, head = [], None
+        for ln in lines[:-1]:
+            if not ln[:1].isspace():
+                head = ln            # an indented line belongs to the last one that is not
+            if WHY.search(ln):
+                if ln[:1].isspace() and head is not None and head not in out:
+                    out.append(head)     # e.g. the spec row a failing point is of
+                out.append(ln)
         if len(out) > MAX_WHY:
-            out = out[:MAX_WHY - 1] + [f"... ({len(out) - MAX_WHY + 1} more lines in {self.log})"]
-        return out
+            out = out[:MAX_WHY - 1] + [f"    ... ({len(out) - MAX_WHY + 1} more lines in {self.log})"]
+        return out + [lines[-1]]     # the last line: the count, or the exception of a crash
 
 
 class FlowError(ValueError):
