@@ -183,7 +183,8 @@ def flow_section(flow: Path) -> list[str]:
     except flow_mod.FlowError as e:
         return L + [f"No step recorded: {_cell(e)}.", ""]
     bad = [s for s in steps if not s.ok]
-    L += [f"`make bank`: {len(steps)} steps before this datasheet, {len(steps) - len(bad)} ok, "
+    L += [f"`make bank` ({flow}): {len(steps)} steps recorded when this datasheet was written, "
+          f"{len(steps) - len(bad)} ok, "
           f"{len(bad)} failed ({sum(s.seconds for s in steps) / 60:.1f} min). A failed step is a check "
           "that failed or a bench that did not finish; the rows it measures may read 'not measured'.", "",
           "| step | command | exit | time (s) | verdict |", "|---|---|---|---|---|"]

@@ -3047,3 +3047,53 @@ small. The write bit lines still face each other across the other edges
 (6.59 fF), harmless in a read (both held at 0 V) and in a write (both
 driven). `docs/bank_layout.png` was not redrawn (the shields are 0.26 µm
 lines).
+
+## 31. `make bank` runs to the table whatever a step gives (issue 12)
+
+**Fault.** The bank recipe ran its lines as plain make lines: the first that
+exited non-zero (`python -m umtile.periph.timing --extracted`, whose read
+margin at SAE is 38–40 mV against 75, §24) stopped make before the bank's
+layout, the pattern tests, the standby bench, the datasheet and the table.
+Only the two extracted pattern lines had make's ignore-error prefix (§22),
+which also hid their exit code from make's own status. Any failing check
+earlier in the recipe (a DRC, a bench, a crash) did the same.
+
+**Mend.** Every line of the recipe runs through `scripts/step FLOW CMD`:
+the command's output is shown and kept in `build/flow/bank/NN.log`, its exit
+code and time appended to `build/flow/bank/steps.tsv`, and the wrapper exits
+0. `make bank` clears `build/results` first (a bench that fails before it
+saves leaves no earlier run's figure in the table), runs `umtile.spec check`
+(the table; exit 1 when a measured point fails, recorded as a step),
+writes docs/datasheet.md with a list of the run's steps and the lines that
+say why each failed step failed, and ends with `python -m umtile.flow
+summary build/flow/bank`, which prints the steps again and exits 1 when any
+step failed. A check that is not a row of the table (the timer's margin at
+SAE) thus shows in the datasheet and in the last lines, not nowhere.
+
+**Measured.** A fresh clone of c787409, `time taskset -c 0-5 make bank`
+(six of the eight cores): 26 steps in **53.2 min** (real 53 min 26 s),
+step 19 (`timing --extracted`) and step 25 (`spec check`: 53 points pass,
+24 fail, 11 not measured) failed, every other step exit 0, make exit 2.
+The longest steps: the extracted long pattern at tt 904 s, the schematic
+long pattern 573 s, the extracted read column 335 s. The committed
+docs/datasheet.md was rendered again from that run's results and step log
+by the final datasheet code (`python -m umtile.bank.datasheet --flow
+build/flow/bank`; only the wording of the steps section changed).
+
+**Tests.** tests/test_bank_flow.py runs the Makefile's own `bank` recipe
+(`make bank PY=<stand-in>` with UMTILE_BUILD in a test folder): the stand-in
+logs each call and plays a planted fault (the timer's failing margin, a
+crash of the first step or of the bank's layout, a failing cell-area row),
+while the table, the datasheet and the summary run for real. It asserts that
+the calls are exactly the recipe's (`make -n bank`), that make exits
+non-zero naming the failed step and its reason after the table, that a
+clean run with an earlier run's failing result left in `build/results`
+exits 0 with that row `not measured`, and the wrapper's exit codes
+(0, 3, 127). 8 passed in about 8 s.
+
+**Noticed.** The long form of the hold loop (§20, power-up from 0 V in
+600 µs) replaces the short form's schematic points of hold_level and
+pump_ripple, and fails both; the README's block table now says which form
+meets them. The rows drc_errors, lvs and post_extraction have no writer
+(`not measured` in every run): the bank's own sign-off prints its DRC and LVS
+but saves no point for them.
