@@ -39,8 +39,8 @@ devices: tools setup
 	$(PY) -m umtile.devices --form long --report docs/device_report.md
 
 # make bank runs every step whatever an earlier one gave (scripts/step records
-# each step's exit code and log under $(FLOW)), then writes the datasheet, prints
-# the specification table and, last, every step with why a failed one failed:
+# each step's exit code and log under $(FLOW)), then prints the specification
+# table, writes the datasheet and, last, every step with why a failed one failed:
 # exit status non-zero when a step failed (a check, a bench, or a measured spec
 # row through `umtile.spec check`).  Results are cleared first, so the table
 # shows only what this run measured.
