@@ -3089,7 +3089,7 @@ the calls are exactly the recipe's (`make -n bank`), that make exits
 non-zero naming the failed step and its reason after the table, that a
 clean run with an earlier run's failing result left in `build/results`
 exits 0 with that row `not measured`, and the wrapper's exit codes
-(0, 3, 127). 8 passed in about 8 s.
+(0, 3, 127). 7 passed in 8.7 s (`pytest -q tests/test_bank_flow.py`).
 
 **Noticed.** The long form of the hold loop (§20, power-up from 0 V in
 600 µs) replaces the short form's schematic points of hold_level and
