@@ -33,14 +33,16 @@ $(STAMP): pyproject.toml requirements.lock
 setup: $(STAMP)
 
 test: tools setup
-	$(PY) -m pytest -n $(JOBS) --dist loadfile -q -p no:cacheprovider tests
+	$(PY) -m pytest -n $(JOBS) --dist loadfile -q -p no:cacheprovider --spec-hold tests
 
 devices: tools setup
 	$(PY) -m umtile.devices --form long --report docs/device_report.md
 
 # make bank runs every step whatever an earlier one gave (scripts/step records
-# each step's exit code and log under $(FLOW)), then prints the specification
-# table, writes the datasheet and, last, every step with why a failed one failed:
+# each step's exit code and log under $(FLOW)), then writes the sign-off rows
+# (umtile.signoff.ledger: DRC and LVS of the layouts signed off, the rows that
+# fail on the extracted view), prints the specification table, writes the
+# datasheet and, last, every step with why a failed one failed:
 # exit status non-zero when a step failed (a check, a bench, or a measured spec
 # row through `umtile.spec check`).  Results are cleared first, so the table
 # shows only what this run measured.
@@ -75,6 +77,7 @@ bank: tools setup
 	@$(STEP) $(PY) -m umtile.bank.pattern --form long --view extracted --corners tt
 	@$(STEP) $(PY) -m umtile.bank.pattern --form short --view extracted --corners ss,ff --rows 0,5,10,15
 	@$(STEP) $(PY) -m umtile.bank.standby --run-loop
+	@$(STEP) $(PY) -m umtile.signoff.ledger
 	@$(STEP) $(PY) -m umtile.spec check
 	@$(STEP) $(PY) -m umtile.bank.datasheet --out $(DATASHEET) --flow $(FLOW)
 	@$(PY) -m umtile.flow summary $(FLOW)

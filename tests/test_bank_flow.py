@@ -33,7 +33,7 @@ with open(os.environ["FAKE_LOG"], "a") as f:
     f.write(" ".join(args) + "\n")
 call = " ".join(args[1:]) if args[:1] == ["-m"] else " ".join(args)
 mod = args[1] if args[:1] == ["-m"] else ""
-if mod in ("umtile.spec", "umtile.bank.datasheet", "umtile.flow"):
+if mod in ("umtile.spec", "umtile.signoff.ledger", "umtile.bank.datasheet", "umtile.flow"):
     os.execv({python!r}, [{python!r}] + args)
 if call.startswith(os.environ.get("FAKE_FAIL") or "\0"):
     print("corner temp | ...")

@@ -212,9 +212,9 @@ def test_bench_cut(bank):
 
 def test_bank_drc_clean(bank):
     d, g, _sp, b = bank
-    rm = magic_drc(g, b.name, d)
+    rm = magic_drc(g, b.name, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, b.name, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, b.name, d, feol=True, beol=True, offgrid=True, record=True)
     assert rk.count == 0, rk.summary()
 
 
@@ -244,7 +244,7 @@ def test_density_fault_caught(tmp_path):
 
 def test_bank_lvs(bank):
     d, g, sp, b = bank
-    r = lvs(g, b.name, sp, outdir=d)
+    r = lvs(g, b.name, sp, outdir=d, record=True)
     assert r.match, r.summary()
     rep = r.report.read_text()
     # only the kit's devices are black boxes: every cell of ours is compared

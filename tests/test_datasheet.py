@@ -91,15 +91,22 @@ def test_datasheet_shows_the_standby_current_and_its_parts():
         {"corner": "tt", "temp": 85, "view": "schematic", "value": 88.1, "bank_na": 3.935, "loop_na": 84.1,
          "bank_vneg_na": 0.095, "loop_load_na": 0.104, "excess_na": 0.0},
         {"corner": "ff", "temp": 85, "view": "extracted", "value": 612.0, "bank_na": 12.0, "loop_na": 600.0,
-         "bank_vneg_na": 0.2, "loop_load_na": 0.236, "excess_na": 0.0}])
+         "bank_vneg_na": 0.2, "loop_load_na": 0.236, "excess_na": 0.0},
+        {"corner": "tt", "temp": 85, "view": "extracted", "value": None, "bank_na": 3.9, "loop_na": 63.8,
+         "loop_hold_v": -0.2741, "loop_en_duty": 0.0,
+         "not_measured": "the loop does not hold the hold level: its VNEG max -0.2741 V > -0.285 V"}])
     text = ds.render(spec.TABLE, res, d)
     st = _section(text, "standby_current")
     assert "| tt | 85 | 88.1 nA: pass |" in st, st
     assert re.search(r"\| ff \| 85 \| not measured \| 612 nA: fail \|", st), st
     assert _row_line(text, "standby_current").endswith("| not measured | fail |")
     parts = text.split("## Standby current, parts")[1].split("## Figures")[0]
-    assert "| schematic | tt | 85 | 3.935 | 84.1 | 0.095 | 0.104 | 0.000 | 88.1 |" in parts, parts
+    assert "| schematic | tt | 85 | 3.935 | 84.1 | — | — | 0.095 | 0.104 | 0.000 | 88.1 |" in parts, parts
     assert "| extracted | ff | 85 | 12.000 | 600.0 |" in parts, parts
+    # a point whose loop does not hold the level: not measured, with its loop figures and the reason
+    assert "| extracted | tt | 85 | 3.900 | 63.8 | -0.2741 | 0.00 |" in parts, parts
+    assert "extracted tt 85 °C, not measured: the loop does not hold the hold level" in parts, parts
+    assert re.search(r"\| tt \| 85 \| 88.1 nA: pass \| not measured \|", st), st
 
 
 def test_module_writes_the_file():

@@ -79,3 +79,44 @@ def test_tradeoff_cell_without_mim_keeps_retention(tmp_path):
     assert _retention_row_at_ff(tmp_path / "a", keep, -0.3, "tradeoff_keep") == "pass"
     small = TRADEOFF["s0.42/1.00 w0.42"].write_spice(tmp_path / "small.spice")
     assert _retention_row_at_ff(tmp_path / "b", small, -0.3, "tradeoff_small") == "FAIL"
+
+
+def test_saved_retention_points_say_what_they_stand_for(bench):
+    """Issue 18: each saved retention point carries whether both states were
+    readable at the start of the hold and whether its value is the simulated
+    span (a lower bound), both as the bench printed them, not inferred from
+    the value; at the design point every state is written."""
+    runs = {k: m for k, m in bench["results"].items() if k.startswith("gc3t__retention-")}
+    assert runs
+    for name in ("gc3t/retention_hold", "gc3t/retention_zero"):
+        pts = [p for p in sim.load(name)["points"] if p["view"] == "schematic"]
+        assert pts
+        for p in pts:
+            m = next(m for k, m in runs.items()
+                     if f"-{p['corner']}-" in k and m["tret_ms"] == p["value"]
+                     and m["vsn1_hold0"] == p["vsn1_hold0"])
+            assert p["written"] is True and m["w1"] == 1 and m["w0"] == 1, (name, p)
+            assert p["lower_bound"] is bool(m["tret_lb"]), (name, p, m)
+            assert p["value"] > 0
+
+
+def test_retention_ratio_of_an_unwritten_state():
+    """The ratio row from the two retentions: 0 when the hold gives none (an
+    unwritten state, retention 0), no figure when only the 0 V one is 0."""
+    r = gc3t_bench.retention_ratio
+    assert r({"tret_ms": 12.0}, {"tret_ms": 0.1}) == pytest.approx(120.0)
+    assert r({"tret_ms": 0.0}, {"tret_ms": 0.1}) == 0.0
+    assert r({"tret_ms": 0.0}, {"tret_ms": 0.0}) == 0.0
+    assert r({"tret_ms": 12.0}, {"tret_ms": 0.0}) is None
+
+
+def test_tradeoff_table_prints_a_zero_retention(capsys):
+    """A trade-off cell whose '1' is not written (retention 0 at 0 V) prints
+    without a ratio and with the note, instead of dividing by zero."""
+    pt = {"variant": "v", "view": "schematic", "x_pitch_um": 1.0, "y_pitch_um": 1.0,
+          "area_um2": 1.0, "ret_hold_tt_ms": 0.0, "ret_hold_ss_ms": 0.0, "ret_hold_ff_ms": 0.0,
+          "ret_zero_ff_ms": 0.0, "ret_zero_ff_note": "not readable at the start of the hold"}
+    pt.update({f"tw_{c}{t}_ns": 1.0 for c in ("tt", "ss", "ff") for t in (27, 85)})
+    gc3t_bench.print_tradeoff([pt])
+    out = capsys.readouterr().out
+    assert "not readable at the start of the hold" in out and " - " in out

@@ -43,10 +43,10 @@ def _dir(name: str) -> Path:
     return d
 
 
-def _clean(g, cell, d):
-    rm = magic_drc(g, cell, d)
+def _clean(g, cell, d, record=False):
+    rm = magic_drc(g, cell, d, record=record)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True, record=record)
     assert rk.count == 0, rk.summary()
 
 
@@ -157,8 +157,8 @@ def test_cell_alone_drc_lvs(mim):
     p = NARROW if mim == "narrow" else GC3T() if mim else GC3T(mim_w=0)
     d = _dir(f"cell_{'narrow' if mim == 'narrow' else 'mim' if mim else 'nomim'}")
     g, sp = write_standalone(p, d)
-    _clean(g, "gc3t", d)
-    r = lvs(g, "gc3t", sp, outdir=d)
+    _clean(g, "gc3t", d, record=mim is True)          # the product's cell is signed off
+    r = lvs(g, "gc3t", sp, outdir=d, record=mim is True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     assert re.search(rf"^X\S* \S+ WWL SN VSS {NFET_LVT} .*w={p.w_write:g} l=0.15", text, re.M), text
@@ -171,8 +171,8 @@ def test_cell_alone_drc_lvs(mim):
 def test_array_16x16_with_ring():
     d = _dir("array16")
     g, sp, top = gc3t_array.write(d, GC3T(), 16, 16)
-    _clean(g, top, d)
-    r = lvs(g, top, sp, outdir=d)
+    _clean(g, top, d, record=True)
+    r = lvs(g, top, sp, outdir=d, record=True)
     assert r.match, r.summary()
     ports = re.search(rf"^\.subckt {top} (.*)$", sp.read_text(), re.M).group(1).split()
     assert len(ports) == 16 * 4 + 1 and "VSS" in ports and "VSSM" not in ports

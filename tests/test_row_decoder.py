@@ -119,15 +119,15 @@ def test_column_shape():
 
 def test_column_drc_clean(col):
     d, g, _sp, cell = col
-    rm = magic_drc(g, cell, d)
+    rm = magic_drc(g, cell, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True, record=True)
     assert rk.count == 0, rk.summary()
 
 
 def test_column_lvs(col):
     d, g, sp, cell = col
-    r = lvs(g, cell, sp, outdir=d)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     m = re.search(r"^\.subckt\s+" + cell + r"\s+(.*(?:\n\+.*)*)", text, re.M)

@@ -52,13 +52,13 @@ def test_column_layout_at_row_pitch_clean_and_lvs():
     assert abs(tile_info(t).height - GC3T().pitch()[1]) < 1e-9          # pitch-matched
     top = ring_around(lib, col, "p", net="VSS")
     g = lib.write(d / f"{top.name}.gds")
-    rm = magic_drc(g, top.name, d)
+    rm = magic_drc(g, top.name, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, top.name, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, top.name, d, feol=True, beol=True, offgrid=True, record=True)
     assert rk.count == 0, rk.summary()
     sp = d / f"{top.name}.spice"
     sp.write_text(netlist(top))
-    r = lvs(g, top.name, sp, outdir=d)
+    r = lvs(g, top.name, sp, outdir=d, record=True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     assert len(re.findall(rf"\b{tech.PFET}\b.*w=1.26", text)) >= 1

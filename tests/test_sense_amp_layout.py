@@ -53,12 +53,12 @@ def row16():
 
 def test_row_drc_clean(row16):
     d, g, _sp, cell = row16
-    assert_drc_clean(g, cell, d)
+    assert_drc_clean(g, cell, d, record=True)
 
 
 def test_row_lvs(row16):
     d, g, sp, cell = row16
-    r = lvs(g, cell, sp, outdir=d)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     want = {f"{n}_c{c}" for c in range(16) for n in s.COL_PINS} | set(s.RAILS)
@@ -98,8 +98,8 @@ def test_rbl_pins_at_the_array_wires(row16):
 def test_ref_div_drc_lvs():
     d = fresh_dir(OUT / "div")
     g, sp, cell = s.write_ref_div(s.SenseAmp(), d)
-    assert_drc_clean(g, cell, d)
-    r = lvs(g, cell, sp, outdir=d)
+    assert_drc_clean(g, cell, d, record=True)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
     assert _ports(r.layout_netlist.read_text(), cell) == set(s.DIV_PORTS)
 

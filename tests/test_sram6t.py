@@ -36,13 +36,13 @@ def _dir(name: str) -> Path:
 
 def _signoff(lib: Library, top, d: Path):
     g = lib.write(d / f"{top.name}.gds")
-    rm = magic_drc(g, top.name, d)
+    rm = magic_drc(g, top.name, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, top.name, d)
+    rk = klayout_drc(g, top.name, d, record=True)
     assert rk.count == 0, rk.summary()
     sp = d / f"{top.name}.spice"
     sp.write_text(schematic(top))
-    r = lvs(g, top.name, sp, outdir=d)
+    r = lvs(g, top.name, sp, outdir=d, record=True)
     assert r.match, r.summary()
     return g, r
 

@@ -57,7 +57,7 @@ def test_write_pulse_and_order(schem):
 
 def test_block_drc_clean(drawn):
     d, g, _sp, cell = drawn
-    assert_drc_clean(g, cell, d)
+    assert_drc_clean(g, cell, d, record=True)
 
 
 def test_replica_wire_load_matches_extraction(extracted):
@@ -70,7 +70,7 @@ def test_replica_wire_load_matches_extraction(extracted):
 
 def test_block_lvs(drawn):
     d, g, sp, cell = drawn
-    r = lvs(g, cell, sp, outdir=d)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
 
 

@@ -111,15 +111,15 @@ def row16():
 
 def test_row_drc_clean(row16):
     d, g, _sp, cell = row16
-    rm = magic_drc(g, cell, d)
+    rm = magic_drc(g, cell, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True, record=True)
     assert rk.count == 0, rk.summary()
 
 
 def test_row_lvs(row16):
     d, g, sp, cell = row16
-    r = lvs(g, cell, sp, outdir=d)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     m = re.search(r"^\.subckt\s+" + cell + r"\s+(.*(?:\n\+.*)*)", text, re.M)

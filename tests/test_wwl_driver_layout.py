@@ -73,15 +73,15 @@ def col():
 
 def test_column_drc_clean(col):
     d, g, _sp, cell = col
-    rm = magic_drc(g, cell, d)
+    rm = magic_drc(g, cell, d, record=True)
     assert rm.count == 0, rm.summary()
-    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True)
+    rk = klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True, record=True)
     assert rk.count == 0, rk.summary()
 
 
 def test_column_lvs_and_isolated_bodies(col):
     d, g, sp, cell = col
-    r = lvs(g, cell, sp, outdir=d)
+    r = lvs(g, cell, sp, outdir=d, record=True)
     assert r.match, r.summary()
     text = r.layout_netlist.read_text()
     assert set(_pins(text, cell)) == set(_pins(sp.read_text(), cell))

@@ -1106,9 +1106,10 @@ def signoff(gds: Path, spice: Path, cell: str, out: Path, pex: bool = True, log=
     from umtile.signoff.lvs import lvs
     say = log or (lambda *_: None)
     res = {}
-    for k, fn in (("magic", lambda: magic_drc(gds, cell, out)),
-                  ("klayout", lambda: klayout_drc(gds, cell, out, feol=True, beol=True, offgrid=True)),
-                  ("lvs", lambda: lvs(gds, cell, spice, outdir=out)),
+    for k, fn in (("magic", lambda: magic_drc(gds, cell, out, record=True)),
+                  ("klayout", lambda: klayout_drc(gds, cell, out, feol=True, beol=True, offgrid=True,
+                                                  record=True)),
+                  ("lvs", lambda: lvs(gds, cell, spice, outdir=out, record=True)),
                   ("density", lambda: klayout_density(gds, cell, out))):
         t = time.time()
         res[k] = fn()

@@ -154,15 +154,24 @@ def standby_section(results: Path) -> list[str]:
     pts, missing = _points(results, STANDBY_RESULT)
     if missing:
         return L + missing
-    L += ["| view | corner | temp (°C) | bank (nA) | hold loop (nA) | bank's VNEG current (nA) | "
-          "loop bench's VNEG load (nA) | excess (nA) | total (nA) |",
-          "|---|---|---|---|---|---|---|---|---|"]
+    L += ["A point is a figure only when the loop run whose current it adds holds the hold level "
+          "(its VNEG maximum meets the hold_level row, pump enable duty strictly between 0 and 1); "
+          "otherwise it is not measured, for the reason given.", "",
+          "| view | corner | temp (°C) | bank (nA) | hold loop (nA) | loop VNEG max (V) | loop EN duty | "
+          "bank's VNEG current (nA) | loop bench's VNEG load (nA) | excess (nA) | total (nA) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     f = lambda v, d=3: "—" if v is None else f"{v:.{d}f}"
+    why = []
     for p in sorted(pts, key=lambda p: (p.get("view", ""), p.get("corner", ""))):
         L.append(f"| {p.get('view')} | {p.get('corner')} | {p.get('temp', 0):g} | {f(p.get('bank_na'))} | "
-                 f"{f(p.get('loop_na'), 1)} | {f(p.get('bank_vneg_na'))} | {f(p.get('loop_load_na'))} | "
+                 f"{f(p.get('loop_na'), 1)} | {f(p.get('loop_hold_v'), 4)} | {f(p.get('loop_en_duty'), 2)} | "
+                 f"{f(p.get('bank_vneg_na'))} | {f(p.get('loop_load_na'))} | "
                  f"{f(p.get('excess_na'))} | {f(p.get('value'), 1)} |")
-    return L + [""]
+        if p.get("not_measured"):
+            nm = p["not_measured"]
+            why.append(f"* {p.get('view')} {p.get('corner')} {p.get('temp', 0):g} °C, not measured: "
+                       f"{_cell('; '.join(nm) if isinstance(nm, list) else nm)}")
+    return L + [""] + (why + [""] if why else [])
 
 
 def figures_section(docs: Path) -> list[str]:

@@ -9,6 +9,13 @@ retention_zero, retention_ratio and write_time under build/results/gc3t/.
 The retention limits VMIN / V0MAX are the levels the read needs
 (docs/hand_analysis.md section 3), and the hold level is spec row hold_level's
 design value.
+
+Retention (issue 18) is how long the written state stays readable: a state
+that is not readable at the start of the hold (vsn1_hold0 <= VMIN or
+vsn0_hold0 >= V0MAX) has retention 0 (the bench prints w1 / w0 = 0); the
+bench's TSTOP stands for the retention only when the state was readable at the
+start and never left the range, and such a point is marked lower_bound (the
+bench's tret_lb), never inferred from the value.
 """
 from __future__ import annotations
 
@@ -43,6 +50,28 @@ def _pts(results, key, view, **extra):
     return pts
 
 
+def retention_flags(m: dict) -> dict:
+    """What a retention bench point stands for (benches/gc3t/retention.sp):
+    ``written``: both states readable at the start of the hold (otherwise the
+    retention is 0); ``lower_bound``: tret_ms is the simulated span TSTOP
+    because both states were readable at the start and never left the range."""
+    return {"written": bool(m["w1"]) and bool(m["w0"]), "lower_bound": bool(m["tret_lb"]),
+            "vsn1_hold0": m["vsn1_hold0"], "vsn0_hold0": m["vsn0_hold0"]}
+
+
+def retention_ratio(hold: dict, zero: dict) -> float | None:
+    """retention with the hold over retention at 0 V, from the two benches'
+    measures: 0 when the hold gives no retention (never a TSTOP fallback: see
+    ``retention_flags``), None (no figure) when the 0 V retention is 0 and the
+    held one is not."""
+    h, z = hold["tret_ms"], zero["tret_ms"]
+    if h <= 0:
+        return 0.0
+    if z <= 0:
+        return None
+    return h / z
+
+
 def run(form: str = "short", view: str = "schematic", netlist: Path | None = None,
         mc_n: int | None = None) -> dict:
     net = str(netlist or schematic_netlist())
@@ -62,18 +91,23 @@ def run(form: str = "short", view: str = "schematic", netlist: Path | None = Non
     fails = [r.error for r in res if not r.ok]
     ret_h = [r for r in res if r.job.bench.endswith("retention.sp") and r.job.params["VH"] == HOLD_V]
     ret_0 = [r for r in res if r.job.bench.endswith("retention.sp") and r.job.params["VH"] == 0.0]
-    bound = float(tstop.rstrip("m"))
     for name, rs in (("gc3t/retention_hold", ret_h), ("gc3t/retention_zero", ret_0)):
         pts = _pts(rs, "tret_ms", view)
-        for p in pts:
-            p["lower_bound"] = p["value"] >= bound   # never crossed within the simulated hold
+        for p, r in zip(pts, [r for r in rs if r.ok]):
+            p.update(retention_flags(r.measures))
         sim.merge_points(name, view, pts, {"vmin": VMIN, "v0max": V0MAX, "hold_v": HOLD_V})
     ratio = []
     for h in ret_h:
         z = next((z for z in ret_0 if z.job.corner == h.job.corner and z.ok), None)
         if h.ok and z is not None:
-            ratio.append({"corner": h.job.corner, "temp": RET_TEMP, "view": view,
-                          "value": h.measures["tret_ms"] / z.measures["tret_ms"]})
+            v = retention_ratio(h.measures, z.measures)
+            if v is None:
+                fails.append(f"retention_ratio {h.job.corner}: no figure, the retention without "
+                             f"the hold is 0 (state not readable at the start of the hold: "
+                             f"vsn1_hold0 {z.measures['vsn1_hold0']:.3f} V, "
+                             f"vsn0_hold0 {z.measures['vsn0_hold0']:.3f} V)")
+                continue
+            ratio.append({"corner": h.job.corner, "temp": RET_TEMP, "view": view, "value": v})
     sim.merge_points("gc3t/retention_ratio", view, ratio)
     wt = [r for r in res if r.job.bench.endswith("write_time.sp")]
     sim.merge_points("gc3t/write_time", view, _pts(wt, "tw_ns", view))
@@ -154,6 +188,10 @@ def tradeoff(variants: dict | None = None, views=("schematic", "extracted")) -> 
             if r.job.bench.endswith("retention.sp"):
                 key = "ret_hold" if r.job.params["VH"] == HOLD_V else "ret_zero"
                 pt[f"{key}_{r.job.corner}_ms"] = r.measures["tret_ms"]
+                f = retention_flags(r.measures)
+                if f["lower_bound"] or not f["written"]:
+                    pt[f"{key}_{r.job.corner}_note"] = ("lower bound (TSTOP)" if f["lower_bound"]
+                                                        else "not readable at the start of the hold")
             else:
                 pt[f"tw_{r.job.corner}{r.job.temp:g}_ns"] = r.measures["tw_ns"]
         pts.append(pt)
@@ -172,7 +210,10 @@ def print_tradeoff(pts: list[dict]) -> None:
         print(f"{p['variant']:18s} {p['view']:9s} {p['x_pitch_um']:.3f}x{p['y_pitch_um']:.3f} "
               f"{p['area_um2']:6.3f} {p['ret_hold_tt_ms']:6.2f} {p['ret_hold_ss_ms']:6.2f} "
               f"{p['ret_hold_ff_ms']:6.2f} {p['ret_zero_ff_ms']:6.3f} "
-              f"{p['ret_hold_ff_ms'] / p['ret_zero_ff_ms']:6.0f}   {tw[0]:.3f} {tw[1]:.3f} {tw[2]:.3f}")
+              + (f"{p['ret_hold_ff_ms'] / p['ret_zero_ff_ms']:6.0f}" if p['ret_zero_ff_ms'] > 0
+                 else f"{'-':>6s}")
+              + f"   {tw[0]:.3f} {tw[1]:.3f} {tw[2]:.3f}"
+              + "".join(f"  [{k[:-5]}: {v}]" for k, v in p.items() if k.endswith("_note")))
 
 
 def plot(png: Path, netlist: Path | None = None) -> Path:

@@ -145,6 +145,39 @@ def sim_seconds(s: str) -> float:
     return float(s[:-1]) * 1e-3 if s.endswith("m") else float(s)
 
 
+def judge_interval(k, m: dict, vtrip: float) -> tuple[dict | None, str]:
+    """The interval bench's measures ``m`` at key ``k`` as a point, or why
+    they give no interval figure (issue 18: a time is a figure, or a lower
+    bound, only when the node was on the readable side at the start of the
+    hold).
+
+    No point: the array cell's '1' not above VMIN at the start of the hold
+    (retention 0: no interval is short enough); its retention not reached
+    within TSTOP (the bench's tret_lb: a lower bound gives no ratio); the
+    dummy not above V_trip at the start (the request comes at once, treq 0:
+    the timer measured nothing). A point with a failure: the request at or
+    after the retention (a treq lower bound, treq_lb, at or past the
+    retention counts, as the request cannot come earlier)."""
+    if m["va1"] <= VMIN:
+        return None, (f"{k}: the array cell's '1' is not readable at the start of the hold "
+                      f"({m['va1']:.3f} V <= VMIN {VMIN} V): retention 0, no interval figure")
+    if m["tret_lb"]:
+        return None, (f"{k}: retention not reached within TSTOP ({m['tret_ms']:.4g} ms, "
+                      f"a lower bound: no ratio)")
+    if m["v1"] <= vtrip:
+        return None, (f"{k}: the dummy's '1' is not above V_trip at the start of the hold "
+                      f"({m['v1']:.3f} V <= {vtrip:.3f} V): the request comes at once, "
+                      f"no interval figure")
+    why = ""
+    if m["treq_ms"] >= m["tret_ms"]:
+        why = (f"{k}: the request comes after the retention ({m['treq_ms']:.3g} ms"
+               + (" or later, never reached within TSTOP" if m["treq_lb"] else "")
+               + f" >= {m['tret_ms']:.3g} ms)")
+    return ({"vtrip": vtrip, "t_req_ms": m["treq_ms"], "t_ret_ms": m["tret_ms"],
+             "ratio": m["treq_ms"] / m["tret_ms"], "v1": m["v1"], "va1": m["va1"],
+             "treq_lower_bound": bool(m["treq_lb"])}, why)
+
+
 def run(form: str = "short", corners=("tt", "ss", "ff"), t: RefreshTimer | None = None,
         mc_n: int | None = None, array_cell: GC3T | None = None, save: bool = True,
         cold: bool = True) -> dict:
@@ -153,12 +186,13 @@ def run(form: str = "short", corners=("tt", "ss", "ff"), t: RefreshTimer | None 
     load pfet against the dummy's storage and read devices), and the interval
     at the Monte Carlo's mean - 3 sigma trip level (the longest request).
 
-    Short form: every corner at 85 C and tt at 27 C; long: 27, 55, 85, 105 C."""
+    Short form: every corner at 27 and 85 C (the row's points; ``cold``
+    False: 85 C only); long: 27, 55, 85, 105 C."""
     t = t or RefreshTimer()
     if form == "long":
         keys = [(c, T) for c in corners for T in TEMPS_LONG]
     else:
-        keys = [(c, 85.0) for c in corners] + ([("tt", 27.0)] if cold else [])
+        keys = [(c, T) for c in corners for T in ((27.0, 85.0) if cold else (85.0,))]
     n = mc_n if mc_n is not None else (40 if form == "long" else 8)
     mc_keys = [("tt_mm", 85.0, MC_SEED + k) for k in range(n)]
     trips = trip_levels(t, keys + mc_keys)
@@ -174,15 +208,11 @@ def run(form: str = "short", corners=("tt", "ss", "ff"), t: RefreshTimer | None 
         if not r.ok:
             fails.append(r.error)
             continue
-        m = r.measures
-        if m["tret_ms"] >= 0.999 * sim_seconds(_tstop(k[1])) * 1e3:
-            fails.append(f"{k}: retention not reached within TSTOP {_tstop(k[1])} s")
-            continue
-        if m["treq_ms"] >= m["tret_ms"]:
-            fails.append(f"{k}: the request comes after the retention ({m['treq_ms']:.3g} ms"
-                         f" >= {m['tret_ms']:.3g} ms)")
-        pts[k] = {"vtrip": v3 if k[0] == "mc3s" else trips[k], "t_req_ms": m["treq_ms"],
-                  "t_ret_ms": m["tret_ms"], "ratio": m["treq_ms"] / m["tret_ms"], "v1": m["v1"]}
+        pt, why = judge_interval(k, r.measures, v3 if k[0] == "mc3s" else trips[k])
+        if why:
+            fails.append(why)
+        if pt is not None:
+            pts[k] = pt
     worst = pts.pop(("mc3s", 85.0), None)
     if save:
         sim.merge_points("refresh/interval_ratio", "schematic",

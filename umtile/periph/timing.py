@@ -55,7 +55,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from umtile import sim, tech
+from umtile import sim, spec, tech
 from umtile.periph._net import cli_tail, fingers, write_text
 
 PORTS = ("CLK", "RD", "WR", "WEN", "WEB", "WD", "PREB", "PARK", "ENB", "REN", "SAE", "VDD", "VSS")
@@ -273,7 +273,9 @@ def netlists(tm: Timer, tag: str, timer_netlist: Path | None = None) -> list[str
 
 def read_job(tm: Timer, corner: str, temp: float, form: str = "short", tag: str = "design",
              params: dict | None = None, includes: list | None = None) -> sim.Job:
-    return _hs(sim.Job("timing/read.sp", corner, temp, form, params=dict(params or {}), tag=tag,
+    # MREQ (the read's need at the sense instant) from the table, not the deck's default
+    return _hs(sim.Job("timing/read.sp", corner, temp, form, params=dict({"MREQ": READ_MREQ}, **(params or {})),
+                       tag=tag,
                        includes=includes or netlists(tm, tag)))
 
 
@@ -339,7 +341,14 @@ def write_checks(m: dict, tw_ns: float | None) -> list[str]:
     return e
 
 
-READ_MREQ = "0.075"    # 3 x the sa_offset row's limit (25 mV): read_margin >= 3 at any offset the row allows
+def read_mreq() -> str:
+    """The read's need at the sense instant, in V, from the table: the
+    read_margin row's limit (x 3-sigma offset) times the sa_offset row's limit
+    (mV): read_margin holds at any offset the sa_offset row allows."""
+    return f"{spec.limit_of('read_margin') * spec.limit_of('sa_offset') / 1000:g}"
+
+
+READ_MREQ = read_mreq()
 
 
 def run(form: str = "short", tm: Timer | None = None, tag: str = "design", save: bool = True,

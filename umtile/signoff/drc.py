@@ -81,7 +81,10 @@ quit -noprompt
 
 
 def magic_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
-              timeout: float = 600) -> DrcResult:
+              timeout: float = 600, record: bool = False) -> DrcResult:
+    """Magic drc(full) on a box grown around the cell, counted from ``drc
+    listall why``.  ``record``: a sign-off of a real block, kept in the
+    ledger (umtile.signoff.ledger) that writes the table's drc_errors row."""
     gds = Path(gds).resolve()
     check_gds(gds, cell)
     d = outdir_for(cell, outdir)
@@ -104,15 +107,23 @@ def magic_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
     by_rule: dict[str, int] = {}
     for k, why in re.findall(r"^RULE (\d+) (.*)$", text, re.M):
         by_rule[why] = by_rule.get(why, 0) + int(k)
-    return DrcResult("magic", cell, int(m.group(1)), by_rule, log, report, secs)
+    res = DrcResult("magic", cell, int(m.group(1)), by_rule, log, report, secs)
+    if record:
+        from .ledger import record as rec
+        rec("magic", cell, gds, res.count)
+    return res
 
 
 # ------------------------------------------------------------------ KLayout
 
 def klayout_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
                 feol: bool = True, beol: bool = True, offgrid: bool = True,
-                threads: int | None = None, timeout: float = 1800) -> DrcResult:
-    """Run the kit's sky130A_mr.drc in batch mode; count the items of its report."""
+                threads: int | None = None, timeout: float = 1800, record: bool = False) -> DrcResult:
+    """Run the kit's sky130A_mr.drc in batch mode; count the items of its report.
+    ``record``: a sign-off of a real block, kept in the ledger (only with
+    feol, beol and offgrid: the sign-off deck)."""
+    if record and not (feol and beol and offgrid):
+        raise SignoffError("a sign-off record needs the deck with feol, beol and offgrid")
     gds = Path(gds).resolve()
     check_gds(gds, cell)
     d = outdir_for(cell, outdir)
@@ -123,7 +134,11 @@ def klayout_drc(gds: str | Path, cell: str, outdir: str | Path | None = None,
         rd["thr"] = threads
     count, by_rule, secs = _klayout_batch(klayout_deck(), "KLayout DRC", gds, cell, report, log,
                                           d, rd, timeout)
-    return DrcResult("klayout", cell, count, by_rule, log, report, secs)
+    res = DrcResult("klayout", cell, count, by_rule, log, report, secs)
+    if record:
+        from .ledger import record as rec
+        rec("klayout", cell, gds, res.count)
+    return res
 
 
 def _klayout_batch(deck: Path, what: str, gds: Path, cell: str, report: Path, log: Path,

@@ -42,7 +42,9 @@ class LvsResult:
 
 
 def lvs(gds: str | Path, cell: str, schematic: str | Path, sch_cell: str | None = None,
-        outdir: str | Path | None = None, timeout: float = 600) -> LvsResult:
+        outdir: str | Path | None = None, timeout: float = 600, record: bool = False) -> LvsResult:
+    """``record``: a sign-off of a real block, kept in the ledger
+    (umtile.signoff.ledger) that writes the table's lvs row."""
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise SignoffError(f"no schematic netlist {schematic}")
@@ -63,6 +65,9 @@ def lvs(gds: str | Path, cell: str, schematic: str | Path, sch_cell: str | None 
     if not report.is_file():
         raise SignoffError(f"netgen wrote no report (rc {rc}); see {log}")
     match, reason, details = judge(report.read_text(), jreport if jreport.is_file() else None)
+    if record:
+        from .ledger import record as rec
+        rec("lvs", cell, gds, match, reason)
     return LvsResult(cell, match, reason, layout, schematic, report, log, xlog, xsecs + secs, details)
 
 

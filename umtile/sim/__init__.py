@@ -44,7 +44,9 @@ from umtile import tech
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 BUILD = Path(os.environ.get("UMTILE_BUILD", ROOT / "build"))
-RESULTS = BUILD / "results"
+# the results the spec table reads; `make test` keeps its own (UMTILE_RESULTS)
+# so that the suite's table check sees only what that run measured
+RESULTS = Path(os.environ.get("UMTILE_RESULTS", BUILD / "results"))
 SIMDIR = BUILD / "sim"
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

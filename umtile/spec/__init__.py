@@ -1,6 +1,8 @@
 """The specification table (spec/bank16x16.yaml) and its checker.
 
     python -m umtile.spec check [--table spec/bank16x16.yaml] [--results build/results]
+    python -m umtile.spec hold  [--results build/results] [--open spec/open_points.yaml]
+    python -m umtile.spec open  [--results build/results]
 
 Each row names the result file it is measured by (build/results/<result>.json,
 written by a bench). The file holds points::
@@ -100,6 +102,23 @@ def limit_at(row: dict, corner: str) -> float | None:
     return float(lim[corner]) if isinstance(lim, dict) else float(lim)
 
 
+def row_of(rid: str, table: dict | None = None) -> dict:
+    """The row with id ``rid`` (of the project's table unless given)."""
+    for r in (table or load_table())["rows"]:
+        if r["id"] == rid:
+            return r
+    raise SpecError(f"no row '{rid}' in the table")
+
+
+def limit_of(rid: str, corner: str = "tt", table: dict | None = None) -> float:
+    """The limit of row ``rid`` at ``corner``: for a block bench that needs
+    the table's number (never a copy of it)."""
+    lim = limit_at(row_of(rid, table), corner)
+    if lim is None:
+        raise SpecError(f"row '{rid}' has no limit (direction report)")
+    return lim
+
+
 def judge(row: dict, corner: str, value: float | None) -> str:
     if value is None:
         return "not measured"
@@ -194,3 +213,147 @@ def check(table_path: Path = TABLE, results: Path | None = None) -> tuple[int, s
     text = render(ev) + (f"\nspec: {n_pass} points pass, {n_fail} fail, {n_nm} not measured"
                          + (f", {n_part} partial" if n_part else "") + "\n")
     return (1 if n_fail else 0), text
+
+
+# ---------------------------------------------------------------- the suite's hold of the table
+
+OPEN = ROOT / "spec" / "open_points.yaml"
+OPEN_TOL = 0.01      # a listed point fails the hold when worse than its figure by 1 % of the limit
+
+
+@dataclass
+class Hold:
+    rc: int                  # 0: every binding point passes or stands as listed; 1: not
+    unexpected: list[str]    # why rc is 1, one line per point
+    unmet: list[str]         # the binding rows not yet met, one line per row and view
+    now_met: list[str]       # listed points that now pass (to be taken off the list)
+
+    def text(self) -> str:
+        L = [f"binding rows not yet met ({len(self.unmet)}):"]
+        L += [f"  {u}" for u in self.unmet] or ["  none"]
+        if self.now_met:
+            L.append("listed in spec/open_points.yaml but met now (take them off the list):")
+            L += [f"  {u}" for u in self.now_met]
+        if self.unexpected:
+            L.append(f"spec hold: FAILED, {len(self.unexpected)} points:")
+            L += [f"  {u}" for u in self.unexpected]
+        else:
+            L.append("spec hold: every binding point passes or stands at its listed figure")
+        return "\n".join(L)
+
+
+def load_open(path: Path = OPEN, table: dict | None = None) -> dict:
+    """spec/open_points.yaml: {(row, view, corner, temp): (figure or None, why)}.
+    A figure is what the suite measured at that point when the row was found
+    not met; None: the suite does not measure the point (why says so)."""
+    table = table or load_table()
+    ids = {r["id"]: r for r in table["rows"]}
+    try:
+        doc = yaml.safe_load(Path(path).read_text()) if Path(path).is_file() else {"open": []}
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path}: not valid YAML: {e}") from None
+    out = {}
+    for i, e in enumerate((doc or {}).get("open") or []):
+        rid, view, why = e.get("row"), e.get("view", "schematic"), e.get("why")
+        if rid not in ids or ids[rid]["direction"] == "report":
+            raise SpecError(f"{path}: entry {i + 1}: '{rid}' is not a binding row of the table")
+        if view not in ids[rid].get("views", ["schematic"]):
+            raise SpecError(f"{path}: entry {i + 1} ({rid}): the row is not held on view '{view}'")
+        if not why:
+            raise SpecError(f"{path}: entry {i + 1} ({rid} {view}): needs a written 'why'")
+        for p in e.get("points") or []:
+            c, t, f = p.get("corner"), p.get("temp"), p.get("figure")
+            if c not in ids[rid]["corners"] or t is None or float(t) not in map(float, ids[rid]["temps"]):
+                raise SpecError(f"{path}: {rid} {view}: {c} {t} C is not a point of the row")
+            if f is not None:
+                _num(f, rid, f"figure at {c} {t} C in {path}")
+            out[(rid, view, c, float(t))] = (None if f is None else float(f), why)
+    return out
+
+
+def margin(row: dict, corner: str, value: float) -> float:
+    """How far ``value`` is inside the limit (negative: past it), as a
+    fraction of the limit (in the row's unit for a limit of 0)."""
+    lim = limit_at(row, corner)
+    d = lim - value if row["direction"] == "max" else value - lim
+    return d / abs(lim) if lim else d
+
+
+def _worse(row: dict, corner: str, value: float, figure: float) -> bool:
+    tol = OPEN_TOL * abs(limit_at(row, corner))
+    return value > figure + tol if row["direction"] == "max" else value < figure - tol
+
+
+def hold(results: Path | None = None, table_path: Path = TABLE, open_path: Path = OPEN) -> Hold:
+    """Hold every binding point of the table against the results: a point
+    passes, or stands as listed in ``open_path`` (not worse than its figure
+    there, or not measured where the list says so); anything else fails the
+    hold.  Also the list of binding rows not yet met, with their figures."""
+    from umtile.sim import RESULTS
+    table = load_table(table_path)
+    listed = load_open(open_path, table)
+    ev = evaluate(table, Path(results or RESULTS))
+    unexpected, unmet, now_met = [], [], []
+    for row, pts in ev:
+        if row["direction"] == "report":
+            continue
+        u = row["unit"]
+        for view in row.get("views", ["schematic"]):
+            vp = [p for p in pts if p.view == view]
+            bad = [p for p in vp if p.status != "pass"]
+            for p in vp:
+                k = (row["id"], view, p.corner, p.temp)
+                where = f"{row['id']} {view} {p.corner} {p.temp:g} C"
+                val = "not measured" if p.value is None else f"{p.value:.4g} {u}"
+                if p.status == "pass":
+                    if k in listed:
+                        now_met.append(f"{where}: {val} passes ({_lim_text(row)} {u})")
+                    continue
+                if k not in listed:
+                    unexpected.append(f"{where}: {val}, {p.status} ({_lim_text(row)} {u}); "
+                                      "not in spec/open_points.yaml")
+                    continue
+                fig, _why = listed[k]
+                if fig is None and p.value is not None:
+                    unexpected.append(f"{where}: {val}, {p.status}: measured now, listed as not measured "
+                                      "(give its figure)")
+                elif fig is not None and p.value is None:
+                    unexpected.append(f"{where}: not measured, listed at {fig:.4g} {u}")
+                elif fig is not None and _worse(row, p.corner, p.value, fig):
+                    unexpected.append(f"{where}: {val}, worse than its listed {fig:.4g} {u} "
+                                      f"by more than {100 * OPEN_TOL:g} % of the limit")
+            if bad:
+                meas = [p for p in vp if p.value is not None]
+                fig = ""
+                if meas:
+                    w = min(meas, key=lambda p: margin(row, p.corner, p.value))
+                    b = max(meas, key=lambda p: margin(row, p.corner, p.value))
+                    fig = (f"; best {b.value:.4g} {u} ({b.corner} {b.temp:g} C), "
+                           f"worst {w.value:.4g} {u} ({w.corner} {w.temp:g} C)")
+                n_f = sum(p.status.startswith("FAIL") for p in vp)
+                n_nm = sum(p.value is None for p in vp)
+                n_pa = sum(p.status == "partial" for p in vp)
+                unmet.append(f"{row['id']} ({view}): {n_f} fail, {n_pa} partial, {n_nm} not measured "
+                             f"of {len(vp)} points; limit {_lim_text(row)} {u}{fig}")
+    return Hold(1 if unexpected else 0, unexpected, unmet, now_met)
+
+
+def open_yaml(results: Path | None = None, table_path: Path = TABLE) -> str:
+    """The points of the results that do not pass, as spec/open_points.yaml
+    entries (figure: the measured value, null when not measured): to start
+    the list from a suite's run.  Each entry's 'why' is left to be written."""
+    from umtile.sim import RESULTS
+    ev = evaluate(load_table(table_path), Path(results or RESULTS))
+    L = ["open:"]
+    for row, pts in ev:
+        if row["direction"] == "report":
+            continue
+        for view in row.get("views", ["schematic"]):
+            bad = [p for p in pts if p.view == view and p.status != "pass"]
+            if not bad:
+                continue
+            L += [f"  - row: {row['id']}", f"    view: {view}", "    why: TODO", "    points:"]
+            for p in bad:
+                f = "null" if p.value is None else f"{p.value:.6g}"
+                L.append(f"      - {{corner: {p.corner}, temp: {p.temp:g}, figure: {f}}}")
+    return "\n".join(L) + "\n"
