@@ -71,7 +71,13 @@ def test_datasheet_agrees_with_the_spec_checker():
                                      for c, v in (("tt", 20.0), ("ss", 30.0), ("ff", 24.9))])
     _results(res, "bank/pattern_test", [{"corner": "ff", "temp": 85, "view": "schematic", "value": 3,
                                          "pattern": "march", "bits_read": 768, "rows": list(range(16)),
-                                         "hold_ms": 10}])
+                                         "hold_ms": 10},
+                                        {"corner": "ss", "temp": 85, "view": "schematic", "value": None,
+                                         "pattern": "zeros", "bits_read": 64, "rows": [2, 7, 9, 12],
+                                         "hold_ms": 10, "invalid": ["VREF at SAE -2714 V"]},
+                                        {"corner": "tt", "temp": 85, "view": "schematic", "value": None,
+                                         "pattern": "ones", "bits_read": 64, "rows": [2, 7, 9, 12],
+                                         "hold_ms": 10, "read_path": ["column 3 read a '0' wrong"]}])
     text = ds.render(spec.TABLE, res, d)
     rc, check = spec.check(spec.TABLE, res)
     m = re.search(r"spec: (\d+) points pass, (\d+) fail, (\d+) not measured", check)
@@ -81,6 +87,9 @@ def test_datasheet_agrees_with_the_spec_checker():
     assert "| ss | 85 | 30 mV: fail |" in so and "| ff | 85 | 24.9 mV: pass |" in so
     pat = text.split("## Pattern test")[1].split("## Figures")[0]
     assert re.search(r"\| schematic \| ff \| 85 \| march \| all 16 \| 10 \| 768 \| 3 \| fail \|", pat), pat
+    # a run not judged (issue 15) reads as a failure with its reason, never a pass
+    assert "| zeros | 2,7,9,12 | 10 | 64 | — | fail: invalid solution, not judged |" in pat, pat
+    assert "| ones | 2,7,9,12 | 10 | 64 | — | fail: read path check failed |" in pat, pat
 
 
 def test_datasheet_shows_the_standby_current_and_its_parts():

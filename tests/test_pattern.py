@@ -7,9 +7,11 @@ written, held 10 ms at 85 C, read back, the inverse written, held and read
 again on four rows whose addresses carry every address bit at 0 and 1
 (rows 0 and 15 on the extraction); schematic at tt and ff, extracted at tt; every bit must read right.  Planted
 fault: the hold level tied to ground (VNEG = 0 V) makes the stored '1's read
-back wrong after the same hold, bit by bit.  The HSPICE-compatible parsing
-the bench uses is checked to give the same numbers as the default on a cell
-bench."""
+back wrong after the same hold, bit by bit (on a valid solution whose read path
+is shown to work).  The HSPICE-compatible parsing the bench uses is checked to
+give the same numbers as the default on a cell bench, and where it does not:
+devices on an edge two model bins share, at ff (issue 15).  The bench's
+refusal of invalid solutions: tests/test_pattern_ref_case.py."""
 import re
 from collections import Counter
 
@@ -201,6 +203,10 @@ def test_sequence_drives_every_row_of_the_pattern(nets):
 
 def _check_short(v, key, rows=p.SHORT_ROWS):
     assert v["ok"], v["error"]
+    # a solution the circuit can produce (issue 15), its read path shown to read both values
+    assert not v["invalid"] and not v["read_path"], (key, v["invalid"][:3], v["read_path"][:3])
+    lo, hi = p.windows()["rbl"]
+    assert all(lo <= b["rbl"] <= hi and 0 <= b["vref"] <= tech.VDD for b in v["bits"]), key
     assert len(v["bits"]) == 2 * len(rows) * 16, key                   # two read phases
     assert {b["row"] for b in v["bits"]} == set(rows)
     assert v["nerr"] == 0 and v["nerr_ngspice"] == 0, (key, [b for b in v["bits"] if not b["ok"]][:5])
@@ -267,6 +273,10 @@ def test_extracted_deck_runs_writes_and_holds(short_ext):
 def test_planted_fault_hold_at_ground_is_caught(fault):
     v = fault["runs"][("tt", "ones")]
     assert v["ok"], v["error"]
+    # a valid solution whose read path works (its check read a '0' on every column): the
+    # wrong bits are the hold's, not a dead read
+    assert not v["invalid"] and not v["read_path"], (v["invalid"][:3], v["read_path"][:3])
+    assert {b["expect"] for b in v["checks"]} == {0} and all(b["ok"] for b in v["checks"])
     short_ = [b for b in v["bits"] if b["phase"] == "short_hold"]
     long_ = [b for b in v["bits"] if b["phase"] == "long_hold"]
     assert len(short_) == len(long_) == 16
@@ -297,6 +307,50 @@ def test_hspice_parsing_gives_the_same_numbers():
         res[mode] = r.measures
     for k, v in res["default"].items():
         assert res["hs"][k] == pytest.approx(v, rel=1e-3, abs=1e-6), k
+
+
+BINS_BENCH = """* kit MOSFETs inside a model bin and on an edge two bins share, diode-connected at 1.8 V
+* BENCH: drain current of nfet_01v8 / pfet_01v8 at W/L inside a bin (2/0.3, 0.84/0.15) and on a shared bin edge (2/0.25, 0.42/0.25)
+* PARAMS: VD=1.8
+* MEASURES: in_2_0p3 ip_2_0p3 in_0p84_0p15 ip_0p84_0p15 in_2_0p25 ip_2_0p25 in_0p42_0p25 ip_0p42_0p25
+"""
+
+
+def test_hspice_parsing_same_numbers_only_inside_model_bins():
+    """Where 'same numbers' holds (issue 15; docs/hand_analysis.md section 18): at tt every
+    device gives the same current in the two parse modes; at ff (and ss) a device whose L sits
+    on an edge two of the kit's MOSFET bins share (0.25 um here; the bank also has 0.5 and
+    1 um, and W = 1 um) is given the other bin in the hs mode, and the corner's per-bin
+    parameters differ there: its current differs by more than 0.1 %.  A device inside its bin
+    gives the same current to 1e-6 at every corner.  The cell's devices (W/L 0.5/0.15,
+    0.84/0.94, 0.84/0.15) are inside their bins (its write-time bench agrees to 0.1 %, the
+    test above); the bank's periphery is not, so at ss and ff the bank's deck gives close but
+    not identical numbers in the two modes."""
+    geo = {"2_0p3": (2, 0.3), "0p84_0p15": (0.84, 0.15), "2_0p25": (2, 0.25), "0p42_0p25": (0.42, 0.25)}
+    L = [BINS_BENCH.rstrip()]
+    for k, (w, l) in geo.items():
+        L += [f"vn_{k} dn_{k} 0 {{VD}}", f"xn_{k} dn_{k} dn_{k} 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l}",
+              f"vp_{k} dp_{k} 0 {{-VD}}", f"xp_{k} dp_{k} dp_{k} 0 0 sky130_fd_pr__pfet_01v8 w={w} l={l}"]
+    L += [".control", "op"] + [f"let i{t}_{k} = abs(i(v{t}_{k}))" for k in geo for t in ("n", "p")]
+    L += ["print " + " ".join(f"i{t}_{k}" for k in geo for t in ("n", "p")), ".endc", ".end"]
+    bench = sim.write_atomic(sim.BUILD / "test_pattern" / "bins.sp", "\n".join(L) + "\n")
+    rel = {}
+    for corner in ("tt", "ff"):
+        res = {}
+        for mode in ("default", "hs"):
+            j = sim.Job(str(bench), corner, 85.0, tag=f"parse_{mode}")
+            d = sim.SIMDIR / j.name()
+            d.mkdir(parents=True, exist_ok=True)
+            (d / ".spiceinit").write_text("set ngbehavior=hs\n" if mode == "hs" else "")
+            r = sim.run(j)
+            assert r.ok, r.error
+            res[mode] = r.measures
+        rel[corner] = {k: abs(res["hs"][k] / res["default"][k] - 1) for k in res["default"]}
+    inside = ("in_2_0p3", "ip_2_0p3", "in_0p84_0p15", "ip_0p84_0p15")
+    edge = ("in_2_0p25", "ip_2_0p25", "in_0p42_0p25", "ip_0p42_0p25")
+    assert all(rel["tt"][k] < 1e-6 for k in inside + edge), rel["tt"]
+    assert all(rel["ff"][k] < 1e-6 for k in inside), rel["ff"]
+    assert all(rel["ff"][k] > 1e-3 for k in edge), rel["ff"]
 
 
 def test_merged_fingers_keep_every_device():

@@ -121,32 +121,36 @@ def _status(row_id, view):
     return {(p.corner, p.temp): (p.status, p.value) for p in ev[row_id] if p.view == view}
 
 
-CI_CORNERS = ("tt",)
+CI_CORNERS = ("tt", "ss", "ff")
+CI_TEMPS = (27.0, 85.0)
 
 
 @pytest.fixture(scope="module")
 def extracted():
-    # CI: tt 85 C with 4 Monte Carlo points (both rows fail there, see KNOWN);
-    # the long form (make bank) runs s.EXTRACTED_CORNERS with 8 and more
-    out = s.run_extracted(fresh_dir(OUT / "pex"), corners_=CI_CORNERS, mc_n=4)
+    # CI: every point the read_margin row is held at (tt/ss/ff x 27/85 C; the
+    # 27 C margins divided by the 85 C offset of the corner, as on the
+    # schematic) with 4 Monte Carlo points per corner (both rows fail, see
+    # KNOWN); the long form (make bank) runs 8 and more
+    out = s.run_extracted(fresh_dir(OUT / "pex"), corners_=CI_CORNERS, temps=CI_TEMPS, mc_n=4)
     assert not out["failures"], out["failures"]
     return out
 
 
 def test_extracted_view_measured(extracted):
-    """The extracted benches ran and wrote their points: a read at tt 85 C,
-    a real offset distribution (inside the widened search span)."""
+    """The extracted benches ran and wrote their points: a read at every
+    corner and temperature, a real offset distribution at 85 C (inside the
+    widened search span)."""
     pts = extracted["points"]
-    assert set(pts) == {(c, 85.0) for c in CI_CORNERS}
+    assert set(pts) == {(c, t) for c in CI_CORNERS for t in CI_TEMPS}
     sa = s.SenseAmp()
     assert extracted["extracted"]["devices"] == len(sa.sa_devices()) + len(sa.pre_devices())
     span = 1000 * float(s.OFF_WIDE["VSPAN"])
     for key, st in extracted["offset"].items():
         assert st.n == 4 and not st.failures and st.sigma > 0.5, (key, st)
         assert max(abs(v) for v in st.values) < span - 1, (key, st.values)
-    for row in ("read_margin", "sa_offset"):
+    for row, want in (("read_margin", set(pts)), ("sa_offset", {(c, 85.0) for c in CI_CORNERS})):
         doc = sim.load(f"bank/{row}")
-        assert {(p["corner"], p["temp"]) for p in doc["points"] if p["view"] == "extracted"} == set(pts)
+        assert {(p["corner"], p["temp"]) for p in doc["points"] if p["view"] == "extracted"} == want
 
 
 # Known failure, measured (hand_analysis.md section 16): the extracted slice

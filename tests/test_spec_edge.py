@@ -293,3 +293,12 @@ def test_timer_read_need_is_the_tables():
     m = {"slack_ns": 0.1, "ts_ns": 1, "t_need_ns": 0.9, "d1": 1.8, "d0": 0.0}
     assert not T.read_checks(dict(m, margin_mv=need * (1 + EDGE)))
     assert any("margin at SAE" in e for e in T.read_checks(dict(m, margin_mv=need * (1 - EDGE))))
+
+
+def test_device_rating_is_the_stress_rows_limit():
+    """The blocks check device stress against tech.V_RATING_1V8: the same
+    number as the device_stress row's limit (one number, two names)."""
+    from umtile import tech
+    row = spec.row_of("device_stress")
+    for c in row["corners"]:
+        assert spec.limit_of("device_stress", c) == tech.V_RATING_1V8

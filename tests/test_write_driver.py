@@ -13,17 +13,14 @@ match with pins; planted fault: a wrong gate net in the netlist -> LVS fails."""
 from __future__ import annotations
 
 import pytest
-import yaml
 
-from umtile import sim, tech
+from umtile import sim, spec, tech
 from umtile.periph import write_driver as w
-from umtile.sim import ROOT
 
 
-def _limit(corner: str) -> float:
-    rows = yaml.safe_load((ROOT / "spec" / "bank16x16.yaml").read_text())["rows"]
-    row = next(r for r in rows if r["id"] == "write_time")
-    return row["limit"][corner]
+def _ok(corner: str, value: float) -> bool:
+    """The write_time row's verdict (umtile.spec.judge, the table's one comparison)."""
+    return spec.judge(spec.row_of("write_time"), corner, value) == "pass"
 
 
 CORNERS = ("tt", "ss", "ff")
@@ -51,8 +48,8 @@ def res():
 def test_write_time_through_the_driver(res):
     assert set(res["points"]) == {(c, 85.0) for c in CORNERS}
     for (c, t), m in res["points"].items():
-        assert 0 < m["tw1_ns"] <= _limit(c), (c, t, m["tw1_ns"])
-        assert 0 < m["tw0_ns"] <= _limit(c), (c, t, m["tw0_ns"])
+        assert 0 < m["tw1_ns"] and _ok(c, m["tw1_ns"]), (c, t, m["tw1_ns"])
+        assert 0 < m["tw0_ns"] and _ok(c, m["tw0_ns"]), (c, t, m["tw0_ns"])
 
 
 def test_levels_and_hold(res):
@@ -73,7 +70,7 @@ def test_fault_weak_pullup_misses_the_limit():
     weak = w.WriteDriver(wp_out=0.42, nfp_out=1, wn_out=0.42, nfn_out=1, lp_out=1.0)
     r = sim.run(w.job(weak, "ss", 85.0, tag="fault_weak"))
     assert r.ok, r.error
-    assert r.measures["tw1_ns"] > _limit("ss"), r.measures["tw1_ns"]
+    assert not _ok("ss", r.measures["tw1_ns"]), r.measures["tw1_ns"]
 
 
 # ---------------------------------------------------------------- layout
@@ -148,5 +145,5 @@ def test_extracted_write_time_tt85():
     assert not out["failures"], out["failures"]
     assert len(out["devices"]) == len(w.WriteDriver().devices())
     m = out["points"][("tt", 85.0)]
-    assert 0 < m["tw1_ns"] <= _limit("tt") and 0 < m["tw0_ns"] <= _limit("tt"), m
+    assert 0 < m["tw1_ns"] and _ok("tt", m["tw1_ns"]) and 0 < m["tw0_ns"] and _ok("tt", m["tw0_ns"]), m
     assert abs(m["wbl_hi"] - 1.5) < 0.01 and m["stress_v"] <= tech.V_RATING_1V8, m

@@ -129,7 +129,8 @@ def test_fault_dnw_removed_caught_by_lvs():
 
 @pytest.fixture(scope="module")
 def ext():
-    out = w.run_extracted(fresh_dir(OUT / "pex"), ("tt", "ss", "ff"), (27.0,), static_temps=(85.0,))
+    # the transient at both temperatures the device_stress row is held at (saved, view extracted)
+    out = w.run_extracted(fresh_dir(OUT / "pex"), ("tt", "ss", "ff"), (27.0, 85.0), static_temps=(85.0,))
     assert not out["failures"], out["failures"]
     return out
 
@@ -139,7 +140,7 @@ def test_extracted_driver_has_every_device(ext):
 
 
 def test_extracted_timing_and_hold(ext):
-    assert set(ext["points"]) == {(c, 27.0) for c in ("tt", "ss", "ff")}
+    assert set(ext["points"]) == {(c, t) for c in ("tt", "ss", "ff") for t in (27.0, 85.0)}
     for key, m in ext["points"].items():
         assert 20 < m["tpd_rise_ps"] < 1000, (key, m)
         assert 20 < m["trise_ps"] < 1000, (key, m)         # well inside the write pulse

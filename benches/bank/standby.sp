@@ -4,6 +4,11 @@
 * MEASURES: ivdd_na ivwbl_na invw_na ictl_na ibank_na ivneg_na ipw_na ineg_na
 * node names: the bank's ports in lower case, VSS = 0; outputs (OUTP/OUTN/D/DB) left to the bank
 .option gmin=1e-15 reltol=1e-4 abstol=1e-16 klu
+* the operating point by gmin stepping (noopiter), not by Newton from the all-zero guess: the kit's
+* res_xhigh_po has a negative voltage coefficient, so the reference divider has a second, unphysical
+* root at kilovolts that Newton can land in (the pattern bench did, section 33); gmin stepping reaches
+* the physical one
+.option noopiter
 vdd vdd 0 {VDDV}
 vvwbl vwbl 0 {VWBLV}
 vneg vneg 0 {VNEGV}

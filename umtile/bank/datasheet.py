@@ -137,9 +137,11 @@ def pattern_section(results: Path) -> list[str]:
         ok = isinstance(v, (int, float)) and v == 0 and p.get("bits_read", 0) > 0
         rows = p.get("rows") or []
         rtxt = "all 16" if len(rows) == 16 else ",".join(map(str, rows))
+        verdict = ("fail: invalid solution, not judged" if p.get("invalid") else
+                   "fail: read path check failed" if p.get("read_path") else "pass" if ok else "fail")
         L.append(f"| {p.get('view', 'schematic')} | {p.get('corner')} | {p.get('temp', 0):g} | "
                  f"{p.get('pattern')} | {rtxt} | {p.get('hold_ms', 0):g} | {p.get('bits_read', 0)} | "
-                 f"{v} | {'pass' if ok else 'fail'} |")
+                 f"{'—' if v is None else v} | {verdict} |")
     return L + [""]
 
 

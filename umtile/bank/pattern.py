@@ -30,14 +30,26 @@ all zeros, all ones, checkerboard and its inverse (write every row, hold,
 read every row), and a march: w0 on every row, hold, ascending (r0, w1),
 hold, descending (r1, w0), hold, ascending r0 - every cell is written,
 read back, written with its complement and read again, each read a hold
-after the write.  Every bit read is sampled at the sense strobe and judged
-('1' above 0.8 VDD, '0' below 0.2 VDD; anything between is a wrong bit), and
+after the write.  Every bit read is sampled at the sense strobe and judged on
+both outputs of its sense amplifier (a '1': D above 0.8 VDD and DB below 0.2
+VDD; a '0' the other way round; anything else, an unresolved latch among
+them, is a wrong bit), and
 the run prints a per-bit map for every read phase, with the storage node of
 every read cell just before its read (the extracted storage nodes are found
 from their write device and renamed SN_r<r>_c<c>) and its bit line against
 the reference as SAE starts to rise (m<k>_<c>; results m0_min_mv / m1_max_mv).
 The extracted view is Magic's extraction of the bank flattened first
 (hand_analysis.md section 27).
+
+Invalid solutions (issue 15): before any bit is judged, every sampled
+quantity must be one the circuit can produce (``invalid_solution``): the
+reference between VSS and VDD (a resistive divider between them) and the read
+bit lines, the outputs and the storage nodes no more than ``JUNCTION_V``
+beyond their supplies at every strobe.  A run that fails this is reported as
+an INVALID SOLUTION, never judged, never a PASS, and the command exits 2.
+The deck's initial solution comes from gmin stepping (benches/bank/pattern.sp:
+the kit's res_xhigh_po model has an unphysical second root, VREF at -2714 V,
+that Newton from the .ic-pinned guess landed in at ss in the hs parse mode).
 
 The hold (``HOLD_MS``) is the retention_hold row's 10 ms: longer than any
 interval the refresh timer asks for at 85 C (docs/hand_analysis.md section 13:
@@ -82,6 +94,15 @@ SHORT_ROWS_EXT = (0, 15)
 HI, LO = 0.8, 0.2        # a '1' must read above HI * VDD, a '0' below LO * VDD
 TIMEOUT_S = 6 * 3600
 BG_ONE = 1.2             # '1' level of the rows a short sequence leaves alone (written '1': 1.21 V at tt)
+# Validity of a solution (``invalid_solution``): every node of the bank is driven between its
+# supplies (VSS, VDD; the storage node's write path also the hold level), and a diffusion pushed
+# further than a junction's forward drop beyond the well or substrate it sits in (tied to those
+# supplies) is clamped by that junction: a sampled node more than JUNCTION_V beyond its supplies
+# is not a solution of the circuit.  The reference is a resistive divider between VSS and VDD
+# and must lie between them.
+JUNCTION_V = 0.5
+EXIT_INVALID = 2         # the command's exit code when a run's solution is not valid
+CHECK_PHASE = "read_path_check"   # the reads of ``read_path_check`` (judged apart from the pattern)
 
 
 # ====================================================================== netlist
@@ -380,8 +401,9 @@ class Wave:
 @dataclass
 class Sequence:
     text: str                  # seq.inc: sources, transient, samples, nerr
-    reads: list = field(default_factory=list)   # (k, Op, t_sample ps, t_slot ps)
+    reads: list = field(default_factory=list)   # (k, Op, t_sample ps, t_slot ps, t_SAE ps)
     tstop_ps: int = 0
+    vneg: float = HOLD_V       # the run's hold level (the storage node's lowest supply)
 
 
 def instance(ports: list[str]) -> str:
@@ -459,7 +481,7 @@ def sequence(seq: list[Op], net: BenchNet, tm: Timing | None = None, probe: bool
         L.append(f"v_{k.lower()} {k.lower()} 0 pwl({w.pwl()})")
     L.append(".option klu")
     L.append(".control")
-    save = [f"v(d_c{c})" for c in range(COLS)]
+    save = [f"v(d_c{c})" for c in range(COLS)] + [f"v(db_c{c})" for c in range(COLS)]
     if net.rbl:
         save += [f"v({net.rbl[c]})" for c in range(COLS)] + [f"v({net.vref})"]
     if probe:
@@ -472,20 +494,32 @@ def sequence(seq: list[Op], net: BenchNet, tm: Timing | None = None, probe: bool
     L.append("let nerr = 0")
     if net.rbl:
         # names in quotes: an extracted name holds a "/", which a let expression would divide by
-        L += [f"let mb{c} = v(\"{net.rbl[c]}\") - v(\"{net.vref}\")" for c in range(COLS)]
+        L += [f"let rb{c} = v(\"{net.rbl[c]}\")" for c in range(COLS)]
+        L += [f"let vr = v(\"{net.vref}\")"]
+        L += [f"let mb{c} = rb{c} - vr" for c in range(COLS)]
     for k, op, ts, t0, tsae in reads:
+        if net.rbl:
+            # the reference as SAE starts to rise (for the validity check, invalid_solution)
+            L.append(f"meas tran v{k}_0 find vr at={tsae}p")
         for c in range(COLS):
             L.append(f"meas tran q{k}_{c} find v(d_c{c}) at={ts}p")
+            L.append(f"meas tran b{k}_{c} find v(db_c{c}) at={ts}p")
             if net.rbl:
                 # the bit line against the reference as SAE starts to rise (isolation still open)
                 L.append(f"meas tran m{k}_{c} find mb{c} at={tsae}p")
+                L.append(f"meas tran r{k}_{c} find rb{c} at={tsae}p")
             if probe:
                 L.append(f"meas tran s{k}_{c} find v({net.sn[(op.row, c)]}) at={t0}p")
+            # both outputs of the amplifier: the one of the bit read high, the other low
+            # (an unresolved latch, D and DB both low, reads no bit); the read-path
+            # check's reads are judged apart (judge_values), not counted here
+            if op.phase == CHECK_PHASE:
+                continue
             if op.bits[c]:
-                L.append(f"let nerr = nerr + (q{k}_{c} lt {HI}*VDDV)")
+                L.append(f"let nerr = nerr + ((q{k}_{c} lt {HI}*VDDV) or (b{k}_{c} gt {LO}*VDDV))")
             else:
-                L.append(f"let nerr = nerr + (q{k}_{c} gt {LO}*VDDV)")
-    L.append(f"let nread = {len(reads)}")
+                L.append(f"let nerr = nerr + ((q{k}_{c} gt {LO}*VDDV) or (b{k}_{c} lt {HI}*VDDV))")
+    L.append(f"let nread = {sum(op.phase != CHECK_PHASE for _k, op, *_t in reads)}")
     L.append("print nread nerr")
     L.append(".endc")
     return Sequence("\n".join(L) + "\n", reads, tstop)
@@ -493,11 +527,53 @@ def sequence(seq: list[Op], net: BenchNet, tm: Timing | None = None, probe: bool
 
 # ====================================================================== runs
 
+def read_path_check(seq: list[Op]) -> list[Op]:
+    """The operations that show, in the run itself, that the read path works
+    (issue 15: an all-zeros pattern reads right on a sense amplifier whose D
+    never rises).  When the pattern's reads leave a column without a '0' or
+    without a '1' to read (zeros, ones, the planted fault's '1's), the run
+    starts with its first read row written with the missing value(s) as a
+    solid word ('0' first, then '1') and read back at once, so that every
+    column's amplifier must drive DB high and D high within the run, with its
+    bit line above and below the reference (``check_read_path``).  Before the
+    pattern, not after it: a '0' written over a '1' and read back in the very
+    next slot read wrong at tt, ss and ff on the schematic (issue 15), a
+    limit of the bank's read-after-write, not of the read path this checks."""
+    reads = [op for op in seq if op.kind == "r"]
+    r = reads[0].row if reads else next((op.row for op in seq if op.kind != "h"), 0)
+    out = []
+    for e in (0, 1):
+        if any(all(op.bits[c] != e for op in reads) for c in range(COLS)):
+            out += [Op("w", r, (e,) * COLS), Op("r", r, (e,) * COLS, phase=CHECK_PHASE)]
+    return out
+
+
+def check_read_path(bits: list[dict], checks: list[dict]) -> list[str]:
+    """Why a run does not show a working read path (empty: it does): every
+    column must read a '1' (D high, DB low) and a '0' (DB high, D low) right
+    somewhere in the run, the pattern's reads or the check's; every read of
+    the check (solid words, no neighbour of the other value) must read right
+    with its bit line below the reference at SAE for a '1', above it for a '0'."""
+    out = []
+    for b in checks:
+        where = f"read-path check, row {b['row']} col {b['col']} written {b['expect']}"
+        if not b["ok"]:
+            out.append(f"{where}: read D = {b['d']}, DB = {b['db']}")
+        elif b.get("m") is None or (b["m"] >= 0 if b["expect"] else b["m"] <= 0):
+            out.append(f"{where}: bit line - VREF at SAE {b.get('m')} V, on the wrong side")
+    seen = {(b["col"], b["expect"]) for b in bits + checks if b["ok"]}
+    out += [f"column {c} never read a '{e}' right in the run (its amplifier never drove "
+            f"{'D' if e else 'DB'} high)" for c in range(COLS) for e in (0, 1) if (c, e) not in seen]
+    return out
+
+
 def job(pattern: str, corner: str, net: BenchNet, form: str = "short", hold_ms: float = HOLD_MS,
         vneg: float = HOLD_V, rows=range(ROWS), tag: str = "", seq: list | None = None,
-        probe: bool = True, tm: Timing | None = None, hold_steps: int = 100) -> tuple[sim.Job, Sequence]:
+        probe: bool = True, tm: Timing | None = None, hold_steps: int = 100,
+        check: bool = True) -> tuple[sim.Job, Sequence]:
     """The harness job of one pattern (or of the operations ``seq``) on the test
-    netlist ``net`` and its sequence."""
+    netlist ``net`` and its sequence; ``check``: the read-path check
+    (``read_path_check``) comes first where the pattern needs it."""
     params = {"VNEGV": vneg}
     if net.view != "schematic":
         params["CW"] = 0
@@ -506,43 +582,114 @@ def job(pattern: str, corner: str, net: BenchNet, form: str = "short", hold_ms: 
     j = sim.Job(BENCH, corner, TEMP, form, params=params, includes=[str(net.path)],
                 tag=f"{net.view}_{pattern}_h{hold_ms:g}ms{rtag}{tag}"
                 + ("" if hold_steps == 100 else f"_s{hold_steps}"), timeout=TIMEOUT_S)
-    sq = sequence(seq or ops(pattern, hold_ms, rows), net, tm, probe=probe, hold_steps=hold_steps)
+    seq = list(seq or ops(pattern, hold_ms, rows))
+    if check:
+        seq = read_path_check(seq) + seq
+    sq = sequence(seq, net, tm, probe=probe, hold_steps=hold_steps)
+    sq.vneg = vneg
     d = sim.SIMDIR / j.name()
     d.mkdir(parents=True, exist_ok=True)
     (d / "seq.inc").write_text(sq.text)
-    # HSPICE-compatible parsing: the same model library and the same numbers
-    # (hand_analysis.md section 18), but the kit's subcircuits expand in seconds
-    # instead of minutes for the bank's ~2000 device instances
+    # HSPICE-compatible parsing (hand_analysis.md section 18): the kit's subcircuits expand
+    # in seconds instead of minutes for the bank's ~2000 device instances.  The same model
+    # library; the same numbers at tt and for every device inside its model bin, while at ss
+    # and ff a device whose L or W sits on an edge two bins share (0.25, 0.5, 1 um) is given
+    # the other bin (its current up to 3 % off; tests/test_pattern.py): the case of issue 15
+    # reads the same bits either way, its bit-line margins within 1.1 mV.  The initial
+    # solution comes from gmin stepping in either mode (benches/bank/pattern.sp)
     (d / ".spiceinit").write_text("set ngbehavior=hs\n")
     return j, sq
 
 
-_Q = re.compile(r"^\s*([qsm])(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)")
+_Q = re.compile(r"^\s*([qbsmrv])(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)")
 
 
-def judge(res: sim.Result, sq: Sequence) -> dict:
-    """Per-bit verdicts of one run, read from its ngspice log."""
-    out = {"ok": res.ok, "error": res.error, "seconds": res.seconds, "bits": [], "nerr": None}
+def windows(vneg: float = HOLD_V, vdd: float | None = None) -> dict:
+    """The range (V) each sampled quantity of a valid solution lies in (see
+    ``JUNCTION_V``): the reference between VSS and VDD; the data outputs and
+    the read bit lines (VSS .. VDD) and the storage nodes (hold level .. VDD)
+    at most JUNCTION_V beyond their supplies."""
+    vdd = tech.VDD if vdd is None else vdd
+    lo, hi = -JUNCTION_V, vdd + JUNCTION_V
+    return {"vref": (0.0, vdd), "rbl": (lo, hi), "d": (lo, hi), "db": (lo, hi),
+            "sn": (min(0.0, vneg) - JUNCTION_V, hi)}
+
+
+_WHAT = {"vref": "the reference VREF at SAE", "rbl": "read bit line", "d": "D at the strobe",
+         "db": "DB at the strobe", "sn": "storage node before the read"}
+
+
+def invalid_solution(bits: list[dict], vneg: float = HOLD_V, vdd: float | None = None,
+                     need_ref: bool = True) -> list[str]:
+    """Why the solution of a run is not one the circuit can produce (empty: it
+    is valid).  Checked at every strobe, before any bit is judged: the
+    reference (``vref``), each read bit line (``rbl``), D and DB (``d``,
+    ``db``) and the storage node (``sn``) against ``windows``; with
+    ``need_ref`` a strobe whose reference or bit line was not sampled cannot
+    be checked and does not pass either."""
+    win = windows(vneg, vdd)
+    out, seen = [], set()
+    for b in bits:
+        where = f"read {b['read']} (row {b['row']}, phase {b['phase']})"
+        for key, (lo, hi) in win.items():
+            v = b.get(key)
+            col = "" if key == "vref" else f" col {b['col']}"
+            if v is None:
+                if need_ref and key in ("vref", "rbl"):
+                    msg = f"{where}{col}: {_WHAT[key]} not sampled"
+                else:
+                    continue
+            elif lo <= v <= hi:
+                continue
+            else:
+                msg = (f"{where}{col}: {_WHAT[key]} {v:.4g} V, outside {lo:g} .. {hi:g} V")
+            if msg not in seen:
+                seen.add(msg)
+                out.append(msg)
+    return out
+
+
+def judge(res: sim.Result, sq: Sequence, vneg: float | None = None) -> dict:
+    """Per-bit verdicts of one run, read from its ngspice log, after the
+    validity check (``invalid_solution``): a run whose sampled quantities lie
+    outside what the circuit can produce gets ``invalid`` (the reasons) and
+    no verdict (``nerr`` None)."""
+    out = {"ok": res.ok, "error": res.error, "seconds": res.seconds, "bits": [], "nerr": None,
+           "invalid": [], "checks": [], "read_path": []}
     if not res.ok:
         return out
     log = (Path(res.deck).parent / "ngspice.log").read_text()
+    return judge_values(log, sq, out, sq.vneg if vneg is None else vneg, res.measures)
+
+
+def judge_values(log: str, sq: Sequence, out: dict, vneg: float = HOLD_V,
+                 measures: dict | None = None) -> dict:
+    """``judge`` on the text of an ngspice log (the q/b/s/m/r/v samples)."""
     vals = {}
     for line in log.splitlines():
         m = _Q.match(line)
         if m:
             vals[(m.group(1), int(m.group(2)), int(m.group(3)))] = float(m.group(4))
     vdd = tech.VDD
+    out["checks"] = []
     for k, op, *_t in sq.reads:
         for c in range(COLS):
-            q = vals.get(("q", k, c))
+            q, qb = vals.get(("q", k, c)), vals.get(("b", k, c))
             e = op.bits[c]
-            ok = q is not None and (q > HI * vdd if e else q < LO * vdd)
-            out["bits"].append({"read": k, "phase": op.phase, "row": op.row, "col": c, "expect": e,
-                                "d": q, "sn": vals.get(("s", k, c)), "m": vals.get(("m", k, c)),
-                                "ok": ok})
-    out["nerr"] = sum(not b["ok"] for b in out["bits"])
-    out["nerr_ngspice"] = int(res.measures["nerr"])
-    out["nread"] = int(res.measures["nread"])
+            hi_, lo_ = (q, qb) if e else (qb, q)          # the output that must be high / low
+            ok = hi_ is not None and lo_ is not None and hi_ > HI * vdd and lo_ < LO * vdd
+            out["checks" if op.phase == CHECK_PHASE else "bits"].append(
+                {"read": k, "phase": op.phase, "row": op.row, "col": c, "expect": e,
+                 "d": q, "db": qb, "sn": vals.get(("s", k, c)),
+                 "m": vals.get(("m", k, c)), "rbl": vals.get(("r", k, c)),
+                 "vref": vals.get(("v", k, 0)), "ok": ok})
+    out["invalid"] = invalid_solution(out["bits"] + out["checks"], vneg, vdd)
+    out["read_path"] = check_read_path(out["bits"], out["checks"])
+    measures = measures or {}
+    out["nerr_ngspice"] = int(measures["nerr"]) if "nerr" in measures else None
+    out["nread"] = int(measures["nread"]) if "nread" in measures else None
+    # no verdict on an invalid solution: its bits are not what the circuit reads
+    out["nerr"] = None if out["invalid"] else sum(not b["ok"] for b in out["bits"])
     return out
 
 
@@ -589,32 +736,53 @@ def run(form: str = "short", corners_: tuple | None = None, patterns_: tuple | N
     jobs = [job(p, c, net, form, hold_ms, vneg, rows, tag=tag, hold_steps=hold_steps) for c, p in keys]
     with ThreadPoolExecutor(max_workers=sim.workers()) as ex:
         res = list(ex.map(lambda j: sim.run(j, timeout=TIMEOUT_S), [j for j, _ in jobs]))
-    out = {"runs": {}, "failures": [], "elapsed": 0.0, "netlist": str(net.source)}
-    pts = []
+    out = {"runs": {}, "failures": [], "points": [], "elapsed": 0.0, "netlist": str(net.source)}
     for (_c, pat), (j, sq), r in zip(keys, jobs, res):
         v = judge(r, sq)
-        out["runs"][(j.corner, pat)] = v
         if not r.ok:
+            out["runs"][(j.corner, pat)] = v
             out["failures"].append(r.error)
             continue
-        if v["nerr"] != v["nerr_ngspice"]:
-            out["failures"].append(f"{r.deck}: {v['nerr']} wrong bits by the log, "
-                                   f"{v['nerr_ngspice']} by ngspice")
-        bad = [b for b in v["bits"] if not b["ok"]]
-        sns1 = [b["sn"] for b in v["bits"] if b["sn"] is not None and b["expect"] == 1]
-        mg = margins(v["bits"])
-        pts.append({"corner": j.corner, "temp": TEMP, "view": view, "value": v["nerr"],
-                    "pattern": pat, "bits_read": len(v["bits"]), "hold_ms": hold_ms, "vneg": vneg,
-                    "rows": list(rows), "netlist": f"layout bank {net.source.name}",
-                    "sn_one_min": round(min(sns1), 4) if sns1 else None,
-                    "m0_min_mv": mg[0], "m1_max_mv": mg[1],
-                    "seconds": round(r.seconds, 1), "form": form,
-                    "hold_steps": hold_steps,
-                    "maps": bit_maps(v["bits"]), "wrong_bits": bad[:64]})
+        account(out, j.corner, pat, v, r.deck,
+                {"corner": j.corner, "temp": TEMP, "view": view, "pattern": pat,
+                 "hold_ms": hold_ms, "vneg": vneg, "rows": list(rows),
+                 "netlist": f"layout bank {net.source.name}", "seconds": round(r.seconds, 1),
+                 "form": form, "hold_steps": hold_steps})
+    pts = out["points"]
     if save:
         save_points(pts)
-    out["points"] = pts
     out["elapsed"] = time.time() - t0
+    return out
+
+
+def account(out: dict, corner: str, pat: str, v: dict, deck: str, pt: dict) -> dict:
+    """One judged run (``judge``) into ``out`` (its runs, failures and points;
+    ``pt``: the point's fixed fields): an invalid solution is a failure and a
+    point without a value; a run whose read path was not shown to work
+    (``check_read_path``) a failure and a point without a value; otherwise its
+    wrong bits are the point's value."""
+    out["runs"][(corner, pat)] = v
+    pt = dict(pt, value=v["nerr"], bits_read=len(v["bits"]))
+    if v["invalid"]:
+        # not a result: the point says so (and replaces any earlier point of its key)
+        out["failures"].append(f"{deck}: INVALID SOLUTION ({corner} {pat}): "
+                               f"{len(v['invalid'])} sampled values outside what the circuit "
+                               f"can produce, first: {v['invalid'][0]}")
+        out["points"].append(dict(pt, invalid=v["invalid"][:16]))
+        return out
+    if v["nerr"] != v["nerr_ngspice"]:
+        out["failures"].append(f"{deck}: {v['nerr']} wrong bits by the log, "
+                               f"{v['nerr_ngspice']} by ngspice")
+    if v["read_path"]:
+        # the read path did not show that it reads a '1' and a '0': no verdict on the pattern
+        out["failures"].append(f"{deck}: READ PATH CHECK FAILED ({corner} {pat}): {v['read_path'][0]}")
+        pt = dict(pt, value=None, read_path=v["read_path"][:16])
+    bad = [b for b in v["bits"] if not b["ok"]]
+    sns1 = [b["sn"] for b in v["bits"] if b["sn"] is not None and b["expect"] == 1]
+    mg = margins(v["bits"])
+    out["points"].append(dict(pt, sn_one_min=round(min(sns1), 4) if sns1 else None,
+                              m0_min_mv=mg[0], m1_max_mv=mg[1], **spans(v["bits"] + v["checks"]),
+                              maps=bit_maps(v["bits"]), wrong_bits=bad[:64]))
     return out
 
 
@@ -639,6 +807,17 @@ def save_points(pts: list) -> Path:
                                  "source": "umtile.bank.pattern"})
 
 
+def spans(bits: list[dict]) -> dict:
+    """The ranges of the reference and the read bit lines at SAE over a run's
+    strobes (V) and the largest |bit line - VREF| (mV)."""
+    def rng(key):
+        vs = [b[key] for b in bits if b.get(key) is not None]
+        return [round(min(vs), 4), round(max(vs), 4)] if vs else None
+    ms = [abs(b["m"]) for b in bits if b.get("m") is not None]
+    return {"vref_v": rng("vref"), "rbl_v": rng("rbl"),
+            "max_abs_m_mv": round(1000 * max(ms), 1) if ms else None}
+
+
 def margins(bits: list[dict]) -> tuple:
     """(smallest V(RBL) - VREF of a '0', largest of a '1'), mV, as SAE starts to
     rise: a '0' line must sit above the reference and a '1' line below it (the
@@ -654,8 +833,22 @@ def report(out: dict) -> str:
         if not v["ok"]:
             L.append(f"{c} {p}: SIMULATION FAILED: {v['error']}")
             continue
+        if v.get("invalid"):
+            L.append(f"{c} {TEMP:g} C {p}: {len(v['bits'])} bits sampled: INVALID SOLUTION, not judged "
+                     f"({len(v['invalid'])} sampled values outside what the circuit can produce)")
+            L += [f"  invalid: {m}" for m in v["invalid"][:8]]
+            continue
+        passed = v["nerr"] == 0 and not v.get("read_path")
         L.append(f"{c} {TEMP:g} C {p}: {len(v['bits'])} bits read, {v['nerr']} wrong "
-                 f"({v['seconds']:.0f} s)  {'PASS' if v['nerr'] == 0 else 'FAIL'}")
+                 f"({v['seconds']:.0f} s)  {'PASS' if passed else 'FAIL'}")
+        rp = v.get("read_path") or []
+        ck = v.get("checks") or []
+        how = (f"row {ck[0]['row']} written " + " then ".join(sorted({f"all '{b['expect']}'" for b in ck}))
+               + " and read back at once before the pattern, and the pattern's reads") if ck else \
+            "the pattern's reads"
+        L.append(f"  read path ('1' and '0' read right on every column: {how}): "
+                 + ("ok" if not rp else f"FAILED ({len(rp)}):"))
+        L += [f"    {m}" for m in rp[:8]]
         maps = bit_maps(v["bits"])
         for ph, m in maps.items():
             L.append(f"  read phase {ph!r} (rows 0..15, columns 0..15; X = wrong):")
@@ -663,9 +856,10 @@ def report(out: dict) -> str:
         for b in [b for b in v["bits"] if not b["ok"]][:20]:
             sn = "—" if b["sn"] is None else f"{b['sn']:.3f} V"
             d = "none" if b["d"] is None else f"{b['d']:.3f} V"
+            db = "none" if b.get("db") is None else f"{b['db']:.3f} V"
             m = "" if b.get("m") is None else f", bit line - VREF at SAE {1000 * b['m']:.0f} mV"
             L.append(f"  wrong: phase {b['phase']} row {b['row']} col {b['col']} wrote {b['expect']} "
-                     f"read D = {d}, storage node before the read {sn}{m}")
+                     f"read D = {d} (DB = {db}), storage node before the read {sn}{m}")
         sns1 = [b["sn"] for b in v["bits"] if b["sn"] is not None and b["expect"] == 1]
         sns0 = [b["sn"] for b in v["bits"] if b["sn"] is not None and b["expect"] == 0]
         if sns1:
@@ -676,6 +870,11 @@ def report(out: dict) -> str:
         m0, m1 = margins(v["bits"])
         if m0 is not None or m1 is not None:
             L.append(f"  bit line - VREF at SAE: '0' min {m0} mV, '1' max {m1} mV")
+        s = spans(v["bits"] + v.get("checks", []))
+        if s["vref_v"] and s["rbl_v"]:
+            L.append(f"  at SAE: VREF {s['vref_v'][0]:.4f} .. {s['vref_v'][1]:.4f} V, read bit lines "
+                     f"{s['rbl_v'][0]:.4f} .. {s['rbl_v'][1]:.4f} V, "
+                     f"max |bit line - VREF| {s['max_abs_m_mv']:.1f} mV")
     return "\n".join(L)
 
 
@@ -699,11 +898,29 @@ def main(argv=None) -> int:
               save=not fault, tag="_fault" if fault else "", net=net)
     print(report(out))
     print(f"elapsed {out['elapsed']:.1f} s")
-    for f in out["failures"]:
-        print("FAILED:", f)
-    nerr = sum(p["value"] for p in out["points"])
-    print(f"pattern test: {nerr} wrong bits" + (" (planted fault run: VNEG = %g V)" % a.vneg if fault else ""))
-    return 1 if out["failures"] or nerr else 0
+    text, rc = verdict(out, fault_vneg=a.vneg if fault else None)
+    print(text)
+    return rc
+
+
+def verdict(out: dict, fault_vneg: float | None = None) -> tuple[str, int]:
+    """The command's closing lines and exit code: EXIT_INVALID when any run's
+    solution is not valid (named, never counted as read), 1 when a bit is
+    wrong or a run failed, 0 only when every run read every bit right."""
+    L = [f"FAILED: {f}" for f in out["failures"]]
+    bad = [(k, v) for k, v in sorted(out["runs"].items()) if v.get("invalid")]
+    dead = [(k, v) for k, v in sorted(out["runs"].items()) if v.get("read_path") and not v.get("invalid")]
+    nerr = sum(p["value"] for p in out["points"] if p.get("value") is not None)
+    fault = " (planted fault run: VNEG = %g V)" % fault_vneg if fault_vneg is not None else ""
+    if bad:
+        L.append(f"pattern test: INVALID SOLUTION in {len(bad)} run(s) "
+                 f"({', '.join(f'{c} {p}' for (c, p), _v in bad)}): not judged; "
+                 f"{nerr} wrong bits in the valid runs{fault}")
+        return "\n".join(L), EXIT_INVALID
+    L.append(f"pattern test: {nerr} wrong bits{fault}" + (
+        f"; READ PATH CHECK FAILED in {len(dead)} run(s) "
+        f"({', '.join(f'{c} {p}' for (c, p), _v in dead)})" if dead else ""))
+    return "\n".join(L), 1 if out["failures"] or nerr or dead else 0
 
 
 if __name__ == "__main__":

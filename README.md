@@ -8,28 +8,40 @@ negative write-word-line hold.
 
 ```sh
 make bank    # the main job: builds the bank, runs its checks and benches (long form), writes docs/datasheet.md, prints the datasheet table
-make test    # the tests (short forms of every bench), as CI runs them: ends with "N passed, N failed"
+make test    # the tests (short forms of every bench), as CI runs them, then the table held on what they measured: ends with "N passed, N failed"
 ```
 
 Both create `build/venv` with the pinned Python packages (`make setup`) and
 check the tools first (a missing tool stops them there).
+
+`make test` keeps its own results (`build/test-results`, cleared first) and,
+after the tests, holds every binding row of `spec/bank16x16.yaml` on them
+through the table's own comparison (`umtile.spec.hold`): each point at each
+corner and temperature it is held at must pass, or stand in
+`spec/open_points.yaml`, the list of points not yet met (with the figure the
+suite measured there, and why) and of points the suite does not measure. A
+point past its limit that is not listed, a listed point worse than its figure
+by more than 1 % of the limit, or a point not measured and not listed fails
+the run (counted as one failed check in the closing line). The run prints,
+before that line, the binding rows not yet met, each with its best and worst
+figure.
 
 ## Where the project stands
 
 | block | layout | DRC / LVS | benches | spec rows |
 |---|---|---|---|---|
 | primitives (MOS rows, taps, ring, frames, DNW, MIM, res_xhigh_po) | yes | 0 / match, alone and 4x4 | — | — |
-| gc3t cell and 16x16 array | yes; a VSS met2 shield on the mirror edge between facing read bit lines (section 30) | 0 / match | retention, write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
+| gc3t cell and 16x16 array | yes; a VSS met2 shield on the mirror edge between facing read bit lines (section 30) | 0 / match | retention (of a written state only: a state not readable at the start of the hold has retention 0, and the simulated span stands only as a marked lower bound, section 32), write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
 | logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
 | write word-line driver (16-row column, one DNW; N5's gate level-shifted to VNEG in hold) | yes, folded: 38.0 × 56.1 µm (was 53.5 wide; shared body taps, DNW ring on the tiles) | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current (0.003–0.015 nA per row at 85 °C, schematic and extracted), stress ≤ 1.902 V extracted | device_stress (sections 14, 23) |
 | pump, gate-received res_xhigh_po level detector, oscillator (`umtile.periph.hold_layout`) | yes, each and as one loop block (74.3 × 278.0 µm; the detector's resistor bank is most of it), placed in the bank (section 28) | 0 / match; pump DNW-removed and detector tap-swap faults caught | loop with the drivers' real load (60 µs) regulates at tt/ss/ff × 27/85 °C: −0.299…−0.302 V, ripple 7.6–9.6 mV; trip Monte Carlo σ 9 mV (4 seeds); extracted loop −0.277 / −0.272 V (tt 27 / ff 85 °C) with the pump never enabled, not yet diagnosed | hold_level and pump_ripple met on the schematic short form (reservoir started at −0.30 V, 60 µs; tests/test_pump.py); `make bank` runs the long form (from 0 V, 600 µs), whose points fail both on the schematic (−0.04…−0.17 V, ripple 57–136 mV: the pump does not bring the reservoir to the hold level within the window) and replace the short form's in docs/datasheet.md; hold_level fails extracted, pump_ripple extracted 11.7 mV at ff 85 °C (section 20) |
 | sense amplifier row, RBL precharge, reference divider, RWL driver | yes (read row at the column pitch, 36.3 × 82.7 µm) | 0 / match; mis-sized input device caught | column read at V_min, offset Monte Carlo; schematic and extracted | read_margin, sa_offset met on the schematic, fail extracted (−147 mV systematic offset, section 16); a mirrored slice that meets them extracted broke the bank's read and is not on main (section 21) |
 | write-bit-line drivers, row decoder (write enable WE: SEL only in a write) | yes (decoder rows at the row pitch, predecode under row 0) | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses (schematic, extracted) | write_time |
-| refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C, trip Monte Carlo | refresh_interval met (schematic) |
+| refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C (the tests: tt/ss/ff × 27/85 °C), trip Monte Carlo; no interval figure from an array cell or dummy not written past its level (section 32) | refresh_interval met (schematic) |
 | control timer (`umtile.periph.timing`: write pulse from a delay chain, SAE from a replica read bit line of the array's own cells) | yes, 65.6 × 106.1 µm, placed in the bank with its supplies; its outputs are bank ports T_*, not yet wired to the blocks they time (section 28) | 0 / match; replica fault caught | edges at tt/ss/ff × 27/85 °C; SAE tracks the real read on the schematic; extracted: write passes, read margin at SAE 40 mV against 75 (strict xfail, section 24) | — |
 | bank assembly (`python -m umtile.bank`) | every block: array, WWL/RWL columns, decoder (SEL and SELB routed), write-driver row, read row (VSS met2 shields between the facing read bit lines' straps, section 30), reference divider, control timer, hold loop (VNEG routed to the WWL column, PWISO tied to VNEG, NWISO to VDD; the timer's outputs not wired, `Bank.unrouted`) | 0 / unique match with pins on the whole bank; the kit's density deck 0; bit-line short, word-line open, VNEG open and spacing faults caught | Magic extraction of the bank (flattened first: the hierarchical flow gave seven nfets negative drain areas, section 27); the benches run its netlists with the hold loop cut out (section 28) | bank_area fails: 171.2 × 278.0 µm = 47 609 µm², 6.3 × the 7500 µm² limit, the whole bank (no longer partial; the loop block is 43 % of it; sections 17, 19, 21, 23, 28) |
 | pattern test (`python -m umtile.bank.pattern`) | — | — | transistor-level write / 10 ms hold at 85 °C / read on the layout bank's own netlists (LVS reference and Magic extraction), driving the bank's own decoder with its write enable (reads no longer raise the write word line, section 25); schematic short form 0 wrong at tt and ff; extracted (flat extraction, write tail from the extracted word line): 0 of 128 wrong at tt / ss / ff with the read bit lines shielded (was 20 / 0 / 21, the facing read bit line pulling a '0' 0.12 V under VREF); a '0' between two '1's still sits up to 24 mV under VREF, read right by the amplifier's offset (the rest of the pull is the read row's facing IP nodes, section 30); VNEG at 0 V fault caught | — (sections 18, 22, 25, 27, 30) |
-| standby current (`python -m umtile.bank.standby`) | — | — | whole bank in hold at 85 °C plus the hold loop's average current | standby_current met, schematic and extracted (section 22) |
+| standby current (`python -m umtile.bank.standby`) | — | — | whole bank in hold at 85 °C plus the average current of a hold-loop run made with it; a point is a figure only where that loop run holds the hold level (VNEG maximum within the hold_level row, pump enable duty strictly between 0 and 1), otherwise not measured with the reason (section 22.2) | standby_current met on the schematic at tt / ss / ff (185.0 / 154.0 / 216.6 nA); extracted not measured: the extracted loop does not hold the level (VNEG maximum −0.274 / −0.276 / −0.272 V, pump never enabled) |
 | datasheet (`python -m umtile.bank.datasheet`) | — | — | docs/datasheet.md from the spec table and the results | every row |
 
 The bias-level detector is the brief's res_xhigh_po divider detector, in the
@@ -40,7 +52,9 @@ switched res_xhigh_po divider.
 `make bank` clears `build/results`, then runs every step of its recipe
 whatever an earlier step gave: a step whose check fails or which crashes is
 recorded (`scripts/step`: exit code, time and log under `build/flow/bank`) and
-the flow goes on. It then prints every row of `spec/bank16x16.yaml` (rows with
+the flow goes on. It then writes the sign-off rows (`python -m umtile.signoff.ledger`:
+drc_errors and lvs from the bank's own Magic, KLayout and netgen runs in that
+flow, post_extraction from the rows held on the extracted view), prints every row of `spec/bank16x16.yaml` (rows with
 no measurement say `not measured`), writes docs/datasheet.md with the same
 rows and a list of the run's steps, quoting why each failed step failed (a
 check that is not a row of the table, such as the extracted control timer's
@@ -81,11 +95,12 @@ written by `umtile/layout/gds.py` on klayout.db).
 | `umtile/sim` | ngspice harness: corner, temperature, fixed-seed Monte Carlo, parallel runs, results in `build/results` |
 | `umtile/devices.py` | device characterisation over corners and temperatures (`python -m umtile.devices --form long --report docs/device_report.md`) |
 | `umtile/layout`, `umtile/prim` | GDS writer and layout primitives, each emitting its netlist from the same parameters |
-| `umtile/signoff` | Magic `drc(full)`, KLayout `sky130A_mr.drc`, netgen LVS, Magic PEX (`python -m umtile.signoff.drc GDS CELL`, `.lvs`, `.pex`) |
-| `umtile/spec` | `python -m umtile.spec check`: every row of `spec/bank16x16.yaml` beside its limit and the brief's wording |
+| `umtile/signoff` | Magic `drc(full)`, KLayout `sky130A_mr.drc`, netgen LVS, Magic PEX (`python -m umtile.signoff.drc GDS CELL`, `.lvs`, `.pex`); the sign-off ledger (`python -m umtile.signoff.ledger`): the table's rows drc_errors and lvs from the sign-off runs of real blocks (`record=True`: the bank in `make bank`, every block's sign-off test in `make test`; planted faults are not recorded), post_extraction from the table's own extracted points (the binding rows failing on the extracted view; never a pass while one of their extracted points is not measured) |
+| `umtile/spec` | `python -m umtile.spec check`: every row of `spec/bank16x16.yaml` beside its limit and the brief's wording; `hold`: the suite's hold of the table against `spec/open_points.yaml`; `open`: a run's points that do not pass, in that list's form. One comparison (`spec.judge`) serves the check, the datasheet, the hold, the tests and the block benches that need a limit (the control timer's read need is read_margin × sa_offset from the table) |
 | `umtile/flow.py`, `scripts/step` | the steps of `make bank`: each step's exit code, time and log, and the summary that ends the flow |
 | `benches/` | ngspice decks, one per figure; header lines `* PARAMS:` and `* MEASURES:` |
 | `spec/bank16x16.yaml` | the single source of limits |
+| `spec/open_points.yaml` | the table's points that `make test` does not find met, each with the suite's figure and why, and the points it does not measure |
 | `docs/hand_analysis.md` | the hand analysis the limits come from; `docs/device_report.md` the measured device numbers it uses |
 | `docs/references` | the reference documents, copied unchanged |
 | `build/` | everything generated (GDS, raw, extraction, results): git-ignored |
