@@ -51,6 +51,9 @@ FLOW      ?= $(BUILD)/flow/bank
 DATASHEET ?= docs/datasheet.md
 STEP       = scripts/step $(FLOW)
 
+# the results every step writes and the table reads: this run's own (not a
+# folder UMTILE_RESULTS may name in the caller's environment, e.g. make test's)
+bank: export UMTILE_RESULTS = $(abspath $(BUILD)/results)
 bank: tools setup
 	rm -rf $(BUILD)/results $(FLOW)
 	@$(STEP) $(PY) -m umtile.devices --form long --report docs/device_report.md

@@ -3,8 +3,9 @@ issue 5): pump, oscillator and detector cells stacked on shared spines, the
 pump's reservoir MIM over the oscillator.  DRC 0 (Magic drc(full), KLayout
 sky130A_mr.drc feol/beol/offgrid), hierarchical LVS unique match with pins;
 the reservoir stands over logic; the loop bench (benches/pump/loop.sp) on
-the Magic-extracted blocks at tt 27 C (short form) regulates VNEG below
-ground within the rating."""
+the Magic-extracted blocks at tt 27 C (a 60 us smoke run of the short form)
+holds VNEG below ground within the rating (whether it regulates is in the
+point's 'problems'; hold_level extracted is the table's)."""
 from __future__ import annotations
 
 import pytest
@@ -47,7 +48,11 @@ def test_reservoir_over_logic(blk):
 
 @pytest.fixture(scope="module")
 def ext():
-    o = h.run_extracted(fresh_dir(OUT / "pex"), points=(("tt", 27.0),), save=False, schematic=False)
+    # a smoke run (not saved): the bench's window logic with a 60 us run, as
+    # long as the short form used to be; the saved extracted points (make bank)
+    # use the bench's own window, as the schematic loop does
+    o = h.run_extracted(fresh_dir(OUT / "pex"), points=(("tt", 27.0),), save=False, schematic=False,
+                        params={"TUP": "20u", "TSKIP": "0u", "TWIN": "40u"})
     assert not o["failures"], o["failures"]
     return o
 
@@ -55,6 +60,7 @@ def ext():
 def test_extracted_loop_holds_vneg_below_ground(ext):
     m = ext["points"][("tt", 27.0, "extracted")]
     assert -0.40 < m["vneg_max"] < -0.20, m
+    assert abs(m["twin_us"] - 40.0) < 0.1, m           # the window asked for, not the bench's default
     assert m["ripple_mv"] < 50, m
     assert m["vstress_max"] < tech.V_RATING_1V8, m
     # every device of the three blocks came through the extraction (a resistor: one per segment)

@@ -1,8 +1,9 @@
 """Read column (umtile.periph.sense_amp), short form, schematic: a 16-cell
 column read '1' (storage node at V_min after the worst retention) and '0'
 through precharge + sense amplifier against the divider reference at
-tt 85 C, ss 27 C (the weakest '1': slow nfet, cold) and ff 85 C (the leakiest
-'0'); the long form (make bank) reads every corner at 27 and 85 C; the sense amplifier's offset by fixed-seed Monte Carlo
+tt, ss and ff x 27 and 85 C (every point the read_margin row is held at; ss
+27 C is the weakest '1', ff 85 C the leakiest '0'); the long form (make
+bank) adds sf and fs; the sense amplifier's offset by fixed-seed Monte Carlo
 (8 points per corner at 85 C); the spec rows read_margin and sa_offset judged
 on the points written; and a planted fault (the reference divider mis-sized)
 that the read check must catch."""
@@ -14,7 +15,7 @@ from umtile import sim, spec, tech
 from umtile.periph import sense_amp as s
 
 
-POINTS = (("tt", 85.0), ("ss", 27.0), ("ff", 85.0))
+POINTS = tuple((c, t) for c in ("tt", "ss", "ff") for t in (27.0, 85.0))     # every read_margin point
 
 
 def _status(row_id):

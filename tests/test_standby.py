@@ -49,9 +49,14 @@ def nets():
 
 @pytest.fixture(scope="module")
 def loop():
-    """The schematic hold loop at tt/ss/ff 85 C, run here (short form): each
-    point its current with the same run's hold level and pump duty."""
-    lp = sb.run_loop(CORNERS, VIEW)
+    """The schematic hold loop at tt/ss/ff 85 C (short form): each point its
+    current with the same run's hold level and pump duty.  Taken from the
+    loop's result file where this suite's loop test (tests/test_pump.py, the
+    same deck and load) has saved it with those figures, else run here."""
+    lp = {c: p for c, p in sb.loop_points(VIEW).items() if p.get("form") == "short"}
+    missing = tuple(c for c in CORNERS if c not in lp)
+    if missing:
+        lp.update(sb.run_loop(missing, VIEW))
     bad = {c: p["error"] for c, p in lp.items() if p.get("error")}
     assert not bad, bad
     return lp
@@ -116,7 +121,7 @@ def test_planted_loop_that_does_not_hold(nets, tmp_path):
     """A real loop run whose hold level is tied to ground (FAULT): its
     standby point is written not measured, with the reason, and the table
     does not pass it; the CLI's report prints the reason."""
-    bad = sb.run_loop(("tt",), VIEW, ILOAD="1n", FAULT=1, TSTOP="20u")["tt"]
+    bad = sb.run_loop(("tt",), VIEW, ILOAD="1n", FAULT=1, TUP="20u", TSKIP="0u", TWIN="20u")["tt"]
     assert not bad.get("error"), bad
     assert spec.judge(_row("hold_level"), "tt", bad["hold_v"]) == "FAIL", bad
     out = sb.run((VIEW,), ("tt",), save=False, loop={(VIEW, "tt"): bad}, netlists={VIEW: nets[VIEW]})

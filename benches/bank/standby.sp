@@ -6,7 +6,7 @@
 .option gmin=1e-15 reltol=1e-4 abstol=1e-16 klu
 * the operating point by gmin stepping (noopiter), not by Newton from the all-zero guess: the kit's
 * res_xhigh_po has a negative voltage coefficient, so the reference divider has a second, unphysical
-* root at kilovolts that Newton can land in (the pattern bench did, section 33); gmin stepping reaches
+* root at kilovolts that Newton can land in (the pattern bench did, section 18); gmin stepping reaches
 * the physical one
 .option noopiter
 vdd vdd 0 {VDDV}

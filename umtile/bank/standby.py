@@ -125,6 +125,11 @@ def loop_reasons(lp, view: str, corner: str, row: dict) -> list:
     if not 0.0 < duty < 1.0:
         why.append(f"the loop does not regulate: pump enable duty {duty:g} "
                    f"({'pump never enabled' if duty <= 0 else 'pump always enabled'})")
+    # the loop bench's own reasons its run is not a measurement of regulation
+    # (umtile.periph.hold_loop.problems), those not already given above
+    for w in lp.get("problems") or []:
+        if not w.startswith("EN duty"):
+            why.append(f"the loop run is not a regulation measurement: {w}")
     return why
 
 
@@ -176,7 +181,8 @@ def run_loop(corners, view: str, form: str = "short", **params) -> dict:
                 pts[p["corner"]] = {"corner": p["corner"], "temp": key[1], "view": view,
                                     "value": p["value"], "hold_v": by["hold"].get(key),
                                     "en_duty": by["en_duty"].get(key), "ripple_mv": by["ripple"].get(key),
-                                    "load_a": None if by["load"].get(key) is None else by["load"][key] * 1e-9}
+                                    "load_a": None if by["load"].get(key) is None else by["load"][key] * 1e-9,
+                                    "problems": list(out.get("problems", {}).get(key, []))}
         elif view == "extracted":
             from umtile.periph import hold_layout
             src = "umtile.periph.hold_layout.run_extracted"
@@ -190,7 +196,8 @@ def run_loop(corners, view: str, form: str = "short", **params) -> dict:
                 if v == "extracted" and _num(t) == TEMP and c in corners:
                     pts[c] = {"corner": c, "temp": TEMP, "view": v, "value": m.get("iavg_na"),
                               "hold_v": m.get("vneg_max"), "en_duty": m.get("en_duty"),
-                              "ripple_mv": m.get("ripple_mv"), "load_a": _amps(m.get("iload"))}
+                              "ripple_mv": m.get("ripple_mv"), "load_a": _amps(m.get("iload")),
+                              "problems": list(m.get("problems") or [])}
         else:
             raise ValueError(f"view {view!r} not in {VIEWS}")
     except (sim.SimError, OSError, RuntimeError, ValueError, KeyError) as e:

@@ -1009,13 +1009,19 @@ def extracted_netlists(out: Path) -> dict:
 
 def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), form: str = "short",
                   save: bool = True, iload: str | None = None, only: bool = False,
-                  schematic: bool = True) -> dict:
+                  schematic: bool = True, params: dict | None = None) -> dict:
     """The loop bench (benches/pump/loop.sp, hold_loop's load policy: 16 x the
     WWL driver's measured hold current per corner unless ``iload``) on the
     extracted pump, oscillator and detector, and (``schematic``) on the
     schematic at the same points for comparison (not saved); with ``only``
-    also one block extracted at a time.  The extracted points are saved with
-    view 'extracted' (hold_level, pump_ripple, loop_current)."""
+    also one block extracted at a time.  The window is the schematic loop's
+    (hold_loop: TSKIP after the first regulation, the bench's TWIN; the long
+    form from 0 V); ``params`` overrides bench parameters (e.g. a shorter
+    TWIN for a smoke test; such a run must not be saved).  Each point's
+    measures carry 'problems' (hold_loop.problems: why they are not a
+    measurement of regulation).  The extracted points are saved with view
+    'extracted' (hold_level, pump_ripple, loop_current), each marked
+    'regulated'."""
     import time
     from umtile import sim
     from umtile.periph import hold_loop
@@ -1027,7 +1033,7 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
     loads = {} if iload else hold_loop.bank_load(tuple(cs), tuple(ts))
     jobs = []
     for c, t in points:
-        p = {"ILOAD": iload or f"{loads[(c, t)]:.4g}"}
+        p = dict(params or {}, ILOAD=iload or f"{loads[(c, t)]:.4g}")
         jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted"))
         if schematic:
             jobs.append(hold_loop.loop_job(c, t, form, **p))
@@ -1037,24 +1043,30 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
                                     tag=f"extracted_{which}_only"))
     res = sim.run_many(jobs)
     o = {"failures": [r.error for r in res if not r.ok], "points": {}, "pex": x["pex"]}
-    pts = {"hold": [], "ripple": [], "current": []}
+    pts = {k: [] for k in ("hold", "ripple", "current", "window", "en_duty", "load")}
+    pts["problems"] = {}
     for r in res:
         if not r.ok:
             continue
         m = r.measures
         view = r.job.tag if r.job.tag.startswith("extracted") else "schematic"
-        o["points"][(r.job.corner, r.job.temp, view)] = dict(m, iload=r.job.params["ILOAD"])
+        why = hold_loop.problems(m, doubled=form == "long")
+        o["points"][(r.job.corner, r.job.temp, view)] = dict(m, iload=r.job.params["ILOAD"], problems=why)
         if view == "extracted":
-            base = {"corner": r.job.corner, "temp": r.job.temp, "view": "extracted",
-                    "load_a": r.job.params["ILOAD"]}
-            pts["hold"].append(dict(base, value=m["vneg_max"]))
-            pts["ripple"].append(dict(base, value=m["ripple_mv"]))
-            pts["current"].append(dict(base, value=m["iavg_na"]))
+            base = {"corner": r.job.corner, "temp": r.job.temp, "view": "extracted"}
+            for k, n in (("hold", "vneg_max"), ("ripple", "ripple_mv"), ("current", "iavg_na"),
+                         ("window", "twin_us"), ("en_duty", "en_duty")):
+                pts[k].append(dict(base, value=m[n]))
+            pts["load"].append(dict(base, value=1e9 * hold_loop._si(r.job.params["ILOAD"])))
+            pts["problems"][(r.job.corner, r.job.temp)] = why
+    if save and params:
+        raise ValueError(f"run_extracted: bench parameters {sorted(params)} change the window; not saved")
     if save:
         ex = {"form": form, "source": "umtile.periph.hold_layout"}
-        sim.merge_points("periph/hold_level", "extracted", pts["hold"], dict(ex, unit="V"))
-        sim.merge_points("periph/pump_ripple", "extracted", pts["ripple"], dict(ex, unit="mV"))
-        sim.merge_points("periph/loop_current", "extracted", pts["current"], dict(ex, unit="nA"))
+        held = hold_loop.table_points(pts, form)      # the same rule as the schematic loop's points
+        sim.merge_points("periph/hold_level", "extracted", held["hold"], dict(ex, unit="V"))
+        sim.merge_points("periph/pump_ripple", "extracted", held["ripple"], dict(ex, unit="mV"))
+        sim.merge_points("periph/loop_current", "extracted", held["current"], dict(ex, unit="nA"))
     o["elapsed"] = time.time() - t0
     return o
 
@@ -1064,9 +1076,9 @@ def signoff(g: Path, cell: str, sp: Path, d: Path) -> dict:
     LVS of one written block: {'magic', 'klayout', 'lvs'} results."""
     from umtile.signoff.drc import klayout_drc, magic_drc
     from umtile.signoff.lvs import lvs
-    return {"magic": magic_drc(g, cell, d),
-            "klayout": klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True),
-            "lvs": lvs(g, cell, sp, outdir=d)}
+    return {"magic": magic_drc(g, cell, d, record=True),
+            "klayout": klayout_drc(g, cell, d, feol=True, beol=True, offgrid=True, record=True),
+            "lvs": lvs(g, cell, sp, outdir=d, record=True)}
 
 
 def signed_off(which: str, d: Path, dnw: bool = True) -> tuple:
@@ -1131,10 +1143,14 @@ def main(argv=None) -> int:
         return 0 if all(isinstance(o[k], dict) for k in ("schematic", "extracted")) else 1
     if a.extracted:
         o = run_extracted(points=(("tt", 27.0),), save=False, only=True) if a.only else run_extracted()
-        print("corner temp view                  hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)")
+        print("corner temp view                  hold(V)  avg(V)   ripple(mV)  I(nA)  stress(V)  EN duty  load(A)  "
+              "t_reg(us)  window(us)")
         for (c, t, v), m in sorted(o["points"].items()):
             print(f"{c:>4} {t:4g} {v:20s}  {m['vneg_max']:7.4f}  {m['vneg_avg']:7.4f}  {m['ripple_mv']:9.2f}  "
-                  f"{m['iavg_na']:6.1f}  {m['vstress_max']:7.3f}  {m['en_duty']:5.2f}  {m['iload']}")
+                  f"{m['iavg_na']:6.1f}  {m['vstress_max']:7.3f}  {m['en_duty']:5.2f}  {m['iload']}  "
+                  f"{m['t_reg_us']:8.1f}  {m['twin_us']:8.0f}")
+            for why in m["problems"]:
+                print(f"      not a regulation measurement: {why}")
         for k, r in o["pex"].items():
             print(f"pex {k}: {r.n_devices} devices, {r.n_caps} caps, {r.total_cap_fF:.0f} fF")
         print(f"elapsed {o['elapsed']:.0f} s")

@@ -1133,12 +1133,55 @@ What the bench simplifies, and why no failure mode is hidden by it:
   of 2755 for ngspice to evaluate (1747 instead of 2419 without the decoders).
 * ngspice parses the deck in its HSPICE-compatible mode (`.spiceinit`:
   `set ngbehavior=hs`): the default mode expands the kit's device
-  subcircuits in a time that grows with the square of their number (measured:
-  17 s for 256 cells, 53 s for 512, 140 s for the bank); the hs mode takes
-  5 s for the bank. Same library, same models, same numbers: the cell's
-  write-time bench gives the same figures in both modes to 0.1 %
-  (tests/test_pattern.py), and the first bank run gave identical storage
-  node and output samples (1.207021 V / −0.0431 V) either way.
+  subcircuits in a time that grows with the square of their number
+  (measured: 17 s for 256 cells, 53 s for 512, 140 s for the bank); the hs
+  mode takes 5 s for the bank. Same library and models; **the same numbers
+  where a device lies inside one of the kit's MOSFET bins, and at tt, sf and
+  fs for every device; not at ss and ff for a device whose L or W is an edge
+  two bins share** (L 0.18, 0.25, 0.5, 1, 2, 4, 8 µm; W 0.55, 1, 3, 5, 7 µm):
+  ngspice gives it the other bin in the hs mode and the corner's per-bin
+  parameters differ there (diode-connected at 1.8 V, 85 °C: 2/0.25 nfet
+  +1.08 % at ss, −0.94 % at ff; 0.42/0.25 pfet +1.90 % at ss, −2.88 % at
+  ff; tests/test_pattern.py `test_hspice_parsing_same_numbers_only_inside_model_bins`).
+  The cell's devices are inside their bins (its write-time bench agrees to
+  0.1 %); 256 of the bank's 485 MOSFET lines are on an edge (204 of them
+  the 0.25 µm pfets). On the bank's deck (issue 15's case: ss, rows 2, 7,
+  9, 12, zeros / ones / checker) the two modes read the same bits (0 of 64
+  wrong each), the bit-line margins within 1.1 mV ('0' min +35.2 / +35.4,
+  +33.5 / +32.4 mV hs / default).
+* The initial transient solution comes from gmin stepping
+  (`.option noopiter`), not from Newton started at the storage nodes'
+  `.ic` values: the kit's `res_xhigh_po` body resistance is
+  rbody·(1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²)) with bp2 = −0.1228, zero at
+  20 V across the divider's 0.6 µm body and 679 V across its 72 µm body and
+  negative beyond, so the reference divider has a second DC root with both
+  bodies negative. At ss on rows 2, 7, 9, 12 the hs mode's Newton reached it
+  (VREF −2713.87 V, the amplifiers' reference inputs −355.8 V, from the
+  first time point); the default mode, steered there by a `.nodeset`,
+  converges to the same −2713.87 V, so it is a root of the same equations,
+  not a different parse. With gmin stepping both modes start at VREF =
+  5.13 µV (divider off) and read every bit right; the initial solution costs
+  6 s more a deck. The standby bench (`benches/bank/standby.sp`, an
+  operating point of the same bank) takes its operating point the same way:
+  measured with and without, the same bank currents at tt / ss / ff,
+  schematic and extracted (ibank 4.156 / 2.334 / 11.03 → 11.02 nA schematic),
+  and with the divider left on (ENBL = 0) 3351 / 3348 / 3360 nA either way.
+* The bench refuses what the circuit cannot produce
+  (`umtile.bank.pattern.invalid_solution`): at every strobe the reference
+  within VSS … VDD, the read bit lines, D and DB within 0.5 V of VSS … VDD,
+  the storage node within 0.5 V of the hold level … VDD (a junction to its
+  well clamps a diffusion before that). A run outside is an INVALID
+  SOLUTION: not judged, no PASS, exit 2. A bit reads right only when both
+  amplifier outputs do (D and DB), and every run must read a '1' and a '0'
+  right on every column: zeros and ones runs start with the missing value
+  written to their first row and read back at once (bit line on the right
+  side of VREF). Before this the all-zeros run passed on the −2714 V
+  solution, its 64 '0's 'read' against a reference 2.7 kV below the bit
+  lines.
+* Found with it: a '0' written over a '1' and read back in the very next
+  slot reads as a '1' at ss, tt and ff (bit line +23.6 / +24.3 / +32.5 mV
+  above VREF at SAE), right 1 µs later at ss (+25.5 mV) — the pattern test
+  never reads a row right after writing it, so it does not cover this.
 * Bit-line wires: 5 fF of met2 on every WBL and RBL (bench load, as the
   column benches); 0 for an extracted netlist that carries its wires.
 * Short form (CI): tt and ff at 85 °C, one sequence — ⇑w(checkerboard),
@@ -1882,6 +1925,82 @@ the difference is in the bank's reference path and bit-line load. The
 extracted pattern test is a strict xfail that states these figures; the fix
 (the reference's settling and its level against the '0' line in the bank)
 is open.
+
+### 22.2 A standby point counts only where the loop holds the level (issue 19)
+
+**Cause.** `standby_current` was computed as the bank's DC current plus a loop current. Nothing checked that the loop
+run supplying that current held the hold level. The loop current came from one of two places:
+`periph/loop_current.json`, which carries only the current (its hold level is in another file, `periph/hold_level.json`,
+and its pump duty is not kept at all), or a loop run made by `standby.run_loop`, which threw away everything except
+`iavg_na`. The extracted loop's pump is never enabled (EN duty 0). Its VNEG drifts up from the −0.30 V preset to −0.274 V,
+and it draws only the oscillator's and detector's current, about one third of what a regulating loop draws. So the
+extracted standby "passed" at 68 / 45 / 78 nA, the current of a bank whose hold is not there.
+
+**Rule now** (`umtile/bank/standby.py`):
+
+- Each loop point keeps, next to its current, the hold figures from the same run: `hold_v` (VNEG max), `en_duty`,
+  `ripple_mv`, `load_a`, `form` and `source` (with the run's time).
+- `run_loop` builds these from one `hold_loop.run` output for the schematic, or from one
+  `hold_layout.run_extracted` measure dict for the extracted view.
+- A point from `periph/loop_current.json` is used only if it carries `hold_v` and `en_duty` itself. The loop's files do
+  not do that today, so `--run-loop` runs the loop here, in the short form by default (`--loop-form long` is possible).
+- A standby point is written with `value: null` (not measured, never a pass), with the reason in `not_measured`, when
+  its loop run:
+  - failed,
+  - belongs to another view, corner or temperature,
+  - has no hold figures of its own,
+  - has a VNEG max that fails the table's `hold_level` row at that corner (`spec.judge`; the limit is read from the
+    table), or
+  - has a pump duty of 0 or 1 (not regulating).
+- The bank's parts and the loop's figures stay in the point. The CLI prints `NOT MEASURED: ...` with the reason and
+  exits 1.
+
+**Measured** (`UMTILE_BUILD=/work/build-h19 python -m umtile.bank.standby --run-loop`, 184 s, exit 1; loop short form,
+60 µs from −0.30 V, run by the standby step; 85 °C):
+
+| view | corner | bank (nA) | loop (nA) | loop VNEG max (V) | EN duty | total (nA) | table |
+|---|---|---|---|---|---|---|---|
+| schematic | tt | 4.156 | 180.88 | −0.3022 | 0.472 | **185.04** | pass |
+| schematic | ss | 2.333 | 151.67 | −0.2995 | 0.618 | **154.01** | pass |
+| schematic | ff | 11.028 | 205.57 | −0.3008 | 0.313 | **216.59** | pass |
+| extracted | tt | 3.906 | 63.77 | −0.2741 | 0.000 | — | not measured |
+| extracted | ss | 2.077 | 43.05 | −0.2755 | 0.000 | — | not measured |
+| extracted | ff | 10.769 | 67.68 | −0.2715 | 0.000 | — | not measured |
+
+The excess term is 0 at every point: the bank's VNEG current (0.095 / 0.061 / 0.231 nA schematic, 0.080 / 0.045 /
+0.216 nA extracted) stays under the loop bench's load (0.104 / 0.070 / 0.236 nA).
+
+The CLI prints, for each extracted point:
+
+    NOT MEASURED: standby_current extracted tt 85 C: the loop does not hold the hold level: its VNEG max -0.2741 V > hold_level limit -0.285 V; the loop does not regulate: pump enable duty 0 (pump never enabled)
+
+`python -m umtile.spec check` on those results: standby_current schematic 185 / 154 / 216.6 nA pass; extracted tt / ss
+/ ff not measured.
+
+The code before this change, run the same way (same build dir, fresh), printed extracted totals of 67.67 / 45.12 /
+78.44 nA from the same loop currents (63.77 / 43.05 / 67.68 nA). That is the issue's case.
+
+A failed loop run (the loop bench with `TSTOP=bad`, ss, a scratch call of `run_loop` + `run`) prints:
+`NOT MEASURED: standby_current schematic ss 85 C: hold-loop run failed: .../run.sp: measures missing [...]; ... Formula() error`.
+
+The schematic loop with VNEG tied to ground (`run_loop(("tt",), "schematic", ILOAD="1n", FAULT=1, TSTOP="20u")`) gives
+VNEG max 0.00004 V, EN duty 1.0 and loop current 191.9 nA. The standby point is not measured, with both reasons.
+
+**Tests** (tests/test_standby.py, 6 tests): `taskset -c 6,7 build/venv/bin/python -m pytest -q -p no:cacheprovider
+tests/test_standby.py` took 127 s on two cores (load average 5 to 10 from the other helpers). The earlier version took
+144 s summed in §29's table.
+
+- The schematic loop and bank run at tt / ss / ff 85 °C. The points are saved to `bank/standby_current.json` in the
+  results (`sim.RESULTS`) and judged with `spec.evaluate`.
+- Each point's loop figures are checked against the loop run's own figures.
+- A planted test runs a real loop with VNEG grounded: its point is written not measured, and `spec.evaluate` does not
+  pass it.
+- Another planted test changes one figure at a time in a good loop point (VNEG max 1 mV above the table's limit, duty 0,
+  duty 1, a failed run, no hold figures, a bare current, another view, another temperature). Each must be refused, and
+  the unchanged point accepted.
+- The ENB fault test is kept.
+- With the hold check removed (a plugin setting `loop_reasons` to return `[]`), the two planted tests fail: 4 passed,
+  2 failed.
 
 ## 23. Folded word-line driver columns (issue 6) [bank_area, device_stress, write_time]
 
@@ -3097,3 +3216,99 @@ pump_ripple, and fails both; the README's block table now says which form
 meets them. The rows drc_errors, lvs and post_extraction have no writer
 (`not measured` in every run): the bank's own sign-off prints its DRC and LVS
 but saves no point for them.
+
+## 32. Retention only of a state that was written (issue 18)
+
+The retention bench timed the first crossing of V_min from t = 0 with
+TSTOP preset: a '1' written with the word line at 1.0 V (0.50 V after the
+write at ff, 85 C) or 0.7 V (0.28 V) never crossed V_min from above and was
+reported as 100 ms, eight times the retention of the cell written at 1.8 V
+(12.25 ms). The state is now judged at the start of the hold (20 ns, where
+vsn1_hold0 / vsn0_hold0 are measured): not readable there, retention 0; the
+crossing is searched after 20 ns; TSTOP stands only for a readable state that
+never crossed, flagged t1_lb / t0_lb / tret_lb and saved as `lower_bound`.
+Measured (ff, 85 C, VH -0.3 V, TSTOP 100 ms): VWWL 1.8 / 1.0 / 0.7 V give
+12.2543 / 0 / 0 ms (vsn1_hold0 1.2204 / 0.4986 / 0.2776 V); the extracted cell
+at 1.8 / 1.0 V gives 13.5872 / 0 ms (1.1742 / 0.4583 V). The design figures
+do not move (the written states cross after 20 ns). The refresh interval
+bench had the same preset: with the word line at 1.0 V it gave 200 / 200 ms
+(request / retention), now 0 / 0 and no interval point; at 1.2 V the dummy
+(0.678 V) starts below V_trip, the bench said "request at 200 ms" (after the
+1.54 ms retention), now the request is at once and the point is refused as
+no interval figure.
+
+Commands: the case (tests/fixtures/c-retention-unwritten, run by
+tests/test_retention_case.py) is `sim.Job("gc3t/retention.sp", "ff", 85.0,
+params={"VH": -0.3, "VWWL": V, "VMIN": 0.6, "V0MAX": 0.35, "TSTOP": "100m"},
+includes=[gc3t_bench.schematic_netlist()])` for V = 1.8, 1.0, 0.7; each run
+3.4-4.1 s. The refresh timer's short form now runs every point the
+refresh_interval row is held at (tt/ss/ff x 27/85 C; 27 C was tt only): at
+ss 27 C the written level is 1.04 V and the trip 0.90 V, 0.14 V under it,
+above the trip's 3-sigma spread (the Monte Carlo's) and ratio 0.31; the
+test's upper guard is now that spread instead of an unexplained 0.15 V.
+
+## 33. The table's three sign-off rows, every path at the edge, and the suite's hold of the table (issues 17, 20, 21)
+
+**Sign-off rows (issue 17).** drc_errors, lvs and post_extraction had no
+writer. Now (`umtile/signoff/ledger.py`):
+
+* A sign-off run of a real block is recorded by the runner it goes through
+  (`magic_drc`, `klayout_drc`, `lvs` with `record=True`; KLayout only with
+  the deck's feol, beol and offgrid). `make bank` records the bank's own
+  runs (`umtile.bank.signoff`), `make test` every block's sign-off test (the
+  bank, gc3t cell and 16x16 array, 6T cell and array, WWL, RWL and write
+  driver columns, row decoder, read row and divider, control timer, and the
+  hold blocks through `hold_layout.signoff`). Planted faults are not
+  recorded. Each layout is one entry (cell and GDS file) of
+  build/results/signoff/layouts.json.
+* drc_errors = Magic plus KLayout errors summed over the recorded layouts;
+  lvs = the layouts whose LVS is not a unique match with pins and
+  properties. A layout lacking one deck or its LVS makes the point
+  `partial` (never a pass).
+* post_extraction = the binding rows held on the extracted view that fail
+  there, from the table's own extracted points
+  (`python -m umtile.signoff.ledger`, a step of `make bank` before the
+  table, and the end of `make test`); `partial` while one of them has an
+  extracted point not measured.
+* tests/test_signoff_ledger.py: recorded runs to rows (clean, errors,
+  incomplete, replaced), a real Magic DRC and LVS of a primitive recorded
+  only with `record=True`, post_extraction from c-spec-edge's points (the 7
+  rows failing there), 0 when every extracted point passes, partial when one
+  is missing.
+
+**Every path at the edge (issue 21).** The one comparison is
+`umtile.spec.judge` (min: value >= limit; max: value <= limit; per-corner
+limits read by `limit_at`). tests/test_spec_edge.py holds it on every path
+that judges a figure against the table: the handed-over case c-spec-edge
+(88 points, 23 FAIL, 65 pass) through `spec.evaluate`, the `spec check`
+command line (exit 1, "65 points pass, 23 fail, 7 not measured"), the
+datasheet's per-point cells and the suite's hold; and, generated from the
+table itself, every point of every binding row and view 0.2 % past its limit
+with the rest 0.2 % inside (that point alone fails, in the check, the
+datasheet and the hold), and on the limit (passes). With the comparison
+loosened by 3 % of the limit (the issue's scratch copy), 20 of the 54 tests
+of tests/test_spec_edge.py, test_spec.py, test_signoff_ledger.py and
+test_datasheet.py fail (all 54 pass on the mended code). Block code that
+needs a limit reads it from the table: the control timer's read need
+(`timing.READ_MREQ` = read_margin x sa_offset = 75 mV, now also passed to
+its deck, which had its own 0.075 default); the tests of the write driver and
+of the extracted offset judge through `spec.judge`; the device rating the
+blocks check stress against (tech.V_RATING_1V8) is tested equal to the
+device_stress row's limit.
+
+**The suite holds the table (issue 20).** `make test` runs pytest with
+`--spec-hold`: the tests write their points into build/test-results (cleared
+first), and at the end `umtile.signoff.ledger.post_extraction` and
+`umtile.spec.hold` hold every binding point: it passes, or it stands in
+spec/open_points.yaml at the figure the suite measured there (a listed point
+worse by more than 1 % of its limit fails: ngspice gives the same figure run
+to run, and a design change moves it more; the issue's scratch copy with a
+7 % smaller pump reservoir moved the ss and ff 27 C ripple by 0.7 mV, 7 % of
+the limit), or it is listed as not measured by the suite, with why. A failed
+hold fails `make test` and counts as one failed check in the closing line;
+the run prints the rows not yet met, each with its best and worst figure.
+The suite now measures, beyond what it did: the hold loop's six schematic
+points (section 34), standby at tt/ss/ff 85 C on the schematic (saved; section
+22.2), the refresh interval at tt/ss/ff x 27/85 C, the extracted read margin at
+tt/ss/ff x 27/85 C (4 Monte Carlo points per corner at 85 C), the extracted
+WWL driver's stress at 27 and 85 C.
