@@ -34,7 +34,7 @@ figure.
 | gc3t cell and 16x16 array | yes; a VSS met2 shield on the mirror edge between facing read bit lines (section 30) | 0 / match | retention (of a written state only: a state not readable at the start of the hold has retention 0, and the simulated span stands only as a marked lower bound, section 32), write, read, read-path Monte Carlo, area-retention trade-off (`--tradeoff`); schematic and extracted | retention and write met; area fails (docs/hand_analysis.md sections 9, 10) |
 | logic-rule 6T cell and 16x16 array | yes | 0 / match | SNM, write margin, read current, Monte Carlo | area reported |
 | write word-line driver (16-row column, one DNW; N5's gate level-shifted to VNEG in hold) | yes, folded: 38.0 × 56.1 µm (was 53.5 wide; shared body taps, DNW ring on the tiles) | 0 / match; DNW-removed fault caught | delay, rise/fall, hold current (0.003–0.015 nA per row at 85 °C, schematic and extracted), stress ≤ 1.902 V extracted | device_stress (sections 14, 23) |
-| pump, gate-received res_xhigh_po level detector, oscillator (`umtile.periph.hold_layout`) | yes, each and as one loop block (74.3 × 278.0 µm; the detector's resistor bank is most of it), placed in the bank (section 28) | 0 / match; pump DNW-removed and detector tap-swap faults caught | loop with the drivers' real load (60 µs) regulates at tt/ss/ff × 27/85 °C: −0.299…−0.302 V, ripple 7.6–9.6 mV; trip Monte Carlo σ 9 mV (4 seeds); extracted loop −0.277 / −0.272 V (tt 27 / ff 85 °C) with the pump never enabled, not yet diagnosed | hold_level and pump_ripple met on the schematic short form (reservoir started at −0.30 V, 60 µs; tests/test_pump.py); `make bank` runs the long form (from 0 V, 600 µs), whose points fail both on the schematic (−0.04…−0.17 V, ripple 57–136 mV: the pump does not bring the reservoir to the hold level within the window) and replace the short form's in docs/datasheet.md; hold_level fails extracted, pump_ripple extracted 11.7 mV at ff 85 °C (section 20) |
+| pump, gate-received res_xhigh_po level detector, oscillator (`umtile.periph.hold_layout`) | yes, each and as one loop block (74.3 × 278.0 µm; the detector's resistor bank is most of it), placed in the bank (section 28) | 0 / match; pump DNW-removed and detector tap-swap faults caught | loop with the drivers' real load regulates at tt/ss/ff × 27/85 °C. Both forms measure the same quantity, over a window of regulation, not of TSTOP: the short form (tests, reservoir preset at −0.30 V) and the long form (`make bank`, from 0 V) wait for the detector's first release of the pump (start-up, long form: 0.55–1.93 ms), then measure 600 µs (long form 1200 µs, whose first half is checked against the whole: ≤ 1.0 mV apart), with the refresh bursts' phase swept over the oscillator period (a strictly periodic burst near the oscillator's period had hidden the worst phase). Short form: VNEG max −0.2990…−0.3006 V (average −0.3045…−0.3058 V), ripple 12.85 / 12.49 / 12.32 mV at tt / ss / ff 27 °C, 11.52 / 9.24 / 10.26 mV at 85 °C; long form: −0.2984…−0.3001 V, ripple 9.19–13.20 mV. The largest term is the detector's window kicking VNEG by 3.4–3.8 mV through Q3's gate. A run that does not regulate (pump never or always enabled, start-up not reached, a burst phase not seen) gives no ripple figure and no passing hold level. Trip Monte Carlo σ 9 mV (4 seeds); the extracted loop never enables its pump (VNEG drifts up from the preset), not yet diagnosed | hold_level met on the schematic at all six points, both forms; pump_ripple fails at five of six (met at ss 85 °C only; section 34); extracted: hold_level fails (tt 27 and ff 85 °C in `make bank`), pump_ripple not a figure there (the loop does not regulate) |
 | sense amplifier row, RBL precharge, reference divider, RWL driver | yes (read row at the column pitch, 36.3 × 82.7 µm) | 0 / match; mis-sized input device caught | column read at V_min, offset Monte Carlo; schematic and extracted | read_margin, sa_offset met on the schematic, fail extracted (−147 mV systematic offset, section 16); a mirrored slice that meets them extracted broke the bank's read and is not on main (section 21) |
 | write-bit-line drivers, row decoder (write enable WE: SEL only in a write) | yes (decoder rows at the row pitch, predecode under row 0) | 0 / match | write through the driver (schematic, extracted), decode of all 16 addresses (schematic, extracted) | write_time |
 | refresh timer (replica cell) | no | — | trip level, interval against retention 27–105 °C (the tests: tt/ss/ff × 27/85 °C), trip Monte Carlo; no interval figure from an array cell or dummy not written past its level (section 32) | refresh_interval met (schematic) |

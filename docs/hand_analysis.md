@@ -1955,7 +1955,7 @@ extracted standby "passed" at 68 / 45 / 78 nA, the current of a bank whose hold 
 - The bank's parts and the loop's figures stay in the point. The CLI prints `NOT MEASURED: ...` with the reason and
   exits 1.
 
-**Measured** (`UMTILE_BUILD=/work/build-h19 python -m umtile.bank.standby --run-loop`, 184 s, exit 1; loop short form,
+**Measured** (`python -m umtile.bank.standby --run-loop`, 184 s, exit 1; loop short form,
 60 µs from −0.30 V, run by the standby step; 85 °C):
 
 | view | corner | bank (nA) | loop (nA) | loop VNEG max (V) | EN duty | total (nA) | table |
@@ -3312,3 +3312,217 @@ points (section 34), standby at tt/ss/ff 85 C on the schematic (saved; section
 22.2), the refresh interval at tt/ss/ff x 27/85 C, the extracted read margin at
 tt/ss/ff x 27/85 C (4 Monte Carlo points per corner at 85 C), the extracted
 WWL driver's stress at 27 and 85 C.
+
+## 34. The hold loop measured over regulation (issue 16) [hold_level, pump_ripple]
+
+**Cause.**
+
+1. **The window was tied to TSTOP, not to regulation.** `benches/pump/loop.sp`
+   measured "the second half of TSTOP". The short form (reservoir preset at
+   −0.30 V, 60 µs) measured 30–60 µs: regulation, but only 5 oscillator
+   periods of it. The long form (from 0 V, `ts = TSTOP*(1+9*long)` = 600 µs)
+   measured 300–600 µs, before the loop's first regulation: the start-up
+   from 0 V takes 0.55–1.93 ms (table below), so make bank's points were the
+   power-up ramp.
+2. **The ripple needs far more than 30 µs, and the periodic refresh burst hid
+   phases.** The loop is a bang-bang loop whose VNEG carries, besides the pump
+   strokes (1.5–2 mV each) and the refresh bursts (≈1.6 mV each, 5.04 fC on
+   3 pF), the detector's own kick: when the window opens, X (Q3's source and
+   n-well) rises ≈0.4 V and couples through Q3's 8 µm² gate onto VNEG,
+   +3.4…3.8 mV for the ≈0.5 µs the window is open (tt 27 °C: −0.3081 →
+   −0.3047 V with EN = 0, no burst; ss 27 °C: −0.3019 → −0.2981 V). The worst
+   excursion is a refresh burst just before the window (ss 27 °C, 1099.3 µs:
+   burst at 1098.9 µs, then the kick: −0.2981 V). How often that
+   coincidence occurs depends on the burst's phase against the oscillator; a
+   strictly periodic burst (5 µs) near the oscillator period (ss 85 °C:
+   5.004 µs) slips 75 ns per 80 µs and sees one phase for milliseconds, and at
+   tt 85 °C it locks to a benign phase: over 1000 µs the periodic burst gives
+   9.22 mV where the phase-swept burst gives 11.53 mV.
+3. The peak-to-peak of this loop never strictly converges (chaotic
+   bang-bang decisions against an asynchronous burst: the same deck at tt
+   85 °C with reltol 1e-5 / 2 ns steps follows the 5 ns trajectory to
+   0.46 mV until a near-tie decision at 59 µs, then diverges; see
+   "Numerics"). It creeps as rarer coincidences turn up, so "long enough"
+   has to be a stated tolerance per doubling of the window.
+
+**What the bench and the code do now.**
+
+* `benches/pump/loop.sp` (rewritten control block, same circuit):
+  * the run goes in stages with ngspice `stop when … / resume`: until the
+    detector first asks for the pump (EN high while its window SC is open;
+    the latch's power-up glitch before the oscillator runs is ignored), then
+    until it first releases EN in a window (**t_reg**, the level reached),
+    then TSKIP (20 µs) + the window. Window: TWIN = 600 µs in the short form,
+    2 × TWIN = 1200 µs in the long form (its first half, `ripple_half_mv` /
+    `vneg_max_half`, is the short form's length: every make bank run checks the
+    window). Allowance for t_reg: TUP = 100 µs (short), TUPL = 5 ms (long);
+    a loop that has not regulated in it (`regulated = 0`, e.g. VNEG shorted)
+    is measured over the last window of the run instead and flagged.
+  * the refresh burst keeps its charge (4.2 µA × 1.2 ns) and its mean rate
+    (one per TREF) but its phase is swept: 16 bursts per 16 TREF at
+    TREF·(k + f_k/16), f_k = 0 2 4 … 14 15 13 … 1 (intervals 0.875–1.125
+    TREF, never two bursts closer than 0.875 TREF), a PWL voltage repeated
+    (`r=0`) driving a G source (ngspice's current PWL has no `r=`).
+  * new measures: `regulated`, `t_reg_us`, `twin_us`, `ripple_half_mv`,
+    `vneg_max_half`, `phase_bins_hit` / `phase_bins` (for each burst of the
+    window its lead on the next SC rise as a fraction of the local oscillator
+    period, into 8 bins: 8 of 8 = the window held every phase of the bursts
+    against the oscillator); `save` of the 8 vectors the measures use (12 %
+    faster, identical figures).
+  * TSTOP is gone (the window is TSKIP + TWIN after t_reg).
+* `umtile/periph/hold_loop.py`: `problems(m, doubled)` (why a run is not a
+  regulation measurement: not regulated within the allowance; EN duty not in
+  (0, 1); phase bins not all hit; for the long form, the second half of the
+  window moved the ripple by > RIPPLE_TOL_MV or the hold by > HOLD_TOL_V);
+  `run()` keeps its keys and adds `avg`, `startup`, `regulated`, `window`,
+  `ripple_half`, `hold_half`, `phase`, `problems`, `seconds`; saved points
+  carry `regulated` and `window_us`; start-up time saved as
+  `periph/hold_startup` (no spec row, regulated points only); `table()`;
+  `convergence()` and `--convergence [FACTOR]`; the CLI exits 1 on a point
+  that is not a regulation measurement; `schematic_netlist()` is written
+  atomically (a parallel run read it half-written: "unknown subckt" seen once
+  in this session).
+* `umtile/periph/hold_layout.py`: `run_extracted(..., params=None)` passes
+  bench parameters (a smoke test's shorter window; refuses to save such a
+  run), each point carries `problems`, saved extracted points carry
+  `regulated`/`window_us`, the CLI prints t_reg and the window and any
+  problem. The saved extracted points use the bench's own window, as the
+  schematic does. Layout untouched.
+* `tests/test_pump.py`: the short form at all six points, **saved**
+  (`hold_loop.run(save=True)`), judged through `spec.evaluate` (every
+  point of both rows measured with this run's value and `spec.judge`'s
+  status; no pass asserted); validity asserted at every point (regulated, EN
+  duty in (0, 1), 8 of 8 phase bins, deepest > −0.33 V, window average within
+  15 mV of `level_detector.TRIP`); planted faults: VNEG to ground (not
+  regulated, hold_level FAIL) and a 15 µs window (flagged "window too
+  short").
+* `tests/test_hold_loop_layout.py`: the extracted smoke run passes
+  `params={"TUP": "20u", "TSKIP": "0u", "TWIN": "40u"}` (60 µs, as before;
+  not saved) and checks the window is the one asked for.
+* No design change: `pump.py`, `level_detector.py`, `osc.py` and the layout
+  are as they were.
+
+* (issue 20, issue 19) `hold_loop.table_points` writes the saved points for
+  both views: a run with problems (not a measurement of regulation) gives no
+  ripple figure (value null, the reasons in `not_measured`) and no passing
+  hold level (a level it fails stays a failure); each loop-current point
+  carries the same run's hold level, pump duty, ripple, load and problems, and
+  the standby row refuses a loop point with problems.
+
+**Window length: the criterion and the evidence.**
+
+Criterion (`hold_loop.RIPPLE_TOL_MV`, `HOLD_TOL_V`): doubling the window
+moves the ripple by ≤ 1.0 mV and the hold level by ≤ 1.0 mV. Why 1.0 mV:
+10 % of the ripple limit and 1/15 of the hold level's 15 mV margin; below
+every single term of the ripple (one burst ≈1.6 mV, one stroke 1.5–2 mV, the
+kick 3.4–3.8 mV), so a window that misses a whole mechanism shows. 0.5 mV
+was tried first: no window affordable in CI meets it (600 → 1200 µs moves ss
+27 °C by +0.98 mV; 300 → 600 µs moves tt 85 °C by +0.92 mV).
+
+`build/venv/bin/python -m umtile.periph.hold_loop --convergence`
+(short form, phase-swept bursts, window 600 µs against 1200 µs, same start;
+8 min 7 s wall; the CLI printed the 0.5 / 0.75 mV tolerances it had then):
+
+| corner | T (°C) | ripple 600 µs | 1200 µs | Δ (mV) | hold 600 µs (V) | 1200 µs | Δ (mV) | deck s (600/1200) |
+|---|---|---|---|---|---|---|---|---|
+| ff | 27 | 12.32 | 12.37 | +0.05 | −0.2993 | −0.2993 | +0.00 | 163/307 |
+| ff | 85 | 10.26 | 10.73 | +0.48 | −0.3006 | −0.3005 | +0.10 | 160/314 |
+| ss | 27 | 12.49 | 13.47 | +0.98 | −0.2991 | −0.2981 | +0.98 | 151/297 |
+| ss | 85 | 9.24 | 9.43 | +0.18 | −0.2994 | −0.2994 | +0.00 | 151/309 |
+| tt | 27 | 12.85 | 12.90 | +0.05 | −0.2990 | −0.2990 | +0.00 | 152/299 |
+| tt | 85 | 11.52 | 11.82 | +0.30 | −0.2995 | −0.2992 | +0.30 | 158/309 |
+
+All six within 1.0 mV (ss 27 °C at +0.98 mV: the margin is thin there, and
+its verdict, FAIL, is the same either way). The pass/fail verdict of every
+point is the same at 600 and 1200 µs.
+
+Shorter windows (the same phase-swept deck, one 1200 µs run per point from
+the −0.30 V preset, window from t_reg + 20 µs; ripple in mV; the ff runs'
+t_reg is taken at the latch's glitch here, so their windows start ≈20 µs
+after the preset):
+
+| point | 60 | 120 | 180 | 240 | 300 | 360 | 420 | 480 | 600 | 800 | 1000 µs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff 27 | 10.68 | 10.68 | 11.13 | 11.85 | 12.33 | 12.33 | 12.33 | 12.33 | 12.33 | 12.38 | 12.38 |
+| ff 85 | 9.66 | 9.68 | 9.68 | 9.68 | 9.68 | 9.68 | 9.68 | 9.68 | 10.25 | 10.35 | 10.35 |
+| ss 27 | 11.12 | 11.12 | 11.97 | 11.97 | 12.42 | 12.42 | 12.42 | 12.50 | 12.50 | 12.50 | 12.50 |
+| ss 85 | 9.12 | 9.12 | 9.12 | 9.12 | 9.14 | 9.22 | 9.22 | 9.24 | 9.25 | 9.32 | 9.34 |
+| tt 27 | 12.03 | 12.15 | 12.15 | 12.15 | 12.18 | 12.18 | 12.57 | 12.57 | 12.86 | 12.86 | 12.91 |
+| tt 85 | 9.51 | 9.51 | 9.85 | 9.85 | 10.61 | 11.30 | 11.30 | 11.30 | 11.53 | 11.53 | 11.53 |
+
+A 300 µs window would read ff 85 °C at 9.68 mV (pass) where 600 µs and more
+read 10.25–10.73 mV (FAIL): the verdict flips; hence 600 µs.
+
+With the old strictly periodic burst (same analysis, `pulse(… 5u)`):
+tt 85 °C 9.22 mV and ss 85 °C 9.23 mV at 1000 µs (the phase-swept burst:
+11.53 and 9.34), ss 85 °C jumping 7.59 → 9.17 mV between 300 and 360 µs when
+the slipping burst first met the window.
+
+The two tables above came from scratch copies of the committed deck with a
+`wrdata` of VNEG (one 1200 µs run a point, the window's ripple read off at
+each length), not committed; the committed check of the window is the
+doubling test (`--convergence`) and, in every `make bank` run, the long
+form's first half against its whole.
+
+**Numerics.**
+
+`tran 5n` (5 ns maximum step), reltol 1e-4, gear, as before. At tt 85 °C,
+100 µs from the preset: reltol 1e-5 with 2 ns steps and the 5 ns deck agree
+on every EN decision up to 59.2 µs (VNEG within 0.46 mV), then one near-tie
+decision differs; ripple over 50–100 µs 9.51 mV both. trtol 1 alone: the same
+as 5 ns. A 50 ns or 20 ns maximum step diverges from the first decision
+(14.4 µs) and reads 0.3–1.6 mV more ripple over 1200 µs: not used.
+
+**Start-up time** (long form, from 0 V; no spec row).
+
+The long form's stages with a short window (`loop_job(c, t, "long",
+TWIN="20u")`, a scratch run), t_reg:
+
+| point | tt 27 | ss 27 | ff 27 | tt 85 | ss 85 | ff 85 |
+|---|---|---|---|---|---|---|
+| t_reg (µs) | 1010 | 1929 | 716 | 709 | 1133 | 553 |
+
+TUPL = 5 ms leaves 2.6× over the slowest (ss 27 °C).
+
+**Measured.** Short form (tests/test_pump.py, saved; 600 µs window):
+
+| point | hold max (V) | avg (V) | ripple (mV) | pump_ripple |
+|---|---|---|---|---|
+| tt 27 °C | −0.2990 | −0.3054 | 12.85 | FAIL |
+| ss 27 °C | −0.2991 | −0.3053 | 12.49 | FAIL |
+| ff 27 °C | −0.2993 | −0.3057 | 12.32 | FAIL |
+| tt 85 °C | −0.2995 | −0.3056 | 11.52 | FAIL |
+| ss 85 °C | −0.2994 | −0.3045 | 9.24 | pass |
+| ff 85 °C | −0.3006 | −0.3058 | 10.26 | FAIL |
+
+Long form (from 0 V, 1200 µs window; `python -m umtile.periph.hold_loop --form long`):
+
+| point | start-up (µs) | hold max (V) | avg (V) | ripple (mV) |
+|---|---|---|---|---|
+| tt 27 °C | 1010 | −0.2991 | −0.3057 | 12.73 |
+| ss 27 °C | 1929 | −0.2984 | −0.3051 | 13.20 |
+| ff 27 °C | 716 | −0.2995 | −0.3059 | 12.07 |
+| tt 85 °C | 709 | −0.2992 | −0.3057 | 11.83 |
+| ss 85 °C | 1133 | −0.3001 | −0.3056 | 9.19 |
+| ff 85 °C | 553 | −0.2996 | −0.3057 | 11.76 |
+
+hold_level passes at all six points in both forms; pump_ripple fails
+everywhere but ss 85 °C. At ff 85 °C five runs from different starts gave
+10.26 to 11.76 mV: that figure is known to about ±0.75 mV, and no verdict
+changes. The README's earlier "ripple 7.6–9.6 mV, pump_ripple met on the
+schematic short form" was a 30 µs window right after the preset, one of the
+quietest; the limit is not changed.
+
+**Cost.** Each short-form point takes 131–143 s of one core (the old 60 µs
+form: about 10 s); tests/test_pump.py runs the six points, its two planted
+faults (VNEG tied to ground: not regulated, hold_level FAIL; a 15 µs window:
+flagged too short) and the table check. The extracted loop takes
+100 + 20 + 600 µs of extracted simulation a point (about 15 min), so the
+suite runs it only as a 60 µs smoke run, not saved, and lists its points as
+not measured (spec/open_points.yaml); `make bank` runs tt 27 and ff 85 °C.
+
+**Left.** The detector's kick (Q3's gate, 8 µm², sees X swing about 0.4 V
+each window) is 3.4–3.8 mV of the 12–13 mV at 27 °C: keeping X from
+collapsing between windows (switching RDX's foot with the window) or a
+compensating charge would cut the largest term; not tried here (it moves the
+trip, its Monte Carlo and the layouts' sign-off).
