@@ -1986,6 +1986,27 @@ A failed loop run (the loop bench with `TSTOP=bad`, ss, a scratch call of `run_l
 The schematic loop with VNEG tied to ground (`run_loop(("tt",), "schematic", ILOAD="1n", FAULT=1, TSTOP="20u")`) gives
 VNEG max 0.00004 V, EN duty 1.0 and loop current 191.9 nA. The standby point is not measured, with both reasons.
 
+**Measured again with the loop of section 34** (600 µs window of
+regulation, refresh phase swept; `python -m umtile.bank.standby --run-loop`,
+964 s on six cores, exit 1):
+
+| view | corner | bank (nA) | loop (nA) | loop VNEG max (V) | EN duty | total (nA) | table |
+|---|---|---|---|---|---|---|---|
+| schematic | tt | 4.156 | 180.47 | −0.2995 | 0.491 | **184.62** | pass |
+| schematic | ss | 2.333 | 157.48 | −0.2994 | 0.570 | **159.81** | pass |
+| schematic | ff | 11.016 | 208.49 | −0.3006 | 0.486 | **219.51** | pass |
+| extracted | tt | 3.906 | 59.63 | −0.0458 | 0.000 | — | not measured |
+| extracted | ss | 2.077 | 53.91 | −0.0539 | 0.000 | — | not measured |
+| extracted | ff | 10.769 | 68.61 | −0.0148 | 0.000 | — | not measured |
+
+(The extracted loop, never regulating, is now run for the bench's whole
+100 + 20 + 600 µs, so its VNEG drifts further from the preset than in the
+60 µs run above; each extracted point is refused for four reasons, the
+loop's own `problems` among them.) A loop point saved by the loop's own
+bench (periph/loop_current) now carries its run's hold level, duty and
+problems (section 34), so `make bank`'s standby step uses the hold-loop
+step's points where they are at 85 °C and runs only the rest.
+
 **Tests** (tests/test_standby.py, 6 tests): `taskset -c 6,7 build/venv/bin/python -m pytest -q -p no:cacheprovider
 tests/test_standby.py` took 127 s on two cores (load average 5 to 10 from the other helpers). The earlier version took
 144 s summed in §29's table.
@@ -3302,9 +3323,13 @@ first), and at the end `umtile.signoff.ledger.post_extraction` and
 `umtile.spec.hold` hold every binding point: it passes, or it stands in
 spec/open_points.yaml at the figure the suite measured there (a listed point
 worse by more than 1 % of its limit fails: ngspice gives the same figure run
-to run, and a design change moves it more; the issue's scratch copy with a
-7 % smaller pump reservoir moved the ss and ff 27 C ripple by 0.7 mV, 7 % of
-the limit), or it is listed as not measured by the suite, with why. A failed
+to run, and a design change moves it more), or it is listed as not measured
+by the suite, with why. The issue's scratch copy (pump reservoir side 37.3
+instead of 38.7 µm, `CRES_SIDE` in umtile/periph/pump.py), short form of
+section 34 at ss and ff 27 C: ripple 13.16 and 13.22 mV against the listed
+12.49 and 12.32 mV; held on the suite's results with those two points
+replaced, the hold fails on exactly them ("worse than its listed ... by more
+than 1 % of the limit"). A failed
 hold fails `make test` and counts as one failed check in the closing line;
 the run prints the rows not yet met, each with its best and worst figure.
 The suite now measures, beyond what it did: the hold loop's six schematic
