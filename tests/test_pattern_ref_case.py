@@ -217,23 +217,19 @@ def test_guard_window_edges(key, value):
     within 0.5 V of the hold level .. VDD); the same run inside is valid."""
     base = _working()
 
-    def s(op, e):
-        x = base(op, e)
-        if op.row == 9 and op.phase != p.CHECK_PHASE:
-            x[key] = value
-        return x
-    v, out = _planted("checker", s)
+    def row9(val):
+        """The working samples with ``key`` at ``val`` on row 9's strobes."""
+        def s(op, e):
+            x = base(op, e)
+            if op.row == 9 and op.phase != p.CHECK_PHASE:
+                x[key] = val
+            return x
+        return s
+    v, out = _planted("checker", row9(value))
     assert v["invalid"], (key, value)
     assert p.verdict(out)[1] == p.EXIT_INVALID
     lo, hi = {"r": (-0.5, 2.3), "v": (0.0, 1.8), "q": (-0.5, 2.3), "b": (-0.5, 2.3), "s": (-0.8, 2.3)}[key]
-    inside = min(max(value, lo), hi)
-
-    def s2(op, e):
-        x = base(op, e)
-        if op.row == 9 and op.phase != p.CHECK_PHASE:
-            x[key] = inside
-        return x
-    v2, _ = _planted("checker", s2)
+    v2, _ = _planted("checker", row9(min(max(value, lo), hi)))
     assert not v2["invalid"], v2["invalid"][:3]
 
 
