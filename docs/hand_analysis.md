@@ -1148,7 +1148,9 @@ What the bench simplifies, and why no failure mode is hidden by it:
   the 0.25 µm pfets). On the bank's deck (issue 15's case: ss, rows 2, 7,
   9, 12, zeros / ones / checker) the two modes read the same bits (0 of 64
   wrong each), the bit-line margins within 1.1 mV ('0' min +35.2 / +35.4,
-  +33.5 / +32.4 mV hs / default).
+  +33.5 / +32.4 mV hs / default). The control timer's benches (section 24)
+  and the standby bench run in the same mode: their ss and ff figures carry
+  the same bin-edge difference (not measured there).
 * The initial transient solution comes from gmin stepping
   (`.option noopiter`), not from Newton started at the storage nodes'
   `.ic` values: the kit's `res_xhigh_po` body resistance is
