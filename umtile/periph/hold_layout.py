@@ -1032,15 +1032,20 @@ def run_extracted(out: Path | None = None, points=(("tt", 27.0), ("ff", 85.0)), 
     ts = sorted({t for _, t in points})
     loads = {} if iload else hold_loop.bank_load(tuple(cs), tuple(ts))
     jobs = []
+    # the extracted loop's window of regulation (section 34) takes 15 min and
+    # more a deck on a busy machine: the schematic loop's allowance, not the
+    # harness's 900 s
+    tmo = 6 * 3600.0 if form == "long" else 3600.0
     for c, t in points:
         p = dict(params or {}, ILOAD=iload or f"{loads[(c, t)]:.4g}")
-        jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted"))
+        jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(x["spice"])], tag="extracted",
+                            timeout=tmo))
         if schematic:
             jobs.append(hold_loop.loop_job(c, t, form, **p))
         if only:       # one block extracted at a time (not saved)
             for which, mf in x["only"].items():
                 jobs.append(sim.Job("pump/loop.sp", c, t, form, params=p, includes=[str(mf)],
-                                    tag=f"extracted_{which}_only"))
+                                    tag=f"extracted_{which}_only", timeout=tmo))
     res = sim.run_many(jobs)
     o = {"failures": [r.error for r in res if not r.ok], "points": {}, "pex": x["pex"]}
     pts = {k: [] for k in ("hold", "ripple", "current", "window", "en_duty", "load")}
