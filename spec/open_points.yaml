@@ -45,7 +45,7 @@ open:
       - {corner: ff, temp: 85, figure: null}
   - row: hold_level
     view: extracted
-    why: "not measured by the suite, as pump_ripple extracted; make bank measures tt 27 and ff 85 C, where the extracted loop holds VNEG at -0.277 / -0.272 V with its pump never enabled (fails)"
+    why: "not measured by the suite, as pump_ripple extracted; make bank measures tt 27 and ff 85 C, where the extracted loop never enables its pump and VNEG drifts from the -0.30 V preset to -0.068 / -0.015 V over its 720 us run (fails)"
     points:
       - {corner: tt, temp: 27, figure: null}
       - {corner: tt, temp: 85, figure: null}
