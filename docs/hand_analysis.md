@@ -3553,3 +3553,15 @@ each window) is 3.4–3.8 mV of the 12–13 mV at 27 °C: keeping X from
 collapsing between windows (switching RDX's foot with the window) or a
 compensating charge would cut the largest term; not tried here (it moves the
 trip, its Monte Carlo and the layouts' sign-off).
+
+**CI time after issues 15-21** (`CI=true taskset -c 0,1 bash .ci/run` on a
+fresh clone, i.e. pytest on two workers). The suite grew from 266 to 334
+tests and from about 24 to 34 minutes: the loop's six 600 µs points
+(tests/test_pump.py, 904 s of test time) are most of it, then the extracted
+read margin at six points, the pattern case's three runs and the standby row
+at three corners. Measured: 34 min 24 s (332 tests, the other six cores
+running other jobs), 41 min 6 s and 61 min 50 s (334 tests, the other six
+cores running `make bank`'s long benches); the last two took 76 and 112 min
+of CPU for the same work as the first's 64: the two cores were slowed by the
+load on the others, not given more to do. On a two-core machine with nothing
+else running the suite takes about 35 minutes.
