@@ -41,7 +41,7 @@ figure.
 | control timer (`umtile.periph.timing`: write pulse from a delay chain, SAE from a replica read bit line of the array's own cells) | yes, 65.6 × 106.1 µm, placed in the bank with its supplies; its outputs are bank ports T_*, not yet wired to the blocks they time (section 28) | 0 / match; replica fault caught | edges at tt/ss/ff × 27/85 °C; SAE tracks the real read on the schematic; extracted: write passes, read margin at SAE 40 mV against 75 (strict xfail, section 24) | — |
 | bank assembly (`python -m umtile.bank`) | every block: array, WWL/RWL columns, decoder (SEL and SELB routed), write-driver row, read row (VSS met2 shields between the facing read bit lines' straps, section 30), reference divider, control timer, hold loop (VNEG routed to the WWL column, PWISO tied to VNEG, NWISO to VDD; the timer's outputs not wired, `Bank.unrouted`) | 0 / unique match with pins on the whole bank; the kit's density deck 0; bit-line short, word-line open, VNEG open and spacing faults caught | Magic extraction of the bank (flattened first: the hierarchical flow gave seven nfets negative drain areas, section 27); the benches run its netlists with the hold loop cut out (section 28) | bank_area fails: 171.2 × 278.0 µm = 47 609 µm², 6.3 × the 7500 µm² limit, the whole bank (no longer partial; the loop block is 43 % of it; sections 17, 19, 21, 23, 28) |
 | pattern test (`python -m umtile.bank.pattern`) | — | — | transistor-level write / 10 ms hold at 85 °C / read on the layout bank's own netlists (LVS reference and Magic extraction), driving the bank's own decoder with its write enable (reads no longer raise the write word line, section 25); schematic short form 0 wrong at tt and ff; rows 2, 7, 9, 12 at ss (tests/fixtures/c-pattern-ref): zeros, ones, checker 0 of 64 wrong each, in both of ngspice's parse modes; a run whose reference, bit lines, outputs or storage nodes leave what the circuit can produce (VREF within 0 … 1.8 V, the rest within 0.5 V of their supplies) is refused as an INVALID SOLUTION (exit 2, never judged), a bit reads right only when D and DB both do, and every run must read a '1' and a '0' right on every column (an all-zeros run starts with a '1' written and read back; section 18); extracted (flat extraction, write tail from the extracted word line): 0 of 128 wrong at tt / ss / ff with the read bit lines shielded (was 20 / 0 / 21, the facing read bit line pulling a '0' 0.12 V under VREF); a '0' between two '1's still sits up to 24 mV under VREF, read right by the amplifier's offset (the rest of the pull is the read row's facing IP nodes, section 30); VNEG at 0 V fault caught | — (sections 18, 22, 25, 27, 30) |
-| standby current (`python -m umtile.bank.standby`) | — | — | whole bank in hold at 85 °C plus the average current of a hold-loop run made with it; a point is a figure only where that loop run holds the hold level (VNEG maximum within the hold_level row, pump enable duty strictly between 0 and 1), otherwise not measured with the reason (section 22.2) | standby_current met on the schematic at tt / ss / ff (184.6 / 159.8 / 219.5 nA: bank 4.2 / 2.3 / 11.0 nA + loop 180.5 / 157.5 / 208.5 nA, the loop holding VNEG at −0.2995 / −0.2994 / −0.3006 V); extracted not measured: the extracted loop does not hold the level (pump never enabled, VNEG drifting from the −0.30 V preset to −0.046 / −0.054 / −0.015 V over its 720 µs run) |
+| standby current (`python -m umtile.bank.standby`) | — | — | whole bank in hold at 85 °C plus the average current of a hold-loop run made with it; a point is a figure only where that loop run holds the hold level (VNEG maximum within the hold_level row, pump enable duty strictly between 0 and 1), otherwise not measured with the reason (section 22.2) | standby_current met on the schematic at tt / ss / ff (184.6 / 159.8 / 219.5 nA with the loop's short form, `python -m umtile.bank.standby --run-loop` alone: bank 4.2 / 2.3 / 11.0 nA + loop 180.5 / 157.5 / 208.5 nA, the loop holding VNEG at −0.2995 / −0.2994 / −0.3006 V; 184.7 / 159.7 / 220.1 nA in `make bank`, which pairs the bank with the long form's loop points of the same run, docs/datasheet.md); extracted not measured: the extracted loop does not hold the level (pump never enabled, VNEG drifting from the −0.30 V preset to −0.046 / −0.054 / −0.015 V over its 720 µs run) |
 | datasheet (`python -m umtile.bank.datasheet`) | — | — | docs/datasheet.md from the spec table and the results | every row |
 
 The bias-level detector is the brief's res_xhigh_po divider detector, in the
